@@ -1,0 +1,83 @@
+"""Reading a block's sizes file (blocks/NAME.sizes.yaml)."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import yaml
+
+from .errors import InputError
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MIN_W_UM, MIN_L_UM, MAX_FINGER_UM, GRID_UM = 0.15, 0.13, 5.0, 0.01
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float  # um, all fingers of one instance
+    l: float  # um
+    ng: int
+    units: int  # parallel instances, each of w and ng
+    line: int
+
+    @property
+    def finger_w(self):
+        return self.w / self.ng
+
+
+def check_device(path, line, name, model, w, l, ng, units=1):
+    """The same limits hold for a sizes file and for a primitive drawn from code."""
+    if model not in MODELS:
+        raise InputError(path, line, f"{name}: unknown model {model!r}; the models are {', '.join(MODELS)}")
+    for key, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise InputError(path, line, f"{name}: {key} must be a number in um, not {value!r}")
+    for key, value in (("ng", ng), ("units", units)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise InputError(path, line, f"{name}: {key} must be a whole number of at least 1, not {value!r}")
+    if l < MIN_L_UM - 1e-9:
+        raise InputError(path, line, f"{name}: l = {l:g} um is under the kit's {MIN_L_UM:g} um")
+    if w / ng < MIN_W_UM - 1e-9:
+        raise InputError(path, line, f"{name}: a finger of {w / ng:g} um is under the kit's {MIN_W_UM:g} um")
+    for key, value in (("finger width", w / ng), ("l", l)):
+        if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+            raise InputError(path, line, f"{name}: {key} = {value:g} um is off the {GRID_UM * 1000:g} nm grid")
+
+
+def read(path):
+    """{device name: Device}, with every fault named by file and line. Nothing is written."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, 0, "no such sizes file")
+    try:
+        root = yaml.compose(path.read_text())
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        raise InputError(path, mark.line + 1 if mark else 0, f"not YAML: {getattr(error, 'problem', error)}") from None
+    if not isinstance(root, yaml.MappingNode):
+        raise InputError(path, 1, "the file must be a mapping with a 'devices' entry")
+    top = {key.value: value for key, value in root.value}
+    devices = top.get("devices")
+    if not isinstance(devices, yaml.MappingNode) or not devices.value:
+        raise InputError(path, root.start_mark.line + 1, "there is no 'devices' mapping")
+    found = {}
+    for key, node in devices.value:
+        line = key.start_mark.line + 1
+        if key.value in found:
+            raise InputError(path, line, f"{key.value} is given twice")
+        if not isinstance(node, yaml.MappingNode):
+            raise InputError(path, line, f"{key.value} must map model, w, l and ng")
+        entry = yaml.safe_load(yaml.serialize(node))
+        unknown = set(entry) - {"model", "w", "l", "ng", "units"}
+        missing = {"model", "w", "l", "ng"} - set(entry)
+        if unknown or missing:
+            words = [f"unknown {', '.join(sorted(unknown))}"] * bool(unknown) + [f"missing {', '.join(sorted(missing))}"] * bool(missing)
+            raise InputError(path, line, f"{key.value}: {'; '.join(words)}")
+        units = entry.get("units", 1)
+        check_device(path, line, key.value, entry["model"], entry["w"], entry["l"], entry["ng"], units)
+        if entry["w"] / entry["ng"] > MAX_FINGER_UM + 1e-9:
+            raise InputError(path, line, f"{key.value}: a finger of {entry['w'] / entry['ng']:g} um is over {MAX_FINGER_UM:g} um; use more fingers")
+        found[key.value] = Device(key.value, entry["model"], float(entry["w"]), float(entry["l"]), entry["ng"], units, line)
+    return found
