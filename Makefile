@@ -5,13 +5,21 @@ export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz
 LVS_DECK := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
+LVS_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 SIZES := blocks/ota_bulk.sizes.yaml
 STAGE := ota_bulk_stage1
 
-.PHONY: all views gds netlists schematics primitives lvs-klayout signoff test clean
+.PHONY: all setup views gds netlists schematics primitives lvs-klayout signoff test clean
 
 all: views
+
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
 
 views: gds netlists
 
@@ -24,13 +32,13 @@ build/gds/primitives.stamp: layout/primitives.py $(wildcard analogsizer/layout/*
 	$(KLAYOUT) -r layout/primitives.py
 	touch $@
 
-build/gds/$(STAGE).gds: layout/$(STAGE).py $(SIZES) $(wildcard analogsizer/layout/*.py)
+build/gds/$(STAGE).gds: build/setup.stamp layout/$(STAGE).py $(SIZES) $(wildcard analogsizer/layout/*.py)
 	mkdir -p build/gds
 	$(PYTHON) layout/$(STAGE).py --sizes $(SIZES) --out $@
 
 schematics: build/xschem/$(STAGE).sch
 
-build/xschem/$(STAGE).sch: xschem/$(STAGE).sch $(SIZES) analogsizer/schematic.py
+build/xschem/$(STAGE).sch: build/setup.stamp xschem/$(STAGE).sch $(SIZES) analogsizer/schematic.py
 	mkdir -p build/xschem
 	$(PYTHON) -m analogsizer schematic xschem/$(STAGE).sch --sizes $(SIZES) --out $@
 
@@ -45,17 +53,17 @@ build/netlist/$(STAGE).spice: build/xschem/$(STAGE).sch xschem/xschemrc
 # The kit's own LVS, kept out of the GDS build so that a planted layout fault still reaches extraction.
 lvs-klayout: build/gds/$(STAGE).gds build/netlist/$(STAGE).spice
 	rm -rf build/lvs/$(STAGE) && mkdir -p build/lvs/$(STAGE)
-	$(PYTHON) $(LVS_DECK) --layout=build/gds/$(STAGE).gds --netlist=build/netlist/$(STAGE).spice \
+	$(LVS_PYTHON) $(LVS_DECK) --layout=build/gds/$(STAGE).gds --netlist=build/netlist/$(STAGE).spice \
 	  --topcell=$(STAGE) --run_dir=build/lvs/$(STAGE) --run_mode=deep > build/lvs/$(STAGE)/run.log 2>&1 \
 	  || (tail -20 build/lvs/$(STAGE)/run.log; exit 1)
 	grep -q "Congratulations! Netlists match" build/lvs/$(STAGE)/run.log \
 	  || (tail -20 build/lvs/$(STAGE)/run.log; echo "lvs-klayout: $(STAGE) does not match its schematic"; exit 1)
 
-signoff: views
+signoff: setup views
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota_bulk.toml
 
-test:
+test: setup views
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -1,0 +1,271 @@
+"""Writes the sizes of a sizes file into the MOS instances of an xschem schematic."""
+
+import dataclasses
+import os
+import re
+import shutil
+import tempfile
+from pathlib import Path
+
+from . import sizes
+from .errors import InputError
+
+# The fields of each record, "n" for a number and "{" for a brace field, and how the file format names them
+_FIELDS = {
+    "v": ("{", "{version}"), "G": ("{", "{text}"), "K": ("{", "{properties}"), "V": ("{", "{text}"),
+    "S": ("{", "{text}"), "E": ("{", "{text}"), "F": ("{", "{text}"),
+    "L": ("nnnnn{", "layer x1 y1 x2 y2 {properties}"), "B": ("nnnnn{", "layer x1 y1 x2 y2 {properties}"),
+    "A": ("nnnnnn{", "layer x y radius start sweep {properties}"), "N": ("nnnn{", "x1 y1 x2 y2 {properties}"),
+    "P": (None, "layer points x1 y1 x2 y2 ... {properties}"),
+    "T": ("{nnnnnn{", "{text} x y rotation flip xscale yscale {properties}"),
+    "C": ("{nnnn{", "{symbol} x y rotation flip {properties}"),
+}
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+_KEY = re.compile(r"([^\s=\"]+)=")
+_MOS_SYMBOL = re.compile(r"sg13_\w*[np]mos")
+
+
+@dataclasses.dataclass
+class Attribute:
+    value: str
+    start: int  # offsets of the value in the whole file
+    end: int
+    line: int
+
+
+@dataclasses.dataclass
+class Instance:
+    symbol: str
+    line: int
+    properties_start: int  # offsets inside the braces of the last field
+    properties_end: int
+    attributes: dict
+
+    @property
+    def name(self):
+        return self.attributes["name"].value if "name" in self.attributes else None
+
+
+def format_um(value):
+    """Lengths as xschem shows them, 20.0 as 20u and 2.8 as 2.8u."""
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+# file reading
+
+def _read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, 0, f"no such {what}")
+    data = path.read_bytes()
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise InputError(path, data[:error.start].count(b"\n") + 1, "not UTF-8 text") from None
+
+
+def _brace(path, text, start, line):
+    """End offset (after the closing brace) of the brace field opening at start."""
+    position = start + 1
+    while position < len(text):
+        character = text[position]
+        if character == "\\":
+            position += 2
+            continue
+        if character == "}":
+            return position + 1
+        position += 1
+    raise InputError(path, line, "a '{' field is never closed")
+
+
+def _attributes(path, text, start, end, line):
+    """{key: Attribute} of an instance's property string text[start:end]."""
+    found, position = {}, start
+    while True:
+        while position < end and text[position] in " \t\n":
+            position += 1
+        if position >= end:
+            return found
+        match = _KEY.match(text, position, end)
+        at_line = line + text.count("\n", start, position)
+        if not match:
+            raise InputError(path, at_line, f"cannot read the property at {text[position:end].split()[0][:40]!r}")
+        key, value_start = match[1], match.end()
+        if text.startswith('"', value_start):
+            value_end = value_start + 1
+            while value_end < end and text[value_end] != '"':
+                value_end += 2 if text[value_end] == "\\" else 1
+            if value_end >= end:
+                raise InputError(path, at_line, f"the quoted value of {key} is never closed")
+            value_end += 1
+        else:
+            value_end = value_start
+            while value_end < end and text[value_end] not in " \t\n":
+                value_end += 1
+        if key in found:
+            raise InputError(path, at_line, f"property {key} is given twice")
+        found[key] = Attribute(text[value_start:value_end], value_start, value_end, at_line)
+        position = value_end
+
+
+def _record(path, text, position, line):
+    """The fields of the record at position as (kind, start, end, line), the offset of its end and its last line."""
+    fields = []
+    while position < len(text) and text[position] != "\n":
+        if text[position] in " \t":
+            position += 1
+        elif text[position] == "{":
+            end = _brace(path, text, position, line)
+            fields.append(("{", position + 1, end - 1, line))
+            line += text.count("\n", position, end)
+            position = end
+        else:
+            end = position
+            while end < len(text) and text[end] not in " \t\n{":
+                end += 1
+            fields.append(("n", position, end, line))
+            position = end
+    return fields, position, line
+
+
+def read_instances(path, text):
+    """Every C record of an xschem file, with each record checked against its tag's fields."""
+    instances, position, line = [], 0, 1
+    while position < len(text):
+        if text[position] == "\n":
+            position, line = position + 1, line + 1
+            continue
+        tag = text[position]
+        if tag in "[]":
+            raise InputError(path, line, "embedded symbols are not supported; save the schematic without them")
+        if tag not in _FIELDS or text[position + 1:position + 2] != " ":
+            raise InputError(path, line, f"not an xschem record: {text[position:].split(chr(10))[0][:60]!r}")
+        fields, position, last_line = _record(path, text, position + 2, line)
+        kinds = "".join(kind for kind, *_ in fields)
+        for kind, start, end, at_line in fields:
+            if kind == "n" and not _NUMBER.fullmatch(text, start, end):
+                raise InputError(path, at_line, f"{tag} record: {text[start:end][:40]!r} is not a number")
+        pattern, description = _FIELDS[tag]
+        if tag == "P" and len(fields) > 2:
+            points = text[fields[1][1]:fields[1][2]]
+            pattern = "nn" + "nn" * int(points) + "{" if points.isdigit() else None
+        if kinds != pattern:
+            raise InputError(path, line, f"{tag} record: the fields do not read as {tag} {description}")
+        if tag == "C":
+            _, symbol_start, symbol_end, _ = fields[0]
+            _, properties_start, properties_end, properties_line = fields[-1]
+            attributes = _attributes(path, text, properties_start, properties_end, properties_line)
+            instances.append(Instance(text[symbol_start:symbol_end], line, properties_start, properties_end, attributes))
+        line = last_line
+    return instances
+
+
+# instances against the sizes file
+
+def _owner(name, devices):
+    """The sizes entry that an instance belongs to: its own name, or for a unit such as M3A2 the entry M3A."""
+    if name in devices:
+        return name
+    digits = re.search(r"\d+$", name)
+    if not digits:
+        return None
+    for cut in range(digits.start(), len(name)):
+        if name[:cut] in devices and devices[name[:cut]].units > 1:
+            return name[:cut]
+    return None
+
+
+def _unit_names(device):
+    return [device.name] if device.units == 1 else [f"{device.name}{unit}" for unit in range(1, device.units + 1)]
+
+
+def mos_values(schematic_path, instances, sizes_path, devices):
+    """{instance name: {key: text}} for every MOS instance, after every instance and entry has been matched."""
+    values, owned, seen = {}, {name: [] for name in devices}, {}
+    for instance in instances:
+        name = instance.name
+        if name is not None and name in seen:
+            raise InputError(schematic_path, instance.line, f"instance name {name} is used twice (also line {seen[name]})")
+        if name is not None:
+            seen[name] = instance.line
+        if not _MOS_SYMBOL.fullmatch(Path(instance.symbol).stem):
+            continue
+        if name is None:
+            raise InputError(schematic_path, instance.line, f"the {instance.symbol} instance has no name")
+        owner = _owner(name, devices)
+        if owner is None:
+            raise InputError(schematic_path, instance.line, f"{name} has no entry in {sizes_path}")
+        device = devices[owner]
+        if name not in _unit_names(device):
+            raise InputError(schematic_path, instance.line,
+                             f"{name}: {owner} has units: {device.units} in {sizes_path} line {device.line}, "
+                             f"so its instances are {', '.join(_unit_names(device))}")
+        model = instance.attributes.get("model")
+        drawn = model.value.strip('"') if model else Path(instance.symbol).stem
+        if drawn != device.model:
+            raise InputError(schematic_path, model.line if model else instance.line,
+                             f"{name} is drawn as {drawn}, but {sizes_path} line {device.line} gives {device.model}")
+        owned[owner].append(name)
+        values[name] = {"w": format_um(device.w), "l": format_um(device.l), "ng": str(device.ng)}
+
+    for owner, names in owned.items():
+        device = devices[owner]
+        if not names:
+            raise InputError(sizes_path, device.line, f"{owner} has no instance in {schematic_path}")
+        if len(names) != device.units:
+            raise InputError(sizes_path, device.line,
+                             f"{owner} has units: {device.units}, but {schematic_path} holds {len(names)} of them "
+                             f"({', '.join(names)})")
+    return values
+
+
+# writing
+
+def apply_values(text, instances, values):
+    """text with the given attributes of the named instances set; a missing one is added after the last."""
+    edits = []
+    for instance in instances:
+        wanted = values.get(instance.name)
+        if not wanted:
+            continue
+        separator = "\n" if "\n" in text[instance.properties_start:instance.properties_end] else " "
+        last_end = max(attribute.end for attribute in instance.attributes.values())
+        added = ""
+        for key, value in wanted.items():
+            if key in instance.attributes:
+                edits.append((instance.attributes[key].start, instance.attributes[key].end, value))
+            else:
+                added += f"{separator}{key}={value}"
+        if added:
+            edits.append((last_end, last_end, added))
+    for start, end, value in sorted(edits, reverse=True):
+        text = text[:start] + value + text[end:]
+    return text
+
+
+def write_atomically(out, text):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{out.name}.", dir=out.parent)
+    try:
+        with os.fdopen(handle, "w", encoding="utf-8", newline="") as stream:
+            stream.write(text)
+        # mkstemp makes the file private; the output keeps the mode of the file it replaces.
+        if out.exists():
+            shutil.copymode(out, temporary)
+        else:
+            os.chmod(temporary, 0o644)
+        os.replace(temporary, out)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def rewrite(source, sizes_path, out):
+    """Writes source to out with w, l and ng of every MOS instance taken from the sizes file."""
+    text = _read_text(source, "schematic")
+    devices = sizes.read(sizes_path)
+    instances = read_instances(source, text)
+    values = mos_values(source, instances, sizes_path, devices)
+    write_atomically(out, apply_values(text, instances, values))

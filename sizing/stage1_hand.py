@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+"""Runs the first-stage testbench sizing/stage1_hand.spice at every corner of the OTA's limits file."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from analogsizer import sizes  # noqa: E402
+from analogsizer.errors import InputError  # noqa: E402
+
+DECK = ROOT / "sizing" / "stage1_hand.spice"
+SIZES = ROOT / "blocks" / "ota_bulk.sizes.yaml"
+LIMITS = ROOT / "signoff" / "ota_bulk.limits.toml"
+BUILD = ROOT / "build" / "stage1_hand"
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+MIN_FINGER_UM = 0.3
+M3_UNITS = 4
+
+# name: (model, units)
+STAGE = {
+    "M1": ("sg13_lv_pmos", 1),
+    "M2": ("sg13_lv_nmos", 1),
+    "M3": ("sg13_lv_nmos", M3_UNITS),
+}
+
+FIGURES = (
+    "v1", "v1_split", "iservo", "i1", "ireplica", "i2", "i3",
+    "gm1", "gmb1", "gds1", "gm2", "gmb2", "gds2", "gm3", "gmb3", "gds3",
+    "gdm", "gcm", "margin_pct", "a1_ac",
+)
+
+NUMBER = re.compile(r"^\s*(?:\w+\.)*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.IGNORECASE)
+FAULT = re.compile(r"^\s*(error|fatal)|\berror:|singular matrix|timestep too small|no such vector|"
+                   r"could not find|unknown subckt|convergence problem|cannot open", re.IGNORECASE)
+
+
+class RunError(Exception):
+    pass
+
+
+def stage_sizes(path):
+    """The six first-stage devices of a sizes file, checked for what the deck and the layout need."""
+    devices = sizes.read(path)
+    chosen = {}
+    for prefix, (model, units) in STAGE.items():
+        pair = []
+        for side in "AB":
+            name = prefix + side
+            if name not in devices:
+                partner = devices.get(prefix + ("B" if side == "A" else "A"))
+                raise InputError(path, partner.line if partner else 0,
+                                 f"{name} is missing" + (f" beside {partner.name}" if partner else ""))
+            device = devices[name]
+            if device.model != model:
+                raise InputError(path, device.line, f"{name}: model {device.model}, the stage needs {model}")
+            if device.units != units:
+                raise InputError(path, device.line, f"{name}: units = {device.units}, the stage needs {units}")
+            if device.ng % 2:
+                raise InputError(path, device.line, f"{name}: ng = {device.ng} is odd; every device needs an even finger count")
+            if device.finger_w < MIN_FINGER_UM - 1e-9:
+                raise InputError(path, device.line, f"{name}: a finger of {device.finger_w:g} um is under {MIN_FINGER_UM:g} um")
+            pair.append(device)
+        first, second = pair
+        if (first.w, first.l, first.ng) != (second.w, second.l, second.ng):
+            raise InputError(path, second.line, f"{second.name} differs from {first.name}; the stage must be symmetric")
+        chosen[prefix] = first
+    return chosen
+
+
+def corners(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, 0, "no such limits file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(path, getattr(error, "lineno", 0), f"not TOML: {error}") from None
+    found = []
+    for entry in table.get("corner", []):
+        if entry.get("process") not in PROCESSES or not isinstance(entry.get("temp"), (int, float)):
+            raise InputError(path, 0, f"corner {entry.get('name')!r} needs a process of {', '.join(PROCESSES)} and a temp")
+        found.append((entry["name"], entry["process"], entry["temp"], entry.get("vdd", 1.2)))
+    if not found:
+        raise InputError(path, 0, "there is no [[corner]] entry")
+    return found
+
+
+def sizes_include(stage):
+    lines = []
+    for index, prefix in enumerate(("M1", "M2", "M3"), start=1):
+        device = stage[prefix]
+        lines.append(f".param w{index}={device.w:.4f}u l{index}={device.l:.4f}u ng{index}={device.ng}")
+    return "\n".join(lines) + "\n"
+
+
+def corner_include(process, temp, mismatch=False, seed=None, vdd=1.2):
+    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+    text = f".lib cornerMOSlv.lib {section}\n.temp {temp:g}\n.param vdd={vdd:g}\n"
+    # The seed goes in as an option of the netlist, because rndseed set in .spiceinit did not repeat a sample here.
+    if seed is not None:
+        text += f".option seed={seed}\n"
+    return text
+
+
+def spiceinit(pdk_root):
+    text = (Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    # ngspice here ignores OMP_NUM_THREADS, so parallel runs stall without this line.
+    return text + "\nset num_threads=1\n"
+
+
+def parse(text, where, figures=FIGURES):
+    values = {}
+    for line in text.splitlines():
+        if FAULT.search(line):
+            raise RunError(f"{where}: ngspice reported: {line.strip()}")
+        match = NUMBER.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in figures if name not in values]
+    if missing:
+        raise RunError(f"{where}: ngspice printed no {', '.join(missing)}")
+    bad = [name for name in figures if not math.isfinite(values[name])]
+    if bad:
+        raise RunError(f"{where}: not a number: {', '.join(bad)}")
+    return {name: values[name] for name in figures}
+
+
+def derived(values):
+    """Figures formed from the PSP operating point, beside the AC-measured margin."""
+    gm2, gmb2, gm3, gmb3 = values["gm2"], values["gmb2"], values["gm3"], values["gmb3"]
+    gds = values["gds1"] + values["gds2"] + values["gds3"]
+    positive = gm2 + gmb2 + gds
+    g1 = positive - gm3 - gmb3
+    plan_positive = gm2 + gds
+    plan_g1 = plan_positive - gm3 - gmb3
+    a1 = values["gmb1"] / values["gdm"]
+    return {
+        "g1_op": g1,
+        "margin_op_pct": 100 * g1 / positive,
+        "g1_plan": plan_g1,
+        "margin_plan_pct": 100 * plan_g1 / plan_positive,
+        "alpha": (gm3 + gmb3) / gm2,
+        "a1": a1,
+        "a1_db": 20 * math.log10(abs(a1)) if a1 else -math.inf,
+    }
+
+
+def run_deck(deck, folder, includes, init_text, environment):
+    """ngspice's output of one batch run of deck in a fresh folder, with the named include files beside it."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(deck, folder / Path(deck).name)
+    (folder / ".spiceinit").write_text(init_text)
+    for name, text in includes.items():
+        (folder / name).write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RunError("ngspice is not on the PATH") from None
+    output = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(output)
+    if result.returncode != 0:
+        faults = [line.strip() for line in output.splitlines() if FAULT.search(line)]
+        reason = f" ({faults[0]})" if faults else ""
+        raise RunError(f"{folder}: ngspice exited with {result.returncode}{reason}; see ngspice.log there")
+    return output
+
+
+def run_one(deck, folder, corner_text, sizes_text, init_text, environment):
+    output = run_deck(deck, folder, {"corner.inc": corner_text, "sizes.inc": sizes_text}, init_text, environment)
+    values = parse(output, folder)
+    values.update(derived(values))
+    return values
+
+
+def environment():
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    return env
+
+
+def run_corners(sizes_path=SIZES, limits_path=LIMITS, deck=DECK, build=BUILD, jobs=4, mismatch=False, seed=None,
+                only=None):
+    """{corner name: figures} at every corner, or RunError/InputError before anything is returned."""
+    stage = stage_sizes(sizes_path)
+    table = corners(limits_path)
+    if only:
+        unknown = set(only) - {name for name, *_ in table}
+        if unknown:
+            raise InputError(limits_path, 0, f"no corner {', '.join(sorted(unknown))}")
+        table = [row for row in table if row[0] in only]
+    deck = Path(deck)
+    if not deck.is_file():
+        raise InputError(deck, 0, "no such deck")
+    env = environment()
+    init_text = spiceinit(env["PDK_ROOT"])
+    sizes_text = sizes_include(stage)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {name: pool.submit(run_one, deck, Path(build) / name, corner_include(process, temp, mismatch, seed, vdd),
+                                     sizes_text, init_text, env)
+                   for name, process, temp, vdd in table}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def worst(results, figure, pick=min):
+    """(corner, value) of the least (or greatest) figure over the corners."""
+    if not results:
+        raise ValueError("no corners to compare")
+    name = pick(results, key=lambda corner: results[corner][figure])
+    return name, results[name][figure]
+
+
+def table(results):
+    head = ("corner", "margin_pct", "margin_op", "margin_plan", "A1 dB", "A1 ac", "V1 mV", "I1 nA", "I2 nA",
+            "I3 nA", "gm2 uS", "gmb2 uS", "gm3 uS", "gmb3 uS", "gds1 nS", "gds2 nS", "gds3 nS", "gmb1 uS")
+    rows = [" ".join(f"{word:>11}" for word in head)]
+    for name, v in results.items():
+        cells = (name, f"{v['margin_pct']:.2f}", f"{v['margin_op_pct']:.2f}", f"{v['margin_plan_pct']:.2f}",
+                 f"{v['a1_db']:.2f}", f"{abs(v['a1_ac']):.3f}", f"{v['v1'] * 1e3:.1f}", f"{v['i1'] * 1e9:.1f}",
+                 f"{v['i2'] * 1e9:.1f}", f"{v['i3'] * 1e9:.1f}", f"{v['gm2'] * 1e6:.3f}", f"{v['gmb2'] * 1e6:.3f}",
+                 f"{v['gm3'] * 1e6:.3f}", f"{v['gmb3'] * 1e6:.3f}", f"{v['gds1'] * 1e9:.2f}",
+                 f"{v['gds2'] * 1e9:.2f}", f"{v['gds3'] * 1e9:.2f}", f"{v['gmb1'] * 1e6:.3f}")
+        rows.append(" ".join(f"{cell:>11}" for cell in cells))
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sizes", default=SIZES)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--deck", default=DECK)
+    parser.add_argument("--build", default=BUILD)
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--corners", help="comma-separated corner names; all of the limits file by default")
+    args = parser.parse_args(argv)
+    only = args.corners.split(",") if args.corners else None
+    try:
+        results = run_corners(args.sizes, args.limits, args.deck, args.build, args.jobs, only=only)
+    except (InputError, RunError) as error:
+        print(f"stage1_hand: {error}", file=sys.stderr)
+        return 1
+
+    print(table(results))
+    corner, value = worst(results, "margin_pct")
+    print(f"least margin_pct = {value:.2f} at {corner}")
+    corner, value = worst(results, "margin_pct", max)
+    print(f"greatest margin_pct = {value:.2f} at {corner}")
+    corner, value = worst(results, "a1_db")
+    print(f"least A1 = {value:.2f} dB at {corner}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

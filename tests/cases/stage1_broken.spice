@@ -1,0 +1,13 @@
+* first-stage testbench with a device of an unknown kit, which ngspice must refuse
+.include corner.inc
+.include sizes.inc
+
+VDD vdd 0 1.2
+XM2A v1p v1p 0 v1p nokit_nmos w={w2} l={l2} ng={ng2}
+IB vdd v1p 0.7u
+
+.control
+op
+print v(v1p)
+.endc
+.end

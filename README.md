@@ -1,0 +1,33 @@
+# analogsizer
+
+analogsizer sizes analog blocks for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos) by the gm/ID method, and carries each block through its views to sign-off. It is proved on one real block, the pseudo-differential bulk-driven OTA of the reference chapter (Pseudo-Differential Bulk-Driven OTA with Enhanced DC-gain, sections 4.2.1 to 4.2.5), mirrored for a p-substrate process so that the input pair is a bulk-driven pMOS pair. A brown-out detector follows in the next release.
+
+The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`. The sizing command, the lookup tables and the rest of the OTA are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
+
+## Set-up and the two commands
+
+The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice 45 with the kit's OSDI models, KLayout 0.30, xschem, Magic and netgen, Python 3.11 with pip, and the sign-off command `signoff`, which the project needs and does not ship. On a fresh machine these two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make signoff` | installs the package, builds every GDS and netlist from source and runs `signoff run` on the primitives and on the OTA |
+| `make test` | installs the package with its test extra, builds the views and runs the tests with pytest |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which is not a sign-off.
+
+Other targets: `make views` builds build/gds/ and build/netlist/, `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| analogsizer/ | the Python package: sizes file reader, schematic writer, layout primitives |
+| blocks/ | sizes files, the single source of every device size |
+| xschem/ | schematics and the project's xschemrc |
+| layout/ | layout generators of the blocks and of the primitive twins |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| sizing/ | the ngspice runs that chose the hand sizes |
+| doc/ | design notes and the table of the design review |
+| tests/ | pytest tests, with our own inputs in tests/cases and planted faults in tests/faults |
+
+ngspice runs need PDK=ihp-sg13g2 (the Makefile sets it) and `set num_threads=1` in their .spiceinit, because ngspice here ignores OMP_NUM_THREADS and runs side by side stall without it.

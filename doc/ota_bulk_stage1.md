@@ -1,0 +1,128 @@
+# ota_bulk_stage1: first stage of the bulk-driven OTA
+
+The first stage turns the input voltage on the n-wells of a pMOS pair into a differential voltage on V1P and V1N. M1A and M1B (sg13_lv_pmos) have their sources at VDD and their gates at VBP, and their bulks, each in its own n-well, are the inputs VINP and VINN at a 0.9 V common mode. Each drain is loaded by a diode-connected sg13_lv_nmos (M2A, M2B) with its bulk on its own drain, and by one half of a cross-coupled nMOS pair (M3A, M3B) whose drain sits on one node and whose gate and bulk sit on the other. M2 and M3 each sit in their own isolated p-well. Each side of M3 is four equal unit instances in parallel, so that a quarter of the pair is one unit.
+
+The cross-coupled pair cancels most of the diode conductance and so sets the gain. With M2's bulk on its drain, the net differential conductance of one node is
+
+    G1 = gm2 + gmb2 + gds1 + gds2 + gds3 - gm3 - gmb3
+
+and the stage gain from the bulk inputs is A1 = gmb1 / G1. G1 must stay positive at every corner and mismatch sample, because a negative G1 makes the stage a latch. We report it as a margin, the share of the positive part that is left:
+
+    margin_pct = 100 G1 / (gm2 + gmb2 + gds1 + gds2 + gds3)
+
+## Sizes
+
+The committed sizes are in blocks/ota_bulk.sizes.yaml. The pair current is 0.7 uA per side, set by a replica of M1 in the testbench.
+
+| device | model | W (um) | L (um) | fingers | finger W (um) | instances | gate area per side (um2) |
+|---|---|---|---|---|---|---|---|
+| M1A, M1B | sg13_lv_pmos | 20.0 | 2.0 | 4 | 5.00 | 1 | 40.0 |
+| M2A, M2B | sg13_lv_nmos | 2.72 | 10.0 | 8 | 0.34 | 1 | 27.2 |
+| M3A, M3B | sg13_lv_nmos | 0.62 per unit | 10.0 | 2 per unit | 0.31 | 4 | 24.8 |
+
+So W3/W2 is 0.912 at equal length. At tt and 27 C, M1 runs at gm/ID = 25 and gmb/ID = 5.8 S/A (weak inversion), and the loads at gm/ID = 16.
+
+## Testbench
+
+sizing/stage1_hand.spice holds the stage at one corner, and sizing/stage1_hand.py writes its corner and size include files, runs it at the 15 corners of signoff/ota_bulk.limits.toml (one folder each under build/stage1_hand/, four ngspice processes at a time) and prints one table. The sizes come from blocks/ota_bulk.sizes.yaml through analogsizer.sizes.read, and `--sizes` runs another file.
+
+VBP comes from a diode-connected replica of M1 (same size, bulk at 0.9 V) fed by an ideal 0.7 uA sink, so the pair current follows the corner. A 1e12 H inductor from V1P to V1N shorts the two nodes at DC only. It holds the balanced operating point when G1 is negative or when a mismatch sample pulls the stage off balance, and at 1 Hz its admittance is purely imaginary, so it does not touch the real parts that we read. AC currents of 1 A into V1P and V1N at 1 Hz, first in antiphase and then in phase, give Gdm and Gcm, and margin_pct = 200 Gdm / (Gdm + Gcm). A third AC run drives VINP and VINN in antiphase and reads A1 directly. The PSP operating point of each device (for example `@n.xm3a1.nsg13_lv_nmos[gm]`, summed over the four M3 units) gives the same margin by the formula above.
+
+The testbench contains no isolbox junctions, no wiring and no layout parasitics, and the current sink is ideal.
+
+## How the sizes were chosen
+
+We kept M1 at 20 um by 2 um and gave each load about 25 um2 of gate for the offset budget. Every attempt is kept in sizing/attempts/ and can be rerun with `python3 sizing/stage1_hand.py --sizes sizing/attempts/attemptN.sizes.yaml`.
+
+| attempt | M2 W / fingers | M3 unit W / fingers | L2 = L3 | W3/W2 | margin tt 27 C | least margin | greatest margin | A1 at ff 125 C | V1 at ff 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 12.0 / 4 | 2.80 / 2 | 2 um | 0.933 | 26.19 % | 21.31 % (ff_27) | 56.03 % (ff_125) | -8.23 dB | 44 mV |
+| 2 | 12.0 / 8 | 2.70 / 2 | 2 um | 0.900 | 15.75 % | 13.85 % (ff_m40) | 53.48 % (ff_125) | -7.51 dB | 46 mV |
+| 3 | 12.0 / 8 | 2.86 / 2 | 2 um | 0.953 | 10.26 % | 8.84 % (ff_m40) | 52.02 % (ff_125) | -7.26 dB | 45 mV |
+| 4 | 12.0 / 8 | 2.84 / 2 | 2 um | 0.947 | 10.96 % | 9.48 % (ff_m40) | 52.20 % (ff_125) | -7.29 dB | 45 mV |
+| 5 | 4.96 / 8 | 1.16 / 2 | 5 um | 0.935 | 9.43 % | 7.58 % (ff_m40) | 31.01 % (ff_125) | 2.44 dB | 91 mV |
+| 6, committed | 2.72 / 8 | 0.62 / 2 | 10 um | 0.912 | 10.19 % | 8.05 % (ff_m40) | 24.95 % (ff_125) | 8.11 dB | 139 mV |
+| 7 | 2.72 / 8 | 0.64 / 2 | 10 um | 0.941 | 7.81 % | 6.32 % (ff_m40) | 23.40 % (ff_125) | 8.70 dB | 138 mV |
+| 8 | 2.72 / 8 | 0.66 / 2 | 10 um | 0.971 | 5.43 % | 4.60 % (ff_m40) | 21.86 % (ff_125) | 9.33 dB | 137 mV |
+
+Attempt 1 shows that the current split between M2 and M3 follows the finger width and not only W. With 3 um fingers in M2 and 1.4 um fingers in M3, I3/I2 was 0.76 at tt and 27 C for a W3/W2 of 0.93. From attempt 2 on, the fingers of M2 and M3 are kept within 10 % of each other, and I3/I2 then stays within 6 % of W3/W2 over the corners (0.898 to 0.966 for the committed 0.912).
+
+Attempt 2 repeats the plan's case (W3/W2 = 0.9 at L = 2 um) and gives 13.9 % to 16.9 % from -40 C to 27 C, close to the plan's 15 % to 17 %. Attempts 3 and 4 bring tt and 27 C to about 10 %. At L = 2 um, however, 25 um2 of gate makes the loads six squares wide, and the diode with its bulk on its drain then sits at V1 = 45 mV at ff and 125 C. That is only 1.3 thermal voltages of VDS, so gds2 reaches 0.6 gm2, the margin rises to 52 % and the stage loses gain (A1 below 0 dB). Note also that M8 of the output stage takes V1 as its gate voltage. Longer loads of the same area (attempts 5 and 6) raise V1 at the hot corners and narrow the spread. Attempt 6 has L = 10 um, which is the top of the model's range, and it is committed because it meets the 10 % target at tt and 27 C while it gives the best hot-corner gain and the smallest mismatch spread (below). This departs from the plan's L2 = L3 = 2 um. Attempt 4 is the best choice at L = 2 um, if that length is kept. Attempts 7 and 8 trade margin for gain at L = 10 um and are discussed under the gain row below.
+
+## Results at the 15 corners
+
+Command `python3 sizing/stage1_hand.py`, sizes blocks/ota_bulk.sizes.yaml, ngspice 45, commit to be filled in by the lead. margin_op is the margin from the PSP operating point with gmb2, and the plan's formula is the one without gmb2 (see below).
+
+| corner | margin_pct (AC) | margin_op | plan's formula | A1 (dB) | V1 (mV) | I1 (nA) | I2 (nA) | I3 (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 10.19 | 10.19 | -3.82 | 15.04 | 230.8 | 716.5 | 370.7 | 345.8 |
+| tt_m40 | 10.22 | 10.22 | -3.02 | 14.37 | 263.7 | 719.5 | 372.7 | 346.8 |
+| tt_125 | 14.09 | 14.07 | 0.13 | 13.68 | 177.8 | 718.1 | 372.2 | 347.4 |
+| ss_27 | 11.85 | 11.85 | -2.32 | 13.60 | 274.0 | 714.1 | 374.8 | 339.3 |
+| ss_m40 | 12.26 | 12.26 | -1.10 | 12.70 | 307.0 | 716.4 | 377.5 | 338.9 |
+| ss_125 | 12.15 | 12.10 | -3.20 | 14.95 | 220.2 | 714.1 | 373.9 | 341.3 |
+| ff_27 | 8.49 | 8.48 | -5.33 | 16.78 | 188.2 | 719.4 | 366.7 | 352.7 |
+| ff_m40 | 8.05 | 8.05 | -5.08 | 16.56 | 220.8 | 723.0 | 367.8 | 355.2 |
+| ff_125 | 24.95 | 24.94 | 14.90 | 8.11 | 138.5 | 730.9 | 375.1 | 357.6 |
+| sf_27 | 11.03 | 11.02 | -3.07 | 14.44 | 252.5 | 717.3 | 373.8 | 343.5 |
+| sf_m40 | 11.25 | 11.25 | -2.05 | 13.59 | 285.5 | 720.4 | 376.4 | 344.0 |
+| sf_125 | 12.29 | 12.26 | -2.65 | 15.19 | 199.5 | 721.9 | 376.2 | 347.2 |
+| fs_27 | 9.33 | 9.32 | -4.59 | 15.74 | 209.4 | 715.8 | 367.6 | 348.2 |
+| fs_m40 | 9.15 | 9.15 | -4.04 | 15.30 | 242.2 | 718.8 | 369.0 | 349.8 |
+| fs_125 | 18.51 | 18.50 | 6.31 | 10.80 | 157.0 | 716.1 | 369.1 | 348.4 |
+
+The least margin is 8.05 % at ff_m40 and the greatest 24.95 % at ff_125, where A1 is least (8.11 dB). The script also prints gm2, gmb2, gm3, gmb3, gds1 to gds3 and gmb1 at every corner. I1 is 2 % to 4.5 % above the replica's 0.7 uA, because M1's drain sits at V1 and the replica's at VBP. The directly measured A1 agrees with gmb1 / Gdm to within 0.01 dB.
+
+## Mismatch
+
+Command `python3 sizing/stage1_mismatch.py --corners all`. It runs 40 samples with the kit's mismatch sections (mos_tt_mismatch and so on, `.option seed=1` to `40`) at every corner, with the bench replica held out of the samples (mm_ok=0). The seed must be given as a netlist option, because `set rndseed` in .spiceinit did not repeat a sample here. Beside it, the script gives a Pelgrom estimate from the load thresholds alone, with 3.9 mV um for sg13_lv_nmos:
+
+    sigma(margin_pct) = (100 - margin_pct) (gm2/I2) sqrt(s2^2 + s3^2) / sqrt(2)
+
+where s2 and s3 are the threshold sigmas of M2 and of one whole side of M3, and 1 - margin_pct/100 stands for (gm3 + gmb3) over the positive conductance. The margin averages the two sides, which gives the sqrt(2).
+
+| corner | nominal | mean of 40 | sigma of 40 | least of 40 | mean - 3 sigma | Pelgrom sigma |
+|---|---|---|---|---|---|---|
+| tt_27 | 10.19 | 10.16 | 0.86 | 8.61 | 7.57 | 1.13 |
+| tt_m40 | 10.22 | 10.17 | 1.05 | 8.29 | 7.03 | 1.38 |
+| tt_125 | 14.09 | 14.09 | 0.59 | 13.06 | 12.31 | 0.80 |
+| ss_27 | 11.85 | 11.83 | 0.85 | 10.31 | 9.29 | 1.09 |
+| ss_m40 | 12.26 | 12.22 | 1.02 | 10.38 | 9.16 | 1.33 |
+| ss_125 | 12.15 | 12.15 | 0.63 | 11.03 | 10.24 | 0.82 |
+| ff_27 | 8.49 | 8.45 | 0.88 | 6.88 | 5.80 | 1.17 |
+| ff_m40 | 8.05 | 7.99 | 1.08 | 6.06 | 4.75 | 1.44 |
+| ff_125 | 24.95 | 24.95 | 0.45 | 24.20 | 23.60 | 0.68 |
+| sf_27 | 11.03 | 11.00 | 0.85 | 9.47 | 8.44 | 1.11 |
+| sf_m40 | 11.25 | 11.20 | 1.03 | 9.34 | 8.11 | 1.35 |
+| sf_125 | 12.29 | 12.28 | 0.62 | 11.19 | 10.42 | 0.82 |
+| fs_27 | 9.33 | 9.29 | 0.87 | 7.73 | 6.67 | 1.15 |
+| fs_m40 | 9.15 | 9.09 | 1.06 | 7.18 | 5.90 | 1.41 |
+| fs_125 | 18.51 | 18.51 | 0.53 | 17.63 | 16.92 | 0.76 |
+
+Every sample at every corner is above the 2 % floor, and mean - 3 sigma is at least 4.75 % (ff_m40). The Pelgrom estimate is 30 % to 50 % above the sampled sigma at these sizes. With the L = 2 um loads of attempt 4 (same command with `--sizes sizing/attempts/attempt4.sizes.yaml`), the loads run at gm/ID = 29 to 37 at 27 C and -40 C, sigma there is 2.1 % to 2.8 % and mean - 3 sigma falls to 0.75 % at ff_m40, so attempt 4 would need about 12 % at tt and 27 C to hold 2 % at 3 sigma.
+
+## G1 with and without gmb2
+
+The plan's formula G1 = gm2 + gds1 + gds2 + gds3 - gm3 - gmb3, over gm2 + gds1 + gds2 + gds3, leaves out gmb2, although M2's bulk is on its drain and so moves with V1. With the committed sizes it gives -3.82 % at tt_27, -1.10 % at ss_m40 and 14.90 % at ff_125, where the AC run gives 10.19 %, 12.26 % and 24.95 %. The formula with gmb2 agrees with the AC run to within 0.06 percentage points at all 15 corners, and the plan's formula misses by 10 to 16 points and calls a healthy stage a latch at 12 of them. At the plan's own point (attempt 2, W3/W2 = 0.90 at L = 2 um, tt 27 C) the AC run gives 15.75 %, the formula with gmb2 15.75 % and the plan's formula 2.99 %. gmb/gm of the loads is 0.16 there. tests/test_stage1_hand.py holds the formula with gmb2 to the AC figure within 2 % at tt_27, ss_m40 and ff_125, and checks that the plan's formula misses by more than 10 points at tt_27.
+
+## Gain and margin together
+
+The gain row asks for 55 dB at every corner, and A1 is least at ff_125, where the margin is greatest. `python3 sizing/output_gain.py` runs the first stage at all corners and then one deck (sizing/output_gain.spice) at ff_125 with an sg13_lv_nmos and an sg13_lv_pmos of W = 10 um, biased at 2.5 uA and |VDS| = 0.6 V, at L = 1, 2, 5 and 10 um. A2 is taken both in the plan's short form (1 + k)/2 gm8/gds8 and as (gm8 + k gm7) / (gds7 + gds8) with both devices, at k = 3.
+
+| L (um) | nMOS gm/ID | nMOS gm/gds (dB) | pMOS gm/ID | pMOS gm/gds (dB) | A2 short form (dB) | A2 with both devices (dB) |
+|---|---|---|---|---|---|---|
+| 1 | 19.2 | 30.13 | 15.2 | 48.95 | 36.15 | 39.95 |
+| 2 | 16.7 | 31.59 | 12.4 | 50.34 | 37.61 | 41.04 |
+| 5 | 13.0 | 33.80 | 8.8 | 52.31 | 39.83 | 42.76 |
+| 10 | 10.4 | 35.55 | 6.5 | 53.48 | 41.57 | 44.11 |
+
+The nMOS figures are within 0.5 dB of the plan's 29.8, 31.8, 34.2 and 36.0 dB. With the committed first stage, the A2 needed for 55 dB is 55 dB - A1, which is 38.2 dB to 42.3 dB at 13 corners, 44.2 dB at fs_125 and 46.9 dB at ff_125. The best output stage of this kind (L7 = L8 = 10 um) gives 44.1 dB at ff_125, which is 2.8 dB short, and L8 = 2 um gives 41.0 dB, which is 5.9 dB short. With the L = 2 um loads of attempt 4, A1 at ff_125 is -7.3 dB, A2 would need 62.3 dB and the shortfall is 18.2 dB. The plan's A1 of about 12 at a 10 % margin does not hold at these currents either. At 10 % we get A1 = 2.9 (attempt 4) and 5.7 (attempt 6), because gmb1 is only 0.3 to 0.6 of the loads' positive conductance.
+
+On the margin side, the committed stage holds mean - 3 sigma above 2 % at every corner with 2.75 points to spare, so the margin row could take a little more W3/W2, but that buys little gain. The hot corner's margin is set by gds2 and not by W3/W2. Attempt 7 lowers the least margin to 6.32 % (mean - 3 sigma 2.96 % at ff_m40 over 40 samples) and lifts A1 at ff_125 by only 0.6 dB, and attempt 8 lowers it to 4.60 % (mean - 3 sigma 1.17 %, below the floor) for 1.2 dB. Both also miss the 10 % target at tt and 27 C, so the committed sizes stay at attempt 6.
+
+So a first stage and an output stage of the plan's kind cannot meet both rows at ff_125 with the plan's figures. Either of these changes would close the gap:
+
+- A cascode on M8. gds8 is 12 times gds7 at L = 10 um (0.43 uS against 0.035 uS), so the nMOS sets A2. A cascode that cuts gds8 to the size of gds7 gives about 60 dB by the same formula. Its headroom at 1.2 V and the swing rows were not simulated.
+- A cross-forward gain k of 4.7 instead of 3, with L7 = L8 = 10 um. This makes A2 equal to the 46.9 dB needed, with no margin.
+
+Both assume the L = 10 um loads committed here. At L = 2 um the shortfall is 18 dB, which no output stage of this kind can close. A longer L8 alone cannot close it either, because 10 um is the longest length in the model's range and already gives the 44.1 dB above.
