@@ -4,10 +4,7 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -17,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from analogsizer import sizes  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
+from analogsizer.ngspice import RunError, environment, figures, run_deck, spiceinit  # noqa: E402,F401
 
 DECK = ROOT / "sizing" / "stage1_hand.spice"
 SIZES = ROOT / "blocks" / "ota_bulk.sizes.yaml"
@@ -39,15 +37,6 @@ FIGURES = (
     "gm1", "gmb1", "gds1", "gm2", "gmb2", "gds2", "gm3", "gmb3", "gds3",
     "gdm", "gcm", "margin_pct", "a1_ac",
 )
-
-NUMBER = re.compile(r"^\s*(?:\w+\.)*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.IGNORECASE)
-FAULT = re.compile(r"^\s*(error|fatal)|\berror:|singular matrix|timestep too small|no such vector|"
-                   r"could not find|unknown subckt|convergence problem|cannot open", re.IGNORECASE)
-
-
-class RunError(Exception):
-    pass
-
 
 def stage_sizes(path):
     """The six first-stage devices of a sizes file, checked for what the deck and the layout need."""
@@ -113,28 +102,8 @@ def corner_include(process, temp, mismatch=False, seed=None, vdd=1.2):
     return text
 
 
-def spiceinit(pdk_root):
-    text = (Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    # ngspice here ignores OMP_NUM_THREADS, so parallel runs stall without this line.
-    return text + "\nset num_threads=1\n"
-
-
-def parse(text, where, figures=FIGURES):
-    values = {}
-    for line in text.splitlines():
-        if FAULT.search(line):
-            raise RunError(f"{where}: ngspice reported: {line.strip()}")
-        match = NUMBER.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in figures if name not in values]
-    if missing:
-        raise RunError(f"{where}: ngspice printed no {', '.join(missing)}")
-    bad = [name for name in figures if not math.isfinite(values[name])]
-    if bad:
-        raise RunError(f"{where}: not a number: {', '.join(bad)}")
-    return {name: values[name] for name in figures}
-
+def parse(text, where, names=FIGURES):
+    return figures(text, where, names)
 
 def derived(values):
     """Figures formed from the PSP operating point, beside the AC-measured margin."""
@@ -156,42 +125,11 @@ def derived(values):
     }
 
 
-def run_deck(deck, folder, includes, init_text, environment):
-    """ngspice's output of one batch run of deck in a fresh folder, with the named include files beside it."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(deck, folder / Path(deck).name)
-    (folder / ".spiceinit").write_text(init_text)
-    for name, text in includes.items():
-        (folder / name).write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RunError("ngspice is not on the PATH") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if result.returncode != 0:
-        faults = [line.strip() for line in output.splitlines() if FAULT.search(line)]
-        reason = f" ({faults[0]})" if faults else ""
-        raise RunError(f"{folder}: ngspice exited with {result.returncode}{reason}; see ngspice.log there")
-    return output
-
-
 def run_one(deck, folder, corner_text, sizes_text, init_text, environment):
     output = run_deck(deck, folder, {"corner.inc": corner_text, "sizes.inc": sizes_text}, init_text, environment)
     values = parse(output, folder)
     values.update(derived(values))
     return values
-
-
-def environment():
-    env = dict(os.environ)
-    env["PDK"] = "ihp-sg13g2"
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    return env
 
 
 def run_corners(sizes_path=SIZES, limits_path=LIMITS, deck=DECK, build=BUILD, jobs=4, mismatch=False, seed=None,

@@ -1,0 +1,75 @@
+"""Batch ngspice runs on the kit's models, one folder and one thread a run."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+NUMBER = re.compile(r"^\s*(?:\w+\.)*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.IGNORECASE)
+FAULT = re.compile(r"^\s*(error|fatal)|\berror:|singular matrix|timestep too small|no such vector|"
+                   r"could not find|unknown subckt|convergence problem|cannot open", re.IGNORECASE)
+
+
+class RunError(Exception):
+    pass
+
+
+def environment():
+    found = dict(os.environ)
+    found["PDK"] = "ihp-sg13g2"
+    found.setdefault("PDK_ROOT", "/opt/pdk")
+    return found
+
+
+def spiceinit(pdk_root=None):
+    """The kit's .spiceinit with one thread a run."""
+    pdk_root = pdk_root or environment()["PDK_ROOT"]
+    text = (Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    # ngspice here ignores OMP_NUM_THREADS, so parallel runs stall without this line.
+    return text + "\nset num_threads=1\n"
+
+
+def run_deck(deck, folder, includes=None, init_text=None, env=None):
+    """ngspice's output of one batch run of deck in a fresh folder, with the named include files beside it."""
+    folder, deck = Path(folder), Path(deck)
+    if not deck.is_file():
+        raise RunError(f"{deck}: no such deck")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(deck, folder / deck.name)
+    (folder / ".spiceinit").write_text(init_text if init_text is not None else spiceinit())
+    for name, text in (includes or {}).items():
+        (folder / name).write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env or environment(),
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RunError("ngspice is not on the PATH") from None
+    output = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(output)
+    if result.returncode != 0:
+        faults = [line.strip() for line in output.splitlines() if FAULT.search(line)]
+        reason = f" ({faults[0]})" if faults else ""
+        raise RunError(f"{folder}: ngspice exited with {result.returncode}{reason}; see ngspice.log there")
+    return output
+
+
+def figures(text, where, names):
+    """{name: value} of the lines 'name = number' that a run printed. Any fault, gap or NaN is a RunError."""
+    values = {}
+    for line in text.splitlines():
+        if FAULT.search(line):
+            raise RunError(f"{where}: ngspice reported: {line.strip()}")
+        match = NUMBER.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"{where}: ngspice printed no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise RunError(f"{where}: not a number: {', '.join(bad)}")
+    return {name: values[name] for name in names}
