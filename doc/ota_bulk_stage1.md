@@ -51,7 +51,7 @@ Attempt 2 repeats the plan's case (W3/W2 = 0.9 at L = 2 um) and gives 13.9 % to 
 
 ## Results at the 15 corners
 
-Command `python3 sizing/stage1_hand.py`, sizes blocks/ota_bulk.sizes.yaml, ngspice 45, commit to be filled in by the lead. margin_op is the margin from the PSP operating point with gmb2, and the plan's formula is the one without gmb2 (see below).
+Command `python3 sizing/stage1_hand.py`, sizes blocks/ota_bulk.sizes.yaml, ngspice 45, at corners tt, ss, ff, sf and fs at -40, 27 and 125 C, commit 9ae881a (the commit that holds these sizes and the deck). margin_op is the margin from the PSP operating point with gmb2, and the plan's formula is the one without gmb2 (see below).
 
 | corner | margin_pct (AC) | margin_op | plan's formula | A1 (dB) | V1 (mV) | I1 (nA) | I2 (nA) | I3 (nA) |
 |---|---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The least margin is 8.05 % at ff_m40 and the greatest 24.95 % at ff_125, where A
 
 ## Mismatch
 
-Command `python3 sizing/stage1_mismatch.py --corners all`. It runs 40 samples with the kit's mismatch sections (mos_tt_mismatch and so on, `.option seed=1` to `40`) at every corner, with the bench replica held out of the samples (mm_ok=0). The seed must be given as a netlist option, because `set rndseed` in .spiceinit did not repeat a sample here. Beside it, the script gives a Pelgrom estimate from the load thresholds alone, with 3.9 mV um for sg13_lv_nmos:
+Command `python3 sizing/stage1_mismatch.py --corners all` at commit 9ae881a. It runs 40 samples with the kit's mismatch sections (mos_tt_mismatch and so on, `.option seed=1` to `40`) at every corner, with the bench replica held out of the samples (mm_ok=0). The seed must be given as a netlist option, because `set rndseed` in .spiceinit did not repeat a sample here. Beside it, the script gives a Pelgrom estimate from the load thresholds alone, with 3.9 mV um for sg13_lv_nmos:
 
     sigma(margin_pct) = (100 - margin_pct) (gm2/I2) sqrt(s2^2 + s3^2) / sqrt(2)
 
@@ -107,7 +107,7 @@ The plan's formula G1 = gm2 + gds1 + gds2 + gds3 - gm3 - gmb3, over gm2 + gds1 +
 
 ## Gain and margin together
 
-The gain row asks for 55 dB at every corner, and A1 is least at ff_125, where the margin is greatest. `python3 sizing/output_gain.py` runs the first stage at all corners and then one deck (sizing/output_gain.spice) at ff_125 with an sg13_lv_nmos and an sg13_lv_pmos of W = 10 um, biased at 2.5 uA and |VDS| = 0.6 V, at L = 1, 2, 5 and 10 um. A2 is taken both in the plan's short form (1 + k)/2 gm8/gds8 and as (gm8 + k gm7) / (gds7 + gds8) with both devices, at k = 3.
+The gain row asks for 55 dB at every corner, and A1 is least at ff_125, where the margin is greatest. `python3 sizing/output_gain.py` (commit 9ae881a) runs the first stage at all corners and then one deck (sizing/output_gain.spice) at ff_125 with an sg13_lv_nmos and an sg13_lv_pmos of W = 10 um, biased at 2.5 uA and |VDS| = 0.6 V, at L = 1, 2, 5 and 10 um. A2 is taken both in the plan's short form (1 + k)/2 gm8/gds8 and as (gm8 + k gm7) / (gds7 + gds8) with both devices, at k = 3.
 
 | L (um) | nMOS gm/ID | nMOS gm/gds (dB) | pMOS gm/ID | pMOS gm/gds (dB) | A2 short form (dB) | A2 with both devices (dB) |
 |---|---|---|---|---|---|---|
