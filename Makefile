@@ -42,7 +42,7 @@ build/xschem/$(STAGE).sch: build/setup.stamp xschem/$(STAGE).sch $(SIZES) analog
 	mkdir -p build/xschem
 	$(PYTHON) -m analogsizer schematic xschem/$(STAGE).sch --sizes $(SIZES) --out $@
 
-netlists: build/netlist/$(STAGE).spice
+netlists: build/netlist/$(STAGE).spice build/netlist/$(STAGE).lvs.spice
 
 build/netlist/$(STAGE).spice: build/xschem/$(STAGE).sch xschem/xschemrc
 	mkdir -p build/netlist $(HOME)/.xschem
@@ -50,10 +50,17 @@ build/netlist/$(STAGE).spice: build/xschem/$(STAGE).sch xschem/xschemrc
 	  -n -s -q -x -o $(CURDIR)/build/netlist -N $(STAGE).spice $(STAGE).sch
 	grep -qi '^\.subckt $(STAGE) ' $@ || (echo "xschem wrote no subcircuit $(STAGE) into $@"; exit 1)
 
+# The kit's deck reads only M lines as transistors, so it gets xschem's LVS netlist.
+build/netlist/$(STAGE).lvs.spice: build/xschem/$(STAGE).sch xschem/xschemrc
+	mkdir -p build/netlist $(HOME)/.xschem
+	cd build/xschem && xschem --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1' \
+	  -n -s -q -x -o $(CURDIR)/build/netlist -N $(STAGE).lvs.spice $(STAGE).sch
+	grep -qi '^\.subckt $(STAGE) ' $@ || (echo "xschem wrote no subcircuit $(STAGE) into $@"; exit 1)
+
 # The kit's own LVS, kept out of the GDS build so that a planted layout fault still reaches extraction.
-lvs-klayout: build/gds/$(STAGE).gds build/netlist/$(STAGE).spice
+lvs-klayout: build/gds/$(STAGE).gds build/netlist/$(STAGE).lvs.spice
 	rm -rf build/lvs/$(STAGE) && mkdir -p build/lvs/$(STAGE)
-	$(LVS_PYTHON) $(LVS_DECK) --layout=build/gds/$(STAGE).gds --netlist=build/netlist/$(STAGE).spice \
+	$(LVS_PYTHON) $(LVS_DECK) --layout=build/gds/$(STAGE).gds --netlist=build/netlist/$(STAGE).lvs.spice \
 	  --topcell=$(STAGE) --run_dir=build/lvs/$(STAGE) --run_mode=deep > build/lvs/$(STAGE)/run.log 2>&1 \
 	  || (tail -20 build/lvs/$(STAGE)/run.log; exit 1)
 	grep -q "Congratulations! Netlists match" build/lvs/$(STAGE)/run.log \

@@ -30,16 +30,32 @@ def contacts(cell, box, enclosure_x=RULES["Cnt.c"], enclosure_y=None):
     return len(found)
 
 
-def via_stack(cell, box):
-    """Metal1 to Metal2 over box (um), both metals drawn to box. Returns how many Via1."""
+METALS = ("Metal1", "Metal2", "Metal3")
+# Cut between each metal and the next: (layer, size, space, end cap of both metals)
+VIAS = {
+    "Metal1": ("Via1", RULES["V1.a"], RULES["V1.b"], max(RULES["V1.c1"], RULES["Mn.c1"])),
+    "Metal2": ("Via2", RULES["V2.a"], RULES["V2.b"], max(RULES["V2.c1"], RULES["M3.c1"])),
+}
+
+
+def via_stack(cell, box, bottom="Metal1", top="Metal2"):
+    """Vias from bottom to top metal over box (um), every metal drawn to box. Returns how many cuts the
+    lowest via has. The cuts of one level sit right over those of the level below, as the kit's via_stack has them."""
     box = db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top))
-    enclosure = max(RULES["V1.c1"], RULES["Mn.c1"])
-    found = cuts(box, RULES["V1.a"], RULES["V1.b"], enclosure)
-    if not found:
-        raise ValueError(f"no Via1 fits in {box}: a via stack needs {RULES['V1.a'] + 2 * enclosure} nm each way")
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    if len(levels) < 2:
+        raise ValueError(f"a via stack goes up from {bottom} to a higher metal, not to {top}")
+    placed = []
+    for metal in levels[:-1]:
+        name, size, space, enclosure = VIAS[metal]
+        found = cuts(box, size, space, enclosure)
+        if not found:
+            raise ValueError(f"no {name} fits in {box}: a via stack needs {size + 2 * enclosure} nm each way")
+        placed.append((name, found))
     layout = cell.layout()
-    for name in ("Metal1", "Metal2"):
-        cell.shapes(layer(layout, name)).insert(box)
-    for cut in found:
-        cell.shapes(layer(layout, "Via1")).insert(cut)
-    return len(found)
+    for metal in levels:
+        cell.shapes(layer(layout, metal)).insert(box)
+    for name, found in placed:
+        for cut in found:
+            cell.shapes(layer(layout, name)).insert(cut)
+    return len(placed[0][1])

@@ -20,6 +20,10 @@ LAYERS = {
     "Metal2.label": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.label": (30, 25),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "TEXT": (63, 0),
@@ -28,11 +32,13 @@ LAYERS = {
 # Rule name: value in nm, as in the kit's layout rules (SG13G2_os_layout_rules, chapter 5)
 RULES = {
     "NW.a": 620,  # NWell width
+    "NW.b1": 1800,  # PWell width between NWell regions of different nets
     "NW.c": 310,  # NWell enclosure of P+Activ
     "NW.d": 310,  # NWell space to external N+Activ
     "NW.e": 240,  # NWell enclosure of an NWell tie in N+Activ
     "NW.f": 240,  # NWell space to a substrate tie in P+Activ
     "NBL.a": 1000,  # nBuLay width
+    "NBL.c": 3200,  # PWell width between nBuLay regions of different nets
     "NBL.f": 500,  # nBuLay space to unrelated P+Activ
     "Act.a": 150,  # Activ width
     "Act.b": 210,  # Activ space
@@ -63,6 +69,10 @@ RULES = {
     "Mn.a": 200,  # Metal2 width
     "Mn.b": 210,  # Metal2 space
     "Mn.c1": 50,  # Metal2 end cap over Via1
+    "V2.a": 190,  # Via2 size
+    "V2.b": 220,  # Via2 space
+    "V2.c1": 50,  # Metal2 end cap over Via2
+    "M3.c1": 50,  # Metal3 end cap over Via2
     "nmosi.b": 1240,  # nBuLay enclosure of Activ in an isolated p-well
     "nmosi.c": 390,  # NWell space to Activ in an isolated p-well
     "LU.a": 20_000,  # P+Activ in NWell to an NWell tie
