@@ -12,17 +12,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
-import yaml  # noqa: E402
 
-from analogsizer import sizes  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
 from analogsizer.layout import guard_ring, mos, via_stack  # noqa: E402
 from analogsizer.layout.tech import DBU_UM, GRID, ISOLATION, RULES, layer, um_box  # noqa: E402
+from analogsizer.stage1 import stage_sizes  # noqa: E402
 
 CELL = "ota_bulk_stage1"
 
 # prefix: (model, units a side)
-STAGE = {"M1": ("sg13_lv_pmos", 1), "M2": ("sg13_lv_nmos", 1), "M3": ("sg13_lv_nmos", 4)}
 
 # nMOS group, bottom row first: M3 unit, M2 half, M3 unit
 LOAD_ROWS = [("M3A", "M2A", "M3B"), ("M3B", "M2B", "M3A"), ("M3B", "M2B", "M3A"), ("M3A", "M2A", "M3B")]
@@ -50,42 +48,6 @@ PORTS = ("VDD", "VSS", "VBP", "VINP", "VINN", "V1P", "V1N")
 
 
 # sizes
-
-def devices_line(path):
-    """Line of the 'devices' key, for a device that is missing altogether."""
-    root = yaml.compose(Path(path).read_text())
-    for key, _ in root.value:
-        if key.value == "devices":
-            return key.start_mark.line + 1
-    return 0
-
-
-def stage_sizes(path):
-    """{prefix: Device} of the six first-stage devices, checked for what the floorplan needs."""
-    found = sizes.read(path)
-    chosen = {}
-    for prefix, (model, units) in STAGE.items():
-        pair = []
-        for side in "AB":
-            name = prefix + side
-            device = found.get(name)
-            if device is None:
-                partner = found.get(prefix + ("B" if side == "A" else "A"))
-                raise InputError(path, partner.line if partner else devices_line(path),
-                                 f"{name} is missing" + (f" beside {partner.name}" if partner else ""))
-            if device.model != model:
-                raise InputError(path, device.line, f"{name}: model {device.model}, the stage needs {model}")
-            if device.units != units:
-                raise InputError(path, device.line, f"{name}: units = {device.units}, the layout places {units} a side")
-            if prefix in ("M1", "M2") and device.ng % 2:
-                raise InputError(path, device.line, f"{name}: ng = {device.ng} is odd; the layout draws it in two halves")
-            pair.append(device)
-        first, second = pair
-        if (first.w, first.l, first.ng) != (second.w, second.l, second.ng):
-            raise InputError(path, second.line, f"{second.name} differs from {first.name}; the pair must match")
-        chosen[prefix] = first
-    return chosen
-
 
 # placement
 

@@ -12,8 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analogsizer import sizes  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
+from analogsizer.stage1 import stage_sizes  # noqa: E402,F401
 from analogsizer.ngspice import RunError, environment, figures, run_deck, spiceinit  # noqa: E402,F401
 
 DECK = ROOT / "sizing" / "stage1_hand.spice"
@@ -22,49 +22,12 @@ LIMITS = ROOT / "signoff" / "ota_bulk.limits.toml"
 BUILD = ROOT / "build" / "stage1_hand"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-MIN_FINGER_UM = 0.3
-M3_UNITS = 4
-
-# name: (model, units)
-STAGE = {
-    "M1": ("sg13_lv_pmos", 1),
-    "M2": ("sg13_lv_nmos", 1),
-    "M3": ("sg13_lv_nmos", M3_UNITS),
-}
 
 FIGURES = (
     "v1", "v1_split", "iservo", "i1", "ireplica", "i2", "i3",
     "gm1", "gmb1", "gds1", "gm2", "gmb2", "gds2", "gm3", "gmb3", "gds3",
     "gdm", "gcm", "margin_pct", "a1_ac",
 )
-
-def stage_sizes(path):
-    """The six first-stage devices of a sizes file, checked for what the deck and the layout need."""
-    devices = sizes.read(path)
-    chosen = {}
-    for prefix, (model, units) in STAGE.items():
-        pair = []
-        for side in "AB":
-            name = prefix + side
-            if name not in devices:
-                partner = devices.get(prefix + ("B" if side == "A" else "A"))
-                raise InputError(path, partner.line if partner else 0,
-                                 f"{name} is missing" + (f" beside {partner.name}" if partner else ""))
-            device = devices[name]
-            if device.model != model:
-                raise InputError(path, device.line, f"{name}: model {device.model}, the stage needs {model}")
-            if device.units != units:
-                raise InputError(path, device.line, f"{name}: units = {device.units}, the stage needs {units}")
-            if device.ng % 2:
-                raise InputError(path, device.line, f"{name}: ng = {device.ng} is odd; every device needs an even finger count")
-            if device.finger_w < MIN_FINGER_UM - 1e-9:
-                raise InputError(path, device.line, f"{name}: a finger of {device.finger_w:g} um is under {MIN_FINGER_UM:g} um")
-            pair.append(device)
-        first, second = pair
-        if (first.w, first.l, first.ng) != (second.w, second.l, second.ng):
-            raise InputError(path, second.line, f"{second.name} differs from {first.name}; the stage must be symmetric")
-        chosen[prefix] = first
-    return chosen
 
 
 def corners(path):

@@ -28,7 +28,7 @@ def pelgrom_sigma_pct(values, stage):
     """
     m2, m3 = stage["M2"], stage["M3"]
     s2 = AVT_NMOS / math.sqrt(m2.w * m2.l)
-    s3 = AVT_NMOS / math.sqrt(hand.M3_UNITS * m3.w * m3.l)
+    s3 = AVT_NMOS / math.sqrt(m3.units * m3.w * m3.l)
     ratio = 1 - values["margin_pct"] / 100
     gm_over_id = values["gm2"] / values["i2"]
     return 100 * ratio * gm_over_id * math.hypot(s2, s3) / math.sqrt(2)

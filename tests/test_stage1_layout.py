@@ -178,8 +178,8 @@ def test_garbled_sizes_file(tmp_path):
 
 @pytest.mark.parametrize("m1, m3, words", [
     ("{model: sg13_lv_pmos, w: 15.0, l: 2.0, ng: 3}", None, r":2: M1A: ng = 3 is odd"),
-    (None, "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 3}", r":6: M3A: units = 3, the layout places 4"),
-    (None, "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 5}", r":6: M3A: units = 5, the layout places 4"),
+    (None, "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 3}", r":6: M3A: units = 3, the stage needs 4"),
+    (None, "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 5}", r":6: M3A: units = 5, the stage needs 4"),
     ("{model: sg13_lv_nmos, w: 20.0, l: 2.0, ng: 4}", None, r":2: M1A: model sg13_lv_nmos, the stage needs sg13_lv_pmos"),
 ])
 def test_sizes_the_floorplan_cannot_take(tmp_path, m1, m3, words):
