@@ -1,14 +1,12 @@
 """Writes the sizes of a sizes file into the MOS instances of an xschem schematic."""
 
 import dataclasses
-import os
 import re
-import shutil
-import tempfile
 from pathlib import Path
 
 from . import sizes
 from .errors import InputError
+from .files import replacing
 
 # The fields of each record, "n" for a number and "{" for a brace field, and how the file format names them
 _FIELDS = {
@@ -244,28 +242,11 @@ def apply_values(text, instances, values):
     return text
 
 
-def write_atomically(out, text):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{out.name}.", dir=out.parent)
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8", newline="") as stream:
-            stream.write(text)
-        # mkstemp makes the file private; the output keeps the mode of the file it replaces.
-        if out.exists():
-            shutil.copymode(out, temporary)
-        else:
-            os.chmod(temporary, 0o644)
-        os.replace(temporary, out)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-
-
 def rewrite(source, sizes_path, out):
     """Writes source to out with w, l and ng of every MOS instance taken from the sizes file."""
     text = _read_text(source, "schematic")
     devices = sizes.read(sizes_path)
     instances = read_instances(source, text)
     values = mos_values(source, instances, sizes_path, devices)
-    write_atomically(out, apply_values(text, instances, values))
+    with replacing(out) as temporary:
+        temporary.write_text(apply_values(text, instances, values), encoding="utf-8", newline="")

@@ -3,9 +3,7 @@
 
 import argparse
 import dataclasses
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 import klayout.db as db  # noqa: E402
 
 from analogsizer.errors import InputError  # noqa: E402
+from analogsizer.files import replacing  # noqa: E402
 from analogsizer.layout import guard_ring, mos, via_stack  # noqa: E402
 from analogsizer.layout.tech import DBU_UM, GRID, ISOLATION, RULES, layer, um_box  # noqa: E402
 from analogsizer.stage1 import stage_sizes  # noqa: E402
@@ -283,19 +282,6 @@ def build(stage):
     return layout
 
 
-def write(layout, out):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{out.stem}.", suffix=".gds", dir=out.parent)
-    os.close(handle)
-    try:
-        layout.write(temporary)
-        os.replace(temporary, out)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizes", required=True, help="blocks/ota_bulk.sizes.yaml")
@@ -306,7 +292,8 @@ def main(argv=None):
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    write(layout, args.out)
+    with replacing(args.out) as temporary:
+        layout.write(str(temporary))
     print(f"{CELL}: wrote {args.out}")
     return 0
 
