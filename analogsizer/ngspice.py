@@ -31,20 +31,40 @@ def spiceinit(pdk_root=None):
     return text + "\nset num_threads=1\n"
 
 
+def corner_lines(process, temp, vdd=1.2, mismatch=False, seed=None):
+    """The .lib, .temp and vdd lines of one corner."""
+    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+    text = f".lib cornerMOSlv.lib {section}\n.temp {temp:g}\n.param vdd={vdd:g}\n"
+    # The seed goes in as an option of the netlist, because rndseed set in .spiceinit did not repeat a sample here.
+    if seed is not None:
+        text += f".option seed={seed}\n"
+    return text
+
+
 def run_deck(deck, folder, includes=None, init_text=None, env=None):
     """ngspice's output of one batch run of deck in a fresh folder, with the named include files beside it."""
-    folder, deck = Path(folder), Path(deck)
+    deck = Path(deck)
     if not deck.is_file():
         raise RunError(f"{deck}: no such deck")
+    folder = _fresh(folder)
+    shutil.copy(deck, folder / deck.name)
+    return _run(folder, deck.name, includes, init_text, env)
+
+
+def _fresh(folder):
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(deck, folder / deck.name)
+    return folder
+
+
+def _run(folder, name, includes, init_text, env):
     (folder / ".spiceinit").write_text(init_text if init_text is not None else spiceinit())
-    for name, text in (includes or {}).items():
-        (folder / name).write_text(text)
+    for include, text in (includes or {}).items():
+        (folder / include).write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env or environment(),
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env or environment(),
                                 stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:
         raise RunError("ngspice is not on the PATH") from None
@@ -55,6 +75,27 @@ def run_deck(deck, folder, includes=None, init_text=None, env=None):
         reason = f" ({faults[0]})" if faults else ""
         raise RunError(f"{folder}: ngspice exited with {result.returncode}{reason}; see ngspice.log there")
     return output
+
+
+def run_bench(deck, folder, cells, corner=("tt", 27, 1.2), params=None):
+    """ngspice's output of a bench deck at one corner (process, temp, vdd), with the cell netlists given in place
+    of the ones that signoff supplies. params override the deck's own .param values."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise RunError(f"{deck}: no such bench deck")
+    includes = {}
+    for path in map(Path, cells):
+        if not path.is_file():
+            raise RunError(f"{path}: no such cell netlist")
+        includes[f"cell{len(includes) + 1}.spice"] = path.read_text()
+    title, _, body = deck.read_text().partition("\n")
+    body = re.sub(r"(?im)^\.end\s*\Z", "", body.rstrip() + "\n").rstrip()
+    # As in signoff's runs: the corner and the cells come first, overrides after the deck's own .param lines.
+    lines = [title, corner_lines(*corner).rstrip(), *(f".include {name}" for name in includes), body,
+             *(f".param {name}={value}" for name, value in (params or {}).items()), ".end", ""]
+    folder = _fresh(folder)
+    (folder / deck.name).write_text("\n".join(lines))
+    return _run(folder, deck.name, includes, None, None)
 
 
 def figures(text, where, names):

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from analogsizer.errors import InputError  # noqa: E402
 from analogsizer.stage1 import stage_sizes  # noqa: E402,F401
-from analogsizer.ngspice import RunError, environment, figures, run_deck, spiceinit  # noqa: E402,F401
+from analogsizer.ngspice import RunError, corner_lines, environment, figures, run_deck, spiceinit  # noqa: E402,F401
 
 DECK = ROOT / "sizing" / "stage1_hand.spice"
 SIZES = ROOT / "blocks" / "ota_bulk.sizes.yaml"
@@ -57,12 +57,7 @@ def sizes_include(stage):
 
 
 def corner_include(process, temp, mismatch=False, seed=None, vdd=1.2):
-    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
-    text = f".lib cornerMOSlv.lib {section}\n.temp {temp:g}\n.param vdd={vdd:g}\n"
-    # The seed goes in as an option of the netlist, because rndseed set in .spiceinit did not repeat a sample here.
-    if seed is not None:
-        text += f".option seed={seed}\n"
-    return text
+    return corner_lines(process, temp, vdd, mismatch, seed)
 
 
 def parse(text, where, names=FIGURES):

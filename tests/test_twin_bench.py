@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from analogsizer.ngspice import RunError, figures, run_deck
+from analogsizer.ngspice import RunError, figures, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "primitives" / "twin.spice"
@@ -16,16 +16,14 @@ NAMES = [f"{kind}{n}_current_pct" for kind in ("pmos", "nmos", "nmosiso") for n 
 
 def run(folder, pmos=CELLS / "twin_pmos.spice", kinds=("nmos", "nmosiso")):
     """The bench at tt and 27 C as signoff would run it, on schematic netlists in place of the extracted ones."""
-    text = DECK.read_text().replace("{vdd}", "1.2")
     # The kit's MOS models are subcircuits, so the schematics' M lines become X lines here, as signoff does.
-    netlists = [pmos] + [CELLS / f"twin_{kind}.spice" for kind in kinds]
-    body = "".join(re.sub(r"(?im)^m", "XM", path.read_text()) for path in netlists)
-    head = ".lib cornerMOSlv.lib mos_tt\n" + body
-    deck = folder / "twin.spice"
-    title, rest = text.split("\n", 1)
-    deck.write_text(f"{title}\n{head}{rest}")
-    output = run_deck(deck, folder / "run")
-    return figures(output, deck, NAMES)
+    netlists = []
+    for path in [pmos] + [CELLS / f"twin_{kind}.spice" for kind in kinds]:
+        copy = folder / path.name
+        copy.write_text(re.sub(r"(?im)^m", "XM", path.read_text()))
+        netlists.append(copy)
+    output = run_bench(DECK, folder / "run", netlists)
+    return figures(output, DECK, NAMES)
 
 
 def test_equal_twins_read_zero(tmp_path):
