@@ -10,7 +10,7 @@ LVS_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIZES := blocks/ota_bulk.sizes.yaml
 STAGE := ota_bulk_stage1
 
-.PHONY: all setup views gds netlists schematics primitives lvs-klayout signoff test clean
+.PHONY: all setup views gds netlists schematics primitives lvs-klayout check-layout signoff test clean
 
 all: views
 
@@ -65,6 +65,12 @@ lvs-klayout: build/gds/$(STAGE).gds build/netlist/$(STAGE).lvs.spice
 	  || (tail -20 build/lvs/$(STAGE)/run.log; exit 1)
 	grep -q "Congratulations! Netlists match" build/lvs/$(STAGE)/run.log \
 	  || (tail -20 build/lvs/$(STAGE)/run.log; echo "lvs-klayout: $(STAGE) does not match its schematic"; exit 1)
+
+# Our own layout check. It has no prerequisites, because a fault copy runs it after the GDS writer alone, and
+# `-m` puts the working directory first on sys.path, so that a copy checks with its own package.
+check-layout:
+	@test -n "$(wildcard build/gds/*.gds)" || { echo "check-layout: build/gds holds no .gds file; make gds writes them"; exit 2; }
+	$(PYTHON) -m analogsizer check-layout $(wildcard build/gds/*.gds)
 
 signoff: setup views
 	signoff run signoff/primitives.toml

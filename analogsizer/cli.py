@@ -13,11 +13,18 @@ def main(argv=None):
     schematic.add_argument("--sizes", required=True)
     schematic.add_argument("--out", required=True)
 
+    about = "check the matched pairs, dummies and guard rings of each GDS's top cell"
+    check = commands.add_parser("check-layout", help=about, description=about)
+    check.add_argument("gds", nargs="+", metavar="GDS", help="GDS file to check, such as build/gds/ota_bulk_stage1.gds")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "schematic":
             from . import schematic as module
             module.rewrite(args.source, args.sizes, args.out)
+        elif args.command == "check-layout":
+            from . import layout_check
+            return layout_check.report(args.gds)
     except InputError as error:
         print(f"analogsizer: {error}", file=sys.stderr)
         return 2

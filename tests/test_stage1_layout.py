@@ -10,6 +10,7 @@ import pytest
 from analogsizer.errors import InputError
 from analogsizer.layout import via_stack
 from analogsizer.layout.tech import LAYERS
+from analogsizer.layout_check import LIMIT_NM, centroid_offsets
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "ota_bulk_stage1.py"
@@ -18,7 +19,6 @@ CASES = ROOT / "tests" / "cases" / "stage1_layout"
 PORTS = ("VDD", "VSS", "VBP", "VINP", "VINN", "V1P", "V1N")
 METALS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
 DEVICE = re.compile(r"^(M[123])([AB])_(\d+)$")
-LIMIT_NM = 10
 
 spec = importlib.util.spec_from_file_location("ota_bulk_stage1", SCRIPT)
 stage1 = importlib.util.module_from_spec(spec)
@@ -55,27 +55,6 @@ def channels(cell):
              if shape.is_text() and shape.text.string == "dummy"]
     gates = region(cell, "GatPoly") & region(cell, "Activ")
     return [polygon.bbox() for polygon in gates.each() if not any(polygon.bbox().contains(db.Point(mark)) for mark in marks)]
-
-
-def centroid_offsets(top):
-    """{M1, M2, M3: distance in nm between the area centroids of the A and the B channels}."""
-    sums = {}
-    for instance in top.each_inst():
-        found = DEVICE.match(instance.cell.name)
-        if not found:
-            continue
-        total = sums.setdefault(found.group(1), {}).setdefault(found.group(2), [0.0, 0.0, 0.0])
-        for box in channels(instance.cell):
-            box = box.transformed(instance.trans)
-            area = box.area()
-            total[0] += area
-            total[1] += area * box.center().x
-            total[2] += area * box.center().y
-    offsets = {}
-    for pair, sides in sums.items():
-        (a_area, a_x, a_y), (b_area, b_x, b_y) = sides["A"], sides["B"]
-        offsets[pair] = ((a_x / a_area - b_x / b_area) ** 2 + (a_y / a_area - b_y / b_area) ** 2) ** 0.5
-    return offsets
 
 
 def sizes_text(m1="{model: sg13_lv_pmos, w: 20.0, l: 2.0, ng: 4}", m3="{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 4}"):

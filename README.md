@@ -17,6 +17,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 Other targets: `make views` builds build/gds/ and build/netlist/, `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
 
+`make check-layout` runs our own layout check on every GDS in build/gds/ and builds nothing. Each matched pair of a block must have a dummy at both ends of every device and its A and B centroids within 10 nm, and each device group its closed guard ring.
+
 ## Layout of the repository
 
 | folder | holds |
