@@ -21,12 +21,12 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - With M2's bulk on VSS, alpha drifts by 12 % over temperature and the first stage latches when cold.
      - high
      - M2 sits in its own isolated p-well with its bulk on its own drain.
-     - Built in ota_bulk_stage1: the schematic gives M2A and M2B their drain as bulk, signoff's lvs and ``make lvs-klayout`` hold the layout to it. The hand run gives 8.05 % to 24.95 % over the 15 corners, and the 40-sample mismatch run keeps every sample above 2 % (doc/ota_bulk_stage1.md). The stage1_margin row on the extracted stage comes with the stage1 bench, not built yet.
+     - Built in ota_bulk_stage1: the schematic gives M2A and M2B their drain as bulk, signoff's lvs and ``make lvs-klayout`` hold the layout to it. The hand run gives 8.05 % to 24.95 % over the 15 corners, and the 40-sample mismatch run keeps every sample above 2 % (doc/ota_bulk_stage1.md). On the extracted stage the stage1 bench (benches/ota_bulk/stage1.spice) meets the stage1_margin row in ``signoff run signoff/ota_bulk.toml``, with 5.63 % least over 40 samples at each of the 15 corners (ff_m40, sample 31).
    * - R3
      - An open-loop 50 mV latch rule fails healthy samples, and a closed-loop bench passes latched ones.
      - high
      - The stage1 bench runs open loop with a DC servo, reports margin_pct = 200 Gdm / (Gdm + Gcm) and sweeps for hysteresis.
-     - Not built: the stage1 bench and its latching and large-imbalance tests. The hand run uses the same margin_pct, and tests/test_stage1_hand.py holds it to the operating-point formula.
+     - benches/ota_bulk/stage1.spice, with an inductor as the DC servo, holds the extracted stage to stage1_margin and stage1_hysteresis in ``signoff run`` (least margin 5.63 %, largest hysteresis 0.27 uV). tests/test_stage1_bench.py runs it on a latching copy with M3's units at 0.75 um (margin -5.9 % and 378 mV of hysteresis at tt and -40 C), with 40 nA of offset current each way (split over 50 mV, margin within 1 %), against the PSP operating point at tt and 27 C (within 10 %), and with missing or broken inputs, which must fail.
    * - R4
      - The table's bulk axis stops at +0.4 V, below M3's bulk bias.
      - medium
@@ -61,7 +61,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - Gating the GDS build on the kit's KLayout LVS turns a planted layout fault into a crash.
      - high
      - The kit's LVS is its own make target and CI step.
-     - ``make lvs-klayout`` runs run_lvs.py with --run_mode=deep on ota_bulk_stage1 as its own step of .ci/run, and the GDS rule runs only the layout generator. The cc_open fault that shows it is not built yet.
+     - ``make lvs-klayout`` runs run_lvs.py with --run_mode=deep on ota_bulk_stage1 as its own step of .ci/run, and the GDS rule runs only the layout generator. The no_guard_ring and no_dummies faults build only the GDS and are caught by ``make check-layout``. The cc_open fault, which must reach extraction, is not built yet.
    * - R11
      - The offset budget had an arithmetic slip.
      - low

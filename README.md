@@ -2,7 +2,7 @@
 
 analogsizer sizes analog blocks for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos) by the gm/ID method, and carries each block through its views to sign-off. It is proved on one real block, the pseudo-differential bulk-driven OTA of the reference chapter (Pseudo-Differential Bulk-Driven OTA with Enhanced DC-gain, sections 4.2.1 to 4.2.5), mirrored for a p-substrate process so that the input pair is a bulk-driven pMOS pair. A brown-out detector follows in the next release.
 
-The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`. The sizing command, the lookup tables and the rest of the OTA are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
+The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The sizing command, the lookup tables and the rest of the OTA are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
 
 ## Set-up and the two commands
 
@@ -17,7 +17,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 Other targets: `make views` builds build/gds/ and build/netlist/, `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
 
-`make check-layout` runs our own layout check on every GDS in build/gds/ and builds nothing. Each matched pair of a block must have a dummy at both ends of every device and its A and B centroids within 10 nm, and each device group its closed guard ring.
+`make check-layout` runs our own layout check on every GDS in build/gds/ and builds nothing. Every device of a matched pair must have a dummy at both ends, the A and B centroids of a pair must lie within 10 nm, and each group of devices must have a closed guard ring of its own.
 
 ## Layout of the repository
 
@@ -27,6 +27,7 @@ Other targets: `make views` builds build/gds/ and build/netlist/, `make lvs-klay
 | blocks/ | sizes files, the single source of every device size |
 | xschem/ | schematics and the project's xschemrc |
 | layout/ | layout generators of the blocks and of the primitive twins |
+| benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sizing/ | the ngspice runs that chose the hand sizes |
 | doc/ | design notes and the table of the design review |

@@ -126,3 +126,59 @@ So a first stage and an output stage of the plan's kind cannot meet both rows at
 - A cross-forward gain k of 4.7 instead of 3, with L7 = L8 = 10 um. This makes A2 equal to the 46.9 dB needed, with no margin.
 
 Both assume the L = 10 um loads committed here. At L = 2 um the shortfall is 18 dB, which no output stage of this kind can close. A longer L8 alone cannot close it either, because 10 um is the longest length in the model's range and already gives the 44.1 dB above.
+
+## The stage1 bench after extraction
+
+benches/ota_bulk/stage1.spice is the bench that signoff runs on the extracted stage (Magic, "rc"), listed as [[bench]] `stage1` in signoff/ota_bulk.toml. It holds the rows stage1_margin and stage1_hysteresis. The inputs sit at 0.9 V, and VBP comes from a replica of M1 (an sg13_lv_pmos of M1's size with its bulk at 0.9 V, fed by 0.7 uA and kept out of the mismatch samples), which stands in for the bias generator until that is built.
+
+An inductor of 1e15 H from V1P to V1N is the servo. It integrates V1P - V1N, so the split is held at zero at DC even when G1 is negative or a sample is far off balance, and its loop rolls off at 1 / (2 pi L Gdm), far below 1 mHz. At 1 Hz its admittance is purely imaginary, so the real parts of the differential and common-mode conductances, Gdm and Gcm, are the stage's own, and the bench prints margin_pct = 200 Gdm / (Gdm + Gcm). A series resistor then opens the servo, and a differential current from V1N into V1P is swept from -300 nA to +300 nA in 2 nA steps and back. hysteresis_mv is the largest difference of V1P - V1N between the two sweeps at the same current. The sweeps run at reltol = 1e-6, because at the default tolerance a healthy stage reads about 0.2 mV. The bench also prints gdm_us, gcm_us and split_open_v, the open-loop split at zero sweep current.
+
+| row | limit | worst on the extracted stage | where |
+|---|---|---|---|
+| stage1_margin | at least 2 % in each of 40 samples at every corner | 5.63 % | ff_m40, sample 31 |
+| stage1_hysteresis | at most 1 mV at every corner | 0.27 uV | ss_m40 |
+
+Both rows are met. The figures come from `signoff run signoff/ota_bulk.toml` at commit 8c9e6e7, which took 2 minutes on 8 cores (15 CPU minutes for 615 runs). The table below is formed from that run's build/signoff/ota_bulk/spec/values.csv and the nominal run of each corner. Seeds 1 to 40 are signoff's.
+
+| corner | nominal (%) | mean of 40 (%) | sigma (%) | least of 40 (%), sample | mean - 3 sigma (%) | hysteresis (uV) |
+|---|---|---|---|---|---|---|
+| tt_27 | 10.18 | 10.07 | 0.83 | 8.30 (31) | 7.59 | 0.21 |
+| tt_m40 | 10.21 | 10.09 | 0.98 | 7.90 (31) | 7.13 | 0.20 |
+| tt_125 | 14.09 | 14.00 | 0.59 | 12.63 (40) | 12.22 | 0.11 |
+| ss_27 | 11.84 | 11.71 | 0.84 | 9.78 (40) | 9.20 | 0.16 |
+| ss_m40 | 12.24 | 12.09 | 0.99 | 9.94 (40) | 9.14 | 0.27 |
+| ss_125 | 12.15 | 12.03 | 0.66 | 10.37 (40) | 10.05 | 0.11 |
+| ff_27 | 8.48 | 8.39 | 0.82 | 6.53 (31) | 5.92 | 0.27 |
+| ff_m40 | 8.04 | 7.94 | 0.99 | 5.63 (31) | 4.96 | 0.21 |
+| ff_125 | 24.96 | 24.90 | 0.44 | 24.00 (40) | 23.58 | 0.01 |
+| sf_27 | 11.01 | 10.89 | 0.83 | 9.07 (40) | 8.40 | 0.19 |
+| sf_m40 | 11.24 | 11.10 | 0.98 | 8.98 (31) | 8.15 | 0.24 |
+| sf_125 | 12.29 | 12.18 | 0.64 | 10.64 (40) | 10.27 | 0.12 |
+| fs_27 | 9.32 | 9.22 | 0.83 | 7.40 (31) | 6.74 | 0.15 |
+| fs_m40 | 9.13 | 9.02 | 0.99 | 6.77 (31) | 6.06 | 0.26 |
+| fs_125 | 18.51 | 18.44 | 0.52 | 17.30 (40) | 16.87 | 0.04 |
+
+The nominal margins after extraction lie within 0.02 points of the hand run on the schematic above, so the wiring does not move the balance. The samples are signoff's own draws, not those of sizing/stage1_mismatch.py, and their spread is close to the hand run's (sigma 0.44 to 0.99 points against 0.45 to 1.08). The least sample is 5.63 % against 6.06 % there, so mean - 3 sigma stays above 4.9 % at every corner. The open-loop split of the samples reaches 46 mV at fs_m40 (sigma 19 mV), which is why the bench must not judge a latch by the split.
+
+tests/test_stage1_bench.py runs the same deck with ngspice on xschem's netlist of the stage and on copies of it (analogsizer.ngspice.run_bench puts the corner, the cell and the deck together as signoff does):
+
+| case | what is held |
+|---|---|
+| committed stage, tt and 27 C | margin_pct against G1 / (gm2 + gmb2 + gds1 + gds2 + gds3) from the PSP operating point at the bench's own bias, within 10 % (10.19 % against 10.19 %) |
+| M3 units at 0.75 um, tt and -40 C | G1 from the operating point is negative, margin_pct is negative (-5.9 %) and hysteresis_mv is above 1 mV (378 mV, twice the latched split) |
+| offset current of +40 nA and -40 nA | the open-loop split exceeds 50 mV in the current's sense, and margin_pct stays within 1 % of the run without it |
+| missing deck or netlist, a netlist without the cell, a device of no kit, a failed sweep | the run raises and no figure is read |
+
+With the M3 units at 0.70 um the margin at tt and -40 C is +0.26 % and the sweep shows no hysteresis (0.1 uV), while at 0.71 um the margin is -0.98 % and the stage latches 112 mV off balance (hysteresis 223 mV). So with M2's bulk on its drain we saw no second stable state at a small positive margin. The 2 % floor of the margin row is what guards the stage there.
+
+## Layout check
+
+`make check-layout` reads every GDS in build/gds and runs our own check on each top cell (analogsizer/layout_check.py). Its table names what a block must hold. For ota_bulk_stage1 these are the pairs M1, M2 and M3 and two guard rings, one round the input pair and one round the nMOS group. Devices are found by their cell names (M1A_1, M3B_4), and the rest is judged on the drawn geometry.
+
+| check | fails when |
+|---|---|
+| dummies | the Activ island at either end of a device does not hold exactly one gate of the device's length, with the real fingers between |
+| common centroid | the area centroids of the real channels of the A and the B devices of a pair lie more than 10 nm apart |
+| guard ring | no closed loop of tap diffusion under a closed Metal1 loop holds every device of the group in its hole, or the loop also holds a device of another group |
+
+The twin cells hold no pair and are reported as having nothing to check. The committed stage passes with centroids 0 nm apart. The planted faults tests/faults/no_guard_ring.patch and tests/faults/no_dummies.patch are [[fault]] entries in signoff/ota_bulk.toml. Their build runs the GDS writer alone and `make check-layout` must fail with the check's own message, which `signoff run` confirms for both. The check does not look at the ring's contacts or its net, does not compare the W, L or finger count of A and B, and sees only devices placed directly in the top cell.
