@@ -12,8 +12,6 @@ from analogsizer.layout.tech import layer, um_box
 from analogsizer.layout_check import Block, centroid_offsets, check_cell, report
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "layout" / "ota_bulk_stage1.py"
-SIZES = ROOT / "blocks" / "ota_bulk.sizes.yaml"
 FAULTS = ROOT / "tests" / "faults"
 PITCH = 10_000  # nm between the origins of neighbouring devices in a synthetic row
 ROW = {"pair_row": Block(("M1",), {"test group": ("M1",)})}
@@ -59,15 +57,6 @@ def beside(layout, device):
     top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(other.cell.cell_index(), db.Trans(PITCH, 0)))
     return check_cell(top, {"pair_row": Block(("M1",), {})})[0]
-
-
-@pytest.fixture(scope="module")
-def gds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("stage1") / "ota_bulk_stage1.gds"
-    result = subprocess.run([sys.executable, str(SCRIPT), "--sizes", str(SIZES), "--out", str(out)], capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, cwd=ROOT)
-    assert result.returncode == 0, result.stderr
-    return out
 
 
 def stage(path):

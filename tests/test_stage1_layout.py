@@ -30,14 +30,6 @@ def run(*arguments):
                           stdin=subprocess.DEVNULL, cwd=ROOT)
 
 
-@pytest.fixture(scope="module")
-def gds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("stage1") / "ota_bulk_stage1.gds"
-    result = run("--sizes", SIZES, "--out", out)
-    assert result.returncode == 0, result.stderr
-    return out
-
-
 def read(path):
     layout = db.Layout()
     layout.read(str(path))
