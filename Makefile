@@ -9,10 +9,13 @@ LVS_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 SIZES := blocks/ota_bulk.sizes.yaml
 STAGE := ota_bulk_stage1
+LUT_DEVICES := sg13_lv_nmos sg13_lv_pmos
+LUT_CORNERS := typ,ss,ff,sf,fs
+LUT_TEMPS := -40,27,125
 
-.PHONY: all setup views gds netlists schematics primitives lvs-klayout check-layout signoff test clean
+.PHONY: all setup views gds netlists schematics primitives lut lvs-klayout check-layout signoff test clean
 
-all: views
+all: views lut
 
 setup: build/setup.stamp
 
@@ -57,6 +60,12 @@ build/netlist/$(STAGE).lvs.spice: build/xschem/$(STAGE).sch xschem/xschemrc
 	  -n -s -q -x -o $(CURDIR)/build/netlist -N $(STAGE).lvs.spice $(STAGE).sch
 	grep -qi '^\.subckt $(STAGE) ' $@ || (echo "xschem wrote no subcircuit $(STAGE) into $@"; exit 1)
 
+# The gm/ID tables of the sizer, each swept over all cores.
+lut: $(LUT_DEVICES:%=build/lut/%.nc)
+
+build/lut/%.nc: build/setup.stamp analogsizer/lut.py analogsizer/ngspice.py
+	$(PYTHON) -m analogsizer lut --device $* --corners $(LUT_CORNERS) --temps $(LUT_TEMPS)
+
 # The kit's own LVS, kept out of the GDS build so that a planted layout fault still reaches extraction.
 lvs-klayout: build/gds/$(STAGE).gds build/netlist/$(STAGE).lvs.spice
 	rm -rf build/lvs/$(STAGE) && mkdir -p build/lvs/$(STAGE)
@@ -72,7 +81,7 @@ check-layout:
 	@test -n "$(wildcard build/gds/*.gds)" || { echo "check-layout: build/gds holds no .gds file; make gds writes them"; exit 2; }
 	$(PYTHON) -m analogsizer check-layout $(wildcard build/gds/*.gds)
 
-signoff: setup views
+signoff: setup views lut
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota_bulk.toml
 

@@ -3,6 +3,17 @@ import sys
 
 from .errors import InputError
 
+# argparse takes "-40,27,125" for an option, so a value that starts with a minus is joined to its option.
+VALUED = ("--temps", "--vgs", "--vds", "--vbs", "--lengths", "--corners")
+
+
+def joined(argv):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    for index in range(len(argv) - 1, 0, -1):
+        if argv[index - 1] in VALUED and argv[index].startswith("-"):
+            argv[index - 1:index + 1] = [f"{argv[index - 1]}={argv[index]}"]
+    return argv
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="analogsizer")
@@ -17,6 +28,22 @@ def main(argv=None):
     check = commands.add_parser("check-layout", help=about, description=about)
     check.add_argument("gds", nargs="+", metavar="GDS", help="GDS file to check, such as build/gds/ota_bulk_stage1.gds")
 
+    about = "sweep one device of the kit at every corner and temperature into a gm/ID table"
+    table = commands.add_parser("lut", help=about, description=about)
+    table.add_argument("--device", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
+    table.add_argument("--corners", default="typ,ss,ff,sf,fs", help="model corners, typ being mos_tt "
+                       "(default %(default)s)")
+    table.add_argument("--temps", default="-40,27,125", help="temperatures in C (default %(default)s)")
+    table.add_argument("--lengths", help="gate lengths in um (default 0.13 to 10 in 12 steps)")
+    table.add_argument("--vgs", help="START:STOP:STEP in V (default 0:1.2:0.025)")
+    table.add_argument("--vds", help="START:STOP:STEP in V (default 0.025:1.2:0.025)")
+    table.add_argument("--vbs", help="START:STOP:STEP in V, positive is forward bias (default -0.6:0.6:0.05)")
+    table.add_argument("--out", help="netCDF file (default build/lut/DEVICE.nc)")
+    table.add_argument("--runs", default="build/lut/runs", help="folder of the run folders (default %(default)s)")
+    table.add_argument("--jobs", type=int, help="decks run at once (default: the cores this process may use)")
+    table.add_argument("--plot", action="store_true", help="also write the usual curves as PNG beside the table")
+
+    argv = joined(argv)
     args = parser.parse_args(argv)
     try:
         if args.command == "schematic":
@@ -25,11 +52,52 @@ def main(argv=None):
         elif args.command == "check-layout":
             from . import layout_check
             return layout_check.report(args.gds)
+        elif args.command == "lut":
+            return table_command(args, argv)
     except InputError as error:
         print(f"analogsizer: {error}", file=sys.stderr)
         return 2
     return 0
 
+
+def table_command(args, argv):
+    from . import lut
+    from .ngspice import RunError
+
+    try:
+        default = lut.FULL
+        grid = lut.Grid(l=lut.numbers_of(args.lengths, "lengths") if args.lengths else default.l,
+                        vgs=lut.sweep_of(args.vgs, "vgs") if args.vgs else default.vgs,
+                        vds=lut.sweep_of(args.vds, "vds") if args.vds else default.vds,
+                        vbs=tuple(lut.sweep_of(args.vbs, "vbs").values) if args.vbs else default.vbs)
+        corners = [corner.strip() for corner in args.corners.split(",")]
+        temps = lut.numbers_of(args.temps, "temps")
+        lut.check(args.device, corners, temps, grid)
+    except lut.LutError as error:
+        print(f"analogsizer lut: {error}; nothing was written", file=sys.stderr)
+        return 2
+    if args.jobs is not None and args.jobs < 1:
+        print(f"analogsizer lut: --jobs {args.jobs}: give at least 1; nothing was written", file=sys.stderr)
+        return 2
+    command = " ".join(["analogsizer", *argv])
+    try:
+        out = lut.build(args.device, corners, temps, grid, out=args.out, runs=args.runs, jobs=args.jobs,
+                        progress=sys.stderr.isatty(), command=command)
+    except (lut.LutError, RunError) as error:
+        print(f"analogsizer lut: {error}; the table was not written", file=sys.stderr)
+        return 1
+    print(f"analogsizer lut: wrote {out} ({len(corners) * len(temps) * len(grid.l)} decks, "
+          f"{len(corners) * len(temps) * grid.points} points)")
+    if args.plot:
+        from . import lutplot
+        try:
+            written = lutplot.curves(out, command)
+        except lut.LutError as error:
+            print(f"analogsizer lut: {error}; no curves were drawn", file=sys.stderr)
+            return 1
+        for path in written:
+            print(f"analogsizer lut: wrote {path}")
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -51,6 +51,13 @@ def run_deck(deck, folder, includes=None, init_text=None, env=None):
     return _run(folder, deck.name, includes, init_text, env)
 
 
+def run_text(name, text, folder):
+    """ngspice's output of one batch run of a deck given as text, written as name into a fresh folder."""
+    folder = _fresh(folder)
+    (folder / name).write_text(text)
+    return _run(folder, name, None, None, None)
+
+
 def _fresh(folder):
     folder = Path(folder)
     if folder.exists():

@@ -1,0 +1,400 @@
+"""gm/ID lookup tables of the kit's LV devices: the sweep decks, the stored table and the lookups of the sizer."""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+from .files import replacing
+from .ngspice import RunError
+
+DEVICES = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": -1.0}  # sign of the node voltages against the source
+CORNERS = {"typ": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+TEMP_RANGE_C = (-40.0, 125.0)
+WIDTH_UM = 5.0
+QUANTITIES = {"id": "ids", "gm": "gm", "gmb": "gmb", "gds": "gds", "cgg": "cgg"}  # stored name: PSP's name
+UNITS = {"id": "A/um", "gm": "S/um", "gmb": "S/um", "gds": "S/um", "cgg": "F/um"}
+RAW = "table.raw"
+SNAP = 1e-9  # V or um; a lookup this close to the edge of the table is taken as on it
+
+
+class LutError(Exception):
+    pass
+
+
+class OutsideTable(LutError):
+    """A lookup off the grid. The sizer takes it as an infeasible candidate."""
+
+    def __init__(self, axis, message):
+        self.axis = axis
+        super().__init__(message)
+
+
+@dataclasses.dataclass(frozen=True)
+class Sweep:
+    start: float
+    stop: float
+    step: float
+
+    @property
+    def values(self):
+        count = round((self.stop - self.start) / self.step) + 1
+        return np.round(self.start + self.step * np.arange(count), 9)
+
+
+@dataclasses.dataclass(frozen=True)
+class Grid:
+    l: tuple  # um
+    vgs: Sweep  # V, swept by dc
+    vds: Sweep
+    vbs: tuple  # V, positive is forward bias
+
+    @property
+    def points(self):
+        return len(self.l) * len(self.vgs.values) * len(self.vds.values) * len(self.vbs)
+
+
+FULL = Grid(l=(0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
+            vgs=Sweep(0.0, 1.2, 0.025), vds=Sweep(0.025, 1.2, 0.025),
+            vbs=tuple(Sweep(-0.6, 0.6, 0.05).values))
+
+
+def sweep_of(text, axis):
+    """A Sweep from START:STOP:STEP in V."""
+    try:
+        start, stop, step = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise LutError(f"--{axis} {text!r}: give START:STOP:STEP in V, such as 0:1.2:0.025") from None
+    count = (stop - start) / step if step > 0 else -1
+    if not all(map(math.isfinite, (start, stop, step))) or count < 0 or abs(count - round(count)) > 1e-6:
+        raise LutError(f"--{axis} {text!r}: STOP must lie a whole number of positive STEPs above START")
+    return Sweep(start, stop, step)
+
+
+def numbers_of(text, option):
+    try:
+        values = tuple(float(part) for part in text.split(","))
+    except ValueError:
+        raise LutError(f"--{option} {text!r}: give numbers separated by commas") from None
+    if not all(map(math.isfinite, values)) or len(set(values)) != len(values):
+        raise LutError(f"--{option} {text!r}: every value must be a finite number, each given once")
+    return values
+
+
+def check(device, corners, temps, grid):
+    """Every name and value before anything is run or written."""
+    if device not in DEVICES:
+        raise LutError(f"unknown device {device!r}; the devices are {', '.join(DEVICES)}")
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown or not corners or len(set(corners)) != len(corners):
+        raise LutError(f"corners {','.join(corners)!r}: the corners are {', '.join(CORNERS)}, each given once")
+    low, high = TEMP_RANGE_C
+    outside = [temp for temp in temps if not low <= temp <= high]
+    if outside:
+        raise LutError(f"temperature {outside[0]:g} C is outside the models' range; the temperatures allowed "
+                       f"are {low:g} to {high:g} C")
+    if not temps:
+        raise LutError(f"no temperature given; the temperatures allowed are {low:g} to {high:g} C")
+    if not grid.l or min(grid.l) < 0.13 - 1e-9:
+        raise LutError(f"lengths {grid.l}: each must be at least the kit's 0.13 um")
+    if grid.vds.start <= 0:
+        raise LutError("vds must start above 0 V, because id is exactly zero at VDS = 0 and every ratio to it "
+                       "is undefined")
+    if list(grid.l) != sorted(grid.l) or list(grid.vbs) != sorted(grid.vbs):
+        raise LutError("lengths and bulk voltages must be given in rising order")
+
+
+def _volts(value):
+    return f"{value + 0.0:.6g}"  # + 0.0 turns -0.0 into 0
+
+
+def deck(device, corner, temp, l, grid):
+    """One batch deck: a dc sweep of VGS inside VDS, repeated for every VBS."""
+    sign = DEVICES[device]
+    vectors = " ".join(f"@n.xm1.n{device}[{name}]" for name in QUANTITIES.values())
+    vgs, vds = grid.vgs, grid.vds
+    bulk = " ".join(_volts(sign * value) for value in grid.vbs)
+    return "\n".join([
+        f"* lookup table of {device}, corner {corner}, {temp:g} C, L = {l:g} um",
+        f".lib cornerMOSlv.lib {CORNERS[corner]}",
+        f".temp {temp:g}",
+        f"XM1 d g 0 b {device} w={WIDTH_UM:g}u l={l:g}u ng=1",
+        "VD d 0 0",
+        "VG g 0 0",
+        "VB b 0 0",
+        ".control",
+        "set filetype=binary",
+        "set appendwrite",
+        f"save {vectors}",
+        f"foreach vb {bulk}",
+        "  alter vb dc = $vb",
+        f"  dc vg {_volts(sign * vgs.start)} {_volts(sign * vgs.stop)} {_volts(sign * vgs.step)} "
+        f"vd {_volts(sign * vds.start)} {_volts(sign * vds.stop)} {_volts(sign * vds.step)}",
+        f"  write {RAW} {vectors}",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_raw(path):
+    """[(names, array of points by vectors)] of every plot in an ngspice binary raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: ngspice wrote no raw file")
+    data = path.read_bytes()
+    plots, position = [], 0
+    while position < len(data):
+        marker = data.find(b"Binary:\n", position)
+        if marker < 0:
+            raise RunError(f"{path}: a plot at byte {position} has no binary section")
+        header = data[position:marker].decode("ascii", "replace")
+        counts = [re.search(rf"^No\. {key}:\s*(\d+)\s*$", header, re.MULTILINE) for key in ("Variables", "Points")]
+        if not all(counts) or "Flags: real" not in header:
+            raise RunError(f"{path}: the plot at byte {position} is not a real plot with its counts")
+        variables, points = (int(count.group(1)) for count in counts)
+        names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+\s*$", header.partition("Variables:")[2], re.MULTILINE)
+        start = marker + len(b"Binary:\n")
+        end = start + 8 * variables * points
+        if len(names) != variables or end > len(data):
+            raise RunError(f"{path}: the plot at byte {position} is cut short")
+        plots.append((names, np.frombuffer(data[start:end], dtype="<f8").reshape(points, variables)))
+        position = end
+    return plots
+
+
+def sweep(device, corner, temp, l, grid, folder):
+    """{quantity: array (vgs, vds, vbs)} per um of width of one device, corner, temperature and length.
+    A plain function of its arguments, so that any executor with the concurrent.futures interface can run it."""
+    folder = Path(folder)
+    output = ngspice.run_text(f"lut_{device}.spice", deck(device, corner, temp, l, grid), folder)
+    # A vector that PSP does not have is only a warning, and the write of the others then fails.
+    absent = re.findall(r"vector (\S+) is not available", output)
+    if absent:
+        raise RunError(f"{folder}: ngspice has no vector {absent[0]}")
+    faults = [line.strip() for line in output.splitlines() if ngspice.FAULT.search(line)]
+    if faults:
+        raise RunError(f"{folder}: ngspice reported: {faults[0]}")
+    plots = read_raw(folder / RAW)
+    vgs, vds = grid.vgs.values, grid.vds.values
+    if len(plots) != len(grid.vbs):
+        raise RunError(f"{folder}: {len(plots)} sweeps in {RAW} for {len(grid.vbs)} bulk voltages")
+    values = {name: np.empty((len(vgs), len(vds), len(grid.vbs))) for name in QUANTITIES}
+    for index, (names, block) in enumerate(plots):
+        columns = {}
+        for column, name in enumerate(names):
+            found = re.search(r"\[(\w+)\]", name)
+            columns[found.group(1) if found else name] = column
+        missing = [psp for psp in QUANTITIES.values() if psp not in columns]
+        if missing:
+            raise RunError(f"{folder}: the sweep at vbs = {grid.vbs[index]:g} V has no vector {', '.join(missing)}")
+        if block.shape[0] != len(vgs) * len(vds):
+            raise RunError(f"{folder}: {block.shape[0]} points in a sweep of {len(vgs)} by {len(vds)}")
+        gate = DEVICES[device] * block[:, 0].reshape(len(vds), len(vgs))
+        if not np.allclose(gate, vgs[None, :], atol=1e-9):
+            raise RunError(f"{folder}: the swept gate voltages are not the grid's")
+        for name, psp in QUANTITIES.items():
+            plane = block[:, columns[psp]].reshape(len(vds), len(vgs)).T
+            if not np.all(np.isfinite(plane)):
+                raise RunError(f"{folder}: ngspice gave NaN or inf for {psp} at vbs = {grid.vbs[index]:g} V")
+            values[name][:, :, index] = plane / WIDTH_UM
+    (folder / RAW).unlink()
+    return values
+
+
+def run_folder(runs, device, corner, temp, l):
+    return Path(runs) / f"{device}_{corner}_{temp:g}C_l{l:g}".replace("-", "m")
+
+
+def build(device, corners, temps, grid=FULL, out=None, runs="build/lut/runs", jobs=None, progress=True,
+          command=None):
+    """Sweep every corner, temperature and length and write the table to out, whole or not at all."""
+    check(device, corners, temps, grid)
+    import xarray
+    from tqdm import tqdm
+
+    out = Path(out or f"build/lut/{device}.nc")
+    jobs = jobs or len(os.sched_getaffinity(0))
+    shape = (len(corners), len(temps), len(grid.l), len(grid.vgs.values), len(grid.vds.values), len(grid.vbs))
+    values = {name: np.empty(shape) for name in QUANTITIES}
+    tasks = {(c, t, k): (device, corner, temp, l, grid, run_folder(runs, device, corner, temp, l))
+             for c, corner in enumerate(corners) for t, temp in enumerate(temps) for k, l in enumerate(grid.l)}
+
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(sweep, *task): index for index, task in tasks.items()}
+        bar = tqdm(concurrent.futures.as_completed(futures), total=len(futures), desc=device, unit="deck",
+                   disable=not progress, file=sys.stderr, mininterval=2.0)
+        try:
+            for future in bar:
+                c, t, k = futures[future]
+                for name, array in future.result().items():
+                    values[name][c, t, k] = array
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+        finally:
+            bar.close()
+
+    axes = ("corner", "temp", "l", "vgs", "vds", "vbs")
+    dataset = xarray.Dataset(
+        {name: (axes, array, {"units": UNITS[name]}) for name, array in values.items()},
+        coords={"corner": list(corners), "temp": ("temp", list(temps), {"units": "C"}),
+                "l": ("l", list(grid.l), {"units": "um"}), "vgs": ("vgs", grid.vgs.values, {"units": "V"}),
+                "vds": ("vds", grid.vds.values, {"units": "V"}), "vbs": ("vbs", list(grid.vbs), {"units": "V"})},
+        attrs={"device": device, "width_um": WIDTH_UM, "fingers": 1,
+               "sections": ", ".join(f"{corner}={CORNERS[corner]}" for corner in corners),
+               "reference": "the source; pMOS voltages and currents as magnitudes, vbs positive in forward bias",
+               "generator": "analogsizer lut", "command": command or ""})
+    with replacing(out) as temporary:
+        dataset.to_netcdf(temporary, engine="h5netcdf")
+    return out
+
+
+class Table:
+    """Lookups at (l, vgs, vds, vbs), each broadcast over its arguments and given at every corner and
+    temperature of the table: an array of shape (..., corner, temp)."""
+
+    def __init__(self, path):
+        import xarray
+        from scipy.interpolate import RegularGridInterpolator
+
+        path = Path(path)
+        if not path.is_file():
+            raise LutError(f"{path}: no such table; analogsizer lut writes it")
+        try:
+            dataset = xarray.open_dataset(path, engine="h5netcdf").load()
+        except (OSError, ValueError) as error:
+            raise LutError(f"{path}: not a lookup table ({error})") from None
+        wanted = ("corner", "temp", "l", "vgs", "vds", "vbs")
+        broken = [name for name in QUANTITIES if name not in dataset or dataset[name].dims != wanted]
+        if broken:
+            raise LutError(f"{path}: no {', '.join(broken)} on the axes {', '.join(wanted)}")
+        self.path, self.device = path, dataset.attrs.get("device", path.stem)
+        self.corners = [str(corner) for corner in dataset.corner.values]
+        self.temps = [float(temp) for temp in dataset.temp.values]
+        self.axes = {name: np.asarray(dataset[name].values, dtype=float) for name in ("l", "vgs", "vds", "vbs")}
+        self.raw = dataset
+
+        # Ratios are formed on the grid. Where id or cgg is not positive they are set to 0 and marked, and a lookup
+        # that gives such a node any weight is refused. A NaN in their place would also spoil exact lookups at
+        # the neighbouring nodes, because the interpolator multiplies it by a weight of 0.
+        current, charge = dataset["id"].values, dataset["cgg"].values
+        positive = current > 0
+        safe = np.where(positive, current, 1.0)
+        planes = {"log_id": np.where(positive, np.log(safe), 0.0),
+                  "gm_id": np.where(positive, dataset["gm"].values / safe, 0.0),
+                  "gmb_id": np.where(positive, dataset["gmb"].values / safe, 0.0),
+                  "gds_id": np.where(positive, dataset["gds"].values / safe, 0.0),
+                  "log_cgg": np.log(np.where(charge > 0, charge, 1.0)),
+                  "no_id": (~positive).astype(float), "no_cgg": (charge <= 0).astype(float)}
+        grid = (np.log(self.axes["l"]), self.axes["vgs"], self.axes["vds"], self.axes["vbs"])
+        self._interpolators = {
+            name: RegularGridInterpolator(grid, np.ascontiguousarray(np.moveaxis(plane, (0, 1), (-2, -1))),
+                                          method="linear")
+            for name, plane in planes.items()}
+
+    def _points(self, l, vgs, vds, vbs):
+        arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vbs)))
+        clipped = []
+        for name, array in zip(("l", "vgs", "vds", "vbs"), arrays):
+            axis = self.axes[name]
+            low, high = axis[0], axis[-1]
+            unit = "um" if name == "l" else "V"
+            bad = ~np.isfinite(array) | (array < low - SNAP) | (array > high + SNAP)
+            if bad.any():
+                value = array[bad].flat[0]
+                raise OutsideTable(name, f"{self.device}: {name} = {value:g} {unit} is outside the table's "
+                                         f"{low:g} to {high:g} {unit} ({self.path})")
+            clipped.append(np.clip(array, low, high))
+        clipped[0] = np.log(clipped[0])
+        return np.stack(clipped, axis=-1), arrays[0].shape
+
+    def _plane(self, name, l, vgs, vds, vbs, what):
+        points, shape = self._points(l, vgs, vds, vbs)
+        points = points.reshape(-1, 4)
+        size = shape + (len(self.corners), len(self.temps))
+        result = self._interpolators[name](points).reshape(size)
+        marks = "no_cgg" if name == "log_cgg" else "no_id"
+        touched = self._interpolators[marks](points).reshape(size) > 0
+        if touched.any():
+            where = np.argwhere(touched)[0]
+            point = [np.broadcast_to(np.asarray(value, dtype=float), shape)[tuple(where[:-2])]
+                     for value in (l, vgs, vds, vbs)]
+            quantity = "cgg" if marks == "no_cgg" else "id"
+            raise LutError(f"{self.device}: {quantity} is zero at a node next to l = {point[0]:g} um, "
+                           f"vgs = {point[1]:g} V, vds = {point[2]:g} V, vbs = {point[3]:g} V at "
+                           f"{self.corners[where[-2]]} and {self.temps[where[-1]]:g} C, so {what} is undefined "
+                           f"there ({self.path})")
+        return result
+
+    def id_w(self, l, vgs, vds, vbs):
+        """A per um of width."""
+        return np.exp(self._plane("log_id", l, vgs, vds, vbs, "id/W"))
+
+    def gm_id(self, l, vgs, vds, vbs):
+        """1/V"""
+        return self._plane("gm_id", l, vgs, vds, vbs, "gm/id")
+
+    def gmb_id(self, l, vgs, vds, vbs):
+        return self._plane("gmb_id", l, vgs, vds, vbs, "gmb/id")
+
+    def gds_id(self, l, vgs, vds, vbs):
+        return self._plane("gds_id", l, vgs, vds, vbs, "gds/id")
+
+    def cgg_w(self, l, vgs, vds, vbs):
+        """F per um of width."""
+        return np.exp(self._plane("log_cgg", l, vgs, vds, vbs, "cgg/W"))
+
+    def ft(self, l, vgs, vds, vbs):
+        """Hz, gm / (2 pi cgg)."""
+        gm_w = self.gm_id(l, vgs, vds, vbs) * self.id_w(l, vgs, vds, vbs)
+        return gm_w / (2 * math.pi * self.cgg_w(l, vgs, vds, vbs))
+
+    def vgs_for(self, quantity, target, l, vds, vbs):
+        """The VGS at which id_w or gm_id equals target, at every corner and temperature. Where the target is met
+        twice along VGS, the higher VGS is taken, which is the usual branch of gm/id."""
+        if quantity not in ("id_w", "gm_id"):
+            raise LutError(f"the table is inverted along VGS for id_w or gm_id, not {quantity!r}")
+        target, l, vds, vbs = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (target, l, vds, vbs)))
+        gate = self.axes["vgs"]
+        expand = [value[..., None] for value in (l, vds, vbs)]
+        along = getattr(self, quantity)(expand[0], gate, expand[1], expand[2])  # (..., vgs, corner, temp)
+        along = np.moveaxis(along, -3, -1)  # (..., corner, temp, vgs)
+        wanted = np.broadcast_to(target[..., None, None], along.shape[:-1])
+        if quantity == "id_w":
+            if (wanted <= 0).any():
+                raise LutError(f"{self.device}: id/W must be above zero")
+            along, wanted = np.log(along), np.log(wanted)
+        index = crossing(along, wanted)
+        if (index < 0).any():
+            where = tuple(np.argwhere(index < 0)[0])
+            span = along[where]
+            if quantity == "id_w":
+                span = np.exp(span)
+            raise OutsideTable("vgs", f"{self.device}: no VGS from {gate[0]:g} to {gate[-1]:g} V gives {quantity} = "
+                                      f"{target[where[:-2]]:g} at {self.corners[where[-2]]} and "
+                                      f"{self.temps[where[-1]]:g} C; the table spans {span.min():.4g} to "
+                                      f"{span.max():.4g} there")
+        low = np.take_along_axis(along, index[..., None], -1)[..., 0]
+        high = np.take_along_axis(along, index[..., None] + 1, -1)[..., 0]
+        step = gate[1] - gate[0]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            fraction = np.where(high != low, (wanted - low) / (high - low), 0.0)
+        return gate[index] + fraction * step
+
+
+def crossing(values, target):
+    """The index k of the highest interval [k, k + 1] along the last axis in which values reach target, or -1."""
+    below = values[..., :-1] - target[..., None]
+    above = values[..., 1:] - target[..., None]
+    inside = below * above <= 0
+    count = inside.shape[-1]
+    last = count - 1 - np.argmax(inside[..., ::-1], axis=-1)
+    return np.where(inside.any(axis=-1), last, -1)

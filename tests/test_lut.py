@@ -1,0 +1,249 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from analogsizer import lut, ngspice
+from analogsizer.ngspice import RunError
+
+ROOT = Path(__file__).resolve().parent.parent
+STAND_IN = ROOT / "tests" / "cases" / "lut_ngspice"
+
+# Small grids that hold every test point below: two lengths, VGS at the full 25 mV step, two VDS planes and
+# bulk voltages up to +0.5 V.
+SMALL = ["--corners", "typ,ff", "--temps", "27,125", "--lengths", "0.75,1", "--vds", "0.6:0.625:0.025",
+         "--vbs", "0.25:0.5:0.05"]
+GRID = lut.Grid(l=(0.75, 1.0), vgs=lut.FULL.vgs, vds=lut.Sweep(0.6, 0.625, 0.025),
+                vbs=tuple(lut.Sweep(0.25, 0.5, 0.05).values))
+
+
+def command(*arguments, env=None, cwd=None):
+    return subprocess.run([sys.executable, "-m", "analogsizer", "lut", *arguments], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=env, cwd=cwd or ROOT)
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lut")
+    for device in lut.DEVICES:
+        result = command("--device", device, *SMALL, "--out", str(folder / f"{device}.nc"),
+                         "--runs", str(folder / "runs"), "--jobs", "2")
+        assert result.returncode == 0, result.stderr
+    return folder
+
+
+def operating_point(tmp_path, device, corner, temp, l, vgs, vds, vbs):
+    """The same device at one bias, solved by op in its own deck: a second simulation of the table's point."""
+    sign = lut.DEVICES[device]
+    names = ("ids", "gm", "gmb", "gds", "cgg")
+    text = "\n".join([
+        f"* operating point of {device}",
+        f".lib cornerMOSlv.lib {lut.CORNERS[corner]}",
+        f".temp {temp:g}",
+        f"XM1 d g 0 b {device} w=5u l={l:g}u ng=1",
+        f"VD d 0 {sign * vds:g}",
+        f"VG g 0 {sign * vgs:g}",
+        f"VB b 0 {sign * vbs:g}",
+        ".control",
+        "op",
+        *(f"print @n.xm1.n{device}[{name}]" for name in names),
+        ".endc",
+        ".end",
+        ""])
+    output = ngspice.run_text("op.spice", text, tmp_path / f"op_{device}_{corner}")
+    values = {}
+    for line in output.splitlines():
+        for name in names:
+            if line.strip().startswith(f"@n.xm1.n{device}[{name}]"):
+                values[name] = float(line.split("=")[1])
+    assert set(values) == set(names), output
+    return values
+
+
+def lookups(table, point):
+    return {"id_w": table.id_w(*point), "gm_id": table.gm_id(*point), "gmb_id": table.gmb_id(*point),
+            "gds_id": table.gds_id(*point), "cgg_w": table.cgg_w(*point), "ft": table.ft(*point)}
+
+
+def expected(op):
+    return {"id_w": op["ids"] / 5, "gm_id": op["gm"] / op["ids"], "gmb_id": op["gmb"] / op["ids"],
+            "gds_id": op["gds"] / op["ids"], "cgg_w": op["cgg"] / 5, "ft": op["gm"] / (2 * math.pi * op["cgg"])}
+
+
+@pytest.mark.parametrize("device, point", [
+    ("sg13_lv_nmos", (1.0, 0.6, 0.6, 0.5)),  # on the grid, 0.5 V of forward bias
+    ("sg13_lv_pmos", (1.0, 0.6, 0.6, 0.25)),  # on the grid
+    ("sg13_lv_nmos", (0.8, 0.4125, 0.6125, 0.275)),  # between nodes on every axis
+])
+def test_every_quantity_matches_an_operating_point(tables, tmp_path, device, point):
+    table = lut.Table(tables / f"{device}.nc")
+    found = lookups(table, point)
+    for c, corner in enumerate(table.corners):
+        for t, temp in enumerate(table.temps):
+            wanted = expected(operating_point(tmp_path, device, corner, temp, *point))
+            for name, value in wanted.items():
+                assert found[name][c, t] == pytest.approx(value, rel=0.01), (name, corner, temp)
+
+
+def test_ft_is_gm_over_two_pi_cgg_at_a_node(tables):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    raw = table.raw.sel(corner="typ", temp=27.0, l=1.0, vgs=0.5, vds=0.6, vbs=0.3)
+    by_hand = float(raw.gm) / (2 * math.pi * float(raw.cgg))
+    assert table.ft(1.0, 0.5, 0.6, 0.3)[0, 0] == pytest.approx(by_hand, rel=1e-9)
+    assert 1e8 < by_hand < 1e11
+
+
+def test_lookups_are_vectorised_over_points_corners_and_temperatures(tables):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    assert table.corners == ["typ", "ff"] and table.temps == [27.0, 125.0]
+    assert table.gm_id(1.0, 0.5, 0.6, 0.3).shape == (2, 2)
+    lengths = np.array([[0.75], [1.0]])
+    gates = np.array([0.3, 0.4, 0.5])
+    many = table.gm_id(lengths, gates, 0.6, 0.3)
+    assert many.shape == (2, 3, 2, 2)
+    assert many[1, 2] == pytest.approx(table.gm_id(1.0, 0.5, 0.6, 0.3))
+    # ff is faster than typ and both lose gm/id when hot, at the same bias
+    assert table.id_w(1.0, 0.5, 0.6, 0.3)[1, 0] > table.id_w(1.0, 0.5, 0.6, 0.3)[0, 0]
+
+
+def test_the_table_inverts_along_vgs(tables):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    for quantity, target in (("id_w", 2e-6), ("gm_id", 12.0)):
+        gate = table.vgs_for(quantity, target, 1.0, 0.6, 0.3)
+        assert gate.shape == (2, 2)
+        for c in range(2):
+            for t in range(2):
+                back = getattr(table, quantity)(1.0, gate[c, t], 0.6, 0.3)[c, t]
+                assert back == pytest.approx(target, rel=1e-6)
+    with pytest.raises(lut.OutsideTable, match="no VGS") as caught:
+        table.vgs_for("gm_id", 60.0, 1.0, 0.6, 0.3)
+    assert caught.value.axis == "vgs"
+
+
+@pytest.mark.parametrize("values, index", [
+    ([5.0, 20.0, 12.0, 4.0], 2),  # met twice, the higher interval is taken
+    ([4.0, 12.0, 20.0, 5.0], 2),
+    ([20.0, 12.0, 11.0, 4.0], 2),
+    ([4.0, 11.0, 12.0, 20.0], 0),
+    ([4.0, 5.0, 6.0, 7.0], -1),
+])
+def test_crossing_takes_the_highest_interval(values, index):
+    assert lut.crossing(np.array(values), np.array(10.0)) == index
+
+
+@pytest.mark.parametrize("axis, point", [
+    ("l", (1.01, 0.5, 0.6, 0.3)), ("l", (0.7, 0.5, 0.6, 0.3)),
+    ("vgs", (1.0, 1.25, 0.6, 0.3)), ("vgs", (1.0, -0.01, 0.6, 0.3)),
+    ("vds", (1.0, 0.5, 0.65, 0.3)), ("vds", (1.0, 0.5, 0.575, 0.3)),
+    ("vbs", (1.0, 0.5, 0.6, 0.55)), ("vbs", (1.0, 0.5, 0.6, 0.2)),
+    ("vbs", (1.0, 0.5, 0.6, math.nan)),
+])
+def test_a_lookup_off_the_grid_names_its_axis(tables, axis, point):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    with pytest.raises(lut.OutsideTable, match=f" {axis} = ") as caught:
+        table.gm_id(*point)
+    assert caught.value.axis == axis
+    table.gm_id(1.0, 1.2, 0.625, 0.5)  # the far edges are on the grid
+
+
+def test_a_lookup_where_id_is_zero_fails(tables, tmp_path):
+    dataset = lut.Table(tables / "sg13_lv_nmos.nc").raw.copy(deep=True)
+    dataset["id"].loc[dict(corner="ff", temp=125.0, l=1.0, vgs=0.5, vds=0.6, vbs=0.3)] = 0.0
+    dataset.to_netcdf(tmp_path / "zero.nc", engine="h5netcdf")
+    table = lut.Table(tmp_path / "zero.nc")
+    for lookup in (table.gm_id, table.gmb_id, table.gds_id, table.id_w, table.ft):
+        with pytest.raises(lut.LutError, match="id is zero .* at ff and 125 C"):
+            lookup(1.0, 0.5, 0.6, 0.3)
+    table.gm_id(0.75, 0.5, 0.6, 0.3)  # the other length is untouched
+
+
+def test_each_run_folder_has_one_thread(tables):
+    folders = sorted((tables / "runs").iterdir())
+    assert len(folders) == 2 * 2 * 2 * 2
+    for folder in folders:
+        assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines()
+        assert (folder / "ngspice.log").is_file() and not (folder / lut.RAW).exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--device", "nokit_nmos"], "the devices are sg13_lv_nmos, sg13_lv_pmos"),
+    (["--device", "sg13_lv_nmos", "--corners", "typ,slow"], "the corners are typ, ss, ff, sf, fs"),
+    (["--device", "sg13_lv_nmos", "--corners", "typ,typ"], "each given once"),
+    (["--device", "sg13_lv_nmos", "--temps", "27,125.5"], "125.5 C .* allowed are -40 to 125 C"),
+    (["--device", "sg13_lv_nmos", "--temps", "-40.5,27"], "-40.5 C .* allowed are -40 to 125 C"),
+    (["--device", "sg13_lv_nmos", "--temps", "warm"], "give numbers"),
+    (["--device", "sg13_lv_nmos", "--vds", "0:1.2:0.025"], "vds must start above 0 V"),
+    (["--device", "sg13_lv_nmos", "--vgs", "0:1.2:0.07"], "whole number"),
+    (["--device", "sg13_lv_nmos", "--lengths", "0.12,1"], "0.13 um"),
+])
+def test_bad_names_and_values_write_nothing(tmp_path, arguments, message):
+    result = command(*arguments, "--out", str(tmp_path / "table.nc"), "--runs", str(tmp_path / "runs"))
+    assert result.returncode == 2
+    assert re.search(message, result.stderr), result.stderr
+    assert "nothing was written" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_the_edges_of_the_temperature_range_are_allowed():
+    lut.check("sg13_lv_pmos", ["typ"], (-40.0, 125.0), lut.FULL)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("nan", "NaN or inf for gm"),
+    ("vector", r"no vector @n\.xm1\.nsg13_lv_nmos\[cggx\]"),
+    ("section", "mos_nokit|ngspice exited"),
+])
+def test_a_failed_run_fails_the_command_and_keeps_the_old_table(tmp_path, fault, message):
+    out = tmp_path / "table.nc"
+    out.write_text("the table of an earlier run\n")
+    env = dict(os.environ, PATH=f"{STAND_IN}{os.pathsep}{os.environ['PATH']}", LUT_FAULT=fault,
+               REAL_NGSPICE=shutil.which("ngspice"))
+    result = command("--device", "sg13_lv_nmos", "--corners", "typ", "--temps", "27", "--lengths", "1",
+                     "--vds", "0.6:0.6:0.025", "--vbs", "0:0.1:0.05", "--out", str(out),
+                     "--runs", str(tmp_path / "runs"), env=env)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert re.search(message, result.stderr), result.stderr
+    assert "sg13_lv_nmos_typ_27C_l1" in result.stderr
+    assert out.read_text() == "the table of an earlier run\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["runs", "table.nc"]
+
+
+def test_a_cut_raw_file_fails(tmp_path):
+    with pytest.raises(RunError, match="no raw file"):
+        lut.read_raw(tmp_path / "missing.raw")
+    folder = tmp_path / "run"
+    lut.sweep("sg13_lv_nmos", "typ", 27.0, 1.0, GRID, folder)
+    deck = lut.deck("sg13_lv_nmos", "typ", 27.0, 1.0, GRID).replace(f"write {lut.RAW}", "write kept.raw")
+    ngspice.run_text("kept.spice", deck, folder)
+    whole = (folder / "kept.raw").read_bytes()
+    assert len(lut.read_raw(folder / "kept.raw")) == len(GRID.vbs)
+    (folder / "cut.raw").write_bytes(whole[:-8])
+    with pytest.raises(RunError, match="cut short"):
+        lut.read_raw(folder / "cut.raw")
+    (folder / "garbled.raw").write_bytes(b"Title: nothing\n" + whole[2000:4000])
+    with pytest.raises(RunError):
+        lut.read_raw(folder / "garbled.raw")
+
+
+def test_a_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(lut.LutError, match="no such table"):
+        lut.Table(tmp_path / "none.nc")
+    (tmp_path / "garbled.nc").write_text("not a table\n")
+    with pytest.raises(lut.LutError, match="garbled.nc"):
+        lut.Table(tmp_path / "garbled.nc")
+
+
+def test_the_plot_writes_its_curves(tables, tmp_path):
+    from analogsizer import lutplot
+
+    shutil.copy(tables / "sg13_lv_pmos.nc", tmp_path)
+    written = lutplot.curves(tmp_path / "sg13_lv_pmos.nc", "analogsizer lut --device sg13_lv_pmos --plot")
+    assert [path.name for path in written] == ["sg13_lv_pmos_gmid.png", "sg13_lv_pmos_ft.png",
+                                               "sg13_lv_pmos_gmb.png", "sg13_lv_pmos_curves.png"]
+    assert all(path.read_bytes()[:4] == b"\x89PNG" for path in written)
