@@ -1,4 +1,5 @@
 import argparse
+import shlex
 import sys
 
 from .errors import InputError
@@ -7,8 +8,8 @@ from .errors import InputError
 VALUED = ("--temps", "--vgs", "--vds", "--vbs", "--lengths", "--corners")
 
 
-def joined(argv):
-    argv = list(sys.argv[1:] if argv is None else argv)
+def joined(given):
+    argv = list(given)
     for index in range(len(argv) - 1, 0, -1):
         if argv[index - 1] in VALUED and argv[index].startswith("-"):
             argv[index - 1:index + 1] = [f"{argv[index - 1]}={argv[index]}"]
@@ -43,8 +44,8 @@ def main(argv=None):
     table.add_argument("--jobs", type=int, help="decks run at once (default: the cores this process may use)")
     table.add_argument("--plot", action="store_true", help="also write the usual curves as PNG beside the table")
 
-    argv = joined(argv)
-    args = parser.parse_args(argv)
+    given = list(sys.argv[1:] if argv is None else argv)
+    args = parser.parse_args(joined(given))
     try:
         if args.command == "schematic":
             from . import schematic as module
@@ -53,14 +54,14 @@ def main(argv=None):
             from . import layout_check
             return layout_check.report(args.gds)
         elif args.command == "lut":
-            return table_command(args, argv)
+            return table_command(args, given)
     except InputError as error:
         print(f"analogsizer: {error}", file=sys.stderr)
         return 2
     return 0
 
 
-def table_command(args, argv):
+def table_command(args, given):
     from . import lut
     from .ngspice import RunError
 
@@ -79,7 +80,7 @@ def table_command(args, argv):
     if args.jobs is not None and args.jobs < 1:
         print(f"analogsizer lut: --jobs {args.jobs}: give at least 1; nothing was written", file=sys.stderr)
         return 2
-    command = " ".join(["analogsizer", *argv])
+    command = shlex.join(["analogsizer", *given])
     try:
         out = lut.build(args.device, corners, temps, grid, out=args.out, runs=args.runs, jobs=args.jobs,
                         progress=sys.stderr.isatty(), command=command)

@@ -247,3 +247,18 @@ def test_the_plot_writes_its_curves(tables, tmp_path):
     assert [path.name for path in written] == ["sg13_lv_pmos_gmid.png", "sg13_lv_pmos_ft.png",
                                                "sg13_lv_pmos_gmb.png", "sg13_lv_pmos_curves.png"]
     assert all(path.read_bytes()[:4] == b"\x89PNG" for path in written)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: between the two shortest lengths of the grid, 0.13 and 0.18 um, "
+                   "the lookup misses the operating point by up to 3 % (id/W, cgg/W and gds/id)")
+def test_a_lookup_between_the_two_shortest_lengths_matches_an_operating_point(tmp_path):
+    out = tmp_path / "short.nc"
+    result = command("--device", "sg13_lv_nmos", "--corners", "typ", "--temps", "27", "--lengths", "0.13,0.18",
+                     "--vds", "0.1:0.125:0.025", "--vbs", "-0.2:-0.15:0.05", "--out", str(out),
+                     "--runs", str(tmp_path / "runs"))
+    assert result.returncode == 0, result.stderr
+    point = (0.16, 0.7125, 0.1125, -0.175)
+    found = lookups(lut.Table(out), point)
+    wanted = expected(operating_point(tmp_path, "sg13_lv_nmos", "typ", 27.0, *point))
+    for name, value in wanted.items():
+        assert found[name][0, 0] == pytest.approx(value, rel=0.01), name
