@@ -31,17 +31,17 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The table's bulk axis stops at +0.4 V, below M3's bulk bias.
      - medium
      - VBS runs from -0.6 V to +0.6 V.
-     - Not built: ``analogsizer lut`` and its test at VBS = +0.5 V.
+     - ``analogsizer lut`` sweeps VBS from -0.6 V to +0.6 V (doc/lut.md). tests/test_lut.py::test_every_quantity_matches_an_operating_point looks up the nMOS at VBS = +0.5 V and holds every quantity to an op run of the same device within 1 %, and test_a_lookup_off_the_grid_names_its_axis checks that a lookup past either end of each axis raises OutsideTable with that axis, which the sizer will take as an infeasible candidate. Not built: the sizer's test with a candidate outside the table.
    * - R5
      - The VDS = 0 plane is singular for every ratio to id.
      - medium
      - Raw values per width, VDS from 25 mV, ratios formed at lookup with a guard.
-     - Not built: ``analogsizer lut`` and its zero-current and NaN tests.
+     - ``analogsizer lut`` stores id, gm, gmb, gds and cgg per um of width from VDS = 25 mV, and analogsizer.lut.Table forms the ratios when it opens a table. In tests/test_lut.py, test_a_lookup_where_id_is_zero_fails sets id to zero at one node and every ratio there must raise, test_a_failed_run_fails_the_command_and_keeps_the_old_table[nan] writes a NaN into one deck's raw file and the command must fail and leave the earlier table, and test_bad_names_and_values_write_nothing refuses a VDS sweep from 0 V.
    * - R6
      - ngspice ignores OMP_NUM_THREADS, so decks run side by side stall.
      - high
      - ``set num_threads=1`` in every copied .spiceinit and in signoff's ``[spice] init``.
-     - Both configurations carry the line. analogsizer/ngspice.py writes it into every run folder, and tests/test_stage1_hand.py checks a run folder's copy. The LUT benchmark of two decks at once comes with ``analogsizer lut``.
+     - Both configurations carry the line. analogsizer/ngspice.py writes it into every run folder, tests/test_stage1_hand.py checks a run folder's copy, and tests/test_lut.py::test_each_run_folder_has_one_thread checks the copy in every LUT run folder. benchmarks/lut_speed.py ran two LUT decks at once on two cores: 1.68 s with the line, not finished in 120 s without it (doc/benchmarks.md).
    * - R7
      - A quarter of M3 is undrawable, and the gain row binds where quartering costs little.
      - medium

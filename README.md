@@ -2,20 +2,20 @@
 
 analogsizer sizes analog blocks for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos) by the gm/ID method, and carries each block through its views to sign-off. It is proved on one real block, the pseudo-differential bulk-driven OTA of the reference chapter (Pseudo-Differential Bulk-Driven OTA with Enhanced DC-gain, sections 4.2.1 to 4.2.5), mirrored for a p-substrate process so that the input pair is a bulk-driven pMOS pair. A brown-out detector follows in the next release.
 
-The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The sizing command, the lookup tables and the rest of the OTA are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
+The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut` (doc/lut.md). The sizing command and the rest of the OTA are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
 
 ## Set-up and the two commands
 
-The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice 45 with the kit's OSDI models, KLayout 0.30, xschem, Magic and netgen, Python 3.11 with pip, and the sign-off command `signoff`, which the project needs and does not ship. On a fresh machine these two commands do all the set-up:
+The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice 45 with the kit's OSDI models, KLayout 0.30, xschem, Magic and netgen, Python 3.11 with pip, and the sign-off command `signoff`, which the project needs and does not ship. The Python packages (NumPy, SciPy, xarray with h5netcdf, Matplotlib, tqdm, PyYAML, klayout) come from PyPI through pyproject.toml. On a fresh machine these two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the package, builds every GDS and netlist from source and runs `signoff run` on the primitives and on the OTA |
+| `make signoff` | installs the package, builds every GDS, netlist and lookup table from source and runs `signoff run` on the primitives and on the OTA |
 | `make test` | installs the package with its test extra, builds the views and runs the tests with pytest |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which is not a sign-off.
 
-Other targets: `make views` builds build/gds/ and build/netlist/, `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
+Other targets: `make views` builds build/gds/ and build/netlist/, `make lut` builds the lookup tables build/lut/sg13_lv_nmos.nc and build/lut/sg13_lv_pmos.nc (about four minutes on two cores), `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
 
 `make check-layout` runs our own layout check on every GDS in build/gds/ and builds nothing. Every device of a matched pair must have a dummy at both ends, the A and B centroids of a pair must lie within 10 nm, and each group of devices must have a closed guard ring of its own.
 
@@ -23,14 +23,15 @@ Other targets: `make views` builds build/gds/ and build/netlist/, `make lvs-klay
 
 | folder | holds |
 |---|---|
-| analogsizer/ | the Python package: sizes file reader, schematic writer, layout primitives |
+| analogsizer/ | the Python package: sizes file reader, schematic writer, layout primitives, lookup tables |
 | blocks/ | sizes files, the single source of every device size |
 | xschem/ | schematics and the project's xschemrc |
 | layout/ | layout generators of the blocks and of the primitive twins |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sizing/ | the ngspice runs that chose the hand sizes |
-| doc/ | design notes and the table of the design review |
+| doc/ | design notes, the lookup tables' note and figures, benchmarks and the table of the design review |
+| benchmarks/ | speed measurements that are run by hand, not in CI |
 | tests/ | pytest tests, with our own inputs in tests/cases and planted faults in tests/faults |
 
 ngspice runs need PDK=ihp-sg13g2 (the Makefile sets it) and `set num_threads=1` in their .spiceinit, because ngspice here ignores OMP_NUM_THREADS and runs side by side stall without it.
