@@ -48,7 +48,7 @@ Interpolation is linear on the axes log(l), vgs, vds and vbs. id and cgg are int
 
 A lookup off the grid raises `OutsideTable`, whose `axis` names the axis (l, vgs, vds or vbs) and whose message gives the table's range. The sizer will take it as an infeasible candidate. A lookup that gives any weight to a node where id (or cgg) is not positive is an error that names the point, the corner and the temperature, and it never returns a number. Both tables built here have id above zero at every node.
 
-Opening a table takes about 2.5 s and 1 GB of memory, because the ratios are formed for the whole grid.
+Opening a full table took 2.9 s and 1.8 GB of memory here, because the ratios are formed for the whole grid.
 
 ## Accuracy
 
