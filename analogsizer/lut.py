@@ -29,7 +29,7 @@ class LutError(Exception):
 
 
 class OutsideTable(LutError):
-    """A lookup off the grid. The sizer takes it as an infeasible candidate."""
+    """A lookup off the grid, which the sizer will take as an infeasible candidate."""
 
     def __init__(self, axis, message):
         self.axis = axis
@@ -103,6 +103,10 @@ def check(device, corners, temps, grid):
         raise LutError(f"no temperature given; the temperatures allowed are {low:g} to {high:g} C")
     if not grid.l or min(grid.l) < 0.13 - 1e-9:
         raise LutError(f"lengths {grid.l}: each must be at least the kit's 0.13 um")
+    counts = {"l": len(grid.l), "vgs": len(grid.vgs.values), "vds": len(grid.vds.values), "vbs": len(grid.vbs)}
+    single = [axis for axis, count in counts.items() if count < 2]
+    if single:
+        raise LutError(f"{', '.join(single)}: a lookup interpolates, so every axis needs at least two values")
     if grid.vds.start <= 0:
         raise LutError("vds must start above 0 V, because id is exactly zero at VDS = 0 and every ratio to it "
                        "is undefined")
@@ -281,6 +285,9 @@ class Table:
         self.temps = [float(temp) for temp in dataset.temp.values]
         self.axes = {name: np.asarray(dataset[name].values, dtype=float) for name in ("l", "vgs", "vds", "vbs")}
         self.raw = dataset
+        single = [name for name, axis in self.axes.items() if len(axis) < 2]
+        if single:
+            raise LutError(f"{path}: {', '.join(single)} has one value, and a lookup needs at least two on each axis")
 
         # Ratios are formed on the grid. Where id or cgg is not positive they are set to 0 and marked, and a lookup
         # that gives such a node any weight is refused. A NaN in their place would also spoil exact lookups at

@@ -181,6 +181,7 @@ def test_each_run_folder_has_one_thread(tables):
     (["--device", "sg13_lv_nmos", "--vds", "0:1.2:0.025"], "vds must start above 0 V"),
     (["--device", "sg13_lv_nmos", "--vgs", "0:1.2:0.07"], "whole number"),
     (["--device", "sg13_lv_nmos", "--lengths", "0.12,1"], "0.13 um"),
+    (["--device", "sg13_lv_nmos", "--lengths", "1", "--vds", "0.6:0.6:0.025"], "l, vds: .* at least two values"),
 ])
 def test_bad_names_and_values_write_nothing(tmp_path, arguments, message):
     result = command(*arguments, "--out", str(tmp_path / "table.nc"), "--runs", str(tmp_path / "runs"))
@@ -204,12 +205,12 @@ def test_a_failed_run_fails_the_command_and_keeps_the_old_table(tmp_path, fault,
     out.write_text("the table of an earlier run\n")
     env = dict(os.environ, PATH=f"{STAND_IN}{os.pathsep}{os.environ['PATH']}", LUT_FAULT=fault,
                REAL_NGSPICE=shutil.which("ngspice"))
-    result = command("--device", "sg13_lv_nmos", "--corners", "typ", "--temps", "27", "--lengths", "1",
-                     "--vds", "0.6:0.6:0.025", "--vbs", "0:0.1:0.05", "--out", str(out),
+    result = command("--device", "sg13_lv_nmos", "--corners", "typ", "--temps", "27", "--lengths", "1,2",
+                     "--vds", "0.6:0.625:0.025", "--vbs", "0:0.1:0.05", "--out", str(out),
                      "--runs", str(tmp_path / "runs"), env=env)
     assert result.returncode == 1, result.stdout + result.stderr
     assert re.search(message, result.stderr), result.stderr
-    assert "sg13_lv_nmos_typ_27C_l1" in result.stderr
+    assert re.search("sg13_lv_nmos_typ_27C_l[12]", result.stderr), result.stderr
     assert out.read_text() == "the table of an earlier run\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["runs", "table.nc"]
 
@@ -229,6 +230,12 @@ def test_a_cut_raw_file_fails(tmp_path):
     (folder / "garbled.raw").write_bytes(b"Title: nothing\n" + whole[2000:4000])
     with pytest.raises(RunError):
         lut.read_raw(folder / "garbled.raw")
+
+
+def test_a_table_with_one_length_fails_when_opened(tables, tmp_path):
+    lut.Table(tables / "sg13_lv_nmos.nc").raw.sel(l=[1.0]).to_netcdf(tmp_path / "one.nc", engine="h5netcdf")
+    with pytest.raises(lut.LutError, match="one.nc: l has one value"):
+        lut.Table(tmp_path / "one.nc")
 
 
 def test_a_missing_or_garbled_table_fails(tmp_path):
