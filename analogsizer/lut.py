@@ -135,12 +135,12 @@ def deck(device, corner, temp, l, grid):
         ".control",
         "set filetype=binary",
         "set appendwrite",
-        f"save {vectors}",
+        f"save v(d) {vectors}",
         f"foreach vb {bulk}",
         "  alter vb dc = $vb",
         f"  dc vg {_volts(sign * vgs.start)} {_volts(sign * vgs.stop)} {_volts(sign * vgs.step)} "
         f"vd {_volts(sign * vds.start)} {_volts(sign * vds.stop)} {_volts(sign * vds.step)}",
-        f"  write {RAW} {vectors}",
+        f"  write {RAW} v(d) {vectors}",
         "end",
         ".endc",
         ".end",
@@ -196,14 +196,15 @@ def sweep(device, corner, temp, l, grid, folder):
         for column, name in enumerate(names):
             found = re.search(r"\[(\w+)\]", name)
             columns[found.group(1) if found else name] = column
-        missing = [psp for psp in QUANTITIES.values() if psp not in columns]
+        missing = [psp for psp in (*QUANTITIES.values(), "v(d)") if psp not in columns]
         if missing:
             raise RunError(f"{folder}: the sweep at vbs = {grid.vbs[index]:g} V has no vector {', '.join(missing)}")
         if block.shape[0] != len(vgs) * len(vds):
             raise RunError(f"{folder}: {block.shape[0]} points in a sweep of {len(vgs)} by {len(vds)}")
         gate = DEVICES[device] * block[:, 0].reshape(len(vds), len(vgs))
-        if not np.allclose(gate, vgs[None, :], atol=1e-9):
-            raise RunError(f"{folder}: the swept gate voltages are not the grid's")
+        drain = DEVICES[device] * block[:, columns["v(d)"]].reshape(len(vds), len(vgs))
+        if not (np.allclose(gate, vgs[None, :], atol=1e-9) and np.allclose(drain, vds[:, None], atol=1e-9)):
+            raise RunError(f"{folder}: the swept gate and drain voltages are not the grid's")
         for name, psp in QUANTITIES.items():
             plane = block[:, columns[psp]].reshape(len(vds), len(vgs)).T
             if not np.all(np.isfinite(plane)):

@@ -13,7 +13,7 @@ Each device, corner, temperature and length is one deck in its own folder under 
 
 Every folder gets the kit's .spiceinit with `set num_threads=1` added, and ngspice runs with PDK=ihp-sg13g2. The decks are spread over the cores that the process may use by a process pool (`--jobs` sets the count). The function that runs one deck takes only its device, corner, temperature, length, grid and folder and returns arrays, so another executor with the concurrent.futures interface can take the pool's place.
 
-A deck fails the whole command when ngspice exits with an error or prints one, when a vector is missing, when a sweep holds fewer points or other gate voltages than the grid, or when any value is NaN or infinite. The raw file is deleted once it is read, and the deck and ngspice.log stay in the folder.
+A deck fails the whole command when ngspice exits with an error or prints one, when a vector is missing, when a sweep holds fewer points or other gate or drain voltages than the grid, or when any value is NaN or infinite. The raw file is deleted once it is read, and the deck and ngspice.log stay in the folder.
 
 ## Grid and storage
 
