@@ -100,5 +100,6 @@ def table_command(args, given):
             print(f"analogsizer lut: wrote {path}")
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -39,8 +39,9 @@ def tables(tmp_path_factory):
 
 
 def operating_point(tmp_path, device, corner, temp, l, vgs, vds, vbs):
-    """The same device at one bias, solved by op in its own deck: a second simulation of the table's point."""
-    sign = lut.DEVICES[device]
+    """The same device at one bias, solved by op in its own deck: a second simulation of the table's point.
+    The pMOS nodes sit below its source, with the bulk below the source in forward bias."""
+    sign = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}[device]
     names = ("ids", "gm", "gmb", "gds", "cgg")
     text = "\n".join([
         f"* operating point of {device}",
@@ -89,6 +90,15 @@ def test_every_quantity_matches_an_operating_point(tables, tmp_path, device, poi
             wanted = expected(operating_point(tmp_path, device, corner, temp, *point))
             for name, value in wanted.items():
                 assert found[name][c, t] == pytest.approx(value, rel=0.01), (name, corner, temp)
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+def test_both_devices_conduct_in_the_table_sense(tables, device):
+    table = lut.Table(tables / f"{device}.nc")
+    assert (table.id_w(1.0, 0.6, 0.6, 0.25) > 1e-7).all()  # on at 0.6 V, in A/um
+    assert (table.id_w(1.0, 0.6, 0.6, 0.5) > table.id_w(1.0, 0.6, 0.6, 0.25)).all()  # forward bias adds current
+    assert (table.id_w(1.0, 0.6, 0.6, 0.25) > table.id_w(1.0, 0.5, 0.6, 0.25)).all()
+    assert (table.gmb_id(1.0, 0.6, 0.6, 0.25) > 0).all() and (table.gds_id(1.0, 0.6, 0.6, 0.25) > 0).all()
 
 
 def test_ft_is_gm_over_two_pi_cgg_at_a_node(tables):
