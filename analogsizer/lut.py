@@ -179,10 +179,6 @@ def sweep(device, corner, temp, l, grid, folder):
     A plain function of its arguments, so that any executor with the concurrent.futures interface can run it."""
     folder = Path(folder)
     output = ngspice.run_text(f"lut_{device}.spice", deck(device, corner, temp, l, grid), folder)
-    # A vector that PSP does not have is only a warning, and the write of the others then fails.
-    absent = re.findall(r"vector (\S+) is not available", output)
-    if absent:
-        raise RunError(f"{folder}: ngspice has no vector {absent[0]}")
     faults = [line.strip() for line in output.splitlines() if ngspice.FAULT.search(line)]
     if faults:
         raise RunError(f"{folder}: ngspice reported: {faults[0]}")
@@ -392,10 +388,9 @@ class Table:
                                       f"{span.max():.4g} there")
         low = np.take_along_axis(along, index[..., None], -1)[..., 0]
         high = np.take_along_axis(along, index[..., None] + 1, -1)[..., 0]
-        step = gate[1] - gate[0]
         with np.errstate(divide="ignore", invalid="ignore"):
             fraction = np.where(high != low, (wanted - low) / (high - low), 0.0)
-        return gate[index] + fraction * step
+        return gate[index] + fraction * (gate[index + 1] - gate[index])
 
 
 def crossing(values, target):

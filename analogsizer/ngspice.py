@@ -8,8 +8,9 @@ import subprocess
 from pathlib import Path
 
 NUMBER = re.compile(r"^\s*(?:\w+\.)*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.IGNORECASE)
+# "is not available" is ngspice's warning for a saved or written vector that does not exist.
 FAULT = re.compile(r"^\s*(error|fatal)|\berror:|singular matrix|timestep too small|no such vector|"
-                   r"could not find|unknown subckt|convergence problem|cannot open", re.IGNORECASE)
+                   r"is not available|could not find|unknown subckt|convergence problem|cannot open", re.IGNORECASE)
 
 
 class RunError(Exception):
@@ -51,11 +52,12 @@ def run_deck(deck, folder, includes=None, init_text=None, env=None):
     return _run(folder, deck.name, includes, init_text, env)
 
 
-def run_text(name, text, folder):
-    """ngspice's output of one batch run of a deck given as text, written as name into a fresh folder."""
+def run_text(name, text, folder, includes=None):
+    """ngspice's output of one batch run of a deck given as text, written as name into a fresh folder with the
+    named include files beside it."""
     folder = _fresh(folder)
     (folder / name).write_text(text)
-    return _run(folder, name, None, None, None)
+    return _run(folder, name, includes, None, None)
 
 
 def _fresh(folder):
@@ -100,9 +102,7 @@ def run_bench(deck, folder, cells, corner=("tt", 27, 1.2), params=None):
     # As in signoff's runs: the corner and the cells come first, overrides after the deck's own .param lines.
     lines = [title, corner_lines(*corner).rstrip(), *(f".include {name}" for name in includes), body,
              *(f".param {name}={value}" for name, value in (params or {}).items()), ".end", ""]
-    folder = _fresh(folder)
-    (folder / deck.name).write_text("\n".join(lines))
-    return _run(folder, deck.name, includes, None, None)
+    return run_text(deck.name, "\n".join(lines), folder, includes)
 
 
 def figures(text, where, names):

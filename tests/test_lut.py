@@ -207,7 +207,7 @@ def test_the_edges_of_the_temperature_range_are_allowed():
 
 @pytest.mark.parametrize("fault, message", [
     ("nan", "NaN or inf for gm"),
-    ("vector", r"no vector @n\.xm1\.nsg13_lv_nmos\[cggx\]"),
+    ("vector", r"vector @n\.xm1\.nsg13_lv_nmos\[cggx\] is not available"),
     ("section", "mos_nokit|ngspice exited"),
 ])
 def test_a_failed_run_fails_the_command_and_keeps_the_old_table(tmp_path, fault, message):
