@@ -47,18 +47,12 @@ build/xschem/$(STAGE).sch: build/setup.stamp xschem/$(STAGE).sch $(SIZES) analog
 
 netlists: build/netlist/$(STAGE).spice build/netlist/$(STAGE).lvs.spice
 
-build/netlist/$(STAGE).spice: build/xschem/$(STAGE).sch xschem/xschemrc
-	mkdir -p build/netlist $(HOME)/.xschem
-	cd build/xschem && xschem --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory' \
-	  -n -s -q -x -o $(CURDIR)/build/netlist -N $(STAGE).spice $(STAGE).sch
-	grep -qi '^\.subckt $(STAGE) ' $@ || (echo "xschem wrote no subcircuit $(STAGE) into $@"; exit 1)
+build/netlist/$(STAGE).spice: build/xschem/$(STAGE).sch xschem/xschemrc analogsizer/xschem.py
+	$(PYTHON) -m analogsizer netlist $< --out $@
 
 # The kit's deck reads only M lines as transistors, so it gets xschem's LVS netlist.
-build/netlist/$(STAGE).lvs.spice: build/xschem/$(STAGE).sch xschem/xschemrc
-	mkdir -p build/netlist $(HOME)/.xschem
-	cd build/xschem && xschem --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1' \
-	  -n -s -q -x -o $(CURDIR)/build/netlist -N $(STAGE).lvs.spice $(STAGE).sch
-	grep -qi '^\.subckt $(STAGE) ' $@ || (echo "xschem wrote no subcircuit $(STAGE) into $@"; exit 1)
+build/netlist/$(STAGE).lvs.spice: build/xschem/$(STAGE).sch xschem/xschemrc analogsizer/xschem.py
+	$(PYTHON) -m analogsizer netlist $< --out $@ --lvs
 
 # The gm/ID tables of the sizer, each swept over all cores.
 lut: $(LUT_DEVICES:%=build/lut/%.nc)

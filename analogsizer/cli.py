@@ -20,10 +20,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="analogsizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    schematic = commands.add_parser("schematic", help="write the sizes of a sizes file into an xschem schematic")
-    schematic.add_argument("source")
-    schematic.add_argument("--sizes", required=True)
-    schematic.add_argument("--out", required=True)
+    about = "write the w, l and ng of a sizes file into the MOS instances of an xschem schematic"
+    schematic = commands.add_parser("schematic", help=about, description=about)
+    schematic.add_argument("source", help="schematic to read, such as xschem/ota_bulk_stage1.sch")
+    schematic.add_argument("--sizes", required=True, help="sizes file, such as blocks/ota_bulk.sizes.yaml")
+    schematic.add_argument("--out", required=True, help="schematic to write; it may be the source itself")
+
+    about = "netlist an xschem schematic as a subcircuit of the same name, with xschem run from its folder"
+    netlist = commands.add_parser("netlist", help=about, description=about)
+    netlist.add_argument("source", help="schematic with its sizes written in, such as build/xschem/ota_bulk_stage1.sch")
+    netlist.add_argument("--out", required=True, help="SPICE netlist to write, such as build/netlist/ota_bulk_stage1.spice")
+    netlist.add_argument("--lvs", action="store_true", help="write xschem's LVS netlist, with M lines for the kit's LVS deck")
 
     about = "check the matched pairs, dummies and guard rings of each GDS's top cell"
     check = commands.add_parser("check-layout", help=about, description=about)
@@ -50,6 +57,14 @@ def main(argv=None):
         if args.command == "schematic":
             from . import schematic as module
             module.rewrite(args.source, args.sizes, args.out)
+        elif args.command == "netlist":
+            from . import xschem
+            from .ngspice import RunError
+            try:
+                xschem.netlist(args.source, args.out, lvs=args.lvs)
+            except RunError as error:
+                print(f"analogsizer netlist: {error}; {args.out} was not written", file=sys.stderr)
+                return 1
         elif args.command == "check-layout":
             from . import layout_check
             return layout_check.report(args.gds)

@@ -1,10 +1,12 @@
-"""Writing outputs so that a failed run leaves the old file, or none, in place."""
+"""Reading input files, and writing outputs so that a failed run leaves the old file, or none, in place."""
 
 import contextlib
 import os
 import shutil
 import tempfile
 from pathlib import Path
+
+from .errors import InputError
 
 
 @contextlib.contextmanager
@@ -24,3 +26,17 @@ def replacing(out):
         os.replace(temporary, out)
     finally:
         Path(temporary).unlink(missing_ok=True)
+
+
+def read_text(path, what):
+    """The text of an input file; a missing file, a folder or bytes that are not UTF-8 are an InputError."""
+    path = Path(path)
+    if path.is_dir():
+        raise InputError(path, 0, f"is a directory, not a {what}")
+    if not path.is_file():
+        raise InputError(path, 0, f"no such {what}")
+    data = path.read_bytes()
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise InputError(path, data[:error.start].count(b"\n") + 1, "not UTF-8 text") from None

@@ -7,6 +7,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .errors import InputError
+from .files import read_text
+
 NUMBER = re.compile(r"^\s*(?:\w+\.)*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.IGNORECASE)
 # "is not available" is ngspice's warning for a saved or written vector that does not exist.
 FAULT = re.compile(r"^\s*(error|fatal)|\berror:|singular matrix|timestep too small|no such vector|"
@@ -15,6 +18,13 @@ FAULT = re.compile(r"^\s*(error|fatal)|\berror:|singular matrix|timestep too sma
 
 class RunError(Exception):
     pass
+
+
+def _text(path, what):
+    try:
+        return read_text(path, what)
+    except InputError as error:
+        raise RunError(str(error)) from None
 
 
 def environment():
@@ -27,7 +37,7 @@ def environment():
 def spiceinit(pdk_root=None):
     """The kit's .spiceinit with one thread a run."""
     pdk_root = pdk_root or environment()["PDK_ROOT"]
-    text = (Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    text = _text(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", "kit .spiceinit")
     # ngspice here ignores OMP_NUM_THREADS, so parallel runs stall without this line.
     return text + "\nset num_threads=1\n"
 
@@ -90,14 +100,8 @@ def run_bench(deck, folder, cells, corner=("tt", 27, 1.2), params=None):
     """ngspice's output of a bench deck at one corner (process, temp, vdd), with the cell netlists given in place
     of the ones that signoff supplies. params override the deck's own .param values."""
     deck = Path(deck)
-    if not deck.is_file():
-        raise RunError(f"{deck}: no such bench deck")
-    includes = {}
-    for path in map(Path, cells):
-        if not path.is_file():
-            raise RunError(f"{path}: no such cell netlist")
-        includes[f"cell{len(includes) + 1}.spice"] = path.read_text()
-    title, _, body = deck.read_text().partition("\n")
+    title, _, body = _text(deck, "bench deck").partition("\n")
+    includes = {f"cell{number}.spice": _text(path, "cell netlist") for number, path in enumerate(cells, 1)}
     body = re.sub(r"(?im)^\.end\s*\Z", "", body.rstrip() + "\n").rstrip()
     # As in signoff's runs: the corner and the cells come first, overrides after the deck's own .param lines.
     lines = [title, corner_lines(*corner).rstrip(), *(f".include {name}" for name in includes), body,

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import sizes
 from .errors import InputError
-from .files import replacing
+from .files import read_text, replacing
 
 # The fields of each record, "n" for a number and "{" for a brace field, and how the file format names them
 _FIELDS = {
@@ -51,17 +51,6 @@ def format_um(value):
 
 
 # file reading
-
-def _read_text(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(path, 0, f"no such {what}")
-    data = path.read_bytes()
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise InputError(path, data[:error.start].count(b"\n") + 1, "not UTF-8 text") from None
-
 
 def _brace(path, text, start, line):
     """End offset (after the closing brace) of the brace field opening at start."""
@@ -161,7 +150,7 @@ def read_instances(path, text):
 
 # instances against the sizes file
 
-def _owner(name, devices):
+def entry_of(name, devices):
     """The sizes entry that an instance belongs to: its own name, or for a unit such as M3A2 the entry M3A."""
     if name in devices:
         return name
@@ -191,7 +180,7 @@ def mos_values(schematic_path, instances, sizes_path, devices):
             continue
         if name is None:
             raise InputError(schematic_path, instance.line, f"the {instance.symbol} instance has no name")
-        owner = _owner(name, devices)
+        owner = entry_of(name, devices)
         if owner is None:
             raise InputError(schematic_path, instance.line, f"{name} has no entry in {sizes_path}")
         device = devices[owner]
@@ -244,7 +233,7 @@ def apply_values(text, instances, values):
 
 def rewrite(source, sizes_path, out):
     """Writes source to out with w, l and ng of every MOS instance taken from the sizes file."""
-    text = _read_text(source, "schematic")
+    text = read_text(source, "schematic")
     devices = sizes.read(sizes_path)
     instances = read_instances(source, text)
     values = mos_values(source, instances, sizes_path, devices)

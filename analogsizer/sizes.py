@@ -7,6 +7,7 @@ from pathlib import Path
 import yaml
 
 from .errors import InputError
+from .files import read_text
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MIN_W_UM, MIN_L_UM, MAX_FINGER_UM, GRID_UM = 0.15, 0.13, 5.0, 0.01
@@ -49,10 +50,9 @@ def check_device(path, line, name, model, w, l, ng, units=1):
 def read(path):
     """{device name: Device}, with every fault named by file and line. Nothing is written."""
     path = Path(path)
-    if not path.is_file():
-        raise InputError(path, 0, "no such sizes file")
+    text = read_text(path, "sizes file")
     try:
-        root = yaml.compose(path.read_text())
+        root = yaml.compose(text)
     except yaml.YAMLError as error:
         mark = getattr(error, "problem_mark", None)
         raise InputError(path, mark.line + 1 if mark else 0, f"not YAML: {getattr(error, 'problem', error)}") from None
@@ -73,8 +73,9 @@ def read(path):
         unknown = set(entry) - {"model", "w", "l", "ng", "units"}
         missing = {"model", "w", "l", "ng"} - set(entry)
         if unknown or missing:
-            words = [f"unknown {', '.join(sorted(unknown))}"] * bool(unknown) + [f"missing {', '.join(sorted(missing))}"] * bool(missing)
-            raise InputError(path, line, f"{key.value}: {'; '.join(words)}")
+            words = [f"{kind} key{'s' * (len(keys) > 1)} {', '.join(map(repr, sorted(keys, key=str)))}"
+                     for kind, keys in (("unknown", unknown), ("missing", missing)) if keys]
+            raise InputError(path, line, f"{key.value}: {'; '.join(words)}; the keys are model, w, l, ng and units")
         units = entry.get("units", 1)
         check_device(path, line, key.value, entry["model"], entry["w"], entry["l"], entry["ng"], units)
         if entry["w"] / entry["ng"] > MAX_FINGER_UM + 1e-9:

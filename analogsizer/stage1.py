@@ -1,11 +1,10 @@
 """The first stage of the bulk-driven OTA: its devices, and the sizes that its bench and layout take."""
 
-from pathlib import Path
-
 import yaml
 
 from . import sizes
 from .errors import InputError
+from .files import read_text
 
 # prefix: (model, units a side)
 DEVICES = {"M1": ("sg13_lv_pmos", 1), "M2": ("sg13_lv_nmos", 1), "M3": ("sg13_lv_nmos", 4)}
@@ -14,7 +13,7 @@ MIN_FINGER_UM = 0.3
 
 def _devices_line(path):
     """Line of the 'devices' key, for a device that is missing altogether."""
-    root = yaml.compose(Path(path).read_text())
+    root = yaml.compose(read_text(path, "sizes file"))
     for key, _ in root.value:
         if key.value == "devices":
             return key.start_mark.line + 1

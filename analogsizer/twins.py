@@ -9,6 +9,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from .errors import InputError
+from .files import read_text
 
 TOLERANCE = 0.01
 FIGURES = ("w", "l", "fingers", "as", "ad", "ps", "pd")
@@ -50,10 +51,10 @@ def number(text):
     return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
-def _lines(path):
+def _lines(whole):
     """(line number, text) with continuation lines joined."""
     joined = []
-    for index, text in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for index, text in enumerate(whole.splitlines(), 1):
         if text.startswith("+") and joined:
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + text[1:])
         else:
@@ -73,10 +74,10 @@ def read(path):
     device, found by the nets of their terminals, are summed. A finger whose drain, gate and source are one net is
     a dummy and is left out, as signoff's LVS does."""
     path = Path(path)
-    if not path.is_file():
+    if not path.exists():
         raise InputError(path, 0, "no such extracted netlist; run `signoff extract` first")
     devices, found = {}, 0
-    for line, text in _lines(path):
+    for line, text in _lines(read_text(path, "extracted netlist")):
         words = text.split()
         if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends", ".global"):
             continue

@@ -71,7 +71,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - Magic's extraction has no p-well to nBuLay capacitance.
      - medium
      - The isolated wells are carried as the kit's isolbox where signoff can keep it, otherwise a 'tool:' row and a loop bench with the capacitance added.
-     - signoff's lvs does not read an isolbox in a schematic and its pex refuses one (seen on the isolated-well twins), so the schematics carry none and a 'tool:' row on signoff/pending says so. The loop bench with the capacitances added comes with the loop bench.
+     - signoff's lvs does not read an isolbox in a schematic and its pex refuses one (seen on the isolated-well twins), so the schematics carry none. The row analogsizer:pex:isolbox on signoff/pending says so, under a key of our own with a 'tool:' reason, because signoff finds no failing item of its own to list there. Not built: the loop bench with the capacitances added, which comes with the loop bench.
    * - R13
      - Smaller budget errors (M8's gm/ID, M1's bulk current at 125 C).
      - low

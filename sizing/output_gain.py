@@ -57,8 +57,7 @@ def main(argv=None):
                                hand.spiceinit(env["PDK_ROOT"]), env)
         values = hand.parse(output, Path(args.build) / args.corner, FIGURES)
     except (InputError, hand.RunError) as error:
-        print(f"output_gain: {error}", file=sys.stderr)
-        return 1
+        return hand.failed("output_gain", error)
 
     print(f"first stage (stage1_hand.spice) and the A2 that {GAIN_ROW_DB:g} dB then needs:")
     print(f"{'corner':>8} {'margin_pct':>10} {'A1_dB':>7} {'A2_needed_dB':>13}")

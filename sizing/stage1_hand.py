@@ -12,12 +12,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from analogsizer import schematic, sizes, xschem  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
+from analogsizer.files import read_text  # noqa: E402
 from analogsizer.stage1 import stage_sizes  # noqa: E402,F401
 from analogsizer.ngspice import RunError, corner_lines, environment, figures, run_deck, spiceinit  # noqa: E402,F401
 
 DECK = ROOT / "sizing" / "stage1_hand.spice"
 SIZES = ROOT / "blocks" / "ota_bulk.sizes.yaml"
+SCHEMATIC = ROOT / "xschem" / "ota_bulk_stage1.sch"
+NETLIST = ROOT / "build" / "netlist" / "ota_bulk_stage1.spice"
 LIMITS = ROOT / "signoff" / "ota_bulk.limits.toml"
 BUILD = ROOT / "build" / "stage1_hand"
 
@@ -31,11 +35,9 @@ FIGURES = (
 
 
 def corners(path):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(path, 0, "no such limits file")
+    text = read_text(path, "limits file")
     try:
-        table = tomllib.loads(path.read_text())
+        table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise InputError(path, getattr(error, "lineno", 0), f"not TOML: {error}") from None
     found = []
@@ -48,12 +50,33 @@ def corners(path):
     return found
 
 
-def sizes_include(stage):
-    lines = []
-    for index, prefix in enumerate(("M1", "M2", "M3"), start=1):
-        device = stage[prefix]
-        lines.append(f".param w{index}={device.w:.4f}u l{index}={device.l:.4f}u ng{index}={device.ng}")
-    return "\n".join(lines) + "\n"
+def replica_include(stage):
+    """M1's size for the bench's bias replica."""
+    device = stage["M1"]
+    return f".param w1={device.w:.4f}u l1={device.l:.4f}u ng1={device.ng}\n"
+
+
+def stage_netlist(sizes_path, build):
+    """xschem's netlist of the stage with these sizes: the Makefile's build/netlist/ota_bulk_stage1.spice for
+    the committed sizes, otherwise the schematic is rewritten and netlisted under build. Either way its
+    device lines must carry the sizes."""
+    sizes_path = Path(sizes_path)
+    if sizes_path.resolve() == SIZES.resolve():
+        netlist = NETLIST
+        if not netlist.exists():
+            raise InputError(netlist, 0, "no such netlist; make netlists writes it")
+    else:
+        drawn = Path(build) / "xschem" / SCHEMATIC.name
+        schematic.rewrite(SCHEMATIC, sizes_path, drawn)
+        netlist = xschem.netlist(drawn, Path(build) / "netlist" / NETLIST.name)
+    xschem.check_sizes(netlist, sizes_path, sizes.read(sizes_path))
+    return read_text(netlist, "netlist")
+
+
+def run_files(sizes_path, build):
+    """The include files of every run but the corner's."""
+    return {"replica.inc": replica_include(stage_sizes(sizes_path)),
+            NETLIST.name: stage_netlist(sizes_path, build)}
 
 
 def corner_include(process, temp, mismatch=False, seed=None, vdd=1.2):
@@ -83,8 +106,8 @@ def derived(values):
     }
 
 
-def run_one(deck, folder, corner_text, sizes_text, init_text, environment):
-    output = run_deck(deck, folder, {"corner.inc": corner_text, "sizes.inc": sizes_text}, init_text, environment)
+def run_one(deck, folder, corner_text, files, init_text, environment):
+    output = run_deck(deck, folder, {"corner.inc": corner_text, **files}, init_text, environment)
     values = parse(output, folder)
     values.update(derived(values))
     return values
@@ -93,7 +116,6 @@ def run_one(deck, folder, corner_text, sizes_text, init_text, environment):
 def run_corners(sizes_path=SIZES, limits_path=LIMITS, deck=DECK, build=BUILD, jobs=4, mismatch=False, seed=None,
                 only=None):
     """{corner name: figures} at every corner, or RunError/InputError before anything is returned."""
-    stage = stage_sizes(sizes_path)
     table = corners(limits_path)
     if only:
         unknown = set(only) - {name for name, *_ in table}
@@ -103,14 +125,20 @@ def run_corners(sizes_path=SIZES, limits_path=LIMITS, deck=DECK, build=BUILD, jo
     deck = Path(deck)
     if not deck.is_file():
         raise InputError(deck, 0, "no such deck")
+    files = run_files(sizes_path, build)
     env = environment()
     init_text = spiceinit(env["PDK_ROOT"])
-    sizes_text = sizes_include(stage)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(run_one, deck, Path(build) / name, corner_include(process, temp, mismatch, seed, vdd),
-                                     sizes_text, init_text, env)
+                                     files, init_text, env)
                    for name, process, temp, vdd in table}
         return {name: future.result() for name, future in futures.items()}
+
+
+def failed(program, error):
+    """Exit status of a script that stopped on an error: 2 for bad input, with nothing run, 1 for a failed run."""
+    print(f"{program}: {error}", file=sys.stderr)
+    return 2 if isinstance(error, InputError) else 1
 
 
 def worst(results, figure, pick=min):
@@ -148,8 +176,7 @@ def main(argv=None):
     try:
         results = run_corners(args.sizes, args.limits, args.deck, args.build, args.jobs, only=only)
     except (InputError, RunError) as error:
-        print(f"stage1_hand: {error}", file=sys.stderr)
-        return 1
+        return failed("stage1_hand", error)
 
     print(table(results))
     corner, value = worst(results, "margin_pct")

@@ -47,7 +47,7 @@ def run(sizes_path, limits_path, build, corners, samples, jobs):
     if unknown:
         raise InputError(limits_path, 0, f"no corner {', '.join(sorted(unknown))}")
     env = hand.environment()
-    sizes_text = hand.sizes_include(stage)
+    files = hand.run_files(sizes_path, build)
     init_text = hand.spiceinit(env["PDK_ROOT"])
     nominal = hand.run_corners(sizes_path, limits_path, build=Path(build) / "nominal", jobs=jobs)
 
@@ -59,7 +59,7 @@ def run(sizes_path, limits_path, build, corners, samples, jobs):
             for seed in range(1, samples + 1):
                 folder = Path(build) / corner / f"seed{seed:03d}"
                 futures[corner, seed] = pool.submit(
-                    hand.run_one, hand.DECK, folder, hand.corner_include(process, temp, True, seed, vdd), sizes_text,
+                    hand.run_one, hand.DECK, folder, hand.corner_include(process, temp, True, seed, vdd), files,
                     init_text, env)
         margins = {corner: [futures[corner, seed].result()["margin_pct"] for seed in range(1, samples + 1)]
                    for corner in corners}
@@ -84,8 +84,7 @@ def main(argv=None):
             names = [name for name, *_ in hand.corners(args.limits)]
         stage, nominal, margins = run(args.sizes, args.limits, args.build, names, args.samples, args.jobs)
     except (InputError, hand.RunError) as error:
-        print(f"stage1_mismatch: {error}", file=sys.stderr)
-        return 1
+        return hand.failed("stage1_mismatch", error)
 
     print(f"{'corner':>8} {'margin':>8} {'sigma_pelgrom':>14} {'m-3sigma':>9}")
     for corner, values in nominal.items():

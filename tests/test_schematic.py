@@ -2,12 +2,11 @@ import importlib.util
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from analogsizer import cli, schematic
+from analogsizer import cli, schematic, xschem
 from analogsizer.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,30 +109,19 @@ def test_missing_attribute_is_added(tmp_path, out):
 
 # instances against entries
 
-def test_instance_without_entry_names_schematic_line(out):
-    error = fails(COMMITTED, CASES / "no_m1b.sizes.yaml", out)
-    assert (error.path, error.line) == (str(COMMITTED), instance_line("M1B"))
-    assert "M1B has no entry" in error.message
-
-
-def test_entry_without_instance_names_sizes_line(out):
-    sizes = CASES / "extra_m9.sizes.yaml"
+@pytest.mark.parametrize("case, named, words", [
+    ("no_m1b", ("schematic", "M1B"), ["M1B has no entry"]),
+    ("extra_m9", ("sizes", "M9"), ["M9 has no instance"]),
+    ("m3a_three_units", ("schematic", "M3A4"), ["units: 3"]),
+    ("m3a_five_units", ("sizes", "M3A"), ["units: 5", "4 of them"]),
+])
+def test_instances_and_entries_that_do_not_pair_are_named(out, case, named, words):
+    sizes = CASES / f"{case}.sizes.yaml"
     error = fails(COMMITTED, sizes, out)
-    assert (error.path, error.line) == (str(sizes), sizes_line(sizes, "M9"))
-    assert "M9 has no instance" in error.message
-
-
-def test_fewer_units_than_instances_names_the_extra_instance(out):
-    error = fails(COMMITTED, CASES / "m3a_three_units.sizes.yaml", out)
-    assert (error.path, error.line) == (str(COMMITTED), instance_line("M3A4"))
-    assert "units: 3" in error.message
-
-
-def test_more_units_than_instances_names_the_sizes_line(out):
-    sizes = CASES / "m3a_five_units.sizes.yaml"
-    error = fails(COMMITTED, sizes, out)
-    assert (error.path, error.line) == (str(sizes), sizes_line(sizes, "M3A"))
-    assert "units: 5" in error.message and "4 of them" in error.message
+    where, name = named
+    place = (str(COMMITTED), instance_line(name)) if where == "schematic" else (str(sizes), sizes_line(sizes, name))
+    assert (error.path, error.line) == place
+    assert all(word in error.message for word in words), error.message
 
 
 def test_model_unlike_the_symbol_names_schematic_line(out):
@@ -215,17 +203,14 @@ def test_command_reports_file_and_line(out, capsys):
 
 # netlist
 
-def test_xschem_netlists_the_table(tmp_path):
-    """Runs xschem as the Makefile does, in a folder of its own and with an empty home."""
+def test_xschem_netlists_the_table(tmp_path, monkeypatch):
+    """Netlists as the Makefile does, in a folder of its own and with an empty home."""
     run = tmp_path / "xschem"
     run.mkdir()
-    (tmp_path / "home/.xschem").mkdir(parents=True)
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     schematic.rewrite(COMMITTED, SIZES, run / "ota_bulk_stage1.sch")
-    environment = dict(os.environ, HOME=str(tmp_path / "home"), PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    subprocess.run(["xschem", "--rcfile", str(ROOT / "xschem/xschemrc"), "--tcl", "set undo_type memory",
-                    "-n", "-s", "-q", "-x", "-o", str(tmp_path / "netlist"), "-N", "ota_bulk_stage1.spice",
-                    "ota_bulk_stage1.sch"], cwd=run, env=environment, stdin=subprocess.DEVNULL, timeout=120, check=True)
-    netlist = (tmp_path / "netlist/ota_bulk_stage1.spice").read_text()
+    netlist = xschem.netlist(run / "ota_bulk_stage1.sch", tmp_path / "netlist/ota_bulk_stage1.spice").read_text()
     assert re.search(rf"^\.subckt ota_bulk_stage1 {PORTS}$", netlist, re.M)
     assert re.search(r"^\.ends$", netlist, re.M)
     assert f"** sch_path: {run / 'ota_bulk_stage1.sch'}" in netlist

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -71,21 +72,14 @@ def test_odd_finger_count_fails(tmp_path, fingers, good):
             hand.stage_sizes(path)
 
 
-def test_asymmetric_pair_fails(tmp_path):
-    path = write(tmp_path, sizes_text(m3b="{model: sg13_lv_nmos, w: 0.64, l: 10.0, ng: 2, units: 4}"))
-    with pytest.raises(InputError, match=r":7: M3B differs from M3A"):
-        hand.stage_sizes(path)
-
-
-def test_wrong_unit_count_fails(tmp_path):
-    path = write(tmp_path, sizes_text(m3="{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 3}"))
-    with pytest.raises(InputError, match=r":6: M3A: units = 3, the stage needs 4"):
-        hand.stage_sizes(path)
-
-
-def test_wrong_kit_model_fails(tmp_path):
-    path = write(tmp_path, sizes_text(m2="{model: nokit_nmos, w: 2.72, l: 10.0, ng: 8}"))
-    with pytest.raises(InputError, match=r":4: M2A: unknown model 'nokit_nmos'"):
+@pytest.mark.parametrize("changes, message", [
+    ({"m3b": "{model: sg13_lv_nmos, w: 0.64, l: 10.0, ng: 2, units: 4}"}, r":7: M3B differs from M3A"),
+    ({"m3": "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 3}"}, r":6: M3A: units = 3, the stage needs 4"),
+    ({"m2": "{model: nokit_nmos, w: 2.72, l: 10.0, ng: 8}"}, r":4: M2A: unknown model 'nokit_nmos'"),
+], ids=["asymmetric_pair", "unit_count", "wrong_kit"])
+def test_a_stage_unlike_the_plan_fails(tmp_path, changes, message):
+    path = write(tmp_path, sizes_text(**changes))
+    with pytest.raises(InputError, match=message):
         hand.stage_sizes(path)
 
 
@@ -199,6 +193,41 @@ def test_run_folder_has_single_thread_spiceinit(tmp_path):
     assert "psp103.osdi" in init
 
 
+# one netlist: the stage as xschem writes it
+
+def test_hand_run_instantiates_xschems_netlist(tmp_path):
+    hand.run_corners(build=tmp_path, jobs=1, only=["tt_27"])
+    folder = tmp_path / "tt_27"
+    assert (folder / "ota_bulk_stage1.spice").read_bytes() == hand.NETLIST.read_bytes()
+    deck = (folder / hand.DECK.name).read_text()
+    assert [line.split()[0] for line in deck.splitlines() if re.search(r"\bsg13_lv_[np]mos\b", line) and line[0] == "X"] == ["XMR"]
+    assert re.search(r"^XDUT vdd 0 vbp vinp vinn v1p v1n ota_bulk_stage1$", deck, re.M)
+
+
+def test_other_sizes_are_netlisted_by_xschem(tmp_path):
+    path = write(tmp_path, sizes_text(m3="{model: sg13_lv_nmos, w: 0.64, l: 10.0, ng: 2, units: 4}"))
+    hand.run_corners(path, build=tmp_path / "runs", jobs=1, only=["tt_27"])
+    netlist = (tmp_path / "runs/tt_27/ota_bulk_stage1.spice").read_text()
+    assert netlist == (tmp_path / "runs/netlist/ota_bulk_stage1.spice").read_text()
+    assert netlist.startswith(f"** sch_path: {tmp_path / 'runs/xschem/ota_bulk_stage1.sch'}\n")
+    assert len(re.findall(r"^XM3[AB]\d .* sg13_lv_nmos w=0.64u l=10u ng=2 m=1$", netlist, re.M)) == 8
+
+
+def test_a_netlist_older_than_the_sizes_fails(tmp_path, monkeypatch):
+    stale = tmp_path / "ota_bulk_stage1.spice"
+    stale.write_text(hand.NETLIST.read_text().replace("w=2.72u", "w=12u", 1))
+    monkeypatch.setattr(hand, "NETLIST", stale)
+    with pytest.raises(InputError, match=r"ota_bulk_stage1\.spice:\d+: M2A is not as .* older than the sizes"):
+        hand.run_corners(build=tmp_path / "runs", jobs=1, only=["tt_27"])
+    assert not (tmp_path / "runs").exists()
+
+
+def test_a_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(hand, "NETLIST", tmp_path / "none.spice")
+    with pytest.raises(InputError, match="no such netlist; make netlists writes it"):
+        hand.run_corners(build=tmp_path / "runs", jobs=1, only=["tt_27"])
+
+
 @pytest.fixture(scope="module")
 def committed(tmp_path_factory):
     return hand.run_corners(build=tmp_path_factory.mktemp("stage1"), jobs=3, only=["tt_27", "ss_m40", "ff_125"])
@@ -221,3 +250,14 @@ def test_plan_formula_without_gmb2_disagrees(committed):
 def test_bulk_gain_matches_gmb1_over_gdm(committed):
     figures = committed["tt_27"]
     assert abs(figures["a1_ac"]) == pytest.approx(abs(figures["a1"]), rel=0.02)
+
+
+# margin_pct and A1 (dB) as doc/ota_bulk_stage1.md gives them for the committed sizes
+NOTE = {"tt_27": (10.19, 15.04), "ss_m40": (12.26, 12.70), "ff_125": (24.95, 8.11)}
+
+
+@pytest.mark.parametrize("corner", NOTE)
+def test_figures_are_the_stage_notes(committed, corner):
+    margin, gain = NOTE[corner]
+    assert committed[corner]["margin_pct"] == pytest.approx(margin, abs=0.01)
+    assert committed[corner]["a1_db"] == pytest.approx(gain, abs=0.01)

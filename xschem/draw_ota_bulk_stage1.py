@@ -84,20 +84,25 @@ def draw():
     drawing.wire(PORT_X, VDD_Y, max(input_columns), VDD_Y)
 
     # loads and cross-coupled units, the B side mirrored about the center
+    # The kit's mismatch models take their random draws in netlist order, so the devices are placed in name
+    # order (M2A, M2B, then the M3 units) to keep the samples of the hand run.
+    sides = {"A": (1, "V1P", "V1N"), "B": (-1, "V1N", "V1P")}
+    loads = [(suffix, 0, "M2") for suffix in "AB"] + [(suffix, unit, "M3") for suffix in "AB" for unit in range(1, 5)]
+    columns = {suffix: [] for suffix in sides}
+    for suffix, index, prefix in loads:
+        side, node, other = sides[suffix]
+        gate = node if prefix == "M2" else other
+        name = f"{prefix}{suffix}{index or ''}"
+        x = CENTER_X - side * (CENTER_X - LEFT_X - index * UNIT_PITCH)
+        column = drawing.mos(name, "sg13_lv_nmos", x, NMOS_Y, side == -1, gate, gate)
+        drawing.wire(column, NODE_Y, column, NMOS_Y - 30)
+        drawing.wire(column, NMOS_Y + 30, column, VSS_Y)
+        columns[suffix].append(column)
     load_columns = []
-    for side, node, other in ((1, "V1P", "V1N"), (-1, "V1N", "V1P")):
-        suffix = "A" if side == 1 else "B"
-        devices = [(f"M2{suffix}", node)] + [(f"M3{suffix}{unit}", other) for unit in range(1, 5)]
-        columns = []
-        for index, (name, gate) in enumerate(devices):
-            x = CENTER_X - side * (CENTER_X - LEFT_X - index * UNIT_PITCH)
-            column = drawing.mos(name, "sg13_lv_nmos", x, NMOS_Y, side == -1, gate, gate)
-            drawing.wire(column, NODE_Y, column, NMOS_Y - 30)
-            drawing.wire(column, NMOS_Y + 30, column, VSS_Y)
-            columns.append(column)
+    for suffix, (side, _, _) in sides.items():
         port = PORT_X if side == 1 else 2 * CENTER_X - PORT_X
-        drawing.wire(min(columns + [port]), NODE_Y, max(columns + [port]), NODE_Y)
-        load_columns += columns
+        drawing.wire(min(columns[suffix] + [port]), NODE_Y, max(columns[suffix] + [port]), NODE_Y)
+        load_columns += columns[suffix]
     drawing.wire(PORT_X, VSS_Y, max(load_columns), VSS_Y)
 
     drawing.text("ota_bulk_stage1, first stage of the bulk-driven OTA", LEFT_X - 60, -360, 0.4)

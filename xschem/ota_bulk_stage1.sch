@@ -18,6 +18,9 @@ N 60 -260 1800 -260 {}
 N 120 140 180 140 {}
 N 120 20 120 110 {}
 N 120 170 120 260 {}
+N 2280 140 2220 140 {}
+N 2280 20 2280 110 {}
+N 2280 170 2280 260 {}
 N 360 140 420 140 {}
 N 360 20 360 110 {}
 N 360 170 360 260 {}
@@ -30,10 +33,6 @@ N 840 170 840 260 {}
 N 1080 140 1140 140 {}
 N 1080 20 1080 110 {}
 N 1080 170 1080 260 {}
-N 60 20 1080 20 {}
-N 2280 140 2220 140 {}
-N 2280 20 2280 110 {}
-N 2280 170 2280 260 {}
 N 2040 140 1980 140 {}
 N 2040 20 2040 110 {}
 N 2040 170 2040 260 {}
@@ -46,6 +45,7 @@ N 1560 170 1560 260 {}
 N 1320 140 1260 140 {}
 N 1320 20 1320 110 {}
 N 1320 170 1320 260 {}
+N 60 20 1080 20 {}
 N 1320 20 2340 20 {}
 N 60 260 2280 260 {}
 C {iopin.sym} 60 -260 0 1 {name=p1 lab=VDD}
@@ -85,46 +85,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 80 140 0 0 {name=l5 sig_type=std_logic lab=V1P}
 C {lab_pin.sym} 180 140 0 1 {name=l6 sig_type=std_logic lab=V1P}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 140 0 0 {name=M3A1
-l=10u
-w=0.62u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 140 0 0 {name=l7 sig_type=std_logic lab=V1N}
-C {lab_pin.sym} 420 140 0 1 {name=l8 sig_type=std_logic lab=V1N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 140 0 0 {name=M3A2
-l=10u
-w=0.62u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 560 140 0 0 {name=l9 sig_type=std_logic lab=V1N}
-C {lab_pin.sym} 660 140 0 1 {name=l10 sig_type=std_logic lab=V1N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 140 0 0 {name=M3A3
-l=10u
-w=0.62u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 800 140 0 0 {name=l11 sig_type=std_logic lab=V1N}
-C {lab_pin.sym} 900 140 0 1 {name=l12 sig_type=std_logic lab=V1N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 140 0 0 {name=M3A4
-l=10u
-w=0.62u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 140 0 0 {name=l13 sig_type=std_logic lab=V1N}
-C {lab_pin.sym} 1140 140 0 1 {name=l14 sig_type=std_logic lab=V1N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 140 0 1 {name=M2B
 l=10u
 w=2.72u
@@ -133,8 +93,48 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 140 0 1 {name=l15 sig_type=std_logic lab=V1N}
-C {lab_pin.sym} 2220 140 0 0 {name=l16 sig_type=std_logic lab=V1N}
+C {lab_pin.sym} 2320 140 0 1 {name=l7 sig_type=std_logic lab=V1N}
+C {lab_pin.sym} 2220 140 0 0 {name=l8 sig_type=std_logic lab=V1N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 140 0 0 {name=M3A1
+l=10u
+w=0.62u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 140 0 0 {name=l9 sig_type=std_logic lab=V1N}
+C {lab_pin.sym} 420 140 0 1 {name=l10 sig_type=std_logic lab=V1N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 140 0 0 {name=M3A2
+l=10u
+w=0.62u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 560 140 0 0 {name=l11 sig_type=std_logic lab=V1N}
+C {lab_pin.sym} 660 140 0 1 {name=l12 sig_type=std_logic lab=V1N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 140 0 0 {name=M3A3
+l=10u
+w=0.62u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 140 0 0 {name=l13 sig_type=std_logic lab=V1N}
+C {lab_pin.sym} 900 140 0 1 {name=l14 sig_type=std_logic lab=V1N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 140 0 0 {name=M3A4
+l=10u
+w=0.62u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 140 0 0 {name=l15 sig_type=std_logic lab=V1N}
+C {lab_pin.sym} 1140 140 0 1 {name=l16 sig_type=std_logic lab=V1N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 140 0 1 {name=M3B1
 l=10u
 w=0.62u

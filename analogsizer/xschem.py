@@ -1,0 +1,87 @@
+"""xschem's SPICE netlist of a schematic, and its device lines held to a sizes file."""
+
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .errors import InputError
+from .files import read_text, replacing
+from .ngspice import RunError
+from .schematic import entry_of
+from .twins import number
+
+RCFILE = Path(__file__).resolve().parent.parent / "xschem" / "xschemrc"
+# xschem exits 0 when a symbol is missing and writes this comment in place of the device.
+MISSING = re.compile(r"^\*.*\bIS MISSING\b", re.M)
+DEVICE = re.compile(r"^X(M\w+)\s+((?:\S+\s+){4})(sg13_\w+)((?:\s+\w+=\S+)*)\s*$", re.I)
+
+
+def netlist(source, out, lvs=False, rcfile=RCFILE):
+    """Writes xschem's netlist of the schematic source (a subcircuit named after the file) to out.
+
+    xschem runs in the schematic's folder, so that a schematic beside it is found before the committed one.
+    A failed run leaves out as it was."""
+    source, out = Path(source).absolute(), Path(out).absolute()
+    read_text(source, "schematic")
+    home = os.environ.get("HOME")
+    if not home:
+        raise RunError("xschem needs HOME, and it is not set")
+    (Path(home) / ".xschem").mkdir(parents=True, exist_ok=True)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    options = "set undo_type memory" + ("; set lvs_netlist 1" if lvs else "")
+    with tempfile.TemporaryDirectory(prefix=".xschem.", dir=out.parent) as folder:
+        command = ["xschem", "--rcfile", str(rcfile), "--tcl", options, "-n", "-s", "-q", "-x",
+                   "-o", folder, "-N", out.name, source.name]
+        try:
+            result = subprocess.run(command, cwd=source.parent, stdin=subprocess.DEVNULL, capture_output=True,
+                                    text=True, timeout=300)
+        except FileNotFoundError:
+            raise RunError("xschem is not on the PATH") from None
+        except subprocess.TimeoutExpired:
+            raise RunError(f"{source}: xschem did not finish in 300 s") from None
+        written = Path(folder) / out.name
+        if result.returncode or not written.is_file():
+            reason = (result.stderr.strip().splitlines() or [f"exit status {result.returncode}"])[-1]
+            raise RunError(f"{source}: xschem wrote no netlist ({reason})")
+        text = written.read_text()
+        missing = MISSING.search(text)
+        if missing:
+            raise RunError(f"{source}: xschem left a device out of the netlist: {missing[0].strip('* ')}")
+        if not re.search(rf"^\.subckt {re.escape(source.stem)}\s", text, re.M | re.I):
+            raise RunError(f"{source}: xschem wrote no subcircuit {source.stem}")
+        # xschem also netlists a file that is no schematic at all, as an empty subcircuit.
+        if not re.search(r"^[^*.\s]", text, re.M):
+            raise RunError(f"{source}: xschem's netlist holds no device")
+        with replacing(out) as temporary:
+            temporary.write_text(text)
+    return out
+
+
+def check_sizes(path, sizes_path, devices):
+    """Every MOS line of an xschem netlist carries the w, l and ng of its sizes entry, and every entry has all
+    its units. A netlist from older sizes fails here, naming its line."""
+    text = read_text(path, "netlist")
+    owned = {name: 0 for name in devices}
+    for line, record in enumerate(text.splitlines(), 1):
+        match = DEVICE.match(record)
+        if not match:
+            continue
+        name, model = match[1], match[3]
+        entry = entry_of(name, devices)
+        if entry is None:
+            raise InputError(path, line, f"{name} has no entry in {sizes_path}")
+        device = devices[entry]
+        values = dict(pair.split("=", 1) for pair in match[4].split())
+        width, length = number(values.get("w", "")), number(values.get("l", ""))
+        if (model != device.model or values.get("ng") != str(device.ng) or width is None or length is None
+                or abs(width - device.w * 1e-6) > 1e-12 or abs(length - device.l * 1e-6) > 1e-12):
+            raise InputError(path, line, f"{name} is not as {sizes_path} line {device.line} gives it "
+                                         f"({device.model} w={device.w:g}u l={device.l:g}u ng={device.ng}); "
+                                         "the netlist is older than the sizes, so write it again (make netlists)")
+        owned[entry] += 1
+    for name, count in owned.items():
+        if count != devices[name].units:
+            raise InputError(path, 0, f"{name} has {count} instances here and units: {devices[name].units} "
+                                      f"in {sizes_path} line {devices[name].line}")

@@ -1,0 +1,9 @@
+# blocks/ota_bulk.sizes.yaml with a Latin-1 micro sign (byte b5) in a comment on line 6, which is not UTF-8.
+block: ota_bulk
+devices:
+  M1A: {model: sg13_lv_pmos, w: 20.0, l: 2.0, ng: 4}
+  M1B: {model: sg13_lv_pmos, w: 20.0, l: 2.0, ng: 4}
+  M2A: {model: sg13_lv_nmos, w: 2.72, l: 10.0, ng: 8}  # 2.72 µm
+  M2B: {model: sg13_lv_nmos, w: 2.72, l: 10.0, ng: 8}
+  M3A: {model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 4}
+  M3B: {model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 4}

@@ -13,25 +13,44 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice
 | `make signoff` | installs the package, builds every GDS, netlist and lookup table from source and runs `signoff run` on the primitives and on the OTA |
 | `make test` | installs the package with its test extra, builds the views and runs the tests with pytest |
 
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which is not a sign-off.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which is not a sign-off. `make signoff` and `signoff run` exit 0 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the exit status can't tell them apart and only the last line says whether a block is signed off.
 
-Other targets: `make views` builds build/gds/ and build/netlist/, `make lut` builds the lookup tables build/lut/sg13_lv_nmos.nc and build/lut/sg13_lv_pmos.nc (about four minutes on two cores), `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
+Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netlists, which every bench and sizing run instantiates), `make lut` builds the lookup tables build/lut/sg13_lv_nmos.nc and build/lut/sg13_lv_pmos.nc (about four minutes on two cores), `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
 
 `make check-layout` runs our own layout check on every GDS in build/gds/ and builds nothing. Every device of a matched pair must have a dummy at both ends, the A and B centroids of a pair must lie within 10 nm, and each group of devices must have a closed guard ring of its own.
+
+## The analogsizer command
+
+`pip install -e .` (which both make targets run) puts the command `analogsizer` on the PATH, and `python3 -m analogsizer` runs the same. `analogsizer SUBCOMMAND --help` gives the arguments of each subcommand.
+
+| subcommand | what it does |
+|---|---|
+| `analogsizer schematic SOURCE --sizes SIZES --out OUT` | writes the w, l and ng of a sizes file into the MOS instances of an xschem schematic |
+| `analogsizer netlist SOURCE --out OUT [--lvs]` | runs xschem in the schematic's folder and writes its netlist, a subcircuit named after the file |
+| `analogsizer check-layout GDS ...` | our own layout check of every top cell (see above) |
+| `analogsizer lut --device DEVICE [--corners, --temps, --lengths, --vgs, --vds, --vbs, --jobs, --plot]` | sweeps one device at every corner and temperature into a gm/ID table (doc/lut.md) |
+
+Every subcommand exits 2 on bad input, naming the file and line, and then writes nothing. A failed ngspice or xschem run exits 1 and leaves an earlier output as it was, and so does a layout that fails its check.
+
+The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing/stage1_hand.py` runs the first stage at the 15 corners on build/netlist/ota_bulk_stage1.spice, which `make netlists` writes, and with `--sizes FILE` it writes and netlists the schematic for that file under its build folder first (doc/ota_bulk_stage1.md).
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| analogsizer/ | the Python package: sizes file reader, schematic writer, layout primitives, lookup tables |
-| blocks/ | sizes files, the single source of every device size |
-| xschem/ | schematics and the project's xschemrc |
+| analogsizer/ | the Python package: sizes file reader, schematic writer, xschem netlisting, layout primitives, layout check, lookup tables |
+| blocks/ | sizes files of the blocks, the single source of every device size of a block |
+| xschem/ | schematics, the script that types out the first stage's schematic, and the project's xschemrc |
 | layout/ | layout generators of the blocks and of the primitive twins |
+| cells/ | the twin schematics of the device primitives (SPICE), which signoff's LVS holds the twin layouts to |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sizing/ | the ngspice runs that chose the hand sizes |
 | doc/ | design notes, the lookup tables' note and figures, benchmarks and the table of the design review |
 | benchmarks/ | speed measurements that are run by hand, not in CI |
 | tests/ | pytest tests, with our own inputs in tests/cases and planted faults in tests/faults |
+| .ci/ | the CI script .ci/run, which installs what is missing, runs `make test`, `make lut`, the kit's LVS, our layout check and both sign-off runs, and prints signoff/pending |
 
 ngspice runs need PDK=ihp-sg13g2 (the Makefile sets it) and `set num_threads=1` in their .spiceinit, because ngspice here ignores OMP_NUM_THREADS and runs side by side stall without it.
+
+The primitive twins are not sized from blocks/. Their sizes are written twice, as the TWINS list of layout/primitives.py for the layouts and as the device lines of cells/primitives/*.spice for the schematics, and signoff's LVS of each twin pair compares the two.

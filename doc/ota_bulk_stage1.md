@@ -24,9 +24,9 @@ So W3/W2 is 0.912 at equal length. At tt and 27 C, M1 runs at gm/ID = 25 and gmb
 
 ## Testbench
 
-sizing/stage1_hand.spice holds the stage at one corner, and sizing/stage1_hand.py writes its corner and size include files, runs it at the 15 corners of signoff/ota_bulk.limits.toml (one folder each under build/stage1_hand/, four ngspice processes at a time) and prints one table. The sizes come from blocks/ota_bulk.sizes.yaml through analogsizer.sizes.read, and `--sizes` runs another file.
+sizing/stage1_hand.spice holds the stage at one corner. It instantiates the subcircuit ota_bulk_stage1 as xschem netlists it, so the stage is written once, in its schematic. sizing/stage1_hand.py copies build/netlist/ota_bulk_stage1.spice (`make netlists`) into each run folder with the corner's include file, runs the deck at the 15 corners of signoff/ota_bulk.limits.toml (one folder each under build/stage1_hand/, four ngspice processes at a time) and prints one table. It first checks that every device line of the netlist carries the w, l and ng of blocks/ota_bulk.sizes.yaml, so a netlist older than the sizes fails. With `--sizes FILE` the script writes that file's sizes into the schematic and netlists it with xschem under its build folder, as the Makefile does, before it runs.
 
-VBP comes from a diode-connected replica of M1 (same size, bulk at 0.9 V) fed by an ideal 0.7 uA sink, so the pair current follows the corner. A 1e12 H inductor from V1P to V1N shorts the two nodes at DC only. It holds the balanced operating point when G1 is negative or when a mismatch sample pulls the stage off balance, and at 1 Hz its admittance is purely imaginary, so it does not touch the real parts that we read. AC currents of 1 A into V1P and V1N at 1 Hz, first in antiphase and then in phase, give Gdm and Gcm, and margin_pct = 200 Gdm / (Gdm + Gcm). A third AC run drives VINP and VINN in antiphase and reads A1 directly. The PSP operating point of each device (for example `@n.xm3a1.nsg13_lv_nmos[gm]`, summed over the four M3 units) gives the same margin by the formula above.
+VBP comes from a diode-connected replica of M1 (same size, bulk at 0.9 V) fed by an ideal 0.7 uA sink, so the pair current follows the corner. A 1e12 H inductor from V1P to V1N shorts the two nodes at DC only. It holds the balanced operating point when G1 is negative or when a mismatch sample pulls the stage off balance, and at 1 Hz its admittance is purely imaginary, so it does not touch the real parts that we read. AC currents of 1 A into V1P and V1N at 1 Hz, first in antiphase and then in phase, give Gdm and Gcm, and margin_pct = 200 Gdm / (Gdm + Gcm). A third AC run drives VINP and VINN in antiphase and reads A1 directly. The PSP operating point of each device (for example `@n.xdut.xm3a1.nsg13_lv_nmos[gm]`, summed over the four M3 units) gives the same margin by the formula above.
 
 The testbench contains no isolbox junctions, no wiring and no layout parasitics, and the current sink is ideal.
 
@@ -75,7 +75,7 @@ The least margin is 8.05 % at ff_m40 and the greatest 24.95 % at ff_125, where A
 
 ## Mismatch
 
-Command `python3 sizing/stage1_mismatch.py --corners all` at commit 9ae881a. It runs 40 samples with the kit's mismatch sections (mos_tt_mismatch and so on, `.option seed=1` to `40`) at every corner, with the bench replica held out of the samples (mm_ok=0). The seed must be given as a netlist option, because `set rndseed` in .spiceinit did not repeat a sample here. Beside it, the script gives a Pelgrom estimate from the load thresholds alone, with 3.9 mV um for sg13_lv_nmos:
+Command `python3 sizing/stage1_mismatch.py --corners all` at commit 9ae881a. It runs 40 samples with the kit's mismatch sections (mos_tt_mismatch and so on, `.option seed=1` to `40`) at every corner, with the bench replica held out of the samples (mm_ok=0). The seed must be given as a netlist option, because `set rndseed` in .spiceinit did not repeat a sample here. The kit's mismatch models take their random draws in netlist order, so a sample depends on the order of the devices as well as on the seed. The schematic places them in name order (M1A, M1B, M2A, M2B, M3A1 to M3A4, M3B1 to M3B4), the order of the deck that typed the devices out before the deck took xschem's netlist, and so the samples are the same. Beside it, the script gives a Pelgrom estimate from the load thresholds alone, with 3.9 mV um for sg13_lv_nmos:
 
     sigma(margin_pct) = (100 - margin_pct) (gm2/I2) sqrt(s2^2 + s3^2) / sqrt(2)
 
