@@ -73,6 +73,8 @@ Command `python3 sizing/stage1_hand.py`, sizes blocks/ota_bulk.sizes.yaml, ngspi
 
 The least margin is 8.05 % at ff_m40 and the greatest 24.95 % at ff_125, where A1 is least (8.11 dB). The script also prints gm2, gmb2, gm3, gmb3, gds1 to gds3 and gmb1 at every corner. I1 is 2 % to 4.5 % above the replica's 0.7 uA, because M1's drain sits at V1 and the replica's at VBP. The directly measured A1 agrees with gmb1 / Gdm to within 0.01 dB.
 
+The deck was first run with the stage's devices typed into it. At commit 8af3f1f it instantiates xschem's netlist instead, and the same command printed this table again digit for digit, at all 15 corners and for every figure of the script. So did `python3 sizing/output_gain.py`, and the attempts 1 to 8 with `--sizes sizing/attempts/attemptN.sizes.yaml` print what they printed at c12c707, the commit before.
+
 ## Mismatch
 
 Command `python3 sizing/stage1_mismatch.py --corners all` at commit 9ae881a. It runs 40 samples with the kit's mismatch sections (mos_tt_mismatch and so on, `.option seed=1` to `40`) at every corner, with the bench replica held out of the samples (mm_ok=0). The seed must be given as a netlist option, because `set rndseed` in .spiceinit did not repeat a sample here. The kit's mismatch models take their random draws in netlist order, so a sample depends on the order of the devices as well as on the seed. The schematic places them in name order (M1A, M1B, M2A, M2B, M3A1 to M3A4, M3B1 to M3B4), the order of the deck that typed the devices out before the deck took xschem's netlist, and so the samples are the same. Beside it, the script gives a Pelgrom estimate from the load thresholds alone, with 3.9 mV um for sg13_lv_nmos:
@@ -99,7 +101,7 @@ where s2 and s3 are the threshold sigmas of M2 and of one whole side of M3, and 
 | fs_m40 | 9.15 | 9.09 | 1.06 | 7.18 | 5.90 | 1.41 |
 | fs_125 | 18.51 | 18.51 | 0.53 | 17.63 | 16.92 | 0.76 |
 
-Every sample at every corner is above the 2 % floor, and mean - 3 sigma is at least 4.75 % (ff_m40). The Pelgrom estimate is 30 % to 50 % above the sampled sigma at these sizes. With the L = 2 um loads of attempt 4 (same command with `--sizes sizing/attempts/attempt4.sizes.yaml`), the loads run at gm/ID = 29 to 37 at 27 C and -40 C, sigma there is 2.1 % to 2.8 % and mean - 3 sigma falls to 0.75 % at ff_m40, so attempt 4 would need about 12 % at tt and 27 C to hold 2 % at 3 sigma.
+Every sample at every corner is above the 2 % floor, and mean - 3 sigma is at least 4.75 % (ff_m40). At commit 8af3f1f, on xschem's netlist, the same command printed both tables above digit for digit, and so did the attempt-4 run below. The Pelgrom estimate is 30 % to 50 % above the sampled sigma at these sizes. With the L = 2 um loads of attempt 4 (same command with `--sizes sizing/attempts/attempt4.sizes.yaml`), the loads run at gm/ID = 29 to 37 at 27 C and -40 C, sigma there is 2.1 % to 2.8 % and mean - 3 sigma falls to 0.75 % at ff_m40, so attempt 4 would need about 12 % at tt and 27 C to hold 2 % at 3 sigma.
 
 ## G1 with and without gmb2
 
