@@ -75,6 +75,9 @@ def check_sizes(path, sizes_path, devices):
         device = devices[entry]
         values = dict(pair.split("=", 1) for pair in match[4].split())
         width, length = number(values.get("w", "")), number(values.get("l", ""))
+        # Units are repeated instances, so m must stay 1 (ngspice can drop m= on a subcircuit).
+        if values.get("m", "1") != "1":
+            raise InputError(path, line, f"{name} has m={values['m']}; repeat the instance in the schematic instead")
         if (model != device.model or values.get("ng") != str(device.ng) or width is None or length is None
                 or abs(width - device.w * 1e-6) > 1e-12 or abs(length - device.l * 1e-6) > 1e-12):
             raise InputError(path, line, f"{name} is not as {sizes_path} line {device.line} gives it "

@@ -114,8 +114,9 @@ def run_one(deck, folder, corner_text, files, init_text, environment):
 
 
 def run_corners(sizes_path=SIZES, limits_path=LIMITS, deck=DECK, build=BUILD, jobs=4, mismatch=False, seed=None,
-                only=None):
-    """{corner name: figures} at every corner, or RunError/InputError before anything is returned."""
+                only=None, files=None):
+    """{corner name: figures} at every corner, or RunError/InputError before anything is returned. files are
+    the include files of run_files, when the caller has them already."""
     table = corners(limits_path)
     if only:
         unknown = set(only) - {name for name, *_ in table}
@@ -125,7 +126,7 @@ def run_corners(sizes_path=SIZES, limits_path=LIMITS, deck=DECK, build=BUILD, jo
     deck = Path(deck)
     if not deck.is_file():
         raise InputError(deck, 0, "no such deck")
-    files = run_files(sizes_path, build)
+    files = files or run_files(sizes_path, build)
     env = environment()
     init_text = spiceinit(env["PDK_ROOT"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

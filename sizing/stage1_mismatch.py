@@ -49,7 +49,7 @@ def run(sizes_path, limits_path, build, corners, samples, jobs):
     env = hand.environment()
     files = hand.run_files(sizes_path, build)
     init_text = hand.spiceinit(env["PDK_ROOT"])
-    nominal = hand.run_corners(sizes_path, limits_path, build=Path(build) / "nominal", jobs=jobs)
+    nominal = hand.run_corners(sizes_path, limits_path, build=Path(build) / "nominal", jobs=jobs, files=files)
 
     # seeds 1 to N at every corner
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

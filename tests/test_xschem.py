@@ -124,3 +124,10 @@ def test_an_instance_without_entry_is_named(tmp_path):
     path = copy(tmp_path, lambda text: text.replace("XM2B ", "XM9 ", 1))
     with pytest.raises(InputError, match="M9 has no entry"):
         xschem.check_sizes(path, SIZES, sizes.read(SIZES))
+
+
+def test_a_multiplier_is_refused(tmp_path):
+    path = copy(tmp_path, lambda text: text.replace("XM3A2 V1P V1N VSS V1N sg13_lv_nmos w=0.62u l=10u ng=2 m=1",
+                                                    "XM3A2 V1P V1N VSS V1N sg13_lv_nmos w=0.62u l=10u ng=2 m=2", 1))
+    with pytest.raises(InputError, match=r":\d+: M3A2 has m=2; repeat the instance"):
+        xschem.check_sizes(path, SIZES, sizes.read(SIZES))
