@@ -42,10 +42,13 @@ def spiceinit(pdk_root=None):
     return text + "\nset num_threads=1\n"
 
 
-def corner_lines(process, temp, vdd=1.2, mismatch=False, seed=None):
-    """The .lib, .temp and vdd lines of one corner."""
-    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
-    text = f".lib cornerMOSlv.lib {section}\n.temp {temp:g}\n.param vdd={vdd:g}\n"
+def corner_lines(process, temp, vdd=1.2, mismatch=False, seed=None, cap=None):
+    """The .lib, .temp and vdd lines of one corner. cap (typ, wcs or bcs) adds the MIM capacitor's section."""
+    suffix = "_mismatch" if mismatch else ""
+    text = f".lib cornerMOSlv.lib mos_{process}{suffix}\n"
+    if cap is not None:
+        text += f".lib cornerCAP.lib cap_{cap}{suffix}\n"
+    text += f".temp {temp:g}\n.param vdd={vdd:g}\n"
     # The seed goes in as an option of the netlist, because rndseed set in .spiceinit did not repeat a sample here.
     if seed is not None:
         text += f".option seed={seed}\n"
@@ -96,17 +99,18 @@ def _run(folder, name, includes, init_text, env):
     return output
 
 
-def run_bench(deck, folder, cells, corner=("tt", 27, 1.2), params=None):
-    """ngspice's output of a bench deck at one corner (process, temp, vdd), with the cell netlists given in place
-    of the ones that signoff supplies. params override the deck's own .param values."""
+def run_bench(deck, folder, cells, corner=("tt", 27, 1.2), params=None, cap="typ", files=None):
+    """ngspice's output of a bench deck at one corner (process, temp, vdd), with the MIM capacitor's corner cap
+    and the cell netlists given in place of the ones that signoff supplies. params override the deck's own
+    .param values, and files ({name: text}) are written beside the deck for its own .include lines."""
     deck = Path(deck)
     title, _, body = _text(deck, "bench deck").partition("\n")
     includes = {f"cell{number}.spice": _text(path, "cell netlist") for number, path in enumerate(cells, 1)}
     body = re.sub(r"(?im)^\.end\s*\Z", "", body.rstrip() + "\n").rstrip()
     # As in signoff's runs: the corner and the cells come first, overrides after the deck's own .param lines.
-    lines = [title, corner_lines(*corner).rstrip(), *(f".include {name}" for name in includes), body,
+    lines = [title, corner_lines(*corner, cap=cap).rstrip(), *(f".include {name}" for name in includes), body,
              *(f".param {name}={value}" for name, value in (params or {}).items()), ".end", ""]
-    return run_text(deck.name, "\n".join(lines), folder, includes)
+    return run_text(deck.name, "\n".join(lines), folder, {**includes, **(files or {})})
 
 
 def figures(text, where, names):

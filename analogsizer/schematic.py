@@ -20,7 +20,7 @@ _FIELDS = {
 }
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _KEY = re.compile(r"([^\s=\"]+)=")
-_MOS_SYMBOL = re.compile(r"sg13_\w*[np]mos")
+_DEVICE_SYMBOL = re.compile(r"sg13_\w*[np]mos|cap_cmim")
 
 
 @dataclasses.dataclass
@@ -168,7 +168,10 @@ def _unit_names(device):
 
 
 def mos_values(schematic_path, instances, sizes_path, devices):
-    """{instance name: {key: text}} for every MOS instance, after every instance and entry has been matched."""
+    """{instance name: {key: text}} for every MOS and MIM instance, after every instance and entry of the
+    schematic's cell has been matched. Entries that name another cell are left to that cell's schematic."""
+    cell = Path(schematic_path).stem
+    every, devices = devices, sizes.of_cell(devices, cell)
     values, owned, seen = {}, {name: [] for name in devices}, {}
     for instance in instances:
         name = instance.name
@@ -176,13 +179,15 @@ def mos_values(schematic_path, instances, sizes_path, devices):
             raise InputError(schematic_path, instance.line, f"instance name {name} is used twice (also line {seen[name]})")
         if name is not None:
             seen[name] = instance.line
-        if not _MOS_SYMBOL.fullmatch(Path(instance.symbol).stem):
+        if not _DEVICE_SYMBOL.fullmatch(Path(instance.symbol).stem):
             continue
         if name is None:
             raise InputError(schematic_path, instance.line, f"the {instance.symbol} instance has no name")
         owner = entry_of(name, devices)
         if owner is None:
-            raise InputError(schematic_path, instance.line, f"{name} has no entry in {sizes_path}")
+            elsewhere = entry_of(name, every)
+            where = f" for cell {cell}; line {every[elsewhere].line} gives it to cell {every[elsewhere].cell}" if elsewhere else ""
+            raise InputError(schematic_path, instance.line, f"{name} has no entry in {sizes_path}{where}")
         device = devices[owner]
         if name not in _unit_names(device):
             raise InputError(schematic_path, instance.line,
@@ -194,7 +199,9 @@ def mos_values(schematic_path, instances, sizes_path, devices):
             raise InputError(schematic_path, model.line if model else instance.line,
                              f"{name} is drawn as {drawn}, but {sizes_path} line {device.line} gives {device.model}")
         owned[owner].append(name)
-        values[name] = {"w": format_um(device.w), "l": format_um(device.l), "ng": str(device.ng)}
+        values[name] = {"w": format_um(device.w), "l": format_um(device.l)}
+        if not device.capacitor:
+            values[name]["ng"] = str(device.ng)
 
     for owner, names in owned.items():
         device = devices[owner]
@@ -232,7 +239,8 @@ def apply_values(text, instances, values):
 
 
 def rewrite(source, sizes_path, out):
-    """Writes source to out with w, l and ng of every MOS instance taken from the sizes file."""
+    """Writes source to out with w, l and ng of every MOS instance, and w and l of every MIM capacitor, taken
+    from the sizes file."""
     text = read_text(source, "schematic")
     devices = sizes.read(sizes_path)
     instances = read_instances(source, text)

@@ -10,7 +10,10 @@ from .errors import InputError
 from .files import read_text
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CAPACITORS = ("cap_cmim",)
 MIN_W_UM, MIN_L_UM, MAX_FINGER_UM, GRID_UM = 0.15, 0.13, 5.0, 0.01
+# the kit's cap_cmim rules Mim.a (least side) and Mim.g (largest area of one capacitor)
+MIN_MIM_UM, MAX_MIM_UM2 = 1.14, 5625.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -22,10 +25,15 @@ class Device:
     ng: int
     units: int  # parallel instances, each of w and ng
     line: int
+    cell: str | None = None  # the schematic that draws it; None for any
 
     @property
     def finger_w(self):
         return self.w / self.ng
+
+    @property
+    def capacitor(self):
+        return self.model in CAPACITORS
 
 
 def check_device(path, line, name, model, w, l, ng, units=1):
@@ -45,6 +53,25 @@ def check_device(path, line, name, model, w, l, ng, units=1):
     for key, value in (("finger width", w / ng), ("l", l)):
         if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
             raise InputError(path, line, f"{name}: {key} = {value:g} um is off the {GRID_UM * 1000:g} nm grid")
+
+
+def check_capacitor(path, line, name, model, w, l, units=1):
+    for key, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise InputError(path, line, f"{name}: {key} must be a number in um, not {value!r}")
+        if value < MIN_MIM_UM - 1e-9:
+            raise InputError(path, line, f"{name}: {key} = {value:g} um is under the kit's {MIN_MIM_UM:g} um for {model}")
+        if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+            raise InputError(path, line, f"{name}: {key} = {value:g} um is off the {GRID_UM * 1000:g} nm grid")
+    if w * l > MAX_MIM_UM2 + 1e-6:
+        raise InputError(path, line, f"{name}: {w:g} um by {l:g} um is over the kit's {MAX_MIM_UM2:g} um2 for {model}")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise InputError(path, line, f"{name}: units must be a whole number of at least 1, not {units!r}")
+
+
+def of_cell(devices, cell):
+    """The entries that the schematic of cell draws: its own and those that name no cell."""
+    return {name: device for name, device in devices.items() if device.cell in (None, cell)}
 
 
 def read(path):
@@ -70,15 +97,30 @@ def read(path):
         if not isinstance(node, yaml.MappingNode):
             raise InputError(path, line, f"{key.value} must map model, w, l and ng")
         entry = yaml.safe_load(yaml.serialize(node))
-        unknown = set(entry) - {"model", "w", "l", "ng", "units"}
-        missing = {"model", "w", "l", "ng"} - set(entry)
+        capacitor = entry.get("model") in CAPACITORS
+        allowed = {"model", "w", "l", "units", "cell"} | (set() if capacitor else {"ng"})
+        unknown = set(entry) - allowed
+        missing = {"model", "w", "l"} - set(entry) | (set() if capacitor else {"ng"} - set(entry))
         if unknown or missing:
             words = [f"{kind} key{'s' * (len(keys) > 1)} {', '.join(map(repr, sorted(keys, key=str)))}"
                      for kind, keys in (("unknown", unknown), ("missing", missing)) if keys]
-            raise InputError(path, line, f"{key.value}: {'; '.join(words)}; the keys are model, w, l, ng and units")
+            keys = "model, w, l, units and cell" if capacitor else "model, w, l, ng, units and cell"
+            raise InputError(path, line, f"{key.value}: {'; '.join(words)}; the keys are {keys}")
+        if entry["model"] not in MODELS + CAPACITORS:
+            raise InputError(path, line, f"{key.value}: unknown model {entry['model']!r}; the models are "
+                                         f"{', '.join(MODELS + CAPACITORS)}")
         units = entry.get("units", 1)
+        cell = entry.get("cell")
+        if cell is not None and (not isinstance(cell, str) or not cell.isidentifier()):
+            raise InputError(path, line, f"{key.value}: cell must be the name of a schematic, not {cell!r}")
+        if capacitor:
+            check_capacitor(path, line, key.value, entry["model"], entry["w"], entry["l"], units)
+            found[key.value] = Device(key.value, entry["model"], float(entry["w"]), float(entry["l"]), 1, units, line,
+                                      cell)
+            continue
         check_device(path, line, key.value, entry["model"], entry["w"], entry["l"], entry["ng"], units)
         if entry["w"] / entry["ng"] > MAX_FINGER_UM + 1e-9:
             raise InputError(path, line, f"{key.value}: a finger of {entry['w'] / entry['ng']:g} um is over {MAX_FINGER_UM:g} um; use more fingers")
-        found[key.value] = Device(key.value, entry["model"], float(entry["w"]), float(entry["l"]), entry["ng"], units, line)
+        found[key.value] = Device(key.value, entry["model"], float(entry["w"]), float(entry["l"]), entry["ng"], units,
+                                  line, cell)
     return found

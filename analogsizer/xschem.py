@@ -6,6 +6,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from . import sizes
 from .errors import InputError
 from .files import read_text, replacing
 from .ngspice import RunError
@@ -16,6 +17,8 @@ RCFILE = Path(__file__).resolve().parent.parent / "xschem" / "xschemrc"
 # xschem exits 0 when a symbol is missing and writes this comment in place of the device.
 MISSING = re.compile(r"^\*.*\bIS MISSING\b", re.M)
 DEVICE = re.compile(r"^X(M\w+)\s+((?:\S+\s+){4})(sg13_\w+)((?:\s+\w+=\S+)*)\s*$", re.I)
+CAPACITOR = re.compile(r"^X(C\w+)\s+((?:\S+\s+){2})(cap_cmim)((?:\s+\w+=\S+)*)\s*$", re.I)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 
 
 def netlist(source, out, lvs=False, rcfile=RCFILE):
@@ -60,28 +63,37 @@ def netlist(source, out, lvs=False, rcfile=RCFILE):
 
 
 def check_sizes(path, sizes_path, devices):
-    """Every MOS line of an xschem netlist carries the w, l and ng of its sizes entry, and every entry has all
-    its units. A netlist from older sizes fails here, naming its line."""
+    """Every MOS and MIM line of an xschem netlist carries the sizes of its entry, and every entry of a cell that
+    the netlist defines has all its units. A netlist from older sizes fails here, naming its line."""
     text = read_text(path, "netlist")
-    owned = {name: 0 for name in devices}
-    for line, record in enumerate(text.splitlines(), 1):
-        match = DEVICE.match(record)
+    lines = text.splitlines()
+    cells = {match[1] for match in map(SUBCKT.match, lines) if match}
+    wanted = {name: device for name, device in devices.items() if device.cell is None or device.cell in cells}
+    owned = {name: 0 for name in wanted}
+    cell = None
+    for line, record in enumerate(lines, 1):
+        subckt = SUBCKT.match(record)
+        if subckt:
+            cell = subckt[1]
+            continue
+        match = DEVICE.match(record) or CAPACITOR.match(record)
         if not match:
             continue
         name, model = match[1], match[3]
-        entry = entry_of(name, devices)
+        entry = entry_of(name, sizes.of_cell(wanted, cell))
         if entry is None:
-            raise InputError(path, line, f"{name} has no entry in {sizes_path}")
+            raise InputError(path, line, f"{name} has no entry in {sizes_path} for cell {cell}")
         device = devices[entry]
         values = dict(pair.split("=", 1) for pair in match[4].split())
         width, length = number(values.get("w", "")), number(values.get("l", ""))
         # Units are repeated instances, so m must stay 1 (ngspice can drop m= on a subcircuit).
         if values.get("m", "1") != "1":
             raise InputError(path, line, f"{name} has m={values['m']}; repeat the instance in the schematic instead")
-        if (model != device.model or values.get("ng") != str(device.ng) or width is None or length is None
+        fingers = None if device.capacitor else str(device.ng)
+        if (model != device.model or values.get("ng") != fingers or width is None or length is None
                 or abs(width - device.w * 1e-6) > 1e-12 or abs(length - device.l * 1e-6) > 1e-12):
-            raise InputError(path, line, f"{name} is not as {sizes_path} line {device.line} gives it "
-                                         f"({device.model} w={device.w:g}u l={device.l:g}u ng={device.ng}); "
+            given = f"{device.model} w={device.w:g}u l={device.l:g}u" + ("" if device.capacitor else f" ng={device.ng}")
+            raise InputError(path, line, f"{name} is not as {sizes_path} line {device.line} gives it ({given}); "
                                          "the netlist is older than the sizes, so write it again (make netlists)")
         owned[entry] += 1
     for name, count in owned.items():

@@ -6,13 +6,12 @@ import concurrent.futures
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analogsizer import schematic, sizes, xschem  # noqa: E402
+from analogsizer import limits, schematic, sizes, xschem  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
 from analogsizer.files import read_text  # noqa: E402
 from analogsizer.stage1 import stage_sizes  # noqa: E402,F401
@@ -25,8 +24,6 @@ NETLIST = ROOT / "build" / "netlist" / "ota_bulk_stage1.spice"
 LIMITS = ROOT / "signoff" / "ota_bulk.limits.toml"
 BUILD = ROOT / "build" / "stage1_hand"
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-
 FIGURES = (
     "v1", "v1_split", "iservo", "i1", "ireplica", "i2", "i3",
     "gm1", "gmb1", "gds1", "gm2", "gmb2", "gds2", "gm3", "gmb3", "gds3",
@@ -35,19 +32,8 @@ FIGURES = (
 
 
 def corners(path):
-    text = read_text(path, "limits file")
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(path, getattr(error, "lineno", 0), f"not TOML: {error}") from None
-    found = []
-    for entry in table.get("corner", []):
-        if entry.get("process") not in PROCESSES or not isinstance(entry.get("temp"), (int, float)):
-            raise InputError(path, 0, f"corner {entry.get('name')!r} needs a process of {', '.join(PROCESSES)} and a temp")
-        found.append((entry["name"], entry["process"], entry["temp"], entry.get("vdd", 1.2)))
-    if not found:
-        raise InputError(path, 0, "there is no [[corner]] entry")
-    return found
+    """(name, process, temp, vdd) of every corner of the limits file."""
+    return [(corner.name, corner.process, corner.temp, corner.vdd) for corner in limits.corners(path)]
 
 
 def replica_include(stage):

@@ -97,7 +97,9 @@ def test_changed_sizes_reach_only_their_instances(tmp_path, out):
 
 
 def test_missing_attribute_is_added(tmp_path, out):
-    source = tmp_path / "no_ng.sch"
+    # The schematic's cell is its file name, and the sizes file gives the stage's entries to that cell.
+    source = tmp_path / "no_ng" / COMMITTED.name
+    source.parent.mkdir()
     text = COMMITTED.read_text()
     start = text.index("{name=M2B\n")
     fingers = f"ng={schematic.sizes.read(SIZES)['M2B'].ng}\n"
