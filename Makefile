@@ -9,6 +9,8 @@ LVS_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 SIZES := blocks/ota_bulk.sizes.yaml
 STAGE := ota_bulk_stage1
+BLOCK := ota_bulk
+SCHEMATICS := $(STAGE) $(BLOCK)
 LUT_DEVICES := sg13_lv_nmos sg13_lv_pmos
 LUT_CORNERS := typ,ss,ff,sf,fs
 LUT_TEMPS := -40,27,125
@@ -39,19 +41,23 @@ build/gds/$(STAGE).gds: build/setup.stamp layout/$(STAGE).py $(SIZES) $(wildcard
 	mkdir -p build/gds
 	$(PYTHON) layout/$(STAGE).py --sizes $(SIZES) --out $@
 
-schematics: build/xschem/$(STAGE).sch
+schematics: $(SCHEMATICS:%=build/xschem/%.sch)
 
-build/xschem/$(STAGE).sch: build/setup.stamp xschem/$(STAGE).sch $(SIZES) analogsizer/schematic.py
+build/xschem/%.sch: xschem/%.sch build/setup.stamp $(SIZES) analogsizer/schematic.py analogsizer/sizes.py
 	mkdir -p build/xschem
-	$(PYTHON) -m analogsizer schematic xschem/$(STAGE).sch --sizes $(SIZES) --out $@
+	$(PYTHON) -m analogsizer schematic $< --sizes $(SIZES) --out $@
 
-netlists: build/netlist/$(STAGE).spice build/netlist/$(STAGE).lvs.spice
+netlists: $(SCHEMATICS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.lvs.spice)
 
-build/netlist/$(STAGE).spice: build/xschem/$(STAGE).sch xschem/xschemrc analogsizer/xschem.py
+# The block's netlist holds the first stage as xschem finds it beside the block, in build/xschem.
+BLOCK_PARTS := build/xschem/$(STAGE).sch xschem/$(STAGE).sym
+build/netlist/$(BLOCK).spice build/netlist/$(BLOCK).lvs.spice: $(BLOCK_PARTS)
+
+build/netlist/%.spice: build/xschem/%.sch xschem/xschemrc analogsizer/xschem.py
 	$(PYTHON) -m analogsizer netlist $< --out $@
 
 # The kit's deck reads only M lines as transistors, so it gets xschem's LVS netlist.
-build/netlist/$(STAGE).lvs.spice: build/xschem/$(STAGE).sch xschem/xschemrc analogsizer/xschem.py
+build/netlist/%.lvs.spice: build/xschem/%.sch xschem/xschemrc analogsizer/xschem.py
 	$(PYTHON) -m analogsizer netlist $< --out $@ --lvs
 
 # The gm/ID tables of the sizer, each swept over all cores.

@@ -35,7 +35,8 @@ INPUT_OFFSET = CENTER_X - (LEFT_X + 2 * UNIT_PITCH)
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, header=HEADER):
+        self.header = header
         self.wires, self.instances, self.texts, self.label_count = [], [], [], 0
 
     def wire(self, x1, y1, x2, y2):
@@ -62,7 +63,7 @@ class Drawing:
         self.texts.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}")
 
     def sch(self):
-        return HEADER + "".join(f"{record}\n" for record in self.texts + self.wires + self.instances)
+        return self.header + "".join(f"{record}\n" for record in self.texts + self.wires + self.instances)
 
 
 def draw():
