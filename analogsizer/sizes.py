@@ -69,6 +69,16 @@ def check_capacitor(path, line, name, model, w, l, units=1):
         raise InputError(path, line, f"{name}: units must be a whole number of at least 1, not {units!r}")
 
 
+def block_name(path):
+    """The file's 'block' entry, the cell at the top of the block's schematics, or None."""
+    try:
+        top = yaml.safe_load(read_text(path, "sizes file"))
+    except yaml.YAMLError:
+        return None
+    name = top.get("block") if isinstance(top, dict) else None
+    return name if isinstance(name, str) else None
+
+
 def of_cell(devices, cell):
     """The entries that the schematic of cell draws: its own and those that name no cell."""
     return {name: device for name, device in devices.items() if device.cell in (None, cell)}

@@ -68,6 +68,11 @@ def check_sizes(path, sizes_path, devices):
     text = read_text(path, "netlist")
     lines = text.splitlines()
     cells = {match[1] for match in map(SUBCKT.match, lines) if match}
+    # The block's own netlist holds every cell, so an entry of a cell it lacks names a cell that does not exist.
+    if sizes.block_name(sizes_path) in cells:
+        for device in devices.values():
+            if device.cell is not None and device.cell not in cells:
+                raise InputError(sizes_path, device.line, f"{device.name}: cell {device.cell} is no subcircuit of {path}")
     wanted = {name: device for name, device in devices.items() if device.cell is None or device.cell in cells}
     owned = {name: 0 for name in wanted}
     cell = None
@@ -75,6 +80,9 @@ def check_sizes(path, sizes_path, devices):
         subckt = SUBCKT.match(record)
         if subckt:
             cell = subckt[1]
+            continue
+        if re.match(r"^\.ends\b", record, re.I):
+            cell = None
             continue
         match = DEVICE.match(record) or CAPACITOR.match(record)
         if not match:
@@ -84,6 +92,10 @@ def check_sizes(path, sizes_path, devices):
         if entry is None:
             raise InputError(path, line, f"{name} has no entry in {sizes_path} for cell {cell}")
         device = devices[entry]
+        units = [device.name] if device.units == 1 else [f"{device.name}{unit}" for unit in range(1, device.units + 1)]
+        if name not in units:
+            raise InputError(path, line, f"{name}: {entry} has units: {device.units} in {sizes_path} line "
+                                         f"{device.line}, so its instances are {', '.join(units)}")
         values = dict(pair.split("=", 1) for pair in match[4].split())
         width, length = number(values.get("w", "")), number(values.get("l", ""))
         # Units are repeated instances, so m must stay 1 (ngspice can drop m= on a subcircuit).
@@ -98,5 +110,5 @@ def check_sizes(path, sizes_path, devices):
         owned[entry] += 1
     for name, count in owned.items():
         if count != devices[name].units:
-            raise InputError(path, 0, f"{name} has {count} instances here and units: {devices[name].units} "
-                                      f"in {sizes_path} line {devices[name].line}")
+            raise InputError(sizes_path, devices[name].line, f"{name} has {count} instances in {path} and units: "
+                                                             f"{devices[name].units} here")

@@ -11,6 +11,7 @@ from analogsizer.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "xschem/ota_bulk_stage1.sch"
+BLOCK = ROOT / "xschem/ota_bulk.sch"
 CASES = ROOT / "tests/cases/schematic"
 STAND_IN = CASES / "ota_bulk.sizes.yaml"
 SIZES = ROOT / "blocks/ota_bulk.sizes.yaml"
@@ -29,8 +30,8 @@ def line_of(text, fragment):
     return text[:text.index(fragment)].count("\n") + 1
 
 
-def instance_line(name):
-    return line_of(COMMITTED.read_text(), f"{{name={name}\n")
+def instance_line(name, source=COMMITTED):
+    return line_of(source.read_text(), f"{{name={name}\n")
 
 
 def sizes_line(path, name):
@@ -64,12 +65,19 @@ def test_rewrite_of_the_committed_schematic_is_the_committed_schematic(out):
     assert out.read_bytes() == COMMITTED.read_bytes()
 
 
-def test_drawing_script_types_out_the_committed_schematic(tmp_path):
-    specification = importlib.util.spec_from_file_location("draw", ROOT / "xschem/draw_ota_bulk_stage1.py")
+def test_rewrite_of_the_committed_block_is_the_committed_block(out):
+    schematic.rewrite(BLOCK, SIZES, out)
+    assert out.read_bytes() == BLOCK.read_bytes()
+
+
+@pytest.mark.parametrize("script, committed", [("draw_ota_bulk_stage1.py", COMMITTED), ("draw_ota_bulk.py", BLOCK)],
+                         ids=["stage", "block"])
+def test_drawing_script_types_out_the_committed_schematic(tmp_path, script, committed):
+    specification = importlib.util.spec_from_file_location("draw", ROOT / "xschem" / script)
     draw = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(draw)
     assert draw.main(["--sizes", str(SIZES), "--out", str(tmp_path / "drawn.sch")]) == 0
-    assert (tmp_path / "drawn.sch").read_bytes() == COMMITTED.read_bytes()
+    assert (tmp_path / "drawn.sch").read_bytes() == committed.read_bytes()
 
 
 def test_rewrite_in_place_keeps_the_file(tmp_path):
@@ -107,6 +115,48 @@ def test_missing_attribute_is_added(tmp_path, out):
     schematic.rewrite(source, SIZES, out)
     assert out.read_text() == text[:start] + text[start:].replace(f"{fingers}m=1\nmodel=sg13_lv_nmos\nspiceprefix=X\n",
                                                                   f"m=1\nmodel=sg13_lv_nmos\nspiceprefix=X\n{fingers}", 1)
+
+
+def test_capacitor_takes_w_and_l_and_no_fingers(tmp_path, out):
+    sizes = tmp_path / "wide_cca.sizes.yaml"
+    sizes.write_text(SIZES.read_text().replace("CCA: {model: cap_cmim, w: 26.0, l: 26.0,",
+                                               "CCA: {model: cap_cmim, w: 30.0, l: 20.0,"))
+    schematic.rewrite(BLOCK, sizes, out)
+    capacitor = next(instance for instance in schematic.read_instances(out, out.read_text()) if instance.name == "CCA")
+    assert {key: attribute.value for key, attribute in capacitor.attributes.items()} == {
+        "name": "CCA", "model": "cap_cmim", "w": "30u", "l": "20u", "m": "1", "spiceprefix": "X"}
+
+
+# cells
+
+def test_stage_takes_only_its_own_entries():
+    devices = schematic.sizes.read(SIZES)
+    values = schematic.mos_values(COMMITTED, schematic.read_instances(COMMITTED, COMMITTED.read_text()), SIZES, devices)
+    assert sorted(values) == sorted(DEVICES)
+    assert {"M4A", "CCA"} <= set(devices)
+
+
+def test_entry_of_the_cell_without_instance_names_the_sizes_line(tmp_path, out):
+    source = tmp_path / BLOCK.name
+    source.write_text(re.sub(r"C \{sg13g2_pr/cap_cmim.sym\}[^{]*\{name=CCB\n[^}]*\}\n", "", BLOCK.read_text()))
+    error = fails(source, SIZES, out)
+    assert (error.path, error.line) == (str(SIZES), sizes_line(SIZES, "CCB"))
+    assert f"CCB has no instance in {source}" in error.message
+
+
+def test_instance_given_to_another_cell_names_that_cell(out):
+    sizes = CASES / "m2a_block_cell.sizes.yaml"
+    error = fails(COMMITTED, sizes, out)
+    assert (error.path, error.line) == (str(COMMITTED), instance_line("M2A"))
+    assert f"for cell ota_bulk_stage1; line {sizes_line(sizes, 'M2A')} gives it to cell ota_bulk" in error.message
+
+
+def test_stage_entry_drawn_in_the_block_is_refused(tmp_path, out):
+    source = tmp_path / BLOCK.name
+    source.write_text(BLOCK.read_text().replace("{name=MT2\n", "{name=M2A\n", 1))
+    error = fails(source, SIZES, out)
+    assert (error.path, error.line) == (str(source), instance_line("MT2", BLOCK))
+    assert "gives it to cell ota_bulk_stage1" in error.message
 
 
 # instances against entries

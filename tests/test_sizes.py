@@ -23,13 +23,17 @@ def unit_key(tmp_path):
     return CASES / "unit_key.sizes.yaml", 8, "M3A: unknown key 'unit'"
 
 
+def capacitor_fingers(tmp_path):
+    return CASES / "cap_ng.sizes.yaml", 24, "CCA: unknown key 'ng'; the keys are model, w, l, units and cell"
+
+
 def folder(tmp_path):
     path = tmp_path / "ota_bulk.sizes.yaml"
     path.mkdir()
     return path, 0, "is a directory, not a sizes file"
 
 
-BAD = [latin1, unit_key, folder]
+BAD = [latin1, unit_key, capacitor_fingers, folder]
 
 
 def place(path, line):
@@ -61,6 +65,64 @@ def test_text_reader_counts_lines_to_the_bad_byte(tmp_path):
         files.read_text(path, "test file")
     assert caught.value.line == 3
     assert files.read_text(SIZES, "sizes file") == SIZES.read_text()
+
+
+# MIM capacitors and cells
+
+def entry(tmp_path, fields):
+    path = tmp_path / "entry.sizes.yaml"
+    path.write_text(f"block: ota_bulk\ndevices:\n  CC: {{{fields}}}\n")
+    return path
+
+
+def refused(path):
+    with pytest.raises(InputError) as caught:
+        sizes.read(path)
+    assert (caught.value.path, caught.value.line) == (str(path), 3)
+    return caught.value.message
+
+
+@pytest.mark.parametrize("w, l", [(1.14, 1.14), (1.14, 4934.0), (75.0, 75.0), (45.0, 125.0)])
+def test_capacitor_at_the_kit_limits_is_read(tmp_path, w, l):
+    device = sizes.read(entry(tmp_path, f"model: cap_cmim, w: {w}, l: {l}"))["CC"]
+    assert (device.w, device.l, device.ng, device.units, device.cell, device.capacitor) == (w, l, 1, 1, None, True)
+
+
+@pytest.mark.parametrize("w, l, words", [
+    (1.13, 26.0, "w = 1.13 um is under the kit's 1.14 um for cap_cmim"),
+    (26.0, 1.13, "l = 1.13 um is under the kit's 1.14 um"),
+    (75.01, 75.0, "75.01 um by 75 um is over the kit's 5625 um2 for cap_cmim"),
+    (45.0, 125.01, "45 um by 125.01 um is over"),
+    (1.145, 26.0, "w = 1.145 um is off the 10 nm grid"),
+    (26.0, 26.005, "l = 26.005 um is off the 10 nm grid"),
+])
+def test_capacitor_past_the_kit_limits_names_its_line(tmp_path, w, l, words):
+    assert f"CC: {words}" in refused(entry(tmp_path, f"model: cap_cmim, w: {w}, l: {l}"))
+
+
+@pytest.mark.parametrize("fields, words", [
+    ("model: cap_cmim, w: 26.0", "missing key 'l'; the keys are model, w, l, units and cell"),
+    ("model: cap_cmim, w: 26u, l: 26.0", "w must be a number in um, not '26u'"),
+    ("model: cap_cmim, w: 26.0, l: 26.0, units: 0", "units must be a whole number of at least 1"),
+    ("model: nokit, w: 26.0, l: 26.0, ng: 1", "unknown model 'nokit'; the models are sg13_lv_nmos, sg13_lv_pmos, cap_cmim"),
+    ("model: cap_cmim, w: 26.0, l: 26.0, cell: ota-bulk", "cell must be the name of a schematic, not 'ota-bulk'"),
+    ("model: cap_cmim, w: 26.0, l: 26.0, cell: 1", "cell must be the name of a schematic, not 1"),
+])
+def test_bad_entry_names_its_line(tmp_path, fields, words):
+    assert f"CC: {words}" in refused(entry(tmp_path, fields))
+
+
+def test_entries_of_a_cell_are_its_own_and_those_of_no_cell(tmp_path):
+    path = tmp_path / "cells.sizes.yaml"
+    path.write_text("devices:\n"
+                    "  M1A: {model: sg13_lv_pmos, w: 20.0, l: 2.0, ng: 4, cell: ota_bulk_stage1}\n"
+                    "  M4A: {model: sg13_lv_pmos, w: 2.0, l: 1.0, ng: 1, cell: ota_bulk}\n"
+                    "  CT: {model: cap_cmim, w: 22.0, l: 22.0}\n")
+    devices = sizes.read(path)
+    assert devices["M4A"].cell == "ota_bulk"
+    assert sorted(sizes.of_cell(devices, "ota_bulk_stage1")) == ["CT", "M1A"]
+    assert sorted(sizes.of_cell(devices, "ota_bulk")) == ["CT", "M4A"]
+    assert sorted(sizes.of_cell(sizes.read(SIZES), "ota_bulk_stage1")) == ["M1A", "M1B", "M2A", "M2B", "M3A", "M3B"]
 
 
 # the commands

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "xschem/ota_bulk_stage1.sch"
 SIZES = ROOT / "blocks/ota_bulk.sizes.yaml"
 NETLIST = ROOT / "build/netlist/ota_bulk_stage1.spice"
+BLOCK_NETLIST = ROOT / "build/netlist/ota_bulk.spice"
 UNTOUCHED = "an older netlist that an error must leave as it is\n"
 
 
@@ -91,10 +92,21 @@ def test_no_home_fails(tmp_path, monkeypatch):
 
 # device lines against the sizes
 
-def copy(tmp_path, change):
-    path = tmp_path / "ota_bulk_stage1.spice"
-    path.write_text(change(NETLIST.read_text()))
+def copy(tmp_path, change, netlist=NETLIST):
+    path = tmp_path / netlist.name
+    path.write_text(change(netlist.read_text()))
     return path
+
+
+def refused(path):
+    with pytest.raises(InputError) as caught:
+        xschem.check_sizes(path, SIZES, sizes.read(SIZES))
+    assert caught.value.path == str(path)
+    return caught.value
+
+
+def line_of(path, start):
+    return next(number for number, record in enumerate(path.read_text().splitlines(), 1) if record.startswith(start))
 
 
 def test_made_netlist_holds_the_committed_sizes():
@@ -114,10 +126,12 @@ def test_older_sizes_name_the_netlist_line(tmp_path, old, new):
     assert "older than the sizes" in caught.value.message
 
 
-def test_a_missing_unit_is_named(tmp_path):
+def test_a_missing_unit_names_the_entry(tmp_path):
     path = copy(tmp_path, lambda text: re.sub(r"(?m)^XM3B4 .*\n", "", text))
-    with pytest.raises(InputError, match="M3B has 3 instances here and units: 4"):
+    with pytest.raises(InputError) as caught:
         xschem.check_sizes(path, SIZES, sizes.read(SIZES))
+    assert (caught.value.path, caught.value.line) == (str(SIZES), sizes.read(SIZES)["M3B"].line)
+    assert f"M3B has 3 instances in {path} and units: 4 here" in caught.value.message
 
 
 def test_an_instance_without_entry_is_named(tmp_path):
@@ -131,3 +145,75 @@ def test_a_multiplier_is_refused(tmp_path):
                                                     "XM3A2 V1P V1N VSS V1N sg13_lv_nmos w=0.62u l=10u ng=2 m=2", 1))
     with pytest.raises(InputError, match=r":\d+: M3A2 has m=2; repeat the instance"):
         xschem.check_sizes(path, SIZES, sizes.read(SIZES))
+
+
+# the block over its stage
+
+def test_made_block_netlist_holds_the_committed_sizes():
+    xschem.check_sizes(BLOCK_NETLIST, SIZES, sizes.read(SIZES))
+
+
+def test_stage_netlist_needs_none_of_the_block_entries():
+    devices = sizes.read(SIZES)
+    assert devices["CCB"].cell == "ota_bulk"
+    xschem.check_sizes(NETLIST, SIZES, devices)
+
+
+def test_capacitor_of_another_width_names_its_line(tmp_path):
+    path = copy(tmp_path, lambda text: text.replace("XCCA V1P VOUTP cap_cmim w=26u ",
+                                                    "XCCA V1P VOUTP cap_cmim w=25u ", 1), BLOCK_NETLIST)
+    error = refused(path)
+    assert error.line == line_of(path, "XCCA ")
+    assert f"line {sizes.read(SIZES)['CCA'].line} gives it (cap_cmim w=26u l=26u); the netlist is older" in error.message
+
+
+def test_a_missing_capacitor_is_named(tmp_path):
+    path = copy(tmp_path, lambda text: re.sub(r"(?m)^XCCB .*\n", "", text), BLOCK_NETLIST)
+    with pytest.raises(InputError) as caught:
+        xschem.check_sizes(path, SIZES, sizes.read(SIZES))
+    assert (caught.value.path, caught.value.line) == (str(SIZES), sizes.read(SIZES)["CCB"].line)
+    assert "CCB has 0 instances" in caught.value.message
+
+
+def test_a_unit_past_the_count_names_its_line(tmp_path):
+    path = copy(tmp_path, lambda text: text.replace("XM3A4 V1P", "XM3A9 V1P", 1))
+    error = refused(path)
+    assert error.line == line_of(path, "XM3A9 ")
+    assert "its instances are M3A1, M3A2, M3A3, M3A4" in error.message
+
+
+def test_an_entry_of_a_cell_that_the_block_lacks_is_named(tmp_path):
+    text = SIZES.read_text().replace("CT: {model: cap_cmim, w: 22.0, l: 22.0, cell: ota_bulk}",
+                                     "CT: {model: cap_cmim, w: 22.0, l: 22.0, cell: ota_bulk_bias}")
+    misspelled = tmp_path / "ota_bulk.sizes.yaml"
+    misspelled.write_text(text)
+    with pytest.raises(InputError) as caught:
+        xschem.check_sizes(BLOCK_NETLIST, misspelled, sizes.read(misspelled))
+    assert (caught.value.path, caught.value.line) == (str(misspelled), sizes.read(misspelled)["CT"].line)
+    assert "cell ota_bulk_bias is no subcircuit" in caught.value.message
+
+
+def test_a_device_after_the_end_of_its_cell_is_refused(tmp_path):
+    path = copy(tmp_path, lambda text: text.rstrip("\n") + "\nXM2A V1P V1P VSS V1P sg13_lv_nmos w=2.72u l=10u ng=8 m=1\n")
+    error = refused(path)
+    assert error.line == len(path.read_text().splitlines())
+    assert "M2A has no entry" in error.message
+
+
+def test_a_multiplier_on_a_capacitor_is_refused(tmp_path):
+    path = copy(tmp_path, lambda text: text.replace("XCT IBIAS VSS cap_cmim w=22u l=22u m=1",
+                                                    "XCT IBIAS VSS cap_cmim w=22u l=22u m=2", 1), BLOCK_NETLIST)
+    error = refused(path)
+    assert error.line == line_of(path, "XCT ")
+    assert "CT has m=2; repeat the instance" in error.message
+
+
+def test_device_under_another_cell_names_its_line(tmp_path):
+    def move(text):
+        record = re.search(r"(?m)^XM1A .*\n", text)[0]
+        return text.replace(record, "", 1).replace("XCT ", record + "XCT ", 1)
+
+    path = copy(tmp_path, move, BLOCK_NETLIST)
+    error = refused(path)
+    assert error.line == line_of(path, "XM1A ") < line_of(path, ".subckt ota_bulk_stage1 ")
+    assert error.message == f"M1A has no entry in {SIZES} for cell ota_bulk"
