@@ -14,13 +14,15 @@ from analogsizer import limits, schematic, sizes, xschem  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
 from analogsizer.files import read_text  # noqa: E402
 from analogsizer.ngspice import RunError, figures, run_bench  # noqa: E402
+from stage1_hand import worst  # noqa: E402
 
 SIZES = ROOT / "blocks" / "ota_bulk.sizes.yaml"
 LIMITS = ROOT / "signoff" / "ota_bulk.limits.toml"
 CONFIGURATION = ROOT / "signoff" / "ota_bulk.toml"
 BENCHES = ROOT / "benches" / "ota_bulk"
 DECK = ROOT / "sizing" / "ota_bulk_hand.spice"
-SCHEMATICS = (ROOT / "xschem" / "ota_bulk_stage1.sch", ROOT / "xschem" / "ota_bulk.sch")
+STAGE = ROOT / "xschem" / "ota_bulk_stage1.sch"
+BLOCK = ROOT / "xschem" / "ota_bulk.sch"
 NETLIST = ROOT / "build" / "netlist" / "ota_bulk.spice"
 BUILD = ROOT / "build" / "ota_bulk_hand"
 TOP = "ota_bulk"
@@ -32,22 +34,23 @@ BENCH_FIGURES = {
 }
 STAGE_FIGURES = ("a1_db", "a2_db", "k_low", "vf_pole_hz", "v1_v", "vf_v", "vbp_v", "vbn_v", "v8_v", "cmfb_v")
 SHARE = re.compile(r"^m10_share_pct\s*=\s*(\S+)\s*$", re.M)
-DEVICE = re.compile(r"^device (\S+) id (\S+) gm (\S+) gmb (\S+) gds (\S+) vgs (\S+) vds (\S+) vdss (\S+)\s*$", re.M)
-QUANTITIES = ("id", "gm", "gmb", "gds", "vgs", "vds", "vdss")
+DEVICE = re.compile(r"^device (\S+) id (\S+) gm (\S+) gmb (\S+) gds (\S+) vgs (\S+) vds (\S+) vdss (\S+) cgg (\S+)\s*$", re.M)
+QUANTITIES = ("id", "gm", "gmb", "gds", "vgs", "vds", "vdss", "cgg")
 INSTANCE = re.compile(r"^(x\S+)\s+(.*?)\s+(\S+)((?:\s+\w+=\S+)*)\s*$", re.I)
 
 
-def block_netlist(sizes_path, build):
+def block_netlist(sizes_path, build, stage=STAGE):
     """xschem's netlist of the block with these sizes: the Makefile's build/netlist/ota_bulk.spice for the
-    committed sizes, otherwise both schematics are rewritten and the block netlisted under build."""
-    sizes_path = Path(sizes_path)
-    if sizes_path.resolve() == SIZES.resolve():
+    committed sizes and stage, otherwise both schematics are rewritten and the block netlisted under build.
+    stage may be another drawing of the first stage, such as one with fewer units of M3."""
+    sizes_path, stage = Path(sizes_path), Path(stage)
+    if sizes_path.resolve() == SIZES.resolve() and stage.resolve() == STAGE.resolve():
         netlist = NETLIST
         if not netlist.exists():
             raise InputError(netlist, 0, "no such netlist; make netlists writes it")
     else:
         drawn = Path(build) / "xschem"
-        for source in SCHEMATICS:
+        for source in (stage, BLOCK):
             schematic.rewrite(source, sizes_path, drawn / source.name)
         netlist = xschem.netlist(drawn / f"{TOP}.sch", Path(build) / "netlist" / NETLIST.name)
     xschem.check_sizes(netlist, sizes_path, sizes.read(sizes_path))
@@ -116,7 +119,7 @@ def run_corner(corner, netlist, build, devices_text):
     return values, table
 
 
-def run_corners(sizes_path=SIZES, limits_path=LIMITS, build=BUILD, jobs=4, only=None):
+def run_corners(sizes_path=SIZES, limits_path=LIMITS, build=BUILD, jobs=4, only=None, stage=STAGE):
     """{corner name: (figures, device table)} at every corner of the limits file."""
     table = limits.corners(limits_path)
     if only:
@@ -124,7 +127,7 @@ def run_corners(sizes_path=SIZES, limits_path=LIMITS, build=BUILD, jobs=4, only=
         if unknown:
             raise InputError(limits_path, 0, f"no corner {', '.join(sorted(unknown))}")
         table = [corner for corner in table if corner.name in only]
-    netlist = block_netlist(sizes_path, build)
+    netlist = block_netlist(sizes_path, build, stage)
     paths = device_paths(netlist)
     if not all(paths.values()):
         raise InputError(netlist, 0, "the netlist holds no sg13_lv_nmos or no sg13_lv_pmos under ota_bulk")
@@ -132,14 +135,6 @@ def run_corners(sizes_path=SIZES, limits_path=LIMITS, build=BUILD, jobs=4, only=
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {corner.name: pool.submit(run_corner, corner, netlist, build, devices_text) for corner in table}
         return {name: future.result() for name, future in futures.items()}
-
-
-def worst(results, figure, pick=min):
-    """(corner, value) of the least (or greatest) figure over the corners."""
-    if not results:
-        raise ValueError("no corners to compare")
-    name = pick(results, key=lambda corner: results[corner][figure])
-    return name, results[name][figure]
 
 
 def verdicts(results, rows):
@@ -177,11 +172,12 @@ def figure_table(results):
 
 def device_table(name, table):
     rows = [f"{name}: {'device':<16} {'id nA':>9} {'gm uS':>8} {'gmb uS':>8} {'gds nS':>9} {'gm/id':>6} "
-            f"{'vgs V':>7} {'vds V':>7} {'vdsat V':>8}"]
+            f"{'vgs V':>7} {'vds V':>7} {'vdsat V':>8} {'cgg fF':>8}"]
     for device, op in table.items():
         ratio = op["gm"] / op["id"] if op["id"] else float("nan")
         rows.append(f"{name}: {device:<16} {op['id'] * 1e9:9.1f} {op['gm'] * 1e6:8.3f} {op['gmb'] * 1e6:8.3f} "
-                    f"{op['gds'] * 1e9:9.2f} {ratio:6.1f} {op['vgs']:7.3f} {op['vds']:7.3f} {op['vdss']:8.3f}")
+                    f"{op['gds'] * 1e9:9.2f} {ratio:6.1f} {op['vgs']:7.3f} {op['vds']:7.3f} {op['vdss']:8.3f} "
+                    f"{op['cgg'] * 1e15:8.2f}")
     return "\n".join(rows)
 
 
@@ -192,12 +188,13 @@ def main(argv=None):
     parser.add_argument("--build", default=BUILD)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--corners", help="comma-separated corner names; all of the limits file by default")
+    parser.add_argument("--stage", default=STAGE, help="schematic of the first stage (default %(default)s)")
     parser.add_argument("--devices", action="store_true", help="also print the operating point of every device")
     args = parser.parse_args(argv)
     only = args.corners.split(",") if args.corners else None
     try:
         rows = limits.rows(args.limits, CONFIGURATION)
-        results = run_corners(args.sizes, args.limits, args.build, args.jobs, only)
+        results = run_corners(args.sizes, args.limits, args.build, args.jobs, only, args.stage)
     except (InputError, RunError) as error:
         print(f"ota_bulk_hand: {error}", file=sys.stderr)
         return 2 if isinstance(error, InputError) else 1

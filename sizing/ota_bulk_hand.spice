@@ -1,6 +1,7 @@
 Operating point of every device of ota_bulk and its stage gains, at unity feedback, hand-sizing testbench
 * ota_bulk_hand.py supplies the corner's .lib lines, .temp, {vdd}, the cell ota_bulk as xschem netlists it,
-* and devices.inc, which lists the device instances found in that netlist.
+* and devices.inc, which lists the device instances found in that netlist. PSP's cgg leaves the overlaps out,
+* so the gate capacitance printed is cgg + cgsol + cgdol.
 .include devices.inc
 
 .param iref=0.5u shift=0.3
@@ -28,7 +29,8 @@ foreach dev $nmos
   let vgs = @n.{$dev}.nsg13_lv_nmos[vgs]
   let vds = @n.{$dev}.nsg13_lv_nmos[vds]
   let vdss = @n.{$dev}.nsg13_lv_nmos[vdss]
-  echo "device $dev id $&id gm $&gm gmb $&gmb gds $&gds vgs $&vgs vds $&vds vdss $&vdss"
+  let cgg = @n.{$dev}.nsg13_lv_nmos[cgg] + @n.{$dev}.nsg13_lv_nmos[cgsol] + @n.{$dev}.nsg13_lv_nmos[cgdol]
+  echo "device $dev id $&id gm $&gm gmb $&gmb gds $&gds vgs $&vgs vds $&vds vdss $&vdss cgg $&cgg"
 end
 foreach dev $pmos
   let id = @n.{$dev}.nsg13_lv_pmos[ids]
@@ -38,7 +40,8 @@ foreach dev $pmos
   let vgs = @n.{$dev}.nsg13_lv_pmos[vgs]
   let vds = @n.{$dev}.nsg13_lv_pmos[vds]
   let vdss = @n.{$dev}.nsg13_lv_pmos[vdss]
-  echo "device $dev id $&id gm $&gm gmb $&gmb gds $&gds vgs $&vgs vds $&vds vdss $&vdss"
+  let cgg = @n.{$dev}.nsg13_lv_pmos[cgg] + @n.{$dev}.nsg13_lv_pmos[cgsol] + @n.{$dev}.nsg13_lv_pmos[cgdol]
+  echo "device $dev id $&id gm $&gm gmb $&gmb gds $&gds vgs $&vgs vds $&vds vdss $&vdss cgg $&cgg"
 end
 let v1_v = v(xdut.v1p)
 let vf_v = v(xdut.vfp)

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analogsizer import schematic  # noqa: E402
+from analogsizer import schematic, sizes  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
 
 HEADER = """v {xschem version=3.4.7 file_version=1.2
@@ -66,7 +66,8 @@ class Drawing:
         return self.header + "".join(f"{record}\n" for record in self.texts + self.wires + self.instances)
 
 
-def draw():
+def draw(units=4):
+    """The stage with each side of M3 drawn as units instances."""
     drawing = Drawing()
 
     # ports, in the order of the subcircuit; the bias and inputs stand apart and name their nets
@@ -88,21 +89,22 @@ def draw():
     # The kit's mismatch models take their random draws in netlist order, so the devices are placed in name
     # order (M2A, M2B, then the M3 units) to keep the samples of the hand run.
     sides = {"A": (1, "V1P", "V1N"), "B": (-1, "V1N", "V1P")}
-    loads = [(suffix, 0, "M2") for suffix in "AB"] + [(suffix, unit, "M3") for suffix in "AB" for unit in range(1, 5)]
+    loads = [(suffix, 0, "M2") for suffix in "AB"] + [(suffix, unit, "M3") for suffix in "AB" for unit in range(1, units + 1)]
     columns = {suffix: [] for suffix in sides}
     for suffix, index, prefix in loads:
         side, node, other = sides[suffix]
         gate = node if prefix == "M2" else other
-        name = f"{prefix}{suffix}{index or ''}"
+        name = f"{prefix}{suffix}{index if prefix == 'M3' and units > 1 else ''}"
         x = CENTER_X - side * (CENTER_X - LEFT_X - index * UNIT_PITCH)
         column = drawing.mos(name, "sg13_lv_nmos", x, NMOS_Y, side == -1, gate, gate)
         drawing.wire(column, NODE_Y, column, NMOS_Y - 30)
         drawing.wire(column, NMOS_Y + 30, column, VSS_Y)
         columns[suffix].append(column)
     load_columns = []
-    for suffix, (side, _, _) in sides.items():
-        port = PORT_X if side == 1 else 2 * CENTER_X - PORT_X
-        drawing.wire(min(columns[suffix] + [port]), NODE_Y, max(columns[suffix] + [port]), NODE_Y)
+    for (suffix, (side, _, _)), drain in zip(sides.items(), input_columns):
+        # the node wire also reaches the input device's drain when fewer units leave it short
+        reach = columns[suffix] + [PORT_X if side == 1 else 2 * CENTER_X - PORT_X, drain]
+        drawing.wire(min(reach), NODE_Y, max(reach), NODE_Y)
         load_columns += columns[suffix]
     drawing.wire(PORT_X, VSS_Y, max(load_columns), VSS_Y)
 
@@ -117,8 +119,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     with tempfile.TemporaryDirectory() as folder:
         drawn = Path(folder) / "ota_bulk_stage1.sch"
-        drawn.write_text(draw())
         try:
+            given = sizes.read(args.sizes).get("M3A")
+            drawn.write_text(draw(given.units if given else 4))
             schematic.rewrite(drawn, args.sizes, args.out)
         except InputError as error:
             print(f"draw_ota_bulk_stage1: {error}", file=sys.stderr)

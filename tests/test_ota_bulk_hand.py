@@ -1,0 +1,101 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from analogsizer.errors import InputError
+from analogsizer.limits import Row
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import ota_bulk_hand as hand  # noqa: E402
+
+SIZES_CASES = ROOT / "tests" / "cases" / "sizes"
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "sizing" / "ota_bulk_hand.py"), *map(str, arguments)],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+# the block's netlist
+
+def test_every_transistor_of_the_block_is_found():
+    paths = hand.device_paths(hand.NETLIST)
+    assert len(paths["sg13_lv_nmos"]) == 22 and len(paths["sg13_lv_pmos"]) == 14
+    assert "xdut.x1.xm3b4" in paths["sg13_lv_nmos"] and "xdut.xmt5" in paths["sg13_lv_pmos"]
+    assert "xdut.xcca" not in paths["sg13_lv_nmos"] + paths["sg13_lv_pmos"]
+
+
+def test_a_netlist_without_the_block_fails(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(hand.NETLIST.read_text().replace(".subckt ota_bulk ", ".subckt ota_other ", 1))
+    with pytest.raises(InputError, match="no subcircuit ota_bulk"):
+        hand.device_paths(other)
+
+
+def test_other_sizes_are_netlisted_by_xschem(tmp_path):
+    sizes = tmp_path / "wider.sizes.yaml"
+    sizes.write_text(hand.SIZES.read_text().replace("M7A: {model: sg13_lv_pmos, w: 21.0", "M7A: {model: sg13_lv_pmos, w: 22.0")
+                     .replace("M7B: {model: sg13_lv_pmos, w: 21.0", "M7B: {model: sg13_lv_pmos, w: 22.0"))
+    netlist = hand.block_netlist(sizes, tmp_path / "build")
+    assert netlist.parent == tmp_path / "build" / "netlist"
+    assert "XM7A VOUTP VFP VDD VDD sg13_lv_pmos w=22u l=1u ng=5 m=1" in netlist.read_text()
+
+
+def test_the_committed_sizes_need_the_made_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(hand, "NETLIST", tmp_path / "ota_bulk.spice")
+    with pytest.raises(InputError, match="no such netlist; make netlists writes it"):
+        hand.block_netlist(hand.SIZES, tmp_path / "build")
+
+
+# bad input
+
+@pytest.mark.parametrize("option, path, place, words", [
+    ("--sizes", SIZES_CASES / "unit_key.sizes.yaml", ":8:", "M3A: unknown key 'unit'"),
+    ("--sizes", SIZES_CASES / "latin1.sizes.yaml", ":6:", "not UTF-8 text"),
+    ("--limits", ROOT / "tests" / "cases" / "ota_bulk" / "no_such.limits.toml", ":", "no such limits file"),
+])
+def test_bad_input_exits_2_and_runs_nothing(tmp_path, option, path, place, words):
+    result = run_script(option, path, "--build", tmp_path / "runs", "--corners", "tt_27")
+    assert result.returncode == 2
+    assert f"{path}{place}" in result.stderr and words in result.stderr
+    assert "Traceback" not in result.stderr and result.stdout == ""
+    assert not (tmp_path / "runs").exists()
+
+
+def test_an_unknown_corner_is_named(tmp_path):
+    result = run_script("--build", tmp_path / "runs", "--corners", "tt_27,hot")
+    assert result.returncode == 2 and "no corner hot" in result.stderr
+
+
+# worst figures against the rows
+
+def results(*values):
+    return {f"c{number}": {"loop.dc_gain_db": value} for number, value in enumerate(values)}
+
+
+@pytest.mark.parametrize("values, corner", [((58.0, 54.9), "c1"), ((54.9, 58.0), "c0")])
+def test_the_least_figure_is_judged_in_either_order(values, corner):
+    [line] = hand.verdicts(results(*values), [Row("dc_gain", "loop.dc_gain_db", 55, None, "dB", False)])
+    assert f"at {corner}" in line and "54.900" in line and line.endswith("not met (binding)")
+
+
+@pytest.mark.parametrize("value, word", [(55.0, "met"), (54.99, "not met")])
+def test_a_minimum_just_past_its_limit(value, word):
+    [line] = hand.verdicts(results(60.0, value), [Row("dc_gain", "loop.dc_gain_db", 55, None, "dB", False)])
+    assert line.endswith(f": {word} (binding)")
+
+
+@pytest.mark.parametrize("values, worst_value", [((14.0, 15.01), "15.010"), ((15.01, 14.0), "15.010"), ((15.0, 9.0), "15.000")])
+def test_the_greatest_figure_is_judged_against_a_maximum(values, worst_value):
+    rows = [Row("supply_current", "op.supply_ua", None, 15, "uA", False)]
+    [line] = hand.verdicts({f"c{n}": {"op.supply_ua": value} for n, value in enumerate(values)}, rows)
+    assert worst_value in line
+    assert line.endswith("not met (binding)" if worst_value == "15.010" else ": met (binding)")
+
+
+def test_rows_of_other_benches_are_left_out():
+    assert hand.verdicts(results(60.0), [Row("offset", "offset.vos_mv", -20, 20, "mV", False)]) == []
