@@ -6,10 +6,12 @@ import pytest
 
 from analogsizer.errors import InputError
 from analogsizer.limits import Row
+from analogsizer.ngspice import figures, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 
+import ota_bulk_bias_loop as bias  # noqa: E402
 import ota_bulk_hand as hand  # noqa: E402
 
 SIZES_CASES = ROOT / "tests" / "cases" / "sizes"
@@ -99,3 +101,24 @@ def test_the_greatest_figure_is_judged_against_a_maximum(values, worst_value):
 
 def test_rows_of_other_benches_are_left_out():
     assert hand.verdicts(results(60.0), [Row("offset", "offset.vos_mv", -20, 20, "mV", False)]) == []
+
+
+# the bias loop
+
+def test_bias_loop_against_the_opened_loop(tmp_path):
+    netlist = bias.broken_out(hand.NETLIST, tmp_path / "ota_bulk_g3.spice")
+    probe = figures(run_bench(bias.DECK, tmp_path / "probe", [netlist]), tmp_path, bias.FIGURES)
+    opened = figures(run_bench(ROOT / "tests" / "cases" / "ota_bulk" / "open_bias_loop.spice", tmp_path / "open", [netlist]),
+                     tmp_path, ("open_dc_gain_db", "open_ugf_hz", "open_phase_at_ugf_deg"))
+    assert probe["dc_gain_db"] == pytest.approx(opened["open_dc_gain_db"], abs=1.0)
+    assert probe["ugf_khz"] == pytest.approx(opened["open_ugf_hz"] / 1e3, rel=0.1)
+    assert probe["phase_margin_deg"] > 0
+    assert probe["phase_margin_deg"] == pytest.approx(180 + opened["open_phase_at_ugf_deg"], abs=10)
+
+
+def test_a_netlist_without_mt3_on_ibias_is_refused(tmp_path):
+    other = tmp_path / "ota_bulk.spice"
+    other.write_text(hand.NETLIST.read_text().replace("XMT3 VBP IBIAS ", "XMT3 VBP VBN ", 1))
+    with pytest.raises(InputError, match="no single MT3"):
+        bias.broken_out(other, tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()

@@ -273,3 +273,18 @@ def test_xschem_netlists_the_table(tmp_path, monkeypatch):
         device = devices[name] if name in devices else devices[name[:-1]]
         assert found[name] == [*pins.split(), model, f"w={schematic.format_um(device.w)}",
                                f"l={schematic.format_um(device.l)}", f"ng={device.ng}", "m=1"]
+
+
+def test_stage_drawn_with_one_unit_keeps_its_nodes(tmp_path, monkeypatch):
+    """With one unit a side, the node wires must still reach the input pair's drains."""
+    specification = importlib.util.spec_from_file_location("draw", ROOT / "xschem" / "draw_ota_bulk_stage1.py")
+    draw = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(draw)
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    drawn = tmp_path / "xschem" / "ota_bulk_stage1.sch"
+    assert draw.main(["--sizes", str(CASES / "quarter.sizes.yaml"), "--out", str(drawn)]) == 0
+    found = device_lines(xschem.netlist(drawn, tmp_path / "netlist" / "ota_bulk_stage1.spice").read_text())
+    assert sorted(found) == ["M1A", "M1B", "M2A", "M2B", "M3A", "M3B"]
+    assert found["M1A"][0] == "V1P" and found["M1B"][0] == "V1N"
+    assert found["M3A"][:4] == ["V1P", "V1N", "VSS", "V1N"]
