@@ -3,16 +3,13 @@
 
 import argparse
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "xschem"))
 
-from analogsizer import schematic  # noqa: E402
-from analogsizer.errors import InputError  # noqa: E402
-from draw_ota_bulk_stage1 import Drawing  # noqa: E402
+from draw_ota_bulk_stage1 import Drawing, type_out  # noqa: E402
 
 HEADER = """v {xschem version=3.4.7 file_version=1.2
 * Typed out by xschem/draw_ota_bulk.py, and the sizes written by python3 -m analogsizer schematic
@@ -125,15 +122,7 @@ def main(argv=None):
     parser.add_argument("--sizes", default=str(ROOT / "blocks/ota_bulk.sizes.yaml"))
     parser.add_argument("--out", default=str(ROOT / "xschem/ota_bulk.sch"))
     args = parser.parse_args(argv)
-    with tempfile.TemporaryDirectory() as folder:
-        drawn = Path(folder) / "ota_bulk.sch"
-        drawn.write_text(draw())
-        try:
-            schematic.rewrite(drawn, args.sizes, args.out)
-        except InputError as error:
-            print(f"draw_ota_bulk: {error}", file=sys.stderr)
-            return 2
-    return 0
+    return type_out(lambda _: draw(), "ota_bulk", args.sizes, args.out, "draw_ota_bulk")
 
 
 if __name__ == "__main__":

@@ -112,21 +112,30 @@ def draw(units=4):
     return drawing.sch()
 
 
+def type_out(text_of, cell, sizes_path, out, program):
+    """Writes the drawing text_of(sizes_path) with the sizes of sizes_path to out; the exit status."""
+    with tempfile.TemporaryDirectory() as folder:
+        drawn = Path(folder) / f"{cell}.sch"
+        try:
+            drawn.write_text(text_of(sizes_path))
+            schematic.rewrite(drawn, sizes_path, out)
+        except InputError as error:
+            print(f"{program}: {error}", file=sys.stderr)
+            return 2
+    return 0
+
+
+def stage_drawing(sizes_path):
+    given = sizes.read(sizes_path).get("M3A")
+    return draw(given.units if given else 4)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizes", default=str(ROOT / "blocks/ota_bulk.sizes.yaml"))
     parser.add_argument("--out", default=str(ROOT / "xschem/ota_bulk_stage1.sch"))
     args = parser.parse_args(argv)
-    with tempfile.TemporaryDirectory() as folder:
-        drawn = Path(folder) / "ota_bulk_stage1.sch"
-        try:
-            given = sizes.read(args.sizes).get("M3A")
-            drawn.write_text(draw(given.units if given else 4))
-            schematic.rewrite(drawn, args.sizes, args.out)
-        except InputError as error:
-            print(f"draw_ota_bulk_stage1: {error}", file=sys.stderr)
-            return 2
-    return 0
+    return type_out(stage_drawing, "ota_bulk_stage1", args.sizes, args.out, "draw_ota_bulk_stage1")
 
 
 if __name__ == "__main__":
