@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of analogsizer was reviewed before any part was built, and the findings R1 to R13 below came out of it. A second reading of the plan added the cases S1 to S5. This table says how each is fixed in the project and which test or run covers it. A row whose part is not built yet says so and names the part, and the part's row stays on signoff/pending.
+The plan of analogsizer was reviewed before any part was built, and the findings R1 to R13 below came out of it. A second reading of the plan added the cases S1 to S5, and the review of the changed output stage (a self-cascode M8 with M9 and the CMFB-driven M10) added T1 to T5. This table says how each is fixed in the project and which test or run covers it. A row whose part is not built yet says so and names the part, and the part's row stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -46,17 +46,17 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - A quarter of M3 is undrawable, and the gain row binds where quartering costs little.
      - medium
      - M3 is four unit instances a side, and the fault leaves one.
-     - The units are drawn: four instances a side in the schematic and in the layout of ota_bulk_stage1. Not built: the xcp_quarter_width fault and the sizer's prediction of its gain.
+     - The units are drawn: four instances a side in the schematic and in the layout of ota_bulk_stage1. One run of the whole block with one unit a side (doc/ota_bulk.md, commit 18496f1) loses 10.5 dB of gain at ff_125 against 5.9 dB of margin there, so the gain row fails at 10 of 15 corners. Not built: the xcp_quarter_width fault and the sizer's prediction of its gain.
    * - R8
      - The CMFB loop can't be broken inside the extracted cell.
      - high
      - CMFB_OUT and CMFB_IN are ports, joined in every bench.
-     - Not built: the CMFB and the cmloop bench.
+     - CMFB_OUT and CMFB_IN are ports of xschem/ota_bulk.sch, and benches/ota_bulk/cmloop.spice puts its probe between them with the differential loop closed. On the schematic the cmfb_phase_margin row holds at all 15 corners (least 75.9 deg at tt_125, ``signoff run`` at commit 18496f1). tests/test_ota_bulk_benches.py holds the bench to the loop opened at M10's gates at tt and 27 C. The extracted netlist waits for the block's layout.
    * - R9
      - Benches at unity feedback put the inputs at 0.6 V, far from the signed-off point.
      - medium
      - The closed-loop benches share a feedback network with a 0.3 V level shift, and op prints its input common mode.
-     - Not built: the loop, offset, settle and op benches.
+     - benches/ota_bulk/loop.spice, cmloop.spice and op.spice share the network (VOUTP to VINN and VOUTN to VINP through 0.3 V), and op prints vin_cm_v, 0.893 to 0.908 V over the 15 corners (doc/ota_bulk.md). Not built: the offset and settle benches.
    * - R10
      - Gating the GDS build on the kit's KLayout LVS turns a planted layout fault into a crash.
      - high
@@ -71,7 +71,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - Magic's extraction has no p-well to nBuLay capacitance.
      - medium
      - The isolated wells are carried as the kit's isolbox where signoff can keep it, otherwise a 'tool:' row and a loop bench with the capacitance added.
-     - signoff's lvs does not read an isolbox in a schematic and its pex refuses one (seen on the isolated-well twins), so the schematics carry none. The row analogsizer:pex:isolbox on signoff/pending says so, under a key of our own with a 'tool:' reason, because signoff finds no failing item of its own to list there. Not built: the loop bench with the capacitances added, which comes with the loop bench.
+     - signoff's lvs does not read an isolbox in a schematic and its pex refuses one (seen on the isolated-well twins), so the schematics carry none. The row analogsizer:pex:isolbox on signoff/pending says so, under a key of our own with a 'tool:' reason, because signoff finds no failing item of its own to list there. The loop bench is built. Not built: its variant with the capacitances added (analogsizer:bench:loop_isolbox).
    * - R13
      - Smaller budget errors (M8's gm/ID, M1's bulk current at 125 C).
      - low
@@ -81,17 +81,17 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - CMFB_IN can only reach the wells of M7 and M8, and an n-well at 0.6 V passes 6.7 uA at ff and 125 C.
      - high
      - CMFB_IN drives a matched gate-driven pair in parallel with M7 or M8, counted in every budget.
-     - sizing/cmfb_well_bias.spice shows the 6.7 uA. Not built: the output stage and CMFB, whose rule is in doc/ota_bulk.md.
+     - sizing/cmfb_well_bias.spice shows the 6.7 uA. In xschem/ota_bulk.sch, CMFB_IN drives only the gates of M10A and M10B, sg13_lv_nmos beside M8 under M9, carrying 23.8 % to 36.7 % of the output current over the 15 corners (doc/ota_bulk.md). Their current and gds are in the op and loop benches.
    * - S2
      - The first stage and an output stage of the plan's kind can't meet the gain row and the margin row together.
      - high
      - The output stage needs A2 of 46.9 dB at ff and 125 C, so a cascode on M8 or a larger cross-forward gain.
-     - ``python3 sizing/output_gain.py`` and the hand run (doc/ota_bulk_stage1.md): at best 44.1 dB against 46.9 dB. Not built: the output stage, whose rule is in doc/ota_bulk.md.
+     - ``python3 sizing/output_gain.py`` and the hand run (doc/ota_bulk_stage1.md): at best 44.1 dB against 46.9 dB for a plain output stage. With the self-cascode, A2 is 57.3 dB at ff_125 and the dc_gain row holds at all 15 corners on the schematic, least 60.9 dB at ff_125 (``python3 sizing/ota_bulk_hand.py``, commit 18496f1).
    * - S3
      - No bench can see the bias loop oscillate or fail to start.
      - high
      - An own check of the bias loop's phase margin and a VDD ramp at all 15 corners.
-     - Not built: the bias generator, whose rule is in doc/ota_bulk.md.
+     - The bias generator MT1 to MT5 is in xschem/ota_bulk.sch, compensated by CT on the IBIAS node. ``python3 sizing/ota_bulk_bias_loop.py`` breaks its loop at MT3's gate in a copy of xschem's netlist and gives 61.9 deg least (ff_m40, commit 18496f1), held to the opened loop by tests/test_ota_bulk_hand.py. Not built: that check as a row of signoff's run, its unstable planted copy, and the VDD ramp.
    * - S4
      - The plan's G1 leaves out gmb2 although M2's bulk is on its drain.
      - high
@@ -102,3 +102,28 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - medium
      - Every crossing runs loop, cmloop, stage1 and op.
      - Not built: the crossing study, whose rule is in doc/ota_bulk.md.
+   * - T1
+     - The self-cascode's current follows V1, and M10 can only add to it. With M6 mirroring the diode current, the output sits near 0.1 V at every 125 C corner.
+     - high
+     - M6 is a substrate nMOS of M8's length gated by V1, M10's share is an own row at every corner and sample, and the supply is budgeted at 125 C.
+     - M6A and M6B are sg13_lv_nmos at 2/2 um gated by V1 in xschem/ota_bulk.sch. The op bench prints m10_share_pct for each side, and the row m10_share (at least 10 %, 40 samples at each of the 15 corners) of signoff/ota_bulk.toml holds on the schematic with 14.1 % least (ss_m40, sample 26, ``signoff run`` at commit 18496f1). The supply_current row holds at the 125 C corners, greatest 13.4 uA at ss_125. tests/test_ota_bulk_benches.py holds the share to series sources in the drains of M10A and M9A.
+   * - T2
+     - The gain margin at ff and 125 C was read against a padded need, and M10 in triode costs 2.3 dB of A2.
+     - medium
+     - M10 sits at the CMFB's output level, and the loop bench at all 15 corners is the figure.
+     - The dc_gain row holds on the schematic at all 15 corners, least 60.9 dB at ff_125 (5.9 dB of margin). CMFB_OUT is set by MC4, a copy of M2, so M10's gate sits within 12 mV of V1 in weak inversion. Its drain, the self-cascode's middle node, sits at about 2.9 UT, 0.62 to 0.72 of PSP's vdss, so M10 is not saturated in PSP's terms. Widening M9 four times saturates it for 0.35 dB more gain (doc/ota_bulk.md), and the point is on signoff/pending as analogsizer:design:m10_saturation.
+   * - T3
+     - Sharing the isolated wells alone does not shrink the first stage.
+     - medium
+     - The fingers in each shared well go in several rows.
+     - Waits for the whole layout: the area row is checked on the layout of ota_bulk, which is not drawn (ota_bulk:spec:area on signoff/pending).
+   * - T4
+     - The isolated wells' capacitance on V1 had no figure.
+     - low
+     - The figure is in the plan and in the loop bench's stand-in for the 'tool:' row.
+     - The loop bench is built. Not built: its variant with the p-well to NBL capacitance on V1P and V1N (analogsizer:bench:loop_isolbox on signoff/pending).
+   * - T5
+     - gmb1's range was off, so the unity-gain frequency range was off too.
+     - low
+     - The text is corrected.
+     - The unity_gain_frequency row holds on the schematic at all 15 corners with Cc of 1.02 pF (26 by 26 um), from 507.5 kHz at ss_125 (Cc at +10 %) to 766.6 kHz at ff_m40 (Cc at -10 %).

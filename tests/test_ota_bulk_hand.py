@@ -122,3 +122,29 @@ def test_a_netlist_without_mt3_on_ibias_is_refused(tmp_path):
     with pytest.raises(InputError, match="no single MT3"):
         bias.broken_out(other, tmp_path / "out.spice")
     assert not (tmp_path / "out.spice").exists()
+
+
+# the figures of doc/ota_bulk.md
+
+NOTE = {  # corner: (gain dB, UGF kHz, PM deg, CM PM deg, supply uA, M10 share %), from the results table
+    "tt_27": (75.39, 602.8, 85.67, 82.28, 10.20, 32.57),
+    "ff_125": (60.91, 601.0, 85.27, 77.52, 12.77, 36.71),
+    "ss_125": (68.49, 507.5, 86.23, 77.34, 13.40, 31.80),
+}
+
+
+@pytest.fixture(scope="module")
+def noted(tmp_path_factory):
+    return hand.run_corners(build=tmp_path_factory.mktemp("noted"), jobs=3, only=list(NOTE))
+
+
+@pytest.mark.parametrize("corner", NOTE)
+def test_hand_run_prints_the_figures_of_the_note(noted, corner):
+    values, _ = noted[corner]
+    gain, ugf, margin, cm_margin, supply, share = NOTE[corner]
+    assert values["loop.dc_gain_db"] == pytest.approx(gain, abs=0.01)
+    assert values["loop.ugf_khz"] == pytest.approx(ugf, abs=0.1)
+    assert values["loop.phase_margin_deg"] == pytest.approx(margin, abs=0.01)
+    assert values["cmloop.phase_margin_deg"] == pytest.approx(cm_margin, abs=0.01)
+    assert values["op.supply_ua"] == pytest.approx(supply, abs=0.01)
+    assert values["op.m10_share_pct"] == pytest.approx(share, abs=0.01)

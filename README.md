@@ -2,7 +2,7 @@
 
 analogsizer sizes analog blocks for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos) by the gm/ID method, and carries each block through its views to sign-off. It is proved on one real block, the pseudo-differential bulk-driven OTA of the reference chapter (Pseudo-Differential Bulk-Driven OTA with Enhanced DC-gain, sections 4.2.1 to 4.2.5), mirrored for a p-substrate process so that the input pair is a bulk-driven pMOS pair. A brown-out detector follows in the next release.
 
-The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut` (doc/lut.md). The sizing command and the rest of the OTA are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
+The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to the gain, bandwidth, phase-margin, CMFB, supply and M10-share rows at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut` (doc/lut.md). The sizing command and the OTA's layout are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
 
 ## Set-up and the two commands
 
@@ -15,7 +15,7 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which is not a sign-off. `make signoff` and `signoff run` exit 0 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the exit status can't tell them apart and only the last line says whether a block is signed off.
 
-Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netlists, which every bench and sizing run instantiates), `make lut` builds the lookup tables build/lut/sg13_lv_nmos.nc and build/lut/sg13_lv_pmos.nc (about four minutes on two cores), `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
+Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netlists of ota_bulk_stage1 and of ota_bulk, which every bench and sizing run instantiates), `make lut` builds the lookup tables build/lut/sg13_lv_nmos.nc and build/lut/sg13_lv_pmos.nc (about four minutes on two cores), `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
 
 `make check-layout` runs our own layout check on every GDS in build/gds/ and builds nothing. Every device of a matched pair must have a dummy at both ends, the A and B centroids of a pair must lie within 10 nm, and each group of devices must have a closed guard ring of its own.
 
@@ -25,27 +25,27 @@ Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netli
 
 | subcommand | what it does |
 |---|---|
-| `analogsizer schematic SOURCE --sizes SIZES --out OUT` | writes the w, l and ng of a sizes file into the MOS instances of an xschem schematic |
+| `analogsizer schematic SOURCE --sizes SIZES --out OUT` | writes the w, l and ng of a sizes file into the MOS instances, and w and l into the MIM capacitors, of an xschem schematic; each sizes entry names the cell (schematic) that draws it |
 | `analogsizer netlist SOURCE --out OUT [--lvs]` | runs xschem in the schematic's folder and writes its netlist, a subcircuit named after the file |
 | `analogsizer check-layout GDS ...` | our own layout check of every top cell (see above) |
 | `analogsizer lut --device DEVICE [--corners, --temps, --lengths, --vgs, --vds, --vbs, --jobs, --plot]` | sweeps one device at every corner and temperature into a gm/ID table (doc/lut.md) |
 
 Every subcommand exits 2 on bad input, naming the file and line, and then writes nothing. A failed ngspice or xschem run exits 1 and leaves an earlier output as it was, and so does a layout that fails its check.
 
-The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing/stage1_hand.py` runs the first stage at the 15 corners on build/netlist/ota_bulk_stage1.spice, which `make netlists` writes, and with `--sizes FILE` it writes and netlists the schematic for that file under its build folder first (doc/ota_bulk_stage1.md).
+The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing/stage1_hand.py` runs the first stage at the 15 corners on build/netlist/ota_bulk_stage1.spice, which `make netlists` writes, and with `--sizes FILE` it writes and netlists the schematic for that file under its build folder first (doc/ota_bulk_stage1.md). `python3 sizing/ota_bulk_hand.py [--devices]` does the same for the whole block on build/netlist/ota_bulk.spice with the loop, cmloop and op benches, and `python3 sizing/ota_bulk_bias_loop.py` gives the bias loop's phase margin (doc/ota_bulk.md). Both exit 2 on bad input and 1 on a failed run.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | analogsizer/ | the Python package: sizes file reader, schematic writer, xschem netlisting, layout primitives, layout check, lookup tables |
-| blocks/ | sizes files of the blocks, the single source of every device size of a block |
-| xschem/ | schematics, the script that types out the first stage's schematic, and the project's xschemrc |
+| blocks/ | sizes files of the blocks, the single source of every device and MIM capacitor size of a block |
+| xschem/ | schematics and symbols of ota_bulk_stage1 and ota_bulk, the scripts that type them out, and the project's xschemrc |
 | layout/ | layout generators of the blocks and of the primitive twins |
 | cells/ | the twin schematics of the device primitives (SPICE), which signoff's LVS holds the twin layouts to |
-| benches/ | ngspice testbenches that signoff runs on the extracted cells |
+| benches/ | ngspice testbenches that signoff runs on the extracted cells, or on the schematic of a cell with no layout yet |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| sizing/ | the ngspice runs that chose the hand sizes |
+| sizing/ | the ngspice runs that chose the hand sizes, and their attempts |
 | doc/ | design notes, the lookup tables' note and figures, benchmarks and the table of the design review |
 | benchmarks/ | speed measurements that are run by hand, not in CI |
 | tests/ | pytest tests, with our own inputs in tests/cases and planted faults in tests/faults |
