@@ -163,7 +163,8 @@ def entry_of(name, devices):
     return None
 
 
-def _unit_names(device):
+def unit_names(device):
+    """The instance names of an entry: its own name, or M3A1 to M3A4 for four units."""
     return [device.name] if device.units == 1 else [f"{device.name}{unit}" for unit in range(1, device.units + 1)]
 
 
@@ -189,10 +190,10 @@ def mos_values(schematic_path, instances, sizes_path, devices):
             where = f" for cell {cell}; line {every[elsewhere].line} gives it to cell {every[elsewhere].cell}" if elsewhere else ""
             raise InputError(schematic_path, instance.line, f"{name} has no entry in {sizes_path}{where}")
         device = devices[owner]
-        if name not in _unit_names(device):
+        if name not in unit_names(device):
             raise InputError(schematic_path, instance.line,
                              f"{name}: {owner} has units: {device.units} in {sizes_path} line {device.line}, "
-                             f"so its instances are {', '.join(_unit_names(device))}")
+                             f"so its instances are {', '.join(unit_names(device))}")
         model = instance.attributes.get("model")
         drawn = model.value.strip('"') if model else Path(instance.symbol).stem
         if drawn != device.model:

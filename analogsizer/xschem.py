@@ -10,7 +10,7 @@ from . import sizes
 from .errors import InputError
 from .files import read_text, replacing
 from .ngspice import RunError
-from .schematic import entry_of
+from .schematic import entry_of, unit_names
 from .twins import number
 
 RCFILE = Path(__file__).resolve().parent.parent / "xschem" / "xschemrc"
@@ -92,7 +92,7 @@ def check_sizes(path, sizes_path, devices):
         if entry is None:
             raise InputError(path, line, f"{name} has no entry in {sizes_path} for cell {cell}")
         device = devices[entry]
-        units = [device.name] if device.units == 1 else [f"{device.name}{unit}" for unit in range(1, device.units + 1)]
+        units = unit_names(device)
         if name not in units:
             raise InputError(path, line, f"{name}: {entry} has units: {device.units} in {sizes_path} line "
                                          f"{device.line}, so its instances are {', '.join(units)}")

@@ -189,7 +189,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--corners", help="comma-separated corner names; all of the limits file by default")
     parser.add_argument("--stage", default=STAGE, help="schematic of the first stage (default %(default)s)")
-    parser.add_argument("--devices", action="store_true", help="also print the operating point of every device")
+    parser.add_argument("--brief", action="store_true", help="leave out the operating point of every device")
     args = parser.parse_args(argv)
     only = args.corners.split(",") if args.corners else None
     try:
@@ -203,7 +203,7 @@ def main(argv=None):
     print(figure_table(figures_of))
     print()
     print("\n".join(verdicts(figures_of, rows)))
-    if args.devices:
+    if not args.brief:
         for name, (_, table) in results.items():
             print()
             print(device_table(name, table))

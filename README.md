@@ -32,7 +32,7 @@ Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netli
 
 Every subcommand exits 2 on bad input, naming the file and line, and then writes nothing. A failed ngspice or xschem run exits 1 and leaves an earlier output as it was, and so does a layout that fails its check.
 
-The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing/stage1_hand.py` runs the first stage at the 15 corners on build/netlist/ota_bulk_stage1.spice, which `make netlists` writes, and with `--sizes FILE` it writes and netlists the schematic for that file under its build folder first (doc/ota_bulk_stage1.md). `python3 sizing/ota_bulk_hand.py [--devices]` does the same for the whole block on build/netlist/ota_bulk.spice with the loop, cmloop and op benches, and `python3 sizing/ota_bulk_bias_loop.py` gives the bias loop's phase margin (doc/ota_bulk.md). Both exit 2 on bad input and 1 on a failed run.
+The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing/stage1_hand.py` runs the first stage at the 15 corners on build/netlist/ota_bulk_stage1.spice, which `make netlists` writes, and with `--sizes FILE` it writes and netlists the schematic for that file under its build folder first (doc/ota_bulk_stage1.md). `python3 sizing/ota_bulk_hand.py` does the same for the whole block on build/netlist/ota_bulk.spice with the loop, cmloop and op benches, and `python3 sizing/ota_bulk_bias_loop.py` gives the bias loop's phase margin (doc/ota_bulk.md). Both exit 2 on bad input and 1 on a failed run.
 
 ## Layout of the repository
 

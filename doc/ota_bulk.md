@@ -40,7 +40,7 @@ A first draft, run only as a scratch deck that is not kept, had an ordinary nMOS
 
 ## Sizes
 
-The committed sizes are in blocks/ota_bulk.sizes.yaml, written by hand. The operating point is from `python3 sizing/ota_bulk_hand.py --devices` at commit 18496f1, at tt and 27 C.
+The committed sizes are in blocks/ota_bulk.sizes.yaml, written by hand. The operating point is from `python3 sizing/ota_bulk_hand.py --devices` at commit 18496f1 (the device table is printed by default now), at tt and 27 C.
 
 | device | model | W/L (um) | fingers | role | ID at tt, 27 C (nA) | gm/ID |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The benches are plain ngspice decks in benches/ota_bulk/, each with a title line
 
 The op bench reads M9's and M10's currents by device name (`@n.xdut.xm10a.nsg13_lv_nmos[ids]`), which signoff keeps only in a schematic run. It must read them another way before the layout lands, and signoff/pending says so.
 
-The hand run, sizing/ota_bulk_hand.py, runs the three benches with ngspice on xschem's netlist build/netlist/ota_bulk.spice (`make netlists`) at the 15 corners, four at a time, and sizing/ota_bulk_hand.spice for the operating point of every transistor and the stage gains A1, A2 and k, which it measures with a differential AC drive in the feedback network. It prints one table, then the worst figure of each row that the benches give, with the limit and "met" or "not met", and with `--devices` the operating point of each device (ID, gm, gmb, gds, gm/ID, VGS, VDS, PSP's vdss and the gate capacitance with overlaps). With `--sizes FILE` it writes that file's sizes into both schematics under its build folder and netlists them with xschem first. sizing/ota_bulk_bias_loop.py breaks the bias loop at MT3's gate in a copy of the same netlist and prints its phase margin at every corner.
+The hand run, sizing/ota_bulk_hand.py, runs the three benches with ngspice on xschem's netlist build/netlist/ota_bulk.spice (`make netlists`) at the 15 corners, four at a time, and sizing/ota_bulk_hand.spice for the operating point of every transistor and the stage gains A1, A2 and k, which it measures with a differential AC drive in the feedback network. It prints one table, then the worst figure of each row that the benches give, with the limit and "met" or "not met", and then the operating point of each device (ID, gm, gmb, gds, gm/ID, VGS, VDS, PSP's vdss and the gate capacitance with overlaps). With `--sizes FILE` it writes that file's sizes into both schematics under its build folder and netlists them with xschem first. sizing/ota_bulk_bias_loop.py breaks the bias loop at MT3's gate in a copy of the same netlist and prints its phase margin at every corner.
 
 ## Results at the 15 corners
 
