@@ -93,8 +93,32 @@ def devices_include(paths):
                    for kind, model in (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos")))
 
 
-def run_corner(corner, netlist, build, devices_text):
+def share_figures(output, where):
+    """M10's share of each side from the op bench's output, and the lesser of the two as op.m10_share_pct."""
+    shares = [float(value) for value in SHARE.findall(output)]
+    if len(shares) != 2:
+        raise RunError(f"{where}: op printed {len(shares)} m10_share_pct values, not 2")
+    return {"op.m10_share_pct": min(shares), "op.m10_share_a_pct": shares[0], "op.m10_share_b_pct": shares[1]}
+
+
+def device_figures(output, where, paths):
+    """{instance path: {quantity: value}} of every device that the devices deck printed, which must be all of
+    paths ({model: [instance path]})."""
+    table = {}
+    for match in DEVICE.finditer(output):
+        try:
+            table[match[1]] = dict(zip(QUANTITIES, map(float, match.groups()[1:])))
+        except ValueError:
+            raise RunError(f"{where}: ngspice printed {match[0]!r}") from None
+    missing = sorted({path for listed in paths.values() for path in listed} - set(table))
+    if missing:
+        raise RunError(f"{where}: ngspice printed no operating point of {', '.join(missing)}")
+    return table
+
+
+def run_corner(corner, netlist, build, paths):
     """Every figure of one corner: the benches' under BENCH.NAME, the stage gains, and the device table."""
+    devices_text = devices_include(paths)
     where = (corner.process, corner.temp, corner.vdd)
     folder = Path(build) / corner.name
     values = {}
@@ -102,21 +126,11 @@ def run_corner(corner, netlist, build, devices_text):
         output = run_bench(BENCHES / f"{bench}.spice", folder / bench, [netlist], where, cap=corner.cap)
         values.update({f"{bench}.{name}": value for name, value in figures(output, folder / bench, names).items()})
         if bench == "op":
-            shares = [float(value) for value in SHARE.findall(output)]
-            if len(shares) != 2:
-                raise RunError(f"{folder / bench}: op printed {len(shares)} m10_share_pct values, not 2")
-            values["op.m10_share_pct"] = min(shares)
-            values["op.m10_share_a_pct"], values["op.m10_share_b_pct"] = shares
+            values.update(share_figures(output, folder / bench))
     output = run_bench(DECK, folder / "devices", [netlist], where, cap=corner.cap,
                        files={"devices.inc": devices_text})
     values.update(figures(output, folder / "devices", STAGE_FIGURES))
-    table = {}
-    for match in DEVICE.finditer(output):
-        try:
-            table[match[1]] = dict(zip(QUANTITIES, map(float, match.groups()[1:])))
-        except ValueError:
-            raise RunError(f"{folder / 'devices'}: ngspice printed {match[0]!r}") from None
-    return values, table
+    return values, device_figures(output, folder / "devices", paths)
 
 
 def run_corners(sizes_path=SIZES, limits_path=LIMITS, build=BUILD, jobs=4, only=None, stage=STAGE):
@@ -131,9 +145,8 @@ def run_corners(sizes_path=SIZES, limits_path=LIMITS, build=BUILD, jobs=4, only=
     paths = device_paths(netlist)
     if not all(paths.values()):
         raise InputError(netlist, 0, "the netlist holds no sg13_lv_nmos or no sg13_lv_pmos under ota_bulk")
-    devices_text = devices_include(paths)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {corner.name: pool.submit(run_corner, corner, netlist, build, devices_text) for corner in table}
+        futures = {corner.name: pool.submit(run_corner, corner, netlist, build, paths) for corner in table}
         return {name: future.result() for name, future in futures.items()}
 
 

@@ -6,7 +6,7 @@ import pytest
 
 from analogsizer.errors import InputError
 from analogsizer.limits import Row
-from analogsizer.ngspice import figures, run_bench
+from analogsizer.ngspice import RunError, figures, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
@@ -148,3 +148,26 @@ def test_hand_run_prints_the_figures_of_the_note(noted, corner):
     assert values["cmloop.phase_margin_deg"] == pytest.approx(cm_margin, abs=0.01)
     assert values["op.supply_ua"] == pytest.approx(supply, abs=0.01)
     assert values["op.m10_share_pct"] == pytest.approx(share, abs=0.01)
+
+
+# the op bench's two sides and the device table
+
+@pytest.mark.parametrize("first, second", [(31.2, 28.4), (28.4, 31.2)])
+def test_the_lesser_side_is_the_share(tmp_path, first, second):
+    shares = hand.share_figures(f"m10_share_pct = {first}\nm10_share_pct = {second}\n", tmp_path)
+    assert shares["op.m10_share_pct"] == 28.4
+    assert (shares["op.m10_share_a_pct"], shares["op.m10_share_b_pct"]) == (first, second)
+
+
+@pytest.mark.parametrize("text", ["m10_share_pct = 31.2\n", "m10_share_pct = 31.2\nm10_share_pct = 1\nm10_share_pct = 2\n"])
+def test_a_share_count_other_than_two_fails(tmp_path, text):
+    with pytest.raises(RunError, match="m10_share_pct values, not 2"):
+        hand.share_figures(text, tmp_path)
+
+
+def test_a_device_left_out_of_the_table_fails(tmp_path):
+    line = "device xdut.xm7a id 1e-6 gm 2e-5 gmb 4e-6 gds 1e-7 vgs 0.36 vds 0.6 vdss 0.11 cgg 1e-13\n"
+    paths = {"sg13_lv_pmos": ["xdut.xm7a", "xdut.xm7b"], "sg13_lv_nmos": []}
+    with pytest.raises(RunError, match="no operating point of xdut.xm7b"):
+        hand.device_figures(line, tmp_path, paths)
+    assert hand.device_figures(line, tmp_path, {"sg13_lv_pmos": ["xdut.xm7a"]})["xdut.xm7a"]["gm"] == 2e-5

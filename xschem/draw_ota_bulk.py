@@ -9,18 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "xschem"))
 
-from draw_ota_bulk_stage1 import Drawing, type_out  # noqa: E402
+from draw_ota_bulk_stage1 import HEADER_OF, Drawing, type_out  # noqa: E402
 
-HEADER = """v {xschem version=3.4.7 file_version=1.2
-* Typed out by xschem/draw_ota_bulk.py, and the sizes written by python3 -m analogsizer schematic
-* from blocks/ota_bulk.sizes.yaml. Change the drawing in the script, not here.
-}
-G {}
-K {}
-V {}
-S {}
-E {}
-"""
+HEADER = HEADER_OF.format(script="xschem/draw_ota_bulk.py")
 
 # in the order of the subcircuit
 PORTS = (("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VINP"), ("ipin", "VINN"), ("opin", "VOUTP"), ("opin", "VOUTN"),

@@ -12,16 +12,17 @@ sys.path.insert(0, str(ROOT))
 from analogsizer import schematic, sizes  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
 
-HEADER = """v {xschem version=3.4.7 file_version=1.2
-* Typed out by xschem/draw_ota_bulk_stage1.py, and the sizes written by python3 -m analogsizer schematic
+HEADER_OF = """v {{xschem version=3.4.7 file_version=1.2
+* Typed out by {script}, and the sizes written by python3 -m analogsizer schematic
 * from blocks/ota_bulk.sizes.yaml. Change the drawing in the script, not here.
-}
-G {}
-K {}
-V {}
-S {}
-E {}
+}}
+G {{}}
+K {{}}
+V {{}}
+S {{}}
+E {{}}
 """
+HEADER = HEADER_OF.format(script="xschem/draw_ota_bulk_stage1.py")
 
 PORTS = (("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VBP"), ("ipin", "VINP"), ("ipin", "VINN"),
          ("opin", "V1P"), ("opin", "V1N"))
