@@ -201,7 +201,7 @@ tests/test_ota_bulk_benches.py and tests/test_ota_bulk_hand.py run the benches w
 | hand run's VF pole | the VF conductance over the gate capacitances of M7, M4 and M5 | a factor of 1.5 |
 | bias loop's phase margin | the bias loop opened at MT3's gate by an inductor (open_bias_loop.spice) | 1 dB, 10 %, 10 deg |
 
-At tt and 27 C the loop bench and the open loop agree to 0.01 dB and 0.1 %, and the cmloop bench and its opened loop to 0.01 dB and 0.3 %. A stand-in whose loop gain is 0.5 must make the loop bench fail, because it never crosses unity.
+At tt and 27 C the loop bench and the open loop agreed to 0.01 dB and 0.1 %, and the cmloop bench and its opened loop to 0.01 dB and 0.3 %, when the tests were written (commit 5e823cc, same sizes as committed). A stand-in whose loop gain is 0.5 must make the loop bench fail, because it never crosses unity.
 
 ## Rules for the parts still to come
 
