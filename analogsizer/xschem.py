@@ -10,7 +10,7 @@ from . import sizes
 from .errors import InputError
 from .files import read_text, replacing
 from .ngspice import RunError
-from .schematic import entry_of, unit_names
+from .schematic import entry_of, rewrite, unit_names
 from .twins import number
 
 RCFILE = Path(__file__).resolve().parent.parent / "xschem" / "xschemrc"
@@ -60,6 +60,24 @@ def netlist(source, out, lvs=False, rcfile=RCFILE):
         with replacing(out) as temporary:
             temporary.write_text(text)
     return out
+
+
+def sized_netlist(sources, sizes_path, build, made=None):
+    """xschem's netlist of the last of sources with the sizes of sizes_path. made is the Makefile's netlist of
+    the committed sizes and schematics, taken as it is; otherwise every source is rewritten into build/xschem
+    and the last netlisted into build/netlist. Either way its device lines must carry the sizes."""
+    if made is not None:
+        written = Path(made)
+        if not written.exists():
+            raise InputError(written, 0, "no such netlist; make netlists writes it")
+    else:
+        drawn = Path(build) / "xschem"
+        for source in map(Path, sources):
+            rewrite(source, sizes_path, drawn / source.name)
+        last = Path(sources[-1])
+        written = netlist(drawn / last.name, Path(build) / "netlist" / f"{last.stem}.spice")
+    check_sizes(written, sizes_path, sizes.read(sizes_path))
+    return written
 
 
 def check_sizes(path, sizes_path, devices):

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analogsizer import limits, schematic, sizes, xschem  # noqa: E402
+from analogsizer import limits, xschem  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
 from analogsizer.files import read_text  # noqa: E402
 from analogsizer.ngspice import RunError, figures, run_bench  # noqa: E402
@@ -41,20 +41,10 @@ INSTANCE = re.compile(r"^(x\S+)\s+(.*?)\s+(\S+)((?:\s+\w+=\S+)*)\s*$", re.I)
 
 def block_netlist(sizes_path, build, stage=STAGE):
     """xschem's netlist of the block with these sizes: the Makefile's build/netlist/ota_bulk.spice for the
-    committed sizes and stage, otherwise both schematics are rewritten and the block netlisted under build.
+    committed sizes and stage, otherwise both schematics rewritten and the block netlisted under build.
     stage may be another drawing of the first stage, such as one with fewer units of M3."""
-    sizes_path, stage = Path(sizes_path), Path(stage)
-    if sizes_path.resolve() == SIZES.resolve() and stage.resolve() == STAGE.resolve():
-        netlist = NETLIST
-        if not netlist.exists():
-            raise InputError(netlist, 0, "no such netlist; make netlists writes it")
-    else:
-        drawn = Path(build) / "xschem"
-        for source in (stage, BLOCK):
-            schematic.rewrite(source, sizes_path, drawn / source.name)
-        netlist = xschem.netlist(drawn / f"{TOP}.sch", Path(build) / "netlist" / NETLIST.name)
-    xschem.check_sizes(netlist, sizes_path, sizes.read(sizes_path))
-    return netlist
+    committed = Path(sizes_path).resolve() == SIZES.resolve() and Path(stage).resolve() == STAGE.resolve()
+    return xschem.sized_netlist([stage, BLOCK], sizes_path, build, NETLIST if committed else None)
 
 
 def device_paths(netlist, top=TOP, prefix="xdut"):

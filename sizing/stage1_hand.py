@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analogsizer import limits, schematic, sizes, xschem  # noqa: E402
+from analogsizer import limits, xschem  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
 from analogsizer.files import read_text  # noqa: E402
 from analogsizer.stage1 import stage_sizes  # noqa: E402,F401
@@ -44,19 +44,9 @@ def replica_include(stage):
 
 def stage_netlist(sizes_path, build):
     """xschem's netlist of the stage with these sizes: the Makefile's build/netlist/ota_bulk_stage1.spice for
-    the committed sizes, otherwise the schematic is rewritten and netlisted under build. Either way its
-    device lines must carry the sizes."""
-    sizes_path = Path(sizes_path)
-    if sizes_path.resolve() == SIZES.resolve():
-        netlist = NETLIST
-        if not netlist.exists():
-            raise InputError(netlist, 0, "no such netlist; make netlists writes it")
-    else:
-        drawn = Path(build) / "xschem" / SCHEMATIC.name
-        schematic.rewrite(SCHEMATIC, sizes_path, drawn)
-        netlist = xschem.netlist(drawn, Path(build) / "netlist" / NETLIST.name)
-    xschem.check_sizes(netlist, sizes_path, sizes.read(sizes_path))
-    return read_text(netlist, "netlist")
+    the committed sizes, otherwise the schematic rewritten and netlisted under build."""
+    made = NETLIST if Path(sizes_path).resolve() == SIZES.resolve() else None
+    return read_text(xschem.sized_netlist([SCHEMATIC], sizes_path, build, made), "netlist")
 
 
 def run_files(sizes_path, build):
