@@ -46,10 +46,12 @@ def _entries(path, key):
         place = PLACE.search(str(error))
         raise InputError(path, int(place[1]) if place else 0, f"not TOML: {error}") from None
     entries = table.get(key, [])
-    headers = [number for number, line in enumerate(text.splitlines(), 1) if line.strip() == f"[[{key}]]"]
+    header = re.compile(rf"^\s*\[\[\s*{key}\s*\]\]\s*(#.*)?$")
+    single = re.compile(rf"^\s*\[\s*{key}\s*\]\s*(#.*)?$")
+    headers = [number for number, line in enumerate(text.splitlines(), 1) if header.match(line)]
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries) \
             or len(headers) != len(entries):
-        line = next((number for number, line in enumerate(text.splitlines(), 1) if line.strip() == f"[{key}]"), 0)
+        line = next((number for number, line in enumerate(text.splitlines(), 1) if single.match(line)), 0)
         raise InputError(path, line, f"{key} must be an array of tables, each headed [[{key}]]")
     return list(zip(headers, entries))
 

@@ -85,3 +85,10 @@ def test_not_toml_names_its_line():
 def test_single_corner_table_is_named():
     error = refused(limits.corners, CASES / "single_corner.toml")
     assert "[[corner]]" in error.message and error.line > 0
+
+
+def test_a_header_with_a_comment_is_a_header(tmp_path):
+    path = tmp_path / "commented.toml"
+    path.write_text('[[corner]]  # the typical corner\nname = "tt_27"\nprocess = "tt"\ntemp = 27\n'
+                    '[[ corner ]]\nname = "ss_125"\nprocess = "ss"\ntemp = 125\ncap = "wcs"\n')
+    assert [(corner.name, corner.cap) for corner in limits.corners(path)] == [("tt_27", "typ"), ("ss_125", "wcs")]
