@@ -99,16 +99,18 @@ def _run(folder, name, includes, init_text, env):
     return output
 
 
-def run_bench(deck, folder, cells, corner=("tt", 27, 1.2), params=None, cap="typ", files=None):
+def run_bench(deck, folder, cells, corner=("tt", 27, 1.2), params=None, cap="typ", files=None, seed=None):
     """ngspice's output of a bench deck at one corner (process, temp, vdd), with the MIM capacitor's corner cap
     and the cell netlists given in place of the ones that signoff supplies. params override the deck's own
-    .param values, and files ({name: text}) are written beside the deck for its own .include lines."""
+    .param values, and files ({name: text}) are written beside the deck for its own .include lines. A seed
+    runs one mismatch sample of the kit's models."""
     deck = Path(deck)
     title, _, body = _text(deck, "bench deck").partition("\n")
     includes = {f"cell{number}.spice": _text(path, "cell netlist") for number, path in enumerate(cells, 1)}
     body = re.sub(r"(?im)^\.end\s*\Z", "", body.rstrip() + "\n").rstrip()
     # As in signoff's runs: the corner and the cells come first, overrides after the deck's own .param lines.
-    lines = [title, corner_lines(*corner, cap=cap).rstrip(), *(f".include {name}" for name in includes), body,
+    process, temp, vdd = corner
+    lines = [title, corner_lines(process, temp, vdd, seed is not None, seed, cap).rstrip(), *(f".include {name}" for name in includes), body,
              *(f".param {name}={value}" for name, value in (params or {}).items()), ".end", ""]
     return run_text(deck.name, "\n".join(lines), folder, {**includes, **(files or {})})
 

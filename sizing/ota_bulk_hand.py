@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import re
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analogsizer import limits, xschem  # noqa: E402
+from analogsizer import limits, sizes, xschem  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
 from analogsizer.files import read_text  # noqa: E402
 from analogsizer.ngspice import RunError, figures, run_bench  # noqa: E402
@@ -37,6 +38,10 @@ SHARE = re.compile(r"^m10_share_pct\s*=\s*(\S+)\s*$", re.M)
 DEVICE = re.compile(r"^device (\S+) id (\S+) gm (\S+) gmb (\S+) gds (\S+) vgs (\S+) vds (\S+) vdss (\S+) cgg (\S+)\s*$", re.M)
 QUANTITIES = ("id", "gm", "gmb", "gds", "vgs", "vds", "vdss", "cgg")
 INSTANCE = re.compile(r"^(x\S+)\s+(.*?)\s+(\S+)((?:\s+\w+=\S+)*)\s*$", re.I)
+# threshold sigma of one device times sqrt(W L), V um, as in the kit's sg13g2_moslv_mismatch.lib
+AVT = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
+# the first stage's devices, each of whose current errors reaches the input through gmb1
+OFFSET_DEVICES = ("M1A", "M1B", "M2A", "M2B", "M3A", "M3B")
 
 
 def block_netlist(sizes_path, build, stage=STAGE):
@@ -106,7 +111,27 @@ def device_figures(output, where, paths):
     return table
 
 
-def run_corner(corner, netlist, build, paths):
+def offset_sigma_mv(devices, sized):
+    """Sigma of the input-referred offset from the thresholds of M1, M2 and M3 on both sides.
+
+    A threshold step dVT moves its device's current by gm dVT, and the first stage turns a current error on V1
+    into an input voltage through gmb1, because the input drives the bulk. The units of M3 add up to one device
+    of their whole area.
+    """
+    gmb1 = (devices["xdut.x1.xm1a"]["gmb"] + devices["xdut.x1.xm1b"]["gmb"]) / 2
+    variance = 0.0
+    for name in OFFSET_DEVICES:
+        size = sized[name]
+        unit = re.compile(rf"xdut\.x1\.x{name.lower()}\d*")
+        gm = [op["gm"] for path, op in devices.items() if unit.fullmatch(path)]
+        if len(gm) != size.units:
+            raise RunError(f"{name}: {len(gm)} operating points for {size.units} units")
+        sigma_vt = AVT[size.model] / math.sqrt(size.w * size.l * size.units)
+        variance += (sum(gm) / gmb1 * sigma_vt) ** 2
+    return 1e3 * math.sqrt(variance)
+
+
+def run_corner(corner, netlist, build, paths, sized):
     """Every figure of one corner: the benches' under BENCH.NAME, the stage gains, and the device table."""
     devices_text = devices_include(paths)
     where = (corner.process, corner.temp, corner.vdd)
@@ -120,7 +145,9 @@ def run_corner(corner, netlist, build, paths):
     output = run_bench(DECK, folder / "devices", [netlist], where, cap=corner.cap,
                        files={"devices.inc": devices_text})
     values.update(figures(output, folder / "devices", STAGE_FIGURES))
-    return values, device_figures(output, folder / "devices", paths)
+    devices = device_figures(output, folder / "devices", paths)
+    values["offset_sigma_mv"] = offset_sigma_mv(devices, sized)
+    return values, devices
 
 
 def run_corners(sizes_path=SIZES, limits_path=LIMITS, build=BUILD, jobs=4, only=None, stage=STAGE):
@@ -132,11 +159,12 @@ def run_corners(sizes_path=SIZES, limits_path=LIMITS, build=BUILD, jobs=4, only=
             raise InputError(limits_path, 0, f"no corner {', '.join(sorted(unknown))}")
         table = [corner for corner in table if corner.name in only]
     netlist = block_netlist(sizes_path, build, stage)
+    sized = sizes.read(sizes_path)
     paths = device_paths(netlist)
     if not all(paths.values()):
         raise InputError(netlist, 0, "the netlist holds no sg13_lv_nmos or no sg13_lv_pmos under ota_bulk")
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {corner.name: pool.submit(run_corner, corner, netlist, build, paths) for corner in table}
+        futures = {corner.name: pool.submit(run_corner, corner, netlist, build, paths, sized) for corner in table}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -161,10 +189,10 @@ def verdicts(results, rows):
 
 def figure_table(results):
     head = ("corner", "gain_dB", "ugf_kHz", "pm_deg", "cm_pm_deg", "cm_ugf_kHz", "cm_dc_dB", "supply_uA",
-            "cm_err_mV", "vin_cm_V", "m10_A_%", "m10_B_%", "A1_dB", "A2_dB", "k", "VF_pole_kHz")
+            "cm_err_mV", "vin_cm_V", "m10_A_%", "m10_B_%", "A1_dB", "A2_dB", "k", "VF_pole_kHz", "vos_sig_mV")
     keys = ("loop.dc_gain_db", "loop.ugf_khz", "loop.phase_margin_deg", "cmloop.phase_margin_deg", "cmloop.ugf_khz",
             "cmloop.dc_gain_db", "op.supply_ua", "op.cm_error_mv", "op.vin_cm_v", "op.m10_share_a_pct",
-            "op.m10_share_b_pct", "a1_db", "a2_db", "k_low", "vf_pole_hz")
+            "op.m10_share_b_pct", "a1_db", "a2_db", "k_low", "vf_pole_hz", "offset_sigma_mv")
     rows = [" ".join(f"{word:>11}" for word in head)]
     for name, values in results.items():
         cells = [name] + [f"{values[key] / 1e3:.1f}" if key == "vf_pole_hz" else f"{values[key]:.3f}" if key == "op.vin_cm_v"

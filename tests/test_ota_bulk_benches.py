@@ -126,7 +126,17 @@ def test_a_loop_that_never_crosses_unity_fails(tmp_path):
             stand_in(tmp_path, 0.5))
 
 
-@pytest.mark.parametrize("bench", ["loop", "cmloop", "op"])
+@pytest.mark.parametrize("vos_mv", [5.0, -5.0])
+def test_offset_bench_reads_the_input_that_balances_a_stand_in(tmp_path, vos_mv):
+    """A source of vos_mv in series with VINP, at a gain of 1000, is balanced by -vos_mv across the inputs."""
+    path = stand_in(tmp_path, 1000)
+    path.write_text(path.read_text().replace("VREF VINP VINN", "VREF VINPX VINN").replace("VREF VINN VINP", "VREF VINN VINPX")
+                    .replace(".ends", f"VOS VINPX VINP {vos_mv}m\n.ends"))
+    values = run(BENCHES / "offset.spice", tmp_path / "run", ("vos_mv",), path)
+    assert values["vos_mv"] == pytest.approx(-vos_mv * 1000 / 1001, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["loop", "cmloop", "op", "offset"])
 def test_a_netlist_without_the_block_fails(tmp_path, bench):
     other = tmp_path / "other.spice"
     other.write_text(NETLIST.read_text().replace(".subckt ota_bulk ", ".subckt ota_other ", 1))
