@@ -1,37 +1,23 @@
 #!/usr/bin/env python3
-"""Phase margin of the OTA's bias loop (MT1 to MT5) at every corner, on a copy of xschem's netlist with MT3's gate broken out."""
+"""Phase margin of the OTA's bias loop (MT1 to MT5) at every corner, by the biasloop bench on a copy of xschem's
+netlist with MT3's gate broken out."""
 
 import argparse
 import concurrent.futures
-import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "benches" / "ota_bulk"))
 
 import ota_bulk_hand as hand  # noqa: E402
 from analogsizer import limits  # noqa: E402
 from analogsizer.errors import InputError  # noqa: E402
-from analogsizer.files import read_text, replacing  # noqa: E402
 from analogsizer.ngspice import RunError, figures, run_bench  # noqa: E402
+from biasloop import DECK, FIGURES, broken_out  # noqa: E402
 
-DECK = hand.ROOT / "sizing" / "ota_bulk_bias_loop.spice"
 BUILD = hand.ROOT / "build" / "ota_bulk_bias_loop"
-FIGURES = ("dc_gain_db", "ugf_khz", "phase_margin_deg")
-GATE = re.compile(r"(?m)^(XMT3 \S+ )IBIAS( .*)$")
-PORTS = re.compile(r"(?m)^(\.subckt ota_bulk VDD VSS VINP VINN VOUTP VOUTN VREF VREFIN CMFB_OUT CMFB_IN IBIAS)$")
-
-
-def broken_out(netlist, out):
-    """A copy of the block's netlist with MT3's gate on the extra port G3."""
-    text = read_text(netlist, "netlist")
-    text, gates = GATE.subn(r"\1G3\2", text)
-    text, ports = PORTS.subn(r"\1 G3", text)
-    if gates != 1 or ports != 1:
-        raise InputError(netlist, 0, "no single MT3 with its gate on IBIAS under .subckt ota_bulk with the plan's ports")
-    with replacing(out) as temporary:
-        temporary.write_text(text)
-    return out
 
 
 def run(sizes_path, limits_path, build, jobs):

@@ -1,3 +1,5 @@
+import os
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -6,7 +8,7 @@ import pytest
 
 from analogsizer.errors import InputError
 from analogsizer.limits import Row
-from analogsizer.ngspice import RunError, figures, run_bench
+from analogsizer.ngspice import RunError, corner_lines, figures, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
@@ -15,6 +17,7 @@ import ota_bulk_bias_loop as bias  # noqa: E402
 import ota_bulk_hand as hand  # noqa: E402
 
 SIZES_CASES = ROOT / "tests" / "cases" / "sizes"
+BIASLOOP = ROOT / "benches" / "ota_bulk" / "biasloop.py"
 
 
 def run_script(*arguments):
@@ -119,9 +122,83 @@ def test_bias_loop_against_the_opened_loop(tmp_path):
 def test_a_netlist_without_mt3_on_ibias_is_refused(tmp_path):
     other = tmp_path / "ota_bulk.spice"
     other.write_text(hand.NETLIST.read_text().replace("XMT3 VBP IBIAS ", "XMT3 VBP VBN ", 1))
-    with pytest.raises(InputError, match="no single MT3"):
+    with pytest.raises(InputError, match=r"0 nMOS with drain VBP and gate IBIAS \(MT3\)"):
         bias.broken_out(other, tmp_path / "out.spice")
     assert not (tmp_path / "out.spice").exists()
+
+
+EXTRACTED = """* flat, renamed, lower case, ports over two lines
+.subckt ota_bulk vdd vss vinp vinn voutp voutn vref vrefin
++ cmfb_out cmfb_in ibias
+X0 vbn vbn vss vss sg13_lv_nmos w=1.4u l=10u
+X1 vbp ibias vss vss sg13_lv_nmos w=0.15u l=10u
+X2 ibias vbn vss vss sg13_lv_nmos w=1u l=10u
+.ends
+"""
+
+
+def test_mt3_is_found_by_its_terminals(tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(EXTRACTED)
+    text = bias.broken_out(netlist, tmp_path / "out.spice").read_text()
+    assert "+ cmfb_out cmfb_in ibias G3\n" in text
+    assert "X1 vbp G3 vss vss sg13_lv_nmos w=0.15u l=10u\n" in text
+    assert "X2 ibias vbn vss" in text
+
+
+@pytest.mark.parametrize("change, words", [
+    (("X0 vbn vbn", "X0 vbp ibias"), "2 nMOS with drain VBP and gate IBIAS"),
+    (("+ cmfb_out cmfb_in ibias", "+ cmfb_in cmfb_out ibias"), "ota_bulk's ports are"),
+    ((".subckt ota_bulk ", ".subckt ota_other "), "no subcircuit ota_bulk"),
+    ((".ends", "*"), "has no .ends"),
+])
+def test_a_netlist_the_probe_cannot_break_is_refused(tmp_path, change, words):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(EXTRACTED.replace(*change))
+    with pytest.raises(InputError, match=words):
+        bias.broken_out(netlist, tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def run_command(tmp_path, netlist):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    header = tmp_path / "header.spice"
+    header.write_text(corner_lines("tt", 27, cap="typ"))
+    env = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "SIGNOFF_DIR": str(tmp_path),
+           "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    return subprocess.run([sys.executable, str(BIASLOOP)], cwd=ROOT, env=env, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+
+
+def test_the_command_bench_reads_the_probe(tmp_path):
+    """signoff's command prints what the probe gives on the same netlist through run_bench."""
+    result = run_command(tmp_path / "command", hand.NETLIST)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout, tmp_path, bias.FIGURES)
+    netlist = bias.broken_out(hand.NETLIST, tmp_path / "ota_bulk_g3.spice")
+    probe = figures(run_bench(bias.DECK, tmp_path / "probe", [netlist]), tmp_path, bias.FIGURES)
+    assert printed == pytest.approx(probe, rel=1e-5)
+
+
+def test_the_command_fails_without_signoff_or_a_netlist(tmp_path):
+    result = subprocess.run([sys.executable, str(BIASLOOP)], cwd=ROOT, env={"PATH": os.environ["PATH"]},
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode == 2 and "SIGNOFF_DIR is not set" in result.stderr
+    result = run_command(tmp_path, tmp_path / "none.spice")
+    assert result.returncode == 1 and "none.spice" in result.stderr and "phase_margin_deg" not in result.stdout
+
+
+def test_the_planted_unstable_bias_loop_fails_the_row(tmp_path):
+    """The fault's patch on a copy of the sizes file: CT at the least MIM size leaves the loop under 50 deg."""
+    copy = tmp_path / "copy"
+    (copy / "blocks").mkdir(parents=True)
+    (copy / "blocks" / "ota_bulk.sizes.yaml").write_text(hand.SIZES.read_text())
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "unstable_bias_loop.patch")], cwd=copy,
+                   check=True)
+    netlist = hand.block_netlist(copy / "blocks" / "ota_bulk.sizes.yaml", tmp_path / "build")
+    result = run_command(tmp_path / "command", netlist)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout, tmp_path, bias.FIGURES)["phase_margin_deg"] < 50
 
 
 # the figures of doc/ota_bulk.md
@@ -171,3 +248,54 @@ def test_a_device_left_out_of_the_table_fails(tmp_path):
     with pytest.raises(RunError, match="no operating point of xdut.xm7b"):
         hand.device_figures(line, tmp_path, paths)
     assert hand.device_figures(line, tmp_path, {"sg13_lv_pmos": ["xdut.xm7a"]})["xdut.xm7a"]["gm"] == 2e-5
+
+
+# the offset's Pelgrom sum
+
+OFFSET_SAMPLES = 40
+
+
+def first_stage(gm2=10e-6, gm3=2.5e-6, units=4):
+    """Operating points of the first stage's devices: 1 uS gm and 0.25 uS gmb for M1, M3's gm shared by its units."""
+    table = {}
+    for side in "ab":
+        table[f"xdut.x1.xm1{side}"] = {"gm": 1e-6, "gmb": 0.25e-6}
+        table[f"xdut.x1.xm2{side}"] = {"gm": gm2, "gmb": 0.0}
+        for unit in range(1, units + 1):
+            table[f"xdut.x1.xm3{side}{unit}"] = {"gm": gm3 / units, "gmb": 0.0}
+    return table
+
+
+def test_offset_sigma_by_hand():
+    """M1 20/2 um, M2 2.72/10 um, M3 4 x 0.62/10 um: each side adds (gm/gmb1)^2 (AVT / sqrt(W L))^2."""
+    sized = hand.sizes.read(hand.SIZES)
+    s1, s2, s3 = 2.2e-3 / 40 ** 0.5, 3.9e-3 / 27.2 ** 0.5, 3.9e-3 / 24.8 ** 0.5
+    expected = 1e3 * (2 * ((4 * s1) ** 2 + (40 * s2) ** 2 + (10 * s3) ** 2)) ** 0.5
+    assert hand.offset_sigma_mv(first_stage(), sized) == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_missing_unit_of_m3_fails():
+    table = first_stage()
+    del table["xdut.x1.xm3b4"]
+    with pytest.raises(RunError, match="M3B: 3 operating points for 4 units"):
+        hand.offset_sigma_mv(table, hand.sizes.read(hand.SIZES))
+
+
+@pytest.fixture(scope="module")
+def offset_samples(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("offset")
+    return [figures(run_bench(hand.BENCHES / "offset.spice", folder / f"seed{seed:03d}", [hand.NETLIST], seed=seed),
+                    folder, ("vos_mv",))["vos_mv"] for seed in range(1, OFFSET_SAMPLES + 1)]
+
+
+def test_offset_sigma_against_the_samples(offset_samples, noted):
+    """The plan's sum at tt and 27 C against the spread of 40 mismatch samples of the offset bench."""
+    values, _ = noted["tt_27"]
+    spread = statistics.stdev(offset_samples)
+    assert values["offset_sigma_mv"] / 1.5 < spread < values["offset_sigma_mv"] * 1.5
+
+
+def test_a_seed_repeats_its_sample(tmp_path, offset_samples):
+    again = figures(run_bench(hand.BENCHES / "offset.spice", tmp_path, [hand.NETLIST], seed=2), tmp_path, ("vos_mv",))
+    assert again["vos_mv"] == pytest.approx(offset_samples[1], abs=1e-6)
+    assert offset_samples[0] != pytest.approx(offset_samples[1], abs=1e-3)

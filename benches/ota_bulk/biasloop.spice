@@ -1,6 +1,6 @@
-Loop gain of ota_bulk's bias generator, broken at the gate of MT3, at unity feedback, hand-sizing testbench
-* ota_bulk_bias_loop.py supplies the corner's .lib lines, .temp, {vdd} and a copy of xschem's netlist of
-* ota_bulk in which MT3's gate is the extra port G3, so that the probe can sit between IBIAS and that gate.
+Loop gain of ota_bulk's bias generator, broken at the gate of MT3, with the block at unity feedback
+* biasloop.py supplies the corner, the models and a copy of the cell's netlist in which MT3's gate is the extra
+* port G3, so that the probe can sit between the IBIAS node and that gate with every real load in place.
 
 .param iref=0.5u shift=0.3
 
