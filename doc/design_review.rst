@@ -56,7 +56,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - Benches at unity feedback put the inputs at 0.6 V, far from the signed-off point.
      - medium
      - The closed-loop benches share a feedback network with a 0.3 V level shift, and op prints its input common mode.
-     - benches/ota_bulk/loop.spice, cmloop.spice and op.spice share the network (VOUTP to VINN and VOUTN to VINP through 0.3 V), and op prints vin_cm_v, 0.893 to 0.908 V over the 15 corners (doc/ota_bulk.md). Not built: the offset and settle benches.
+     - benches/ota_bulk/loop.spice, cmloop.spice and op.spice share the network (VOUTP to VINN and VOUTN to VINP through 0.3 V), and op prints vin_cm_v, 0.893 to 0.908 V over the 15 corners (doc/ota_bulk.md). The offset and settle benches use the same network.
    * - R10
      - Gating the GDS build on the kit's KLayout LVS turns a planted layout fault into a crash.
      - high
@@ -66,12 +66,12 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The offset budget had an arithmetic slip.
      - low
      - The budget text is corrected.
-     - Not built: the sizer's sigma_vos against the 40-sample offset bench. The hand sizing gives each load and input device 25 um2 or more of gate.
+     - The hand run (``python3 sizing/ota_bulk_hand.py``) computes the corrected sum at every corner, 3.02 mV at tt_27, and tests/test_ota_bulk_hand.py holds it within a factor of 1.5 of the sigma of 40 samples of the offset bench (3.18 mV). The offset row holds on the schematic with mean plus and minus 3 sigma within -10.44 and +10.47 mV (fs_m40, ``signoff run`` at commit 73ad661). Not built: the sizer's own sigma_vos.
    * - R12
      - Magic's extraction has no p-well to nBuLay capacitance.
      - medium
      - The isolated wells are carried as the kit's isolbox where signoff can keep it, otherwise a 'tool:' row and a loop bench with the capacitance added.
-     - signoff's lvs does not read an isolbox in a schematic and its pex refuses one (seen on the isolated-well twins), so the schematics carry none. The row analogsizer:pex:isolbox on signoff/pending says so, under a key of our own with a 'tool:' reason, because signoff finds no failing item of its own to list there. The loop bench is built. Not built: its variant with the capacitances added (analogsizer:bench:loop_isolbox).
+     - signoff's lvs does not read an isolbox in a schematic and its pex refuses one (seen on the isolated-well twins), so the schematics carry none. The row analogsizer:pex:isolbox on signoff/pending says so, under a key of our own with a 'tool:' reason, because signoff finds no failing item of its own to list there. benches/ota_bulk/loop_isolbox.spice adds 1.46 pF from each V1 to VDD, read from the drawn stage's twelve wells by benches/ota_bulk/isolbox_wells.py, and our own rows hold it to 400 kHz and 50 deg: least 508.7 kHz at ss_125 and 78.91 deg at ff_m40 on the schematic (commit 73ad661).
    * - R13
      - Smaller budget errors (M8's gm/ID, M1's bulk current at 125 C).
      - low
@@ -91,7 +91,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - No bench can see the bias loop oscillate or fail to start.
      - high
      - An own check of the bias loop's phase margin and a VDD ramp at all 15 corners.
-     - The bias generator MT1 to MT5 is in xschem/ota_bulk.sch, compensated by CT on the IBIAS node. ``python3 sizing/ota_bulk_bias_loop.py`` breaks its loop at MT3's gate in a copy of xschem's netlist and gives 61.9 deg least (ff_m40, commit 18496f1), held to the opened loop by tests/test_ota_bulk_hand.py. Not built: that check as a row of signoff's run, its unstable planted copy, and the VDD ramp.
+     - The bias generator MT1 to MT5 is in xschem/ota_bulk.sch, compensated by CT on the IBIAS node. The biasloop bench (benches/ota_bulk/biasloop.py, a command bench of signoff) breaks its loop at MT3's gate in a copy of the cell's netlist, and our own row bias_loop_phase_margin holds it at 50 deg or more: least 61.89 deg at ff_m40 on the schematic (``signoff run``, commit 73ad661). The fault unstable_bias_loop (CT at the least MIM size, about -27 deg) fails that row. The powerup bench ramps VDD from 0 V at unity feedback; VBP, VBN and both outputs end within 0.001 mV of their operating point and the block draws 7.23 uA or more at every corner, held by the rows powerup_deviation and powerup_current. With no IBIAS the block stays off (0.05 to 1.6 uA), which the row powerup_current would catch.
    * - S4
      - The plan's G1 leaves out gmb2 although M2's bulk is on its drain.
      - high
@@ -121,7 +121,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The isolated wells' capacitance on V1 had no figure.
      - low
      - The figure is in the plan and in the loop bench's stand-in for the 'tool:' row.
-     - The loop bench is built. Not built: its variant with the p-well to NBL capacitance on V1P and V1N (analogsizer:bench:loop_isolbox on signoff/pending).
+     - loop_isolbox puts 1.46 pF (zero bias) on each V1 from the drawn stage's wells. The phase margin falls by 2.4 to 5.0 deg to 78.91 deg least (ff_m40), and the unity-gain frequency moves by 0.2 to 2 % (commit 73ad661).
    * - T5
      - gmb1's range was off, so the unity-gain frequency range was off too.
      - low

@@ -2,7 +2,7 @@
 
 analogsizer sizes analog blocks for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos) by the gm/ID method, and carries each block through its views to sign-off. It is proved on one real block, the pseudo-differential bulk-driven OTA of the reference chapter (Pseudo-Differential Bulk-Driven OTA with Enhanced DC-gain, sections 4.2.1 to 4.2.5), mirrored for a p-substrate process so that the input pair is a bulk-driven pMOS pair. A brown-out detector follows in the next release.
 
-The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to the gain, bandwidth, phase-margin, CMFB, supply and M10-share rows at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut` (doc/lut.md). The sizing command and the OTA's layout are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
+The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to every row of the specification that a bench measures, offset over 40 mismatch samples included, and to our own rows for M10's share, the bias loop, power-up and the isolated wells' capacitance, at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut` (doc/lut.md). The sizing command and the OTA's layout are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
 
 ## Set-up and the two commands
 
@@ -32,7 +32,7 @@ Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netli
 
 Every subcommand exits 2 on bad input, naming the file and line, and then writes nothing. A failed ngspice or xschem run exits 1 and leaves an earlier output as it was, and so does a layout that fails its check.
 
-The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing/stage1_hand.py` runs the first stage at the 15 corners on build/netlist/ota_bulk_stage1.spice, which `make netlists` writes, and with `--sizes FILE` it writes and netlists the schematic for that file under its build folder first (doc/ota_bulk_stage1.md). `python3 sizing/ota_bulk_hand.py` does the same for the whole block on build/netlist/ota_bulk.spice with the loop, cmloop and op benches, and `python3 sizing/ota_bulk_bias_loop.py` gives the bias loop's phase margin (doc/ota_bulk.md). Both exit 2 on bad input and 1 on a failed run.
+The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing/stage1_hand.py` runs the first stage at the 15 corners on build/netlist/ota_bulk_stage1.spice, which `make netlists` writes, and with `--sizes FILE` it writes and netlists the schematic for that file under its build folder first (doc/ota_bulk_stage1.md). `python3 sizing/ota_bulk_hand.py` does the same for the whole block on build/netlist/ota_bulk.spice with the loop, cmloop and op benches, and `python3 sizing/ota_bulk_bias_loop.py` gives the bias loop's phase margin with the biasloop bench (doc/ota_bulk.md). The hand run also prints the sigma of the input offset from the plan's Pelgrom sum. Both exit 2 on bad input and 1 on a failed run.
 
 ## Layout of the repository
 

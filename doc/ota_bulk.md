@@ -36,7 +36,7 @@ The VF pole is the VF conductance over the gates of M7, M4 and M5 (about 136 fF 
 
 A first draft, run only as a scratch deck that is not kept, had an ordinary nMOS diode at the CMFB's output. Its balanced level did not follow V1, so the output common mode drifted with temperature, and the input common mode and M1's current drifted with it.
 
-**Bias generator.** MT1 is a copy of M1 (20/2 um, 4 fingers) with its bulk on VREFIN, its drain on the diode MT4 (node VBN, near V1 in voltage, so MT1 sees M1's drain-source voltage within 0.15 V). MT2 mirrors MT4 and must sink exactly IBIAS. The IBIAS node is the loop's comparison node, and it drives MT3, which pulls VBP down against the diode MT5. A rise of VBP cuts MT1's current, VBN falls, MT2 sinks less, the IBIAS node rises and MT3 pulls VBP back. In balance MT1 carries IBIAS times W4/W2 = 0.7 uA, so M1A and M1B carry about 0.7 uA when the input common mode equals VREFIN. The IBIAS node is the dominant pole of that loop, so CT (cap_cmim, 22 by 22 um, 0.73 pF) sits on it, and MT3 is kept at the kit's least width (0.15/10 um) to lower its gain. While IBIAS flows, MT2 can only balance it once MT1 conducts, and until then the IBIAS node rises and MT3 pulls VBP down, so we expect no state at zero current. The power-up bench, which is not built yet, must show it.
+**Bias generator.** MT1 is a copy of M1 (20/2 um, 4 fingers) with its bulk on VREFIN, its drain on the diode MT4 (node VBN, near V1 in voltage, so MT1 sees M1's drain-source voltage within 0.15 V). MT2 mirrors MT4 and must sink exactly IBIAS. The IBIAS node is the loop's comparison node, and it drives MT3, which pulls VBP down against the diode MT5. A rise of VBP cuts MT1's current, VBN falls, MT2 sinks less, the IBIAS node rises and MT3 pulls VBP back. In balance MT1 carries IBIAS times W4/W2 = 0.7 uA, so M1A and M1B carry about 0.7 uA when the input common mode equals VREFIN. The IBIAS node is the dominant pole of that loop, so CT (cap_cmim, 22 by 22 um, 0.73 pF) sits on it, and MT3 is kept at the kit's least width (0.15/10 um) to lower its gain. While IBIAS flows, MT2 can only balance it once MT1 conducts, and until then the IBIAS node rises and MT3 pulls VBP down, so there is no state at zero current. Without IBIAS the loop does have one: with iref at 0 the power-up bench leaves the block at 0.05 to 1.6 uA (leakage) at every corner. The reference current is what starts the block, and the power-up bench shows that it does when IBIAS comes up with VDD.
 
 ## Sizes
 
@@ -77,10 +77,20 @@ The benches are plain ngspice decks in benches/ota_bulk/, each with a title line
 | loop | Unity feedback through the shared network (VOUTP to VINN and VOUTN to VINP, each through +0.3 V). Each path is broken at its input end by a series voltage source and a shunt current source, both driven in antiphase, so the common-mode loop is left alone. Middlebrook's double injection gives T = (Tv Ti - 1) / (Tv + Ti + 2). | dc_gain_db (at 1 Hz), ugf_khz, phase_margin_deg = 180 + phase of T at the crossover |
 | cmloop | The same probe, single-ended, between CMFB_OUT and CMFB_IN, with the differential loop closed. | dc_gain_db, ugf_khz, phase_margin_deg |
 | op | Operating point at unity feedback. | supply_ua, cm_error_mv, vout_cm_v, vin_cm_v, and m10_share_pct printed once for each side, so that signoff judges both |
+| offset | Operating point at unity feedback. The loop puts on the inputs what balances the block, to within the loop gain. | vos_mv = V(VINP) - V(VINN) |
+| biasloop | A command bench (biasloop.py). It copies the cell's netlist with MT3's gate on an extra port G3, found by its terminals (drain VBP, gate IBIAS) so that an extracted netlist works too, and puts the probe between the IBIAS node and G3 with the block at unity feedback and every real load on VBP and VBN. Middlebrook's double injection, as in the loop bench. | dc_gain_db, ugf_khz, phase_margin_deg |
+| powerup | VDD ramps from 0 V at 1 us to full VDD at 11 us, with VREF, VREFIN, the feedback shifts and IBIAS following their fractions of VDD, at unity feedback. The operating point at full VDD comes first; the transient starts with every node at 0 V and is read at 30 us. | deviation_mv of VBP, VBN, VOUTP and VOUTN from the operating point, each printed; block_ua, the block's own supply current with IBIAS left out |
+| loop_isolbox | The loop bench with a capacitor from V1P and one from V1N to VDD for the p-well to NBL junctions of the drawn first stage, 1461.2 fF each: six wells on each net, 1216.7 um2 and 670.3 um, at the kit's isolbox figures at zero bias, which benches/ota_bulk/isolbox_wells.py reads from build/gds/ota_bulk_stage1.gds. | dc_gain_db, ugf_khz, phase_margin_deg |
+| cmrr | Open at AC and closed at DC: the feedback network closes through 1 GH inductors and 1 F capacitors take the inputs over. Differential gain over the gain from the input common mode to the output common mode, at 10 Hz. Without mismatch only the output common mode moves. | cmrr_db |
+| psrr | As cmrr, with the AC on the VDD source only (VREF, VREFIN and IBIAS come from outside the block). Differential gain over the gain from VDD to the output common mode, at 10 Hz, where the differential gain is within 0.04 dB of its DC value. | psrr_db |
+| noise | As cmrr, with one differential source driving both inputs through noiseless VCVSs. .noise of V(VOUTP, VOUTN) referred to that source; the bench integrates the input-referred density itself, because ngspice's own total overstates the band above the dominant pole by about 6 % of the power at 40 points a decade. | vn_1k_nv, vn_int_uv (1 Hz to 1 MHz), vn_int_ugf_uv (1 Hz to the crossover of the same deck's gain), vn_100k_nv |
+| settle | A 0.4 V differential step at 1 us, in antiphase in the two feedback paths. The settling time runs to the last time the differential output is more than 4 mV from its final value; a response still outside that band at 10 us, or last leaving it after 7.5 us, prints no figure. | t_settle_us |
+| swing | Open loop: the inputs at 0.9 V with a differential source swept from -3 to +3 mV in 1 uV steps. CMFB_IN is held at its balanced level for the sweep, because with the CMFB closed its pMOS pair follows the lower output and holds it near VREF, and the low level would be the CMFB's. The first stage moves about 2 mV between the two levels, so the transfer is the output stage's. | high_headroom_mv (VDD minus the upper level where dVOUTP/dVD falls to half its peak), low_headroom_mv (the lower level) |
+| dcsweep | The loop bench's probe at DC (AC at 1 Hz) while the feedback shift steps out from 0.3 V on each side: 50 mV steps while the gain is over 65 dB, 25 mV below that, then back to the last point that held and on in 5 mV steps. The input common mode is read at each point, because the output common mode does not stay at VREF. A range that reaches 1.2 V (or 0 V) prints that end and icm_high_at_end = 1. | icm_low_v, icm_high_v, the edges of the range around 0.9 V where the gain is at least 55 dB |
 
-The op bench reads M9's and M10's currents by device name (`@n.xdut.xm10a.nsg13_lv_nmos[ids]`), which signoff keeps only in a schematic run. It must read them another way before the layout lands, and signoff/pending says so.
+The op bench reads M9's and M10's currents by device name (`@n.xdut.xm10a.nsg13_lv_nmos[ids]`), which signoff keeps only in a schematic run. It must read them another way before the layout lands, and signoff/pending says so. The powerup, loop_isolbox and swing benches reach inner nets (xdut.vbp, xdut.vbn, xdut.v1p, xdut.v1n, xdut.x1.v1p) by name, and biasloop finds MT3 by the nets VBP and IBIAS, so the layout must keep those nets labelled. A misspelt inner node becomes a new floating node, which ngspice refuses as a singular matrix, so such a run fails rather than reading a figure.
 
-The hand run, sizing/ota_bulk_hand.py, runs the three benches with ngspice on xschem's netlist build/netlist/ota_bulk.spice (`make netlists`) at the 15 corners, four at a time, and sizing/ota_bulk_hand.spice for the operating point of every transistor and the stage gains A1, A2 and k, which it measures with a differential AC drive in the feedback network. It prints one table, then the worst figure of each row that the benches give, with the limit and "met" or "not met", and then the operating point of each device (ID, gm, gmb, gds, gm/ID, VGS, VDS, PSP's vdss and the gate capacitance with overlaps). With `--sizes FILE` it writes that file's sizes into both schematics under its build folder and netlists them with xschem first. sizing/ota_bulk_bias_loop.py breaks the bias loop at MT3's gate in a copy of the same netlist and prints its phase margin at every corner.
+The hand run, sizing/ota_bulk_hand.py, runs the three benches with ngspice on xschem's netlist build/netlist/ota_bulk.spice (`make netlists`) at the 15 corners, four at a time, and sizing/ota_bulk_hand.spice for the operating point of every transistor and the stage gains A1, A2 and k, which it measures with a differential AC drive in the feedback network. It prints one table, then the worst figure of each row that the benches give, with the limit and "met" or "not met", and then the operating point of each device (ID, gm, gmb, gds, gm/ID, VGS, VDS, PSP's vdss and the gate capacitance with overlaps). With `--sizes FILE` it writes that file's sizes into both schematics under its build folder and netlists them with xschem first. The hand run also gives the sigma of the input offset from the plan's Pelgrom sum over M1, M2 and M3 (each side's gm over gmb1 times the kit's threshold sigma for its area, 2.2 mV um for the pMOS and 3.9 mV um for the nMOS). sizing/ota_bulk_bias_loop.py runs the biasloop bench's probe on a copy of the same netlist and prints its phase margin at every corner.
 
 ## Results at the 15 corners
 
@@ -115,11 +125,26 @@ The two sides read the same M10 share in the nominal runs. The common-mode loop'
 | phase_margin | min 50 deg | 83.89 deg | ff_m40 | hand run, commit 18496f1 |
 | cmfb_phase_margin | min 50 deg | 75.95 deg | tt_125 | hand run, commit 18496f1 |
 | supply_current | max 15 uA | 13.40 uA | ss_125 | hand run, commit 18496f1 |
-| m10_share (own row) | min 10 % in 40 samples at every corner, each side | 14.11 % | ss_m40, sample 26 | `signoff run signoff/ota_bulk.toml`, commit 18496f1 |
-| cm_error (stretch) | max 20 mV | 8.28 mV | ff_125 | hand run, commit 18496f1 |
+| offset | mean +- 3 sigma of 40 samples within +-20 mV at every corner | -10.44 to +10.47 mV | fs_m40 | `signoff run signoff/ota_bulk.toml`, commit 73ad661 |
+| m10_share (own row) | min 10 % in 40 samples at every corner, each side | 14.11 % | ss_m40, sample 26 | `signoff run signoff/ota_bulk.toml`, commit 18496f1 and again at 73ad661 |
+| bias_loop_phase_margin (own row) | min 50 deg | 61.89 deg | ff_m40 | `signoff run`, commit 73ad661 |
+| powerup_deviation (own row) | max 10 mV, each of VBP, VBN, VOUTP and VOUTN | 0.0010 mV | tt_m40 | `signoff run`, commit 73ad661 |
+| powerup_current (own row) | min 3.5 uA | 7.23 uA | ff_m40 | `signoff run`, commit 73ad661 |
+| isolbox_unity_gain_frequency (own row) | min 400 kHz | 508.7 kHz | ss_125 | `signoff run`, commit 73ad661 |
+| isolbox_phase_margin (own row) | min 50 deg | 78.91 deg | ff_m40 | `signoff run`, commit 73ad661 |
+| cm_error (stretch) | max 20 mV | 8.28 mV | ff_125 | hand run, commit 18496f1; `signoff run`, commit 73ad661 |
+| cmrr (stretch) | min 60 dB | 71.23 dB, met | ff_125 | `signoff run`, commit 73ad661 |
+| swing_high (stretch) | max 150 mV | 221.0 mV, missed at every corner | fs_125 | `signoff run`, commit 73ad661 |
+| swing_low (stretch) | max 150 mV | 215.7 mV, missed at the ten 27 C and 125 C corners | sf_125 | `signoff run`, commit 73ad661 |
 | cmfb_unity_gain_frequency (recorded) | | 630.9 to 778.7 kHz | | hand run, commit 18496f1 |
+| psrr (recorded) | | 83.74 to 102.05 dB | | `signoff run`, commit 73ad661 |
+| input_noise (recorded) | | 712.0 to 816.5 nV/rtHz | | `signoff run`, commit 73ad661 |
+| integrated_noise (recorded) | | 239.6 to 343.5 uV | | `signoff run`, commit 73ad661 |
+| settling (recorded) | | 1.441 to 2.192 us | | `signoff run`, commit 73ad661 |
+| input_cm_low (recorded) | | 0.530 to 0.747 V | | `signoff run`, commit 73ad661 |
+| input_cm_high (recorded) | | 1.148 V at ff_125, the sweep's end (1.2 V) at the other 14 | | `signoff run`, commit 73ad661 |
 
-`signoff run signoff/ota_bulk.toml` at commit 18496f1 (2 min 45 s on 8 cores) ended SIGNOFF OPEN, with every row above passing as its ROW/schematic item at the same figures as the hand run, and each row itself open on signoff/pending because ota_bulk has no layout. The rows offset and area have no bench or layout yet, and the stretch rows cmrr, psrr, noise, settle, swing and dcsweep have no bench yet.
+`signoff run signoff/ota_bulk.toml` at commit 73ad661 (4 min 16 s on 8 cores) ended SIGNOFF OPEN. Every row above passed as its ROW/schematic item, each row itself is open on signoff/pending because ota_bulk has no layout, and the fault unstable_bias_loop failed the item bias_loop_phase_margin/schematic as it must. The figures of the first five rows are those of the hand run at commit 18496f1 to the last digit. The area row waits for the layout. The two swing rows are stretch rows, so their misses gate nothing; they are listed on signoff/pending.
 
 M10's share over signoff's 40 mismatch samples at each corner, both sides pooled (80 values a corner), from that run's spec/values.csv:
 
@@ -143,7 +168,58 @@ M10's share over signoff's 40 mismatch samples at each corner, both sides pooled
 
 The cold corners bind, because M6 tracks the self-cascode least well there (the nominal share falls from 32.6 % at tt_27 to 23.8 % at ss_m40), and the samples' mean sits 1 to 2 points below the nominal figure.
 
-The gain margin at ff_125 is 5.9 dB. The bias loop's phase margin from `python3 sizing/ota_bulk_bias_loop.py` at commit 18496f1 is 61.89 deg at ff_m40 and 61.9 to 69.5 deg over the 15 corners. That row of our own (at least 50 deg) is not in signoff/ota_bulk.toml yet.
+The gain margin at ff_125 is 5.9 dB.
+
+## The other benches at the 15 corners
+
+`signoff run signoff/ota_bulk.toml`, commit 73ad661, from that run's spec/values.csv. The offset columns come from the mean minus and plus three sigma that signoff prints for each corner's 40 samples.
+
+| corner | offset mean (mV) | offset sigma (mV) | mean +- 3 sigma (mV) | bias loop PM (deg) | power-up deviation, most (mV) | block current after the ramp (uA) | UGF with wells (kHz) | PM with wells (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | -0.02 | 3.18 | -9.57 to 9.52 | 66.02 | 0.0000 | 9.70 | 607.1 | 82.61 |
+| tt_m40 | 0.01 | 3.46 | -10.35 to 10.38 | 65.11 | 0.0010 | 7.90 | 711.8 | 80.99 |
+| tt_125 | -0.08 | 2.58 | -7.81 to 7.65 | 67.22 | 0.0003 | 12.56 | 549.6 | 83.06 |
+| ss_27 | -0.03 | 3.21 | -9.65 to 9.60 | 68.54 | 0.0000 | 10.19 | 569.1 | 83.42 |
+| ss_m40 | 0.01 | 3.46 | -10.37 to 10.39 | 67.85 | 0.0000 | 8.46 | 672.5 | 82.15 |
+| ss_125 | -0.06 | 2.66 | -8.05 to 7.93 | 69.54 | 0.0000 | 12.90 | 508.7 | 83.80 |
+| ff_27 | -0.02 | 3.15 | -9.46 to 9.42 | 63.04 | 0.0000 | 9.02 | 666.0 | 81.25 |
+| ff_m40 | 0.02 | 3.45 | -10.32 to 10.36 | 61.89 | 0.0000 | 7.23 | 782.6 | 78.91 |
+| ff_125 | -0.17 | 2.48 | -7.63 to 7.28 | 65.04 | 0.0004 | 12.27 | 604.1 | 82.00 |
+| sf_27 | -0.02 | 3.14 | -9.45 to 9.41 | 66.08 | 0.0000 | 9.98 | 628.5 | 82.64 |
+| sf_m40 | 0.01 | 3.42 | -10.25 to 10.28 | 65.22 | 0.0000 | 8.22 | 738.9 | 81.19 |
+| sf_125 | -0.06 | 2.55 | -7.70 to 7.58 | 67.38 | 0.0003 | 12.74 | 571.3 | 82.93 |
+| fs_27 | -0.02 | 3.21 | -9.67 to 9.62 | 65.91 | 0.0000 | 9.32 | 590.1 | 82.48 |
+| fs_m40 | 0.01 | 3.48 | -10.44 to 10.47 | 64.97 | 0.0000 | 7.51 | 692.2 | 80.59 |
+| fs_125 | -0.12 | 2.60 | -7.91 to 7.67 | 67.12 | 0.0000 | 12.33 | 530.7 | 83.14 |
+
+The offset's sigma is 2.5 to 3.5 mV, largest at the cold corners where gm/ID of the loads is highest, and the mean stays within 0.2 mV of zero. The plan's Pelgrom sum gives 3.02 mV at tt_27, 3.28 mV at ss_m40, 2.33 mV at ff_125 and 3.34 mV at fs_m40 (`python3 sizing/ota_bulk_hand.py --corners tt_27,ss_m40,ff_125,fs_m40`, commit c40f5c2), 4 to 6 % under the samples' sigma at the same corners (3.18, 3.46, 2.48 and 3.48 mV), because it leaves out everything after the first stage.
+
+The block starts at every corner within about 2 us of the end of the ramp, at 0.5 to 0.6 V of VDD, and every node then sits within 1 uV of its operating point. The wells' 1.46 pF on each V1 costs 2.4 to 5.0 deg of phase margin and moves the unity-gain frequency by 0.2 to 2 %. At 1 V of reverse bias the same wells give 1.09 pF, so the bench is on the heavy side. The planned layout, with two shared wells for each V1 net, would give about 0.97 to 1.26 pF.
+
+| corner | CMRR (dB) | PSRR (dB) | noise at 1 kHz (nV/rtHz) | noise 1 Hz to 1 MHz (uV) | settling (us) | high headroom (mV) | low headroom (mV) | input CM low (V) | input CM high (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 83.71 | 95.34 | 785.3 | 290.3 | 1.926 | 203.5 | 162.9 | 0.626 | 1.200 |
+| tt_m40 | 85.64 | 98.23 | 740.5 | 246.0 | 1.583 | 210.3 | 128.1 | 0.635 | 1.200 |
+| tt_125 | 78.22 | 89.43 | 773.7 | 331.9 | 2.059 | 220.5 | 215.2 | 0.721 | 1.200 |
+| ss_27 | 83.13 | 92.75 | 816.5 | 289.4 | 2.016 | 204.7 | 163.2 | 0.559 | 1.200 |
+| ss_m40 | 84.59 | 94.81 | 766.9 | 243.0 | 1.587 | 213.8 | 128.5 | 0.530 | 1.200 |
+| ss_125 | 80.79 | 90.30 | 806.9 | 334.8 | 2.192 | 220.3 | 215.3 | 0.717 | 1.200 |
+| ff_27 | 84.12 | 97.64 | 751.4 | 289.0 | 1.770 | 203.7 | 162.5 | 0.676 | 1.200 |
+| ff_m40 | 87.45 | 102.05 | 712.0 | 246.8 | 1.441 | 207.5 | 127.8 | 0.693 | 1.200 |
+| ff_125 | 71.23 | 83.74 | 772.6 | 331.4 | 1.893 | 219.7 | 214.1 | 0.747 | 1.148 |
+| sf_27 | 83.66 | 94.79 | 767.8 | 282.8 | 1.860 | 202.9 | 163.2 | 0.603 | 1.200 |
+| sf_m40 | 85.41 | 97.20 | 726.3 | 239.6 | 1.478 | 211.3 | 128.6 | 0.599 | 1.200 |
+| sf_125 | 80.34 | 91.38 | 745.6 | 320.9 | 1.999 | 219.4 | 215.7 | 0.716 | 1.200 |
+| fs_27 | 83.85 | 95.96 | 801.5 | 297.2 | 1.972 | 204.1 | 162.5 | 0.645 | 1.200 |
+| fs_m40 | 86.17 | 99.49 | 753.7 | 251.8 | 1.640 | 209.2 | 127.6 | 0.662 | 1.200 |
+| fs_125 | 74.84 | 86.09 | 809.3 | 343.5 | 2.110 | 221.0 | 214.3 | 0.730 | 1.200 |
+
+The stretch and recorded rows are measured on the schematic and gate nothing. What they show:
+
+- The swing misses both stretch rows. The upper half-gain level is 203 to 221 mV below VDD at every corner. The lower one is 128 mV above ground at the -40 C corners and 162 to 216 mV at 27 C and 125 C. The plan expected the self-cascode to miss the low side too.
+- Under a large differential output the CMFB lifts the output common mode, because its pMOS pair follows the lower output. In the settle bench at tt_27 the output common mode rises from 0.603 V to 0.728 V for a 0.4 V differential output, and the loop bench with its probe sources at the step's final values crosses unity at 291 kHz instead of 603 kHz (tests/test_ota_bulk_large_signal.py). That is why the settling time is about 1.9 us and not the 1.2 us that the small-signal crossover gives. It is listed on signoff/pending as a design point.
+- The gain row holds for input common modes from 0.53 to 0.75 V (by corner) up to 1.2 V. Below the low edge the output common mode runs towards the top rail (1.05 V at a shift of -0.43 V at tt_27), because the CMFB's loop gain is only a few dB. An input common mode of 0 V is never reached, because the output common mode goes up as the shift goes down.
+- The input noise is dominated by M1, M2 and M3. The flicker corner is 8.9 kHz at tt_27 (6.7 to 12.4 kHz over the corners, from the densities at 1 kHz and 100 kHz), and at 100 kHz M1 to M3 give 91 % of the noise power, flicker 8.5 %, the cross-forward stage 1.3 % and the output stage and CMFB under 0.1 % (a run of the noise bench at tt_27 with ngspice's noise of each device, not kept).
 
 ## How the sizes were chosen
 
@@ -185,7 +261,7 @@ The plan asks that M10 sit in saturation at the CMFB's output level (design revi
 
 ## Second measurements
 
-tests/test_ota_bulk_benches.py and tests/test_ota_bulk_hand.py run the benches with ngspice on xschem's netlist at tt and 27 C and hold each kind of figure to a second measurement:
+tests/test_ota_bulk_benches.py, test_ota_bulk_hand.py, test_ota_bulk_powerup.py, test_ota_bulk_isolbox.py, test_ota_bulk_small_signal.py and test_ota_bulk_large_signal.py run the benches with ngspice on xschem's netlist at tt and 27 C and hold each kind of figure to a second measurement or a stand-in with known figures. The figures in brackets are those of the runs when the tests were written, at the committed sizes:
 
 | figure | held to | within |
 |---|---|---|
@@ -200,6 +276,19 @@ tests/test_ota_bulk_benches.py and tests/test_ota_bulk_hand.py run the benches w
 | hand run's A1 + A2 | the loop bench's DC gain | 1 dB |
 | hand run's VF pole | the VF conductance over the gate capacitances of M7, M4 and M5 | a factor of 1.5 |
 | bias loop's phase margin | the bias loop opened at MT3's gate by an inductor (open_bias_loop.spice) | 1 dB, 10 %, 10 deg |
+| biasloop command | the same probe through run_bench on the same netlist; MT3 found by its terminals in a flat, renamed netlist with its ports over two lines | 1e-5 |
+| offset.vos_mv | a stand-in of gain 1000 with +5 mV or -5 mV in series with VINP reads -4.995 or +4.995 mV | 0.1 % |
+| offset's sigma | the plan's Pelgrom sum in the hand run against the sigma of 40 samples of the offset bench (3.02 against 3.18 mV) | a factor of 1.5 |
+| powerup.block_ua | the op bench's supply current less IBIAS | 1 % |
+| powerup.deviation_mv | stand-ins whose nodes follow an RC of known time constant after the ramp, or latch in the other state | 2 %, 0.1 % |
+| loop_isolbox figures | the open loop of open_loop.spice with the same capacitors; the capacitors against the kit's isolbox simulated for the same wells; a hundredfold capacitance must cost over 30 deg | 1 dB, 10 %, 10 deg; 0.006 fF |
+| cmrr.cmrr_db | the loop bench's DC gain over the common-mode gain of a deck with both inputs on one source at the op bench's input common mode (83.71 against 83.76 dB) | 2 dB |
+| noise at 100 kHz | 4 k T gamma gm of M1, M2 and every unit of M3 on both sides, gamma = 2/3 and the pMOS card's thermal noise factor fnto = 1.85 on M1, referred to the input through gmb1 (260.9 against 244.1 nV/rtHz) | 15 % of the density |
+| noise integrals | ngspice's own total at 400 points a decade | 1 % |
+| psrr, cmrr, noise on stand-ins | a known gain from VDD (80 dB), a known common-mode gain (100 dB), a 10 kohm resistor at the input (4 k T R) | 0.05 dB, 0.01 % |
+| settle.t_settle_us | slewing at 2 I1 / Cc, then linear settling on the loop bench's crossover at rest and at the step's final values (1.926 against 1.851 us) | 25 % |
+| swing figures | a grid of .ac gains at DC points of the same sweep; a tanh stand-in with known levels on either side | 1 mV, 0.5 mV |
+| dcsweep figures | the loop bench 10 mV of shift either side of the low edge (0.6263 against 0.6258 V); stand-ins with known edges, a point at 54.9 or 55.1 dB, and a dip outside the range | 2 mV, 0.1 mV |
 
 At tt and 27 C the loop bench and the open loop agreed to 0.01 dB and 0.1 %, and the cmloop bench and its opened loop to 0.01 dB and 0.3 %, when the tests were written (commit 5e823cc, same sizes as committed). A stand-in whose loop gain is 0.5 must make the loop bench fail, because it never crosses unity.
 
@@ -207,8 +296,7 @@ At tt and 27 C the loop bench and the open loop agreed to 0.01 dB and 0.1 %, and
 
 | part | rule | why |
 |---|---|---|
-| bias generator | An own row at all 15 corners holds the phase margin of the loop of MT1 to MT5 at 50 degrees or more, and a VDD ramp from 0 V in unity feedback after which VBP and both outputs settle to their operating-point values. | The operating point still solves while that loop oscillates, and no other bench reads VBP in the time domain or starts from 0 V. The hand probe gives 61.9 deg at least. |
 | sizer | G1 = gm2 + gmb2 + gds1 + gds2 + gds3 - gm3 - gmb3, with gmb2 also in the positive part of m1, in the denominator of alpha and in the mismatch sigma, and I2 solved at VBS = V1. | M2's bulk is on its own drain. Without gmb2 the margin at tt and 27 C reads -3.8 % where the bench reads +10.2 % (doc/ota_bulk_stage1.md). |
 | benches and sizing runs | Every bench and sizing run instantiates the subcircuit that xschem writes from the block's schematic (`analogsizer netlist`, build/netlist/), never a copy of its devices typed into a deck. A run with other sizes writes them into a copy of the schematic and netlists that, as sizing/stage1_hand.py and sizing/ota_bulk_hand.py do. | The circuit is then written once, and a deck can't drift from the schematic that layout and LVS are held to. |
 | crossing study | Every crossing runs the loop, cmloop, stage1 and op benches and compares all their binding figures with the specification. | The op bench alone can't see a MIM capacitor, the loop gain or the first-stage margin, so a crossing would pass whatever its phase margin. |
-| layout | The op bench must read M9's and M10's currents without device names, and the layout must keep the CMFB's MC4 as a copy of M2 in its own isolated p-well with its bulk on its drain. | signoff renumbers extracted devices, and the CMFB's balanced level follows V1 only while MC4 is a copy of M2. |
+| layout | The op bench must read M9's and M10's currents without device names, and the layout must keep the CMFB's MC4 as a copy of M2 in its own isolated p-well with its bulk on its drain. The nets V1P, V1N, VBP, VBN and IBIAS must be labelled, and loop_isolbox's two capacitances must be typed again from isolbox_wells.py on the whole block's GDS. | signoff renumbers extracted devices, the CMFB's balanced level follows V1 only while MC4 is a copy of M2, and the powerup, loop_isolbox, swing and biasloop benches reach those nets by name. |
