@@ -136,12 +136,21 @@ def test_offset_bench_reads_the_input_that_balances_a_stand_in(tmp_path, vos_mv)
     assert values["vos_mv"] == pytest.approx(-vos_mv * 1000 / 1001, rel=1e-3)
 
 
-@pytest.mark.parametrize("bench", ["loop", "cmloop", "op", "offset"])
-def test_a_netlist_without_the_block_fails(tmp_path, bench):
+# every deck of benches/ota_bulk that instantiates the block, stage1.spice being the first stage's
+BLOCK_DECKS = sorted(path.name for path in BENCHES.glob("*.spice")
+                     if re.search(r"^x\S*\s.*\sota_bulk\s*$", path.read_text(), re.I | re.M))
+
+
+def test_every_block_deck_is_listed():
+    assert len(BLOCK_DECKS) == 13 and "biasloop.spice" in BLOCK_DECKS and "stage1.spice" not in BLOCK_DECKS
+
+
+@pytest.mark.parametrize("deck", BLOCK_DECKS)
+def test_a_netlist_without_the_block_fails(tmp_path, deck):
     other = tmp_path / "other.spice"
     other.write_text(NETLIST.read_text().replace(".subckt ota_bulk ", ".subckt ota_other ", 1))
     with pytest.raises(RunError):
-        run_bench(BENCHES / f"{bench}.spice", tmp_path / "run", [other])
+        run_bench(BENCHES / deck, tmp_path / "run", [other])
 
 
 def test_a_missing_netlist_fails(tmp_path):

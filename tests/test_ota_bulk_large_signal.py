@@ -283,13 +283,3 @@ def test_high_end_against_the_loop_bench(tmp_path, dcsweep):
     loop = run(BENCHES / "loop.spice", tmp_path / "run", ("dc_gain_db", "vout_cm_v"), params={"shift": shift})
     assert loop["vout_cm_v"] + shift == pytest.approx(VDD_V, abs=0.002)
     assert loop["dc_gain_db"] >= FLOOR_DB
-
-
-# runs that must fail
-
-@pytest.mark.parametrize("bench", ["settle", "swing", "dcsweep"])
-def test_a_netlist_without_the_block_fails(tmp_path, bench):
-    other = tmp_path / "other.spice"
-    other.write_text(NETLIST.read_text().replace(".subckt ota_bulk ", ".subckt ota_other ", 1))
-    with pytest.raises(RunError):
-        run_bench(BENCHES / f"{bench}.spice", tmp_path / "run", [other])

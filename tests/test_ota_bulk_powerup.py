@@ -119,13 +119,6 @@ def test_a_latch_that_starts_in_the_other_state(tmp_path):
 
 # runs that must fail
 
-def test_a_netlist_without_the_block_fails(tmp_path):
-    other = tmp_path / "other.spice"
-    other.write_text(NETLIST.read_text().replace(".subckt ota_bulk ", ".subckt ota_other ", 1))
-    with pytest.raises(RunError):
-        powerup(tmp_path / "run", other)
-
-
 def test_a_cell_without_a_solution_fails(tmp_path):
     """Two sources fight over VBP, so neither the operating point nor the transient solves."""
     cell = tmp_path / "ota_bulk.spice"

@@ -152,11 +152,3 @@ def test_noise_bench_reads_a_known_resistor(tmp_path):
 def test_a_gain_that_never_crosses_unity_fails(tmp_path):
     with pytest.raises(RunError, match="ugf_hz"):
         run(BENCHES / "noise.spice", tmp_path / "run", NOISE_FIGURES, stand_in(tmp_path, 0.5, resistor=1e4))
-
-
-@pytest.mark.parametrize("bench", ["cmrr", "psrr", "noise"])
-def test_a_netlist_without_the_block_fails(tmp_path, bench):
-    other = tmp_path / "other.spice"
-    other.write_text(NETLIST.read_text().replace(".subckt ota_bulk ", ".subckt ota_other ", 1))
-    with pytest.raises(RunError):
-        run_bench(BENCHES / f"{bench}.spice", tmp_path / "run", [other])
