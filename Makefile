@@ -85,7 +85,8 @@ signoff: setup views lut
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota_bulk.toml
 
-test: setup views
+# The tests of the tables' accuracy read the full tables.
+test: setup views lut
 	$(PYTHON) -m pytest -q
 
 clean:

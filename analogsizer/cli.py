@@ -43,9 +43,11 @@ def main(argv=None):
                        "(default %(default)s)")
     table.add_argument("--temps", default="-40,27,125", help="temperatures in C (default %(default)s)")
     table.add_argument("--lengths", help="gate lengths in um (default 0.13 to 10 in 12 steps)")
+    table.add_argument("--widths", help="finger widths in um, one single-finger instance each (default "
+                       "0.3,0.5,1,2,5)")
     table.add_argument("--vgs", help="START:STOP:STEP in V (default 0:1.2:0.025)")
     table.add_argument("--vds", help="START:STOP:STEP in V (default 0.025:1.2:0.025)")
-    table.add_argument("--vbs", help="START:STOP:STEP in V, positive is forward bias (default -0.6:0.6:0.05)")
+    table.add_argument("--vbs", help="START:STOP:STEP in V, positive is forward bias (default -0.6:0.6:0.1)")
     table.add_argument("--out", help="netCDF file (default build/lut/DEVICE.nc)")
     table.add_argument("--runs", default="build/lut/runs", help="folder of the run folders (default %(default)s)")
     table.add_argument("--jobs", type=int, help="decks run at once (default: the cores this process may use)")
@@ -83,6 +85,7 @@ def table_command(args, given):
     try:
         default = lut.FULL
         grid = lut.Grid(l=lut.numbers_of(args.lengths, "lengths") if args.lengths else default.l,
+                        w=lut.numbers_of(args.widths, "widths") if args.widths else default.w,
                         vgs=lut.sweep_of(args.vgs, "vgs") if args.vgs else default.vgs,
                         vds=lut.sweep_of(args.vds, "vds") if args.vds else default.vds,
                         vbs=tuple(lut.sweep_of(args.vbs, "vbs").values) if args.vbs else default.vbs)

@@ -17,9 +17,24 @@ from .ngspice import RunError
 DEVICES = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": -1.0}  # sign of the node voltages against the source
 CORNERS = {"typ": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 TEMP_RANGE_C = (-40.0, 125.0)
-WIDTH_UM = 5.0
-QUANTITIES = {"id": "ids", "gm": "gm", "gmb": "gmb", "gds": "gds", "cgg": "cgg"}  # stored name: PSP's name
-UNITS = {"id": "A/um", "gm": "S/um", "gmb": "S/um", "gds": "S/um", "cgg": "F/um"}
+MIN_WIDTH_UM = 0.15  # the kit's least finger width of both LV devices
+AXES = ("corner", "temp", "l", "w", "vgs", "vds", "vbs")
+# Stored name: the PSP instance quantities whose sum it is, its unit per um of finger width, and what it holds.
+QUANTITIES = {
+    "id": (("ids",), "A/um", "drain current"),
+    "gm": (("gm",), "S/um", "transconductance"),
+    "gmb": (("gmb",), "S/um", "bulk transconductance"),
+    "gds": (("gds",), "S/um", "output conductance"),
+    "cgg": (("cgg", "cgsol", "cgdol", "lp_cgbov"), "F/um",
+            "gate capacitance as the gate's AC current sees it: PSP's intrinsic cgg plus the gate to source and "
+            "gate to drain overlaps cgsol and cgdol and the gate to bulk overlap lp_cgbov"),
+    "cgd": (("cgd",), "F/um", "intrinsic gate to drain capacitance -dQg/dVd, without overlap"),
+    "cdd": (("cdd",), "F/um", "intrinsic drain capacitance dQd/dVd, without overlap and junction"),
+    "cgdol": (("cgdol",), "F/um", "gate to drain overlap of a single finger"),
+    "cjd": (("cjd",), "F/um", "drain junction capacitance of a single finger, with the kit's drain area and "
+                              "perimeter of one finger"),
+}
+SAVED = tuple(dict.fromkeys(psp for parts, _, _ in QUANTITIES.values() for psp in parts))
 RAW = "table.raw"
 SNAP = 1e-9  # V or um; a lookup this close to the edge of the table is taken as on it
 
@@ -51,18 +66,18 @@ class Sweep:
 @dataclasses.dataclass(frozen=True)
 class Grid:
     l: tuple  # um
+    w: tuple  # um, the width of one finger
     vgs: Sweep  # V, swept by dc
     vds: Sweep
     vbs: tuple  # V, positive is forward bias
 
     @property
     def points(self):
-        return len(self.l) * len(self.vgs.values) * len(self.vds.values) * len(self.vbs)
+        return len(self.l) * len(self.w) * len(self.vgs.values) * len(self.vds.values) * len(self.vbs)
 
 
-FULL = Grid(l=(0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0),
-            vgs=Sweep(0.0, 1.2, 0.025), vds=Sweep(0.025, 1.2, 0.025),
-            vbs=tuple(Sweep(-0.6, 0.6, 0.05).values))
+FULL = Grid(l=(0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0), w=(0.3, 0.5, 1.0, 2.0, 5.0),
+            vgs=Sweep(0.0, 1.2, 0.025), vds=Sweep(0.025, 1.2, 0.025), vbs=tuple(Sweep(-0.6, 0.6, 0.1).values))
 
 
 def sweep_of(text, axis):
@@ -103,32 +118,41 @@ def check(device, corners, temps, grid):
         raise LutError(f"no temperature given; the temperatures allowed are {low:g} to {high:g} C")
     if not grid.l or min(grid.l) < 0.13 - 1e-9:
         raise LutError(f"lengths {grid.l}: each must be at least the kit's 0.13 um")
-    counts = {"l": len(grid.l), "vgs": len(grid.vgs.values), "vds": len(grid.vds.values), "vbs": len(grid.vbs)}
+    if not grid.w or min(grid.w) < MIN_WIDTH_UM - 1e-9:
+        raise LutError(f"widths {grid.w}: each finger must be at least the kit's {MIN_WIDTH_UM:g} um")
+    counts = {"l": len(grid.l), "w": len(grid.w), "vgs": len(grid.vgs.values), "vds": len(grid.vds.values),
+              "vbs": len(grid.vbs)}
     single = [axis for axis, count in counts.items() if count < 2]
     if single:
         raise LutError(f"{', '.join(single)}: a lookup interpolates, so every axis needs at least two values")
     if grid.vds.start <= 0:
         raise LutError("vds must start above 0 V, because id is exactly zero at VDS = 0 and every ratio to it "
                        "is undefined")
-    if list(grid.l) != sorted(grid.l) or list(grid.vbs) != sorted(grid.vbs):
-        raise LutError("lengths and bulk voltages must be given in rising order")
+    if any(list(axis) != sorted(axis) for axis in (grid.l, grid.w, grid.vbs)):
+        raise LutError("lengths, widths and bulk voltages must be given in rising order")
 
 
 def _volts(value):
     return f"{value + 0.0:.6g}"  # + 0.0 turns -0.0 into 0
 
 
+def vector(device, finger, psp):
+    """ngspice's name of a PSP quantity of instance XM<finger>."""
+    return f"@n.xm{finger}.n{device}[{psp}]"
+
+
 def deck(device, corner, temp, l, grid):
-    """One batch deck: a dc sweep of VGS inside VDS, repeated for every VBS."""
+    """One batch deck: a single-finger instance for each width on the same nodes, and a dc sweep of VGS inside
+    VDS, repeated for every VBS."""
     sign = DEVICES[device]
-    vectors = " ".join(f"@n.xm1.n{device}[{name}]" for name in QUANTITIES.values())
+    vectors = " ".join(vector(device, finger, psp) for finger in range(len(grid.w)) for psp in SAVED)
     vgs, vds = grid.vgs, grid.vds
     bulk = " ".join(_volts(sign * value) for value in grid.vbs)
     return "\n".join([
-        f"* lookup table of {device}, corner {corner}, {temp:g} C, L = {l:g} um",
+        f"* lookup table of {device}, corner {corner}, {temp:g} C, L = {l:g} um, one finger of each width",
         f".lib cornerMOSlv.lib {CORNERS[corner]}",
         f".temp {temp:g}",
-        f"XM1 d g 0 b {device} w={WIDTH_UM:g}u l={l:g}u ng=1",
+        *(f"XM{finger} d g 0 b {device} w={w:g}u l={l:g}u ng=1" for finger, w in enumerate(grid.w)),
         "VD d 0 0",
         "VG g 0 0",
         "VB b 0 0",
@@ -175,8 +199,9 @@ def read_raw(path):
 
 
 def sweep(device, corner, temp, l, grid, folder):
-    """{quantity: array (vgs, vds, vbs)} per um of width of one device, corner, temperature and length.
-    A plain function of its arguments, so that any executor with the concurrent.futures interface can run it."""
+    """{quantity: single-precision array (w, vgs, vds, vbs)} per um of finger width of one device, corner,
+    temperature and length. A plain function of its arguments, so that any executor with the concurrent.futures
+    interface can run it."""
     folder = Path(folder)
     output = ngspice.run_text(f"lut_{device}.spice", deck(device, corner, temp, l, grid), folder)
     faults = [line.strip() for line in output.splitlines() if ngspice.FAULT.search(line)]
@@ -186,13 +211,17 @@ def sweep(device, corner, temp, l, grid, folder):
     vgs, vds = grid.vgs.values, grid.vds.values
     if len(plots) != len(grid.vbs):
         raise RunError(f"{folder}: {len(plots)} sweeps in {RAW} for {len(grid.vbs)} bulk voltages")
-    values = {name: np.empty((len(vgs), len(vds), len(grid.vbs))) for name in QUANTITIES}
+    values = {name: np.empty((len(grid.w), len(vgs), len(vds), len(grid.vbs)), dtype=np.float32)
+              for name in QUANTITIES}
     for index, (names, block) in enumerate(plots):
         columns = {}
         for column, name in enumerate(names):
-            found = re.search(r"\[(\w+)\]", name)
-            columns[found.group(1) if found else name] = column
-        missing = [psp for psp in (*QUANTITIES.values(), "v(d)") if psp not in columns]
+            found = re.search(r"@n\.xm(\d+)\.n\w+\[(\w+)\]", name)  # ngspice wraps some in i() or v()
+            columns[(int(found.group(1)), found.group(2)) if found else name] = column
+        wanted = [(finger, psp) for finger in range(len(grid.w)) for psp in SAVED]
+        missing = [vector(device, *key) for key in wanted if key not in columns]
+        if "v(d)" not in columns:
+            missing.append("v(d)")
         if missing:
             raise RunError(f"{folder}: the sweep at vbs = {grid.vbs[index]:g} V has no vector {', '.join(missing)}")
         if block.shape[0] != len(vgs) * len(vds):
@@ -201,11 +230,16 @@ def sweep(device, corner, temp, l, grid, folder):
         drain = DEVICES[device] * block[:, columns["v(d)"]].reshape(len(vds), len(vgs))
         if not (np.allclose(gate, vgs[None, :], atol=1e-9) and np.allclose(drain, vds[:, None], atol=1e-9)):
             raise RunError(f"{folder}: the swept gate and drain voltages are not the grid's")
-        for name, psp in QUANTITIES.items():
-            plane = block[:, columns[psp]].reshape(len(vds), len(vgs)).T
-            if not np.all(np.isfinite(plane)):
-                raise RunError(f"{folder}: ngspice gave NaN or inf for {psp} at vbs = {grid.vbs[index]:g} V")
-            values[name][:, :, index] = plane / WIDTH_UM
+        for finger, width in enumerate(grid.w):
+            for name, (parts, _, _) in QUANTITIES.items():
+                plane = np.zeros(len(vgs) * len(vds))
+                for psp in parts:
+                    part = block[:, columns[(finger, psp)]]
+                    if not np.all(np.isfinite(part)):
+                        raise RunError(f"{folder}: ngspice gave NaN or inf for {psp} of the {width:g} um finger "
+                                       f"at vbs = {grid.vbs[index]:g} V")
+                    plane += part
+                values[name][finger, :, :, index] = plane.reshape(len(vds), len(vgs)).T / width
     (folder / RAW).unlink()
     return values
 
@@ -223,8 +257,9 @@ def build(device, corners, temps, grid=FULL, out=None, runs="build/lut/runs", jo
 
     out = Path(out or f"build/lut/{device}.nc")
     jobs = jobs or len(os.sched_getaffinity(0))
-    shape = (len(corners), len(temps), len(grid.l), len(grid.vgs.values), len(grid.vds.values), len(grid.vbs))
-    values = {name: np.empty(shape) for name in QUANTITIES}
+    shape = (len(corners), len(temps), len(grid.l), len(grid.w), len(grid.vgs.values), len(grid.vds.values),
+             len(grid.vbs))
+    values = {name: np.empty(shape, dtype=np.float32) for name in QUANTITIES}
     tasks = {(c, t, k): (device, corner, temp, l, grid, run_folder(runs, device, corner, temp, l))
              for c, corner in enumerate(corners) for t, temp in enumerate(temps) for k, l in enumerate(grid.l)}
 
@@ -243,24 +278,32 @@ def build(device, corners, temps, grid=FULL, out=None, runs="build/lut/runs", jo
         finally:
             bar.close()
 
-    axes = ("corner", "temp", "l", "vgs", "vds", "vbs")
     dataset = xarray.Dataset(
-        {name: (axes, array, {"units": UNITS[name]}) for name, array in values.items()},
+        {name: (AXES, values[name], {"units": unit, "holds": holds})
+         for name, (_, unit, holds) in QUANTITIES.items()},
         coords={"corner": list(corners), "temp": ("temp", list(temps), {"units": "C"}),
-                "l": ("l", list(grid.l), {"units": "um"}), "vgs": ("vgs", grid.vgs.values, {"units": "V"}),
-                "vds": ("vds", grid.vds.values, {"units": "V"}), "vbs": ("vbs", list(grid.vbs), {"units": "V"})},
-        attrs={"device": device, "width_um": WIDTH_UM, "fingers": 1,
+                "l": ("l", list(grid.l), {"units": "um"}),
+                "w": ("w", list(grid.w), {"units": "um", "holds": "width of one finger"}),
+                "vgs": ("vgs", grid.vgs.values, {"units": "V"}), "vds": ("vds", grid.vds.values, {"units": "V"}),
+                "vbs": ("vbs", list(grid.vbs), {"units": "V"})},
+        attrs={"device": device, "fingers": 1, "per": "um of finger width, each value from one single-finger "
+                                                      "instance of that width",
                "sections": ", ".join(f"{corner}={CORNERS[corner]}" for corner in corners),
-               "reference": "the source; pMOS voltages and currents as magnitudes, vbs positive in forward bias",
+               "reference": "the source; pMOS voltages, currents and conductances as magnitudes, vbs positive in "
+                            "forward bias",
                "generator": "analogsizer lut", "command": command or ""})
     with replacing(out) as temporary:
         dataset.to_netcdf(temporary, engine="h5netcdf")
     return out
 
 
+LOOKUP_AXES = ("l", "w", "vgs", "vds", "vbs")
+UNITS_OF = {"l": "um", "w": "um", "vgs": "V", "vds": "V", "vbs": "V"}
+
+
 class Table:
-    """Lookups at (l, vgs, vds, vbs), each broadcast over its arguments and given at every corner and
-    temperature of the table: an array of shape (..., corner, temp)."""
+    """Lookups at (l, w, vgs, vds, vbs), with l and the finger width w in um, each broadcast over its arguments
+    and given at every corner and temperature of the table: an array of shape (..., corner, temp)."""
 
     def __init__(self, path):
         import xarray
@@ -270,106 +313,152 @@ class Table:
         if not path.is_file():
             raise LutError(f"{path}: no such table; analogsizer lut writes it")
         try:
-            dataset = xarray.open_dataset(path, engine="h5netcdf").load()
+            dataset = xarray.open_dataset(path, engine="h5netcdf")
         except (OSError, ValueError) as error:
             raise LutError(f"{path}: not a lookup table ({error})") from None
-        wanted = ("corner", "temp", "l", "vgs", "vds", "vbs")
-        broken = [name for name in QUANTITIES if name not in dataset or dataset[name].dims != wanted]
-        if broken:
-            raise LutError(f"{path}: no {', '.join(broken)} on the axes {', '.join(wanted)}")
-        self.path, self.device = path, dataset.attrs.get("device", path.stem)
-        self.corners = [str(corner) for corner in dataset.corner.values]
-        self.temps = [float(temp) for temp in dataset.temp.values]
-        self.axes = {name: np.asarray(dataset[name].values, dtype=float) for name in ("l", "vgs", "vds", "vbs")}
-        self.raw = dataset
-        single = [name for name, axis in self.axes.items() if len(axis) < 2]
-        if single:
-            raise LutError(f"{path}: {', '.join(single)} has one value, and a lookup needs at least two on each axis")
+        with dataset:
+            if "w" not in dataset.dims:
+                raise LutError(f"{path}: the table has no finger-width axis w, so an earlier analogsizer lut wrote "
+                               f"it; rebuild it (make lut)")
+            broken = [name for name in QUANTITIES if name not in dataset or dataset[name].dims != AXES]
+            if broken:
+                raise LutError(f"{path}: no {', '.join(broken)} on the axes {', '.join(AXES)}; rebuild it (make lut)")
+            self.path, self.device = path, dataset.attrs.get("device", path.stem)
+            self.corners = [str(corner) for corner in dataset.corner.values]
+            self.temps = [float(temp) for temp in dataset.temp.values]
+            self.axes = {name: np.asarray(dataset[name].values, dtype=float) for name in LOOKUP_AXES}
+            single = [name for name, axis in self.axes.items() if len(axis) < 2]
+            if single:
+                raise LutError(f"{path}: {', '.join(single)} has one value, and a lookup needs at least two on "
+                               f"each axis")
+            self._interpolators = {}
+            grid = (np.log(self.axes["l"]), np.log(self.axes["w"]), self.axes["vgs"], self.axes["vds"],
+                    self.axes["vbs"])
 
-        # Ratios are formed on the grid. Where id or cgg is not positive they are set to 0 and marked, and a lookup
-        # that gives such a node any weight is refused. A NaN in their place would also spoil exact lookups at
-        # the neighbouring nodes, because the interpolator multiplies it by a weight of 0.
-        current, charge = dataset["id"].values, dataset["cgg"].values
-        positive = current > 0
-        safe = np.where(positive, current, 1.0)
-        planes = {"log_id": np.where(positive, np.log(safe), 0.0),
-                  "gm_id": np.where(positive, dataset["gm"].values / safe, 0.0),
-                  "gmb_id": np.where(positive, dataset["gmb"].values / safe, 0.0),
-                  "gds_id": np.where(positive, dataset["gds"].values / safe, 0.0),
-                  "log_cgg": np.log(np.where(charge > 0, charge, 1.0)),
-                  "no_id": (~positive).astype(float), "no_cgg": (charge <= 0).astype(float)}
-        grid = (np.log(self.axes["l"]), self.axes["vgs"], self.axes["vds"], self.axes["vbs"])
-        self._interpolators = {
-            name: RegularGridInterpolator(grid, np.ascontiguousarray(np.moveaxis(plane, (0, 1), (-2, -1))),
-                                          method="linear")
-            for name, plane in planes.items()}
+            def keep(name, plane):
+                """The plane in single precision, with corner and temperature moved last for the interpolator."""
+                plane = np.ascontiguousarray(np.moveaxis(plane.astype(np.float32, copy=False), (0, 1), (-2, -1)))
+                self._interpolators[name] = RegularGridInterpolator(grid, plane, method="linear")
 
-    def _points(self, l, vgs, vds, vbs):
-        arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vbs)))
+            def read(name):
+                return dataset[name].values.astype(np.float32, copy=False)
+
+            # Ratios and whole capacitances are formed on the grid. Those that are positive by nature are kept as
+            # logarithms, which follows power laws in l and w and the exponential current of weak inversion. gm and
+            # gmb turn slightly negative at a few nodes, so their ratios stay linear. Where a logged quantity is not
+            # positive the node is marked in the one mask, and a lookup that gives a marked node any weight is
+            # refused. A NaN in its place would also spoil exact lookups at the neighbouring nodes, because the
+            # interpolator multiplies it by a weight of 0.
+            undefined = np.zeros(dataset["id"].shape, dtype=bool)
+
+            def logged(name, plane):
+                nonlocal undefined
+                positive = plane > 0
+                undefined |= ~positive
+                keep(name, np.log(np.where(positive, plane, np.float32(1.0))))
+
+            current = read("id")
+            safe = np.where(current > 0, current, np.float32(1.0))
+            logged("log_id", current)
+            del current
+            logged("log_gds_id", read("gds") / safe)
+            for name in ("gm", "gmb"):
+                keep(f"{name}_id", read(name) / safe)
+            del safe
+            logged("log_cgg", read("cgg"))
+            overlap, junction = read("cgdol"), read("cjd")
+            logged("log_cgdol", overlap)
+            logged("log_cjd", junction)
+            logged("log_cgd", read("cgd") + overlap)
+            logged("log_cdd", read("cdd") + overlap + junction)
+            del overlap, junction
+            keep("undefined", undefined.astype(np.float32))
+            del undefined
+
+    def _points(self, arguments):
+        arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in arguments))
         clipped = []
-        for name, array in zip(("l", "vgs", "vds", "vbs"), arrays):
+        for name, array in zip(LOOKUP_AXES, arrays):
             axis = self.axes[name]
             low, high = axis[0], axis[-1]
-            unit = "um" if name == "l" else "V"
+            unit = UNITS_OF[name]
             bad = ~np.isfinite(array) | (array < low - SNAP) | (array > high + SNAP)
             if bad.any():
                 value = array[bad].flat[0]
                 raise OutsideTable(name, f"{self.device}: {name} = {value:g} {unit} is outside the table's "
                                          f"{low:g} to {high:g} {unit} ({self.path})")
             clipped.append(np.clip(array, low, high))
-        clipped[0] = np.log(clipped[0])
+        clipped[0], clipped[1] = np.log(clipped[0]), np.log(clipped[1])
         return np.stack(clipped, axis=-1), arrays[0].shape
 
-    def _plane(self, name, l, vgs, vds, vbs, what):
-        points, shape = self._points(l, vgs, vds, vbs)
-        points = points.reshape(-1, 4)
+    def _plane(self, name, arguments, what):
+        points, shape = self._points(arguments)
+        points = points.reshape(-1, len(LOOKUP_AXES))
         size = shape + (len(self.corners), len(self.temps))
         result = self._interpolators[name](points).reshape(size)
-        marks = "no_cgg" if name == "log_cgg" else "no_id"
-        touched = self._interpolators[marks](points).reshape(size) > 0
+        touched = self._interpolators["undefined"](points).reshape(size) > 0
         if touched.any():
             where = np.argwhere(touched)[0]
             point = [np.broadcast_to(np.asarray(value, dtype=float), shape)[tuple(where[:-2])]
-                     for value in (l, vgs, vds, vbs)]
-            quantity = "cgg" if marks == "no_cgg" else "id"
-            raise LutError(f"{self.device}: {quantity} is zero at a node next to l = {point[0]:g} um, "
-                           f"vgs = {point[1]:g} V, vds = {point[2]:g} V, vbs = {point[3]:g} V at "
-                           f"{self.corners[where[-2]]} and {self.temps[where[-1]]:g} C, so {what} is undefined "
+                     for value in arguments]
+            place = ", ".join(f"{axis} = {value:g} {UNITS_OF[axis]}" for axis, value in zip(LOOKUP_AXES, point))
+            raise LutError(f"{self.device}: id, gds or a capacitance is not positive at a node next to {place} "
+                           f"at {self.corners[where[-2]]} and {self.temps[where[-1]]:g} C, so {what} is undefined "
                            f"there ({self.path})")
         return result
 
-    def id_w(self, l, vgs, vds, vbs):
+    def id_w(self, l, w, vgs, vds, vbs):
         """A per um of width."""
-        return np.exp(self._plane("log_id", l, vgs, vds, vbs, "id/W"))
+        return np.exp(self._plane("log_id", (l, w, vgs, vds, vbs), "id/W"))
 
-    def gm_id(self, l, vgs, vds, vbs):
+    def gm_id(self, l, w, vgs, vds, vbs):
         """1/V"""
-        return self._plane("gm_id", l, vgs, vds, vbs, "gm/id")
+        return self._plane("gm_id", (l, w, vgs, vds, vbs), "gm/id")
 
-    def gmb_id(self, l, vgs, vds, vbs):
-        return self._plane("gmb_id", l, vgs, vds, vbs, "gmb/id")
+    def gmb_id(self, l, w, vgs, vds, vbs):
+        return self._plane("gmb_id", (l, w, vgs, vds, vbs), "gmb/id")
 
-    def gds_id(self, l, vgs, vds, vbs):
-        return self._plane("gds_id", l, vgs, vds, vbs, "gds/id")
+    def gds_id(self, l, w, vgs, vds, vbs):
+        return np.exp(self._plane("log_gds_id", (l, w, vgs, vds, vbs), "gds/id"))
 
-    def cgg_w(self, l, vgs, vds, vbs):
-        """F per um of width."""
-        return np.exp(self._plane("log_cgg", l, vgs, vds, vbs, "cgg/W"))
+    def cgg_w(self, l, w, vgs, vds, vbs):
+        """F per um of width: the gate's whole capacitance, overlaps included."""
+        return np.exp(self._plane("log_cgg", (l, w, vgs, vds, vbs), "cgg/W"))
 
-    def ft(self, l, vgs, vds, vbs):
-        """Hz, gm / (2 pi cgg)."""
-        gm_w = self.gm_id(l, vgs, vds, vbs) * self.id_w(l, vgs, vds, vbs)
-        return gm_w / (2 * math.pi * self.cgg_w(l, vgs, vds, vbs))
+    def cgd_w(self, l, w, vgs, vds, vbs):
+        """F per um of width of a single finger: intrinsic cgd plus the gate to drain overlap."""
+        return np.exp(self._plane("log_cgd", (l, w, vgs, vds, vbs), "cgd/W"))
 
-    def vgs_for(self, quantity, target, l, vds, vbs):
+    def cdd_w(self, l, w, vgs, vds, vbs):
+        """F per um of width of a single finger: intrinsic cdd plus the gate to drain overlap and the drain
+        junction."""
+        return np.exp(self._plane("log_cdd", (l, w, vgs, vds, vbs), "cdd/W"))
+
+    def drain_parts(self, l, w, vgs, vds, vbs):
+        """F per um of width: {cgd, cdd} intrinsic, which scale with the finger count, and {cgdol, cjd}, the
+        gate to drain overlap and the drain junction of a single finger, which do not."""
+        arguments = (l, w, vgs, vds, vbs)
+        overlap = np.exp(self._plane("log_cgdol", arguments, "cgdol/W"))
+        junction = np.exp(self._plane("log_cjd", arguments, "cjd/W"))
+        return {"cgd": self.cgd_w(*arguments) - overlap, "cdd": self.cdd_w(*arguments) - overlap - junction,
+                "cgdol": overlap, "cjd": junction}
+
+    def ft(self, l, w, vgs, vds, vbs):
+        """Hz, gm / (2 pi cgg) with the whole gate capacitance."""
+        arguments = (l, w, vgs, vds, vbs)
+        gm_w = self.gm_id(*arguments) * self.id_w(*arguments)
+        return gm_w / (2 * math.pi * self.cgg_w(*arguments))
+
+    def vgs_for(self, quantity, target, l, w, vds, vbs):
         """The VGS at which id_w or gm_id equals target, at every corner and temperature. Where the target is met
         twice along VGS, the higher VGS is taken, which is the usual branch of gm/id."""
         if quantity not in ("id_w", "gm_id"):
             raise LutError(f"the table is inverted along VGS for id_w or gm_id, not {quantity!r}")
-        target, l, vds, vbs = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (target, l, vds, vbs)))
+        target, l, w, vds, vbs = np.broadcast_arrays(*(np.asarray(value, dtype=float)
+                                                       for value in (target, l, w, vds, vbs)))
         gate = self.axes["vgs"]
-        expand = [value[..., None] for value in (l, vds, vbs)]
-        along = getattr(self, quantity)(expand[0], gate, expand[1], expand[2])  # (..., vgs, corner, temp)
+        expand = [value[..., None] for value in (l, w, vds, vbs)]
+        along = getattr(self, quantity)(expand[0], expand[1], gate, expand[2], expand[3])  # (..., vgs, corner, temp)
         along = np.moveaxis(along, -3, -1)  # (..., corner, temp, vgs)
         wanted = np.broadcast_to(target[..., None, None], along.shape[:-1])
         if quantity == "id_w":

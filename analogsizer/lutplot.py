@@ -10,6 +10,9 @@ from .lut import LutError, Table
 VDS = 0.6  # V
 GM_ID_GMB = 15.0  # 1/V, bias of the gmb/gm curves at vbs = 0
 LENGTHS = (0.13, 0.25, 0.5, 1.0, 2.0, 5.0, 10.0)  # um, those of the table
+FINGER = 1.0  # um, the finger width of the curves against bias
+WIDTH_VGS = 0.35  # V, of the curves against finger width
+KINDS = ("gmid", "ft", "gmb", "width")
 
 
 def commit():
@@ -25,7 +28,7 @@ def commit():
 
 
 def curves(path, command, corner="typ", temp=27.0):
-    """Three PNG files of single curves and one small figure of all three, named after the table."""
+    """Four PNG files of single curves and one figure of all four, named after the table."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -37,25 +40,37 @@ def curves(path, command, corner="typ", temp=27.0):
     lengths = [l for l in LENGTHS if l in table.axes["l"]] or list(table.axes["l"])
     gate = table.axes["vgs"][table.axes["vgs"] >= 0.1]
     bulk = table.axes["vbs"]
+    widths = table.axes["w"]
+    finger = float(widths[np.argmin(abs(np.log(widths / FINGER)))])  # 1 um, or the nearest finger of the table
     zero = float(bulk[np.argmin(abs(bulk))])  # VBS = 0, or the nearest of a table without it
-    caption = f"{command}\n{table.device}, {corner}, {temp:g} C, VDS = {VDS:g} V, {commit()}"
+    caption = (f"{command}\n{table.device}, {corner}, {temp:g} C, VDS = {VDS:g} V, finger width {finger:g} um "
+               f"(unless the panel says otherwise), {commit()}")
+    span = np.exp(np.linspace(np.log(widths[0]), np.log(widths[-1]), 41))
 
     def draw(axes, kind):
         for l in lengths:
+            if kind == "width":
+                current = table.id_w(l, span, WIDTH_VGS, VDS, zero)[:, c, t]
+                widest = table.id_w(l, widths[-1], WIDTH_VGS, VDS, zero)[c, t]
+                axes.semilogx(span, current / widest, label=f"{l:g} um")
+                continue
             if kind == "gmb":
-                vgs = table.vgs_for("gm_id", GM_ID_GMB, l, VDS, zero)[c, t]
-                ratio = table.gmb_id(l, vgs, VDS, bulk)[:, c, t] / table.gm_id(l, vgs, VDS, bulk)[:, c, t]
+                vgs = table.vgs_for("gm_id", GM_ID_GMB, l, finger, VDS, zero)[c, t]
+                ratio = (table.gmb_id(l, finger, vgs, VDS, bulk)[:, c, t]
+                         / table.gm_id(l, finger, vgs, VDS, bulk)[:, c, t])
                 axes.plot(bulk, ratio, label=f"{l:g} um")
                 continue
-            gm_id = table.gm_id(l, gate, VDS, zero)[:, c, t]
+            gm_id = table.gm_id(l, finger, gate, VDS, zero)[:, c, t]
             if kind == "gmid":
-                axes.semilogx(table.id_w(l, gate, VDS, zero)[:, c, t], gm_id, label=f"{l:g} um")
+                axes.semilogx(table.id_w(l, finger, gate, VDS, zero)[:, c, t], gm_id, label=f"{l:g} um")
             else:
-                axes.semilogy(gm_id, table.ft(l, gate, VDS, zero)[:, c, t], label=f"{l:g} um")
+                axes.semilogy(gm_id, table.ft(l, finger, gate, VDS, zero)[:, c, t], label=f"{l:g} um")
         labels = {"gmid": ("id/W (A/um)", "gm/id (1/V)", f"VBS = {zero:g} V"),
-                  "ft": ("gm/id (1/V)", "fT (Hz)", f"VBS = {zero:g} V"),
+                  "ft": ("gm/id (1/V)", "fT (Hz), cgg with overlaps", f"VBS = {zero:g} V"),
                   "gmb": ("VBS (V), positive is forward bias", "gmb/gm",
-                          f"gm/id = {GM_ID_GMB:g} /V at VBS = {zero:g} V")}
+                          f"gm/id = {GM_ID_GMB:g} /V at VBS = {zero:g} V"),
+                  "width": ("finger width (um)", f"id/W over id/W at {widths[-1]:g} um",
+                            f"VGS = {WIDTH_VGS:g} V, VBS = {zero:g} V")}
         x, y, note = labels[kind]
         axes.set_xlabel(x)
         axes.set_ylabel(y)
@@ -64,7 +79,7 @@ def curves(path, command, corner="typ", temp=27.0):
 
     written = []
     out = Path(path).parent
-    for kind in ("gmid", "ft", "gmb"):
+    for kind in KINDS:
         figure, axes = plt.subplots(figsize=(6.4, 4.8))
         draw(axes, kind)
         axes.legend(fontsize="small", title="L")
@@ -74,12 +89,12 @@ def curves(path, command, corner="typ", temp=27.0):
         figure.savefig(written[-1], dpi=100)
         plt.close(figure)
 
-    figure, panels = plt.subplots(1, 3, figsize=(10, 3.3))
-    for axes, kind in zip(panels, ("gmid", "ft", "gmb")):
+    figure, panels = plt.subplots(2, 2, figsize=(9, 6.6))
+    for axes, kind in zip(panels.flat, KINDS):
         draw(axes, kind)
-    panels[0].legend(fontsize="x-small", title="L", title_fontsize="x-small")
+    panels[0, 0].legend(fontsize="x-small", title="L", title_fontsize="x-small")
     figure.text(0.01, 0.005, caption, fontsize=6, va="bottom")
-    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     written.append(out / f"{table.device}_curves.png")
     figure.savefig(written[-1], dpi=90)
     plt.close(figure)

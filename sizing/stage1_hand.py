@@ -25,7 +25,7 @@ LIMITS = ROOT / "signoff" / "ota_bulk.limits.toml"
 BUILD = ROOT / "build" / "stage1_hand"
 
 FIGURES = (
-    "v1", "v1_split", "iservo", "i1", "ireplica", "i2", "i3",
+    "v1", "vbp", "v1_split", "iservo", "i1", "ireplica", "i2", "i3",
     "gm1", "gmb1", "gds1", "gm2", "gmb2", "gds2", "gm3", "gmb3", "gds3",
     "gdm", "gcm", "margin_pct", "a1_ac",
 )

@@ -28,6 +28,7 @@ IDN 0 v1n dc 0 ac 1 180
 .control
 op
 let v1 = v(v1p)
+let vbp = v(vbp)
 let v1_split = v(v1p) - v(v1n)
 let iservo = i(lservo)
 let i1 = @n.xdut.xm1a.nsg13_lv_pmos[ids]
@@ -43,7 +44,7 @@ let gm3 = @n.xdut.xm3a1.nsg13_lv_nmos[gm] + @n.xdut.xm3a2.nsg13_lv_nmos[gm] + @n
 let gmb3 = @n.xdut.xm3a1.nsg13_lv_nmos[gmb] + @n.xdut.xm3a2.nsg13_lv_nmos[gmb] + @n.xdut.xm3a3.nsg13_lv_nmos[gmb] + @n.xdut.xm3a4.nsg13_lv_nmos[gmb]
 let gds3 = @n.xdut.xm3a1.nsg13_lv_nmos[gds] + @n.xdut.xm3a2.nsg13_lv_nmos[gds] + @n.xdut.xm3a3.nsg13_lv_nmos[gds] + @n.xdut.xm3a4.nsg13_lv_nmos[gds]
 let ireplica = @n.xmr.nsg13_lv_pmos[ids]
-print v1 v1_split iservo i1 ireplica i2 i3 gm1 gmb1 gds1 gm2 gmb2 gds2 gm3 gmb3 gds3
+print v1 vbp v1_split iservo i1 ireplica i2 i3 gm1 gmb1 gds1 gm2 gmb2 gds2 gm3 gmb3 gds3
 
 * differential and common-mode conductance at 1 Hz
 ac lin 1 1 1

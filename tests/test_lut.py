@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -8,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import xarray
 
 from analogsizer import lut, ngspice
 from analogsizer.ngspice import RunError
@@ -15,12 +17,12 @@ from analogsizer.ngspice import RunError
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests" / "cases" / "lut_ngspice"
 
-# Small grids that hold every test point below: two lengths, VGS at the full 25 mV step, two VDS planes and
-# bulk voltages up to +0.5 V.
-SMALL = ["--corners", "typ,ff", "--temps", "27,125", "--lengths", "0.75,1", "--vds", "0.6:0.625:0.025",
-         "--vbs", "0.25:0.5:0.05"]
-GRID = lut.Grid(l=(0.75, 1.0), vgs=lut.FULL.vgs, vds=lut.Sweep(0.6, 0.625, 0.025),
-                vbs=tuple(lut.Sweep(0.25, 0.5, 0.05).values))
+# Small grids that hold every test point below: two lengths, two finger widths, VGS at the full 25 mV step, two
+# VDS planes and bulk voltages up to +0.5 V.
+SMALL = ["--corners", "typ,ff", "--temps", "27,125", "--lengths", "0.75,1", "--widths", "0.5,1",
+         "--vds", "0.6:0.625:0.025", "--vbs", "0.2:0.5:0.1"]
+GRID = lut.Grid(l=(0.75, 1.0), w=(0.5, 1.0), vgs=lut.FULL.vgs, vds=lut.Sweep(0.6, 0.625, 0.025),
+                vbs=tuple(lut.Sweep(0.2, 0.5, 0.1).values))
 
 
 def command(*arguments, env=None, cwd=None):
@@ -38,101 +40,75 @@ def tables(tmp_path_factory):
     return folder
 
 
-def operating_point(tmp_path, device, corner, temp, l, vgs, vds, vbs):
-    """The same device at one bias, solved by op in its own deck: a second simulation of the table's point.
-    The pMOS nodes sit below its source, with the bulk below the source in forward bias."""
-    sign = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}[device]
-    names = ("ids", "gm", "gmb", "gds", "cgg")
-    text = "\n".join([
-        f"* operating point of {device}",
-        f".lib cornerMOSlv.lib {lut.CORNERS[corner]}",
-        f".temp {temp:g}",
-        f"XM1 d g 0 b {device} w=5u l={l:g}u ng=1",
-        f"VD d 0 {sign * vds:g}",
-        f"VG g 0 {sign * vgs:g}",
-        f"VB b 0 {sign * vbs:g}",
-        ".control",
-        "op",
-        *(f"print @n.xm1.n{device}[{name}]" for name in names),
-        ".endc",
-        ".end",
-        ""])
-    output = ngspice.run_text("op.spice", text, tmp_path / f"op_{device}_{corner}")
-    values = {}
-    for line in output.splitlines():
-        for name in names:
-            if line.strip().startswith(f"@n.xm1.n{device}[{name}]"):
-                values[name] = float(line.split("=")[1])
-    assert set(values) == set(names), output
-    return values
-
-
-def lookups(table, point):
-    return {"id_w": table.id_w(*point), "gm_id": table.gm_id(*point), "gmb_id": table.gmb_id(*point),
-            "gds_id": table.gds_id(*point), "cgg_w": table.cgg_w(*point), "ft": table.ft(*point)}
-
-
-def expected(op):
-    return {"id_w": op["ids"] / 5, "gm_id": op["gm"] / op["ids"], "gmb_id": op["gmb"] / op["ids"],
-            "gds_id": op["gds"] / op["ids"], "cgg_w": op["cgg"] / 5, "ft": op["gm"] / (2 * math.pi * op["cgg"])}
-
-
-@pytest.mark.parametrize("device, point", [
-    ("sg13_lv_nmos", (1.0, 0.6, 0.6, 0.5)),  # on the grid, 0.5 V of forward bias
-    ("sg13_lv_pmos", (1.0, 0.6, 0.6, 0.25)),  # on the grid
-    ("sg13_lv_nmos", (0.8, 0.4125, 0.6125, 0.275)),  # between nodes on every axis
-])
-def test_every_quantity_matches_an_operating_point(tables, tmp_path, device, point):
-    table = lut.Table(tables / f"{device}.nc")
-    found = lookups(table, point)
-    for c, corner in enumerate(table.corners):
-        for t, temp in enumerate(table.temps):
-            wanted = expected(operating_point(tmp_path, device, corner, temp, *point))
-            for name, value in wanted.items():
-                assert found[name][c, t] == pytest.approx(value, rel=0.01), (name, corner, temp)
-
-
 @pytest.mark.parametrize("device", lut.DEVICES)
 def test_both_devices_conduct_in_the_table_sense(tables, device):
     table = lut.Table(tables / f"{device}.nc")
-    assert (table.id_w(1.0, 0.6, 0.6, 0.25) > 1e-7).all()  # on at 0.6 V, in A/um
-    assert (table.id_w(1.0, 0.6, 0.6, 0.5) > table.id_w(1.0, 0.6, 0.6, 0.25)).all()  # forward bias adds current
-    assert (table.id_w(1.0, 0.6, 0.6, 0.25) > table.id_w(1.0, 0.5, 0.6, 0.25)).all()
-    assert (table.gmb_id(1.0, 0.6, 0.6, 0.25) > 0).all() and (table.gds_id(1.0, 0.6, 0.6, 0.25) > 0).all()
+    assert (table.id_w(1.0, 1.0, 0.6, 0.6, 0.2) > 1e-7).all()  # on at 0.6 V, in A/um
+    assert (table.id_w(1.0, 1.0, 0.6, 0.6, 0.5) > table.id_w(1.0, 1.0, 0.6, 0.6, 0.2)).all()  # forward bias adds
+    assert (table.id_w(1.0, 1.0, 0.6, 0.6, 0.2) > table.id_w(1.0, 1.0, 0.5, 0.6, 0.2)).all()
+    assert (table.gmb_id(1.0, 1.0, 0.6, 0.6, 0.2) > 0).all() and (table.gds_id(1.0, 1.0, 0.6, 0.6, 0.2) > 0).all()
+    for capacitance in (table.cgg_w, table.cgd_w, table.cdd_w):
+        assert (capacitance(1.0, 1.0, 0.6, 0.6, 0.2) > 0).all()
 
 
 def test_ft_is_gm_over_two_pi_cgg_at_a_node(tables):
     table = lut.Table(tables / "sg13_lv_nmos.nc")
-    raw = table.raw.sel(corner="typ", temp=27.0, l=1.0, vgs=0.5, vds=0.6, vbs=0.3)
-    by_hand = float(raw.gm) / (2 * math.pi * float(raw.cgg))
-    assert table.ft(1.0, 0.5, 0.6, 0.3)[0, 0] == pytest.approx(by_hand, rel=1e-9)
+    with xarray.open_dataset(tables / "sg13_lv_nmos.nc", engine="h5netcdf") as dataset:
+        node = dataset.sel(corner="typ", temp=27.0, l=1.0, w=0.5, vgs=0.5, vds=0.6, vbs=0.3)
+        by_hand = float(node.gm) / (2 * math.pi * float(node.cgg))
+    assert table.ft(1.0, 0.5, 0.5, 0.6, 0.3)[0, 0] == pytest.approx(by_hand, rel=1e-6)
     assert 1e8 < by_hand < 1e11
+
+
+def test_the_drain_capacitances_are_their_parts(tables):
+    table = lut.Table(tables / "sg13_lv_pmos.nc")
+    point = (0.8, 0.7, 0.55, 0.61, 0.25)
+    parts = table.drain_parts(*point)
+    assert table.cgd_w(*point) == pytest.approx(parts["cgd"] + parts["cgdol"], rel=1e-12)
+    assert table.cdd_w(*point) == pytest.approx(parts["cdd"] + parts["cgdol"] + parts["cjd"], rel=1e-12)
+    assert all((part > 0).all() for part in (parts["cgdol"], parts["cjd"]))
+
+
+def test_the_table_is_single_precision_and_says_what_it_holds(tables):
+    with xarray.open_dataset(tables / "sg13_lv_nmos.nc", engine="h5netcdf") as dataset:
+        assert dataset["w"].values.tolist() == [0.5, 1.0]
+        for name in lut.QUANTITIES:
+            assert dataset[name].dtype == np.float32 and dataset[name].dims == lut.AXES
+            assert dataset[name].attrs["holds"] and dataset[name].attrs["units"].endswith("/um")
+        assert "lp_cgbov" in dataset["cgg"].attrs["holds"] and "single finger" in dataset["cjd"].attrs["holds"]
 
 
 def test_lookups_are_vectorised_over_points_corners_and_temperatures(tables):
     table = lut.Table(tables / "sg13_lv_nmos.nc")
     assert table.corners == ["typ", "ff"] and table.temps == [27.0, 125.0]
-    assert table.gm_id(1.0, 0.5, 0.6, 0.3).shape == (2, 2)
+    assert table.gm_id(1.0, 0.5, 0.5, 0.6, 0.3).shape == (2, 2)
     lengths = np.array([[0.75], [1.0]])
     gates = np.array([0.3, 0.4, 0.5])
-    many = table.gm_id(lengths, gates, 0.6, 0.3)
+    many = table.gm_id(lengths, 0.7, gates, 0.6, 0.3)
     assert many.shape == (2, 3, 2, 2)
-    assert many[1, 2] == pytest.approx(table.gm_id(1.0, 0.5, 0.6, 0.3))
-    # ff is faster than typ and both lose gm/id when hot, at the same bias
-    assert table.id_w(1.0, 0.5, 0.6, 0.3)[1, 0] > table.id_w(1.0, 0.5, 0.6, 0.3)[0, 0]
+    assert many[1, 2] == pytest.approx(table.gm_id(1.0, 0.7, 0.5, 0.6, 0.3))
+    # ff is faster than typ at the same bias
+    assert table.id_w(1.0, 0.7, 0.5, 0.6, 0.3)[1, 0] > table.id_w(1.0, 0.7, 0.5, 0.6, 0.3)[0, 0]
+
+
+def test_widths_are_interpolated_in_log_w(tables):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    narrow, wide = table.id_w(1.0, 0.5, 0.5, 0.6, 0.3), table.id_w(1.0, 1.0, 0.5, 0.6, 0.3)
+    between = table.id_w(1.0, math.sqrt(0.5), 0.5, 0.6, 0.3)
+    assert between == pytest.approx(np.sqrt(narrow * wide), rel=1e-6)  # log id, halfway in log w
 
 
 def test_the_table_inverts_along_vgs(tables):
     table = lut.Table(tables / "sg13_lv_nmos.nc")
     for quantity, target in (("id_w", 2e-6), ("gm_id", 12.0)):
-        gate = table.vgs_for(quantity, target, 1.0, 0.6, 0.3)
+        gate = table.vgs_for(quantity, target, 1.0, 0.7, 0.6, 0.3)
         assert gate.shape == (2, 2)
         for c in range(2):
             for t in range(2):
-                back = getattr(table, quantity)(1.0, gate[c, t], 0.6, 0.3)[c, t]
+                back = getattr(table, quantity)(1.0, 0.7, gate[c, t], 0.6, 0.3)[c, t]
                 assert back == pytest.approx(target, rel=1e-6)
     with pytest.raises(lut.OutsideTable, match="no VGS") as caught:
-        table.vgs_for("gm_id", 60.0, 1.0, 0.6, 0.3)
+        table.vgs_for("gm_id", 60.0, 1.0, 0.7, 0.6, 0.3)
     assert caught.value.axis == "vgs"
 
 
@@ -148,29 +124,46 @@ def test_crossing_takes_the_highest_interval(values, index):
 
 
 @pytest.mark.parametrize("axis, point", [
-    ("l", (1.01, 0.5, 0.6, 0.3)), ("l", (0.7, 0.5, 0.6, 0.3)),
-    ("vgs", (1.0, 1.25, 0.6, 0.3)), ("vgs", (1.0, -0.01, 0.6, 0.3)),
-    ("vds", (1.0, 0.5, 0.65, 0.3)), ("vds", (1.0, 0.5, 0.575, 0.3)),
-    ("vbs", (1.0, 0.5, 0.6, 0.55)), ("vbs", (1.0, 0.5, 0.6, 0.2)),
-    ("vbs", (1.0, 0.5, 0.6, math.nan)),
+    ("l", (1.01, 0.7, 0.5, 0.6, 0.3)), ("l", (0.7, 0.7, 0.5, 0.6, 0.3)),
+    ("w", (1.0, 1.01, 0.5, 0.6, 0.3)), ("w", (1.0, 0.49, 0.5, 0.6, 0.3)),
+    ("vgs", (1.0, 0.7, 1.25, 0.6, 0.3)), ("vgs", (1.0, 0.7, -0.01, 0.6, 0.3)),
+    ("vds", (1.0, 0.7, 0.5, 0.65, 0.3)), ("vds", (1.0, 0.7, 0.5, 0.575, 0.3)),
+    ("vbs", (1.0, 0.7, 0.5, 0.6, 0.55)), ("vbs", (1.0, 0.7, 0.5, 0.6, 0.15)),
+    ("vbs", (1.0, 0.7, 0.5, 0.6, math.nan)), ("w", (1.0, math.inf, 0.5, 0.6, 0.3)),
 ])
 def test_a_lookup_off_the_grid_names_its_axis(tables, axis, point):
     table = lut.Table(tables / "sg13_lv_nmos.nc")
     with pytest.raises(lut.OutsideTable, match=f" {axis} = ") as caught:
         table.gm_id(*point)
     assert caught.value.axis == axis
-    table.gm_id(1.0, 1.2, 0.625, 0.5)  # the far edges are on the grid
+    table.gm_id(1.0, 1.0, 1.2, 0.625, 0.5)  # the far edges are on the grid
+    table.gm_id(0.75, 0.5, 0.0, 0.6, 0.2)
 
 
-def test_a_lookup_where_id_is_zero_fails(tables, tmp_path):
-    dataset = lut.Table(tables / "sg13_lv_nmos.nc").raw.copy(deep=True)
-    dataset["id"].loc[dict(corner="ff", temp=125.0, l=1.0, vgs=0.5, vds=0.6, vbs=0.3)] = 0.0
+@pytest.mark.parametrize("quantity", ["id", "cgg", "cjd"])
+def test_a_lookup_where_id_or_a_capacitance_is_zero_fails(tables, tmp_path, quantity):
+    with xarray.open_dataset(tables / "sg13_lv_nmos.nc", engine="h5netcdf") as dataset:
+        dataset = dataset.load()
+    dataset[quantity].loc[dict(corner="ff", temp=125.0, l=1.0, w=1.0, vgs=0.5, vds=0.6, vbs=0.3)] = 0.0
     dataset.to_netcdf(tmp_path / "zero.nc", engine="h5netcdf")
     table = lut.Table(tmp_path / "zero.nc")
-    for lookup in (table.gm_id, table.gmb_id, table.gds_id, table.id_w, table.ft):
-        with pytest.raises(lut.LutError, match="id is zero .* at ff and 125 C"):
-            lookup(1.0, 0.5, 0.6, 0.3)
-    table.gm_id(0.75, 0.5, 0.6, 0.3)  # the other length is untouched
+    for lookup in (table.gm_id, table.gmb_id, table.gds_id, table.id_w, table.ft, table.cgg_w, table.cdd_w):
+        with pytest.raises(lut.LutError, match="id, gds or a capacitance is not positive .* at ff and 125 C"):
+            lookup(1.0, 0.8, 0.5, 0.6, 0.3)
+    table.gm_id(0.75, 0.8, 0.5, 0.6, 0.3)  # the other length is untouched
+    table.gm_id(1.0, 0.8, 0.5, 0.6, 0.4)  # and the next bulk voltage
+
+
+def test_one_deck_of_several_widths_gives_the_values_of_separate_decks(tmp_path):
+    grid = lut.Grid(l=(1.0, 2.0), w=(0.5, 1.0), vgs=lut.Sweep(0.3, 0.6, 0.1), vds=lut.Sweep(0.1, 0.6, 0.5),
+                    vbs=(-0.2, 0.3))
+    shared = lut.sweep("sg13_lv_pmos", "typ", 27.0, 1.0, grid, tmp_path / "shared")
+    for finger, width in enumerate(grid.w):
+        alone = lut.sweep("sg13_lv_pmos", "typ", 27.0, 1.0, dataclasses.replace(grid, w=(width,)),
+                          tmp_path / f"alone_{width:g}")
+        for name in lut.QUANTITIES:
+            assert np.array_equal(shared[name][finger], alone[name][0]), name
+    assert not np.allclose(shared["id"][0], shared["id"][1], rtol=0.01)  # the widths differ per um
 
 
 def test_each_run_folder_has_one_thread(tables):
@@ -191,6 +184,10 @@ def test_each_run_folder_has_one_thread(tables):
     (["--device", "sg13_lv_nmos", "--vds", "0:1.2:0.025"], "vds must start above 0 V"),
     (["--device", "sg13_lv_nmos", "--vgs", "0:1.2:0.07"], "whole number"),
     (["--device", "sg13_lv_nmos", "--lengths", "0.12,1"], "0.13 um"),
+    (["--device", "sg13_lv_nmos", "--widths", "0.1,1"], "0.15 um"),
+    (["--device", "sg13_lv_nmos", "--widths", "1,0.5"], "rising order"),
+    (["--device", "sg13_lv_nmos", "--widths", "1"], "w: .* at least two values"),
+    (["--device", "sg13_lv_nmos", "--widths", "wide"], "give numbers"),
     (["--device", "sg13_lv_nmos", "--lengths", "1", "--vds", "0.6:0.6:0.025"], "l, vds: .* at least two values"),
 ])
 def test_bad_names_and_values_write_nothing(tmp_path, arguments, message):
@@ -207,7 +204,7 @@ def test_the_edges_of_the_temperature_range_are_allowed():
 
 @pytest.mark.parametrize("fault, message", [
     ("nan", "NaN or inf for gm"),
-    ("vector", r"vector @n\.xm1\.nsg13_lv_nmos\[cggx\] is not available"),
+    ("vector", r"vector @n\.xm0\.nsg13_lv_nmos\[cggx\] is not available"),
     ("section", "mos_nokit|ngspice exited"),
 ])
 def test_a_failed_run_fails_the_command_and_keeps_the_old_table(tmp_path, fault, message):
@@ -216,7 +213,7 @@ def test_a_failed_run_fails_the_command_and_keeps_the_old_table(tmp_path, fault,
     env = dict(os.environ, PATH=f"{STAND_IN}{os.pathsep}{os.environ['PATH']}", LUT_FAULT=fault,
                REAL_NGSPICE=shutil.which("ngspice"))
     result = command("--device", "sg13_lv_nmos", "--corners", "typ", "--temps", "27", "--lengths", "1,2",
-                     "--vds", "0.6:0.625:0.025", "--vbs", "0:0.1:0.05", "--out", str(out),
+                     "--widths", "0.5,1", "--vds", "0.6:0.625:0.025", "--vbs", "0:0.1:0.05", "--out", str(out),
                      "--runs", str(tmp_path / "runs"), env=env)
     assert result.returncode == 1, result.stdout + result.stderr
     assert re.search(message, result.stderr), result.stderr
@@ -243,9 +240,17 @@ def test_a_cut_raw_file_fails(tmp_path):
 
 
 def test_a_table_with_one_length_fails_when_opened(tables, tmp_path):
-    lut.Table(tables / "sg13_lv_nmos.nc").raw.sel(l=[1.0]).to_netcdf(tmp_path / "one.nc", engine="h5netcdf")
+    with xarray.open_dataset(tables / "sg13_lv_nmos.nc", engine="h5netcdf") as dataset:
+        dataset.sel(l=[1.0]).to_netcdf(tmp_path / "one.nc", engine="h5netcdf")
     with pytest.raises(lut.LutError, match="one.nc: l has one value"):
         lut.Table(tmp_path / "one.nc")
+
+
+def test_a_table_without_the_width_axis_fails_when_opened(tables, tmp_path):
+    with xarray.open_dataset(tables / "sg13_lv_nmos.nc", engine="h5netcdf") as dataset:
+        dataset.sel(w=1.0, drop=True).to_netcdf(tmp_path / "old.nc", engine="h5netcdf")
+    with pytest.raises(lut.LutError, match="old.nc: the table has no finger-width axis w.*rebuild it"):
+        lut.Table(tmp_path / "old.nc")
 
 
 def test_a_missing_or_garbled_table_fails(tmp_path):
@@ -262,20 +267,6 @@ def test_the_plot_writes_its_curves(tables, tmp_path):
     shutil.copy(tables / "sg13_lv_pmos.nc", tmp_path)
     written = lutplot.curves(tmp_path / "sg13_lv_pmos.nc", "analogsizer lut --device sg13_lv_pmos --plot")
     assert [path.name for path in written] == ["sg13_lv_pmos_gmid.png", "sg13_lv_pmos_ft.png",
-                                               "sg13_lv_pmos_gmb.png", "sg13_lv_pmos_curves.png"]
+                                               "sg13_lv_pmos_gmb.png", "sg13_lv_pmos_width.png",
+                                               "sg13_lv_pmos_curves.png"]
     assert all(path.read_bytes()[:4] == b"\x89PNG" for path in written)
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: between the two shortest lengths of the grid, 0.13 and 0.18 um, "
-                   "the lookup misses the operating point by up to 3 % (id/W, cgg/W and gds/id)")
-def test_a_lookup_between_the_two_shortest_lengths_matches_an_operating_point(tmp_path):
-    out = tmp_path / "short.nc"
-    result = command("--device", "sg13_lv_nmos", "--corners", "typ", "--temps", "27", "--lengths", "0.13,0.18",
-                     "--vds", "0.1:0.125:0.025", "--vbs", "-0.2:-0.15:0.05", "--out", str(out),
-                     "--runs", str(tmp_path / "runs"))
-    assert result.returncode == 0, result.stderr
-    point = (0.16, 0.7125, 0.1125, -0.175)
-    found = lookups(lut.Table(out), point)
-    wanted = expected(operating_point(tmp_path, "sg13_lv_nmos", "typ", 27.0, *point))
-    for name, value in wanted.items():
-        assert found[name][0, 0] == pytest.approx(value, rel=0.01), name

@@ -1,0 +1,275 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from analogsizer import lut, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import stage1_hand as hand  # noqa: E402
+
+TABLES = ROOT / "build" / "lut"
+LOOKUPS = ("id_w", "gm_id", "gmb_id", "gds_id", "cgg_w", "cgd_w", "cdd_w", "ft")
+FREQUENCY_HZ = 1e6  # of the AC capacitance runs
+
+
+@pytest.fixture(scope="module")
+def full():
+    """The full tables that make lut builds, opened once."""
+    opened = {}
+
+    def table(device):
+        path = TABLES / f"{device}.nc"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; make lut builds it, and make test runs it first")
+        if device not in opened:
+            opened[device] = lut.Table(path)
+        return opened[device]
+
+    return table
+
+
+def single_finger(device, corner, temp, l, w, vgs, vds, vbs, control, gate_ac=0):
+    """A deck of one single-finger device at one bias, in the table's sense (pMOS nodes below its source)."""
+    sign = lut.DEVICES[device]
+    return "\n".join([
+        f"* one finger of {device}, {w:g}/{l:g} um",
+        f".lib cornerMOSlv.lib {lut.CORNERS[corner]}",
+        f".temp {temp:g}",
+        f"XM0 d g 0 b {device} w={w:g}u l={l:g}u ng=1",
+        f"VD d 0 dc {sign * vds:g} ac 0",
+        f"VG g 0 dc {sign * vgs:g} ac {gate_ac:g}",
+        f"VB b 0 {sign * vbs:g}",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        ""])
+
+
+def printed(output, names):
+    values = {}
+    for line in output.splitlines():
+        found = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if found and found.group(1) in names:
+            values[found.group(1)] = float(found.group(2))
+    assert set(values) == set(names), output
+    return values
+
+
+def operating_point(folder, device, corner, temp, l, w, vgs, vds, vbs):
+    """Every lookup of the table, from an op run of the same single finger: the second simulation."""
+    names = [lut.vector(device, 0, psp) for psp in lut.SAVED]
+    text = single_finger(device, corner, temp, l, w, vgs, vds, vbs, ["op", *(f"print {name}" for name in names)])
+    found = printed(ngspice.run_text("op.spice", text, folder), names)
+    psp = {name: found[lut.vector(device, 0, name)] for name in lut.SAVED}
+    ids = psp["ids"]
+    cgg = psp["cgg"] + psp["cgsol"] + psp["cgdol"] + psp["lp_cgbov"]
+    return {"id_w": ids / w, "gm_id": psp["gm"] / ids, "gmb_id": psp["gmb"] / ids, "gds_id": psp["gds"] / ids,
+            "cgg_w": cgg / w, "cgd_w": (psp["cgd"] + psp["cgdol"]) / w,
+            "cdd_w": (psp["cdd"] + psp["cgdol"] + psp["cjd"]) / w, "ft": psp["gm"] / (2 * math.pi * cgg)}
+
+
+def looked_up(table, corner, temp, point):
+    c, t = table.corners.index(corner), table.temps.index(temp)
+    return {name: float(getattr(table, name)(*point)[c, t]) for name in LOOKUPS}
+
+
+def misses(found, wanted, tolerance):
+    """{quantity: relative error} of every quantity off by more than tolerance."""
+    errors = {name: found[name] / wanted[name] - 1 for name in wanted}
+    return {name: error for name, error in errors.items() if abs(error) > tolerance}
+
+
+# AC measurement at a node of the grid, so that it holds the stored capacitances to the device's currents.
+AC_POINT = (1.0, 1.0, 0.6, 0.6, 0.2)  # l, w, vgs, vds, vbs
+
+
+def ac_capacitances(folder, device, point):
+    """cgg, cgd and cdd of one finger from the imaginary parts of its gate and drain currents: the gate driven
+    first, then the drain, with every other node held by its source."""
+    control = [f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+               "let cgg_ac = -imag(i(vg)) / (2 * pi * real(frequency))",
+               "print cgg_ac",
+               "alter vg ac = 0",
+               "alter vd ac = 1",
+               f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+               "let cgd_ac = imag(i(vg)) / (2 * pi * real(frequency))",
+               "let cdd_ac = -imag(i(vd)) / (2 * pi * real(frequency))",
+               "print cgd_ac cdd_ac"]
+    text = single_finger(device, "typ", 27.0, *point, control, gate_ac=1)
+    values = printed(ngspice.run_text("ac.spice", text, folder), ["cgg_ac", "cgd_ac", "cdd_ac"])
+    return {name[:-3]: value for name, value in values.items()}
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+def test_capacitances_match_the_ac_currents_of_one_finger(full, tmp_path, device):
+    table = full(device)
+    w = AC_POINT[1]
+    found = {"cgg": table.cgg_w(*AC_POINT)[0, 1] * w, "cgd": table.cgd_w(*AC_POINT)[0, 1] * w,
+             "cdd": table.cdd_w(*AC_POINT)[0, 1] * w}
+    assert table.corners[0] == "typ" and table.temps[1] == 27.0
+    measured = ac_capacitances(tmp_path / device, device, AC_POINT)
+    for name, value in measured.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+
+
+def unity_gain_frequency(folder, device, point):
+    """The frequency where the drain's AC current over the gate's falls to one, with the drain held."""
+    control = ["ac dec 100 1e5 1e12",
+               "let gain = abs(i(vd) / i(vg))",
+               "meas ac f_unity when gain = 1 fall = 1",
+               "print f_unity"]
+    text = single_finger(device, "typ", 27.0, *point, control, gate_ac=1)
+    output = ngspice.run_text("ft.spice", text, folder)
+    return printed(output, ["f_unity"])["f_unity"]
+
+
+def current_gain_of_one(folder, device, point):
+    """gm / (2 pi sqrt(cgg^2 - cdg^2)) from the op run: where |gm - j w cdg| equals w cgg."""
+    names = [lut.vector(device, 0, psp) for psp in ("gm", "cgg", "cgsol", "cgdol", "lp_cgbov", "cdg")]
+    text = single_finger(device, "typ", 27.0, *point, ["op", *(f"print {name}" for name in names)])
+    values = printed(ngspice.run_text("op.spice", text, folder), names)
+    gm, cgg, cgsol, cgdol, cgbov, cdg = (values[name] for name in names)
+    whole, drain = cgg + cgsol + cgdol + cgbov, cdg + cgdol
+    return gm / (2 * math.pi * math.sqrt(whole ** 2 - drain ** 2))
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+def test_ft_is_where_the_current_gain_falls_to_one(full, tmp_path, device):
+    table = full(device)
+    found = table.ft(*AC_POINT)[0, 1]
+    measured = unity_gain_frequency(tmp_path / device, device, AC_POINT)
+    assert found == pytest.approx(measured, rel=0.10)
+    assert 1e8 < measured < 1e11
+
+    # The table's fT leaves out the drain's capacitive current, which accounts for the rest of the gap.
+    assert measured == pytest.approx(current_gain_of_one(tmp_path / "op", device, AC_POINT), rel=0.005)
+
+
+def stage_devices(values, vdd, vcm):
+    """(name, device, l, finger width, fingers in the figures, bias) of M1, M2 and one M3 unit of the first
+    stage at the hand run's operating point, with the hand run's ids, gm, gmb and gds of the whole device."""
+    v1, v1n = values["v1"], values["v1"] - values["v1_split"]
+    whole = {name: {"ids": values[f"i{k}"], "gm": values[f"gm{k}"], "gmb": values[f"gmb{k}"],
+                    "gds": values[f"gds{k}"]} for k, name in ((1, "M1"), (2, "M2"), (3, "M3"))}
+    units = 4  # the hand run sums M3's four unit instances
+    whole["M3"] = {name: value / units for name, value in whole["M3"].items()}
+    return [
+        ("M1", "sg13_lv_pmos", 2.0, 20.0 / 4, 20.0, (vdd - values["vbp"], vdd - v1, vdd - vcm), whole["M1"]),
+        ("M2", "sg13_lv_nmos", 10.0, 2.72 / 8, 2.72, (v1, v1, v1), whole["M2"]),
+        ("M3", "sg13_lv_nmos", 10.0, 0.62 / 2, 0.62, (v1n, v1, v1n), whole["M3"]),
+    ]
+
+
+@pytest.fixture(scope="module")
+def stage_point(tmp_path_factory):
+    corner = next(row for row in hand.corners(hand.LIMITS) if row[0] == "tt_27")
+    values = hand.run_corners(only=["tt_27"], build=tmp_path_factory.mktemp("stage1_hand"), jobs=1)["tt_27"]
+    vcm = float(re.search(r"vcm=([0-9.]+)", hand.DECK.read_text()).group(1))
+    return stage_devices(values, corner[3], vcm)
+
+
+def whole_device(table, l, w, width, bias):
+    point = (l, w, *bias)
+    ids = table.id_w(*point)[0, 1] * width
+    return {"ids": ids, "gm": table.gm_id(*point)[0, 1] * ids, "gmb": table.gmb_id(*point)[0, 1] * ids,
+            "gds": table.gds_id(*point)[0, 1] * ids}
+
+
+@pytest.mark.parametrize("name", ["M1", "M2", "M3"])
+def test_the_stage_devices_at_their_finger_widths_match_the_hand_run(full, stage_point, name):
+    _, device, l, w, width, bias, wanted = next(row for row in stage_point if row[0] == name)
+    table = full(device)
+    assert table.corners[0] == "typ" and table.temps[1] == 27.0
+    found = whole_device(table, l, w, width, bias)
+    for quantity, value in wanted.items():
+        assert found[quantity] == pytest.approx(value, rel=0.02), quantity
+
+
+def test_a_table_of_five_micron_fingers_alone_would_miss_m2_and_m3(full, stage_point):
+    """The width axis matters here: at 5 um fingers the lookups of M2 and M3 are off by more than 5 %."""
+    for _, device, l, w, width, bias, wanted in stage_point[1:]:
+        found = whole_device(full(device), l, 5.0, width, bias)
+        assert abs(found["ids"] / wanted["ids"] - 1) > 0.05
+
+
+# Off the grid on every axis: both devices, forward and reverse bulk bias, widths between the nodes, and every
+# corner at the three temperatures. (device, corner, temp, l, w, vgs, vds, vbs)
+PROBES = [
+    ("sg13_lv_nmos", "typ", 27.0, 0.8, 0.34, 0.4125, 0.6125, 0.25),
+    ("sg13_lv_nmos", "typ", 27.0, 7.5, 0.31, 0.3875, 0.3875, 0.35),
+    ("sg13_lv_nmos", "ss", -40.0, 1.2, 0.7, 0.5375, 0.8875, -0.25),
+    ("sg13_lv_nmos", "ss", 125.0, 0.3, 1.4, 0.6125, 0.2375, -0.45),
+    ("sg13_lv_nmos", "ff", -40.0, 2.5, 3.2, 0.3125, 0.4125, 0.15),
+    ("sg13_lv_nmos", "ff", 125.0, 4.0, 0.4, 0.4625, 1.0375, 0.45),
+    ("sg13_lv_nmos", "sf", 27.0, 0.42, 4.0, 0.7125, 0.1125, -0.05),
+    ("sg13_lv_nmos", "sf", 125.0, 1.8, 0.8, 0.9375, 0.6625, 0.55),
+    ("sg13_lv_nmos", "fs", -40.0, 6.5, 0.45, 0.3625, 0.5375, 0.35),
+    ("sg13_lv_nmos", "fs", 27.0, 0.6, 2.5, 0.5625, 1.1375, -0.55),
+    ("sg13_lv_nmos", "typ", 125.0, 0.2, 0.6, 0.8125, 0.3125, -0.15),
+    ("sg13_lv_nmos", "typ", -40.0, 3.5, 1.7, 0.2875, 0.1875, 0.05),
+    ("sg13_lv_nmos", "typ", 27.0, 0.16, 4.5, 0.7125, 0.1125, -0.175),
+    ("sg13_lv_nmos", "ss", 27.0, 8.0, 0.9, 0.4875, 0.4625, 0.25),
+    ("sg13_lv_pmos", "typ", 27.0, 2.2, 4.5, 0.6375, 0.3125, 0.35),
+    ("sg13_lv_pmos", "typ", 27.0, 1.2, 0.37, 0.5125, 0.6125, 0.25),
+    ("sg13_lv_pmos", "ss", -40.0, 0.9, 0.65, 0.7125, 0.9125, -0.35),
+    ("sg13_lv_pmos", "ss", 125.0, 0.3, 1.3, 0.4625, 0.2125, 0.45),
+    ("sg13_lv_pmos", "ff", -40.0, 4.5, 2.8, 0.5375, 0.4875, -0.15),
+    ("sg13_lv_pmos", "ff", 125.0, 0.22, 0.42, 0.8875, 1.0625, 0.15),
+    ("sg13_lv_pmos", "sf", -40.0, 7.0, 0.32, 0.4375, 0.5625, 0.55),
+    ("sg13_lv_pmos", "sf", 27.0, 0.6, 1.6, 0.9625, 0.1375, -0.45),
+    ("sg13_lv_pmos", "fs", 125.0, 1.4, 3.6, 0.3375, 0.7875, 0.05),
+    ("sg13_lv_pmos", "fs", 27.0, 0.45, 0.75, 0.6625, 0.3625, -0.55),
+    ("sg13_lv_pmos", "typ", -40.0, 2.8, 0.55, 1.0875, 0.8375, -0.05),
+    ("sg13_lv_pmos", "typ", 125.0, 6.0, 1.1, 0.3875, 0.6875, 0.45),
+]
+# A point that misses by more than 1 % on any quantity stays in as a listed miss, with its misses against the op
+# run of the full tables built at the commit that added this list.
+LISTED_MISSES = {
+    2: "id/W -1.06 %, from the L step (-0.75 % alone) and the VGS step (-0.41 %)",
+    3: "id/W -1.92 %, gds/id +1.89 %, fT -1.62 %, cgd/W +1.31 %; the L step from 0.25 to 0.35 um alone gives the "
+       "id/W miss",
+    6: "id/W -1.42 %, from the L step (-0.80 % alone) and the VDS step at 0.1125 V in the linear region (-0.66 %)",
+    11: "id/W -1.04 %, from the VGS step near threshold (-1.40 % alone) and the L step (-0.73 %), against +1.36 % "
+        "from the width step",
+    12: "id/W -2.85 %, fT -1.69 %, gm/id +1.46 %, between the two shortest lengths 0.13 and 0.18 um (id/W -2.04 % "
+        "from L alone)",
+    14: "cdd/W +1.16 %, from the VDS step at the knee of saturation (0.3125 V) and the L step",
+    15: "gds/id -1.33 %, from the width step from 0.3 to 0.5 um (-1.47 % alone)",
+    17: "cdd/W +1.01 %, from several axes together (the VBS step alone +0.57 %)",
+}
+
+
+def probe_cases():
+    for index, probe in enumerate(PROBES):
+        name = f"{index:02d}-{probe[0][-4:]}-{probe[1]}-{probe[2]:g}C"
+        marks = ([pytest.mark.xfail(strict=True, reason=f"listed miss: {LISTED_MISSES[index]}")]
+                 if index in LISTED_MISSES else [])
+        yield pytest.param(probe, id=name, marks=marks)
+
+
+@pytest.mark.parametrize("probe", list(probe_cases()))
+def test_a_lookup_off_the_grid_matches_an_operating_point(full, tmp_path, probe):
+    device, corner, temp, *point = probe
+    found = looked_up(full(device), corner, temp, point)
+    wanted = operating_point(tmp_path, device, corner, temp, *point)
+    assert not misses(found, wanted, 0.01), misses(found, wanted, 0.01)
+
+
+def test_the_probes_lie_off_the_grid_on_every_axis():
+    assert len(PROBES) >= 24
+    for device, corner, temp, *point in PROBES:
+        for axis, value in zip(lut.LOOKUP_AXES, point):
+            nodes = getattr(lut.FULL, axis)
+            nodes = nodes.values if isinstance(nodes, lut.Sweep) else nodes
+            assert min(abs(node - value) for node in nodes) > 1e-6, (axis, value)
+    for device in lut.DEVICES:
+        bulk = [probe[-1] for probe in PROBES if probe[0] == device]
+        assert min(bulk) < 0 < max(bulk)
+        assert {probe[1] for probe in PROBES if probe[0] == device} == set(lut.CORNERS)
+        assert {probe[2] for probe in PROBES if probe[0] == device} == {-40.0, 27.0, 125.0}
