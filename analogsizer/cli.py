@@ -46,7 +46,9 @@ def main(argv=None):
     table.add_argument("--widths", help="finger widths in um, one single-finger instance each (default "
                        "0.3,0.5,1,2,5)")
     table.add_argument("--vgs", help="START:STOP:STEP in V (default 0:1.2:0.025)")
-    table.add_argument("--vds", help="START:STOP:STEP in V (default 0.025:1.2:0.025)")
+    table.add_argument("--vds", help="START:STOP:STEP in V, or several such sweeps separated by commas, each "
+                       "starting above the stop of the one before "
+                       "(default 0.025:0.5:0.025,0.55:0.8:0.05,0.9:1.2:0.1)")
     table.add_argument("--vbs", help="START:STOP:STEP in V, positive is forward bias (default -0.6:0.6:0.1)")
     table.add_argument("--out", help="netCDF file (default build/lut/DEVICE.nc)")
     table.add_argument("--runs", default="build/lut/runs", help="folder of the run folders (default %(default)s)")
@@ -87,7 +89,7 @@ def table_command(args, given):
         grid = lut.Grid(l=lut.numbers_of(args.lengths, "lengths") if args.lengths else default.l,
                         w=lut.numbers_of(args.widths, "widths") if args.widths else default.w,
                         vgs=lut.sweep_of(args.vgs, "vgs") if args.vgs else default.vgs,
-                        vds=lut.sweep_of(args.vds, "vds") if args.vds else default.vds,
+                        vds=lut.sweeps_of(args.vds, "vds") if args.vds else default.vds,
                         vbs=tuple(lut.sweep_of(args.vbs, "vbs").values) if args.vbs else default.vbs)
         corners = [corner.strip() for corner in args.corners.split(",")]
         temps = lut.numbers_of(args.temps, "temps")

@@ -62,13 +62,31 @@ class Sweep:
         count = round((self.stop - self.start) / self.step) + 1
         return np.round(self.start + self.step * np.arange(count), 9)
 
+    @property
+    def parts(self):
+        return (self,)
+
+
+@dataclasses.dataclass(frozen=True)
+class Sweeps:
+    """Sweeps that follow one another along one axis, each with its own step. A deck runs one dc sweep a part."""
+    parts: tuple  # of Sweep, each starting above the stop of the one before
+
+    @property
+    def values(self):
+        return np.concatenate([part.values for part in self.parts])
+
+    @property
+    def start(self):
+        return self.parts[0].start
+
 
 @dataclasses.dataclass(frozen=True)
 class Grid:
     l: tuple  # um
     w: tuple  # um, the width of one finger
     vgs: Sweep  # V, swept by dc
-    vds: Sweep
+    vds: Sweep  # or Sweeps
     vbs: tuple  # V, positive is forward bias
 
     @property
@@ -76,8 +94,12 @@ class Grid:
         return len(self.l) * len(self.w) * len(self.vgs.values) * len(self.vds.values) * len(self.vbs)
 
 
+# VDS steps 25 mV up to 0.5 V and more coarsely above, which keeps both tables within 12 minutes on two cores
+# (doc/lut.md gives the times and what the coarser steps cost).
 FULL = Grid(l=(0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0), w=(0.3, 0.5, 1.0, 2.0, 5.0),
-            vgs=Sweep(0.0, 1.2, 0.025), vds=Sweep(0.025, 1.2, 0.025), vbs=tuple(Sweep(-0.6, 0.6, 0.1).values))
+            vgs=Sweep(0.0, 1.2, 0.025),
+            vds=Sweeps((Sweep(0.025, 0.5, 0.025), Sweep(0.55, 0.8, 0.05), Sweep(0.9, 1.2, 0.1))),
+            vbs=tuple(Sweep(-0.6, 0.6, 0.1).values))
 
 
 def sweep_of(text, axis):
@@ -90,6 +112,17 @@ def sweep_of(text, axis):
     if not all(map(math.isfinite, (start, stop, step))) or count < 0 or abs(count - round(count)) > 1e-6:
         raise LutError(f"--{axis} {text!r}: STOP must lie a whole number of positive STEPs above START")
     return Sweep(start, stop, step)
+
+
+def sweeps_of(text, axis):
+    """A Sweep, or Sweeps one after another, from START:STOP:STEP[,START:STOP:STEP ...] in V."""
+    parts = tuple(sweep_of(part, axis) for part in text.split(","))
+    if len(parts) == 1:
+        return parts[0]
+    for before, after in zip(parts, parts[1:]):
+        if after.start <= before.stop + SNAP:
+            raise LutError(f"--{axis} {text!r}: each sweep must start above the stop of the one before")
+    return Sweeps(parts)
 
 
 def numbers_of(text, option):
@@ -143,11 +176,16 @@ def vector(device, finger, psp):
 
 def deck(device, corner, temp, l, grid):
     """One batch deck: a single-finger instance for each width on the same nodes, and a dc sweep of VGS inside
-    VDS, repeated for every VBS."""
+    VDS (one for each part of the VDS axis), repeated for every VBS."""
     sign = DEVICES[device]
     vectors = " ".join(vector(device, finger, psp) for finger in range(len(grid.w)) for psp in SAVED)
-    vgs, vds = grid.vgs, grid.vds
+    vgs = grid.vgs
     bulk = " ".join(_volts(sign * value) for value in grid.vbs)
+    sweeps = []
+    for vds in grid.vds.parts:
+        sweeps += [f"  dc vg {_volts(sign * vgs.start)} {_volts(sign * vgs.stop)} {_volts(sign * vgs.step)} "
+                   f"vd {_volts(sign * vds.start)} {_volts(sign * vds.stop)} {_volts(sign * vds.step)}",
+                   f"  write {RAW} v(d) {vectors}"]
     return "\n".join([
         f"* lookup table of {device}, corner {corner}, {temp:g} C, L = {l:g} um, one finger of each width",
         f".lib cornerMOSlv.lib {CORNERS[corner]}",
@@ -162,9 +200,7 @@ def deck(device, corner, temp, l, grid):
         f"save v(d) {vectors}",
         f"foreach vb {bulk}",
         "  alter vb dc = $vb",
-        f"  dc vg {_volts(sign * vgs.start)} {_volts(sign * vgs.stop)} {_volts(sign * vgs.step)} "
-        f"vd {_volts(sign * vds.start)} {_volts(sign * vds.stop)} {_volts(sign * vds.step)}",
-        f"  write {RAW} v(d) {vectors}",
+        *sweeps,
         "end",
         ".endc",
         ".end",
@@ -209,11 +245,18 @@ def sweep(device, corner, temp, l, grid, folder):
         raise RunError(f"{folder}: ngspice reported: {faults[0]}")
     plots = read_raw(folder / RAW)
     vgs, vds = grid.vgs.values, grid.vds.values
-    if len(plots) != len(grid.vbs):
-        raise RunError(f"{folder}: {len(plots)} sweeps in {RAW} for {len(grid.vbs)} bulk voltages")
+    each = len(grid.vds.parts)
+    if len(plots) != len(grid.vbs) * each:
+        raise RunError(f"{folder}: {len(plots)} sweeps in {RAW} for {len(grid.vbs)} bulk voltages and {each} "
+                       f"VDS sweeps each")
     values = {name: np.empty((len(grid.w), len(vgs), len(vds), len(grid.vbs)), dtype=np.float32)
               for name in QUANTITIES}
-    for index, (names, block) in enumerate(plots):
+    for index in range(len(grid.vbs)):
+        own = plots[index * each:(index + 1) * each]
+        names = own[0][0]
+        if any(other != names for other, _ in own):
+            raise RunError(f"{folder}: the VDS sweeps at vbs = {grid.vbs[index]:g} V do not hold the same vectors")
+        block = np.concatenate([block for _, block in own])
         columns = {}
         for column, name in enumerate(names):
             found = re.search(r"@n\.xm(\d+)\.n\w+\[(\w+)\]", name)  # ngspice wraps some in i() or v()

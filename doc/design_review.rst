@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of analogsizer was reviewed before any part was built, and the findings R1 to R13 below came out of it. A second reading of the plan added the cases S1 to S5, and the review of the changed output stage (a self-cascode M8 with M9 and the CMFB-driven M10) added T1 to T5. This table says how each is fixed in the project and which test or run covers it. A row whose part is not built yet says so and names the part, and the part's row stays on signoff/pending.
+The plan of analogsizer was reviewed before any part was built, and the findings R1 to R13 below came out of it. A second reading of the plan added the cases S1 to S5, the review of the changed output stage (a self-cascode M8 with M9 and the CMFB-driven M10) added T1 to T5, and the review of the lookup tables added U1, U2 and W1 to W5. This table says how each is fixed in the project and which test or run covers it. A row whose part is not built yet says so and names the part, and the part's row stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The table's bulk axis stops at +0.4 V, below M3's bulk bias.
      - medium
      - VBS runs from -0.6 V to +0.6 V.
-     - ``analogsizer lut`` sweeps VBS from -0.6 V to +0.6 V (doc/lut.md). tests/test_lut.py::test_every_quantity_matches_an_operating_point looks up the nMOS at VBS = +0.5 V and holds every quantity to an op run of the same device within 1 %, and test_a_lookup_off_the_grid_names_its_axis checks that a lookup past either end of each axis raises OutsideTable with that axis, which the sizer will take as an infeasible candidate. Not built: the sizer's test with a candidate outside the table.
+     - ``analogsizer lut`` sweeps VBS from -0.6 V to +0.6 V (doc/lut.md). tests/test_lut_accuracy.py::test_a_lookup_off_the_grid_matches_an_operating_point looks up both full tables at 28 points with VBS from -0.55 V to +0.55 V and holds every quantity to an op run of the same finger within 1 % (12 points are listed misses of 1.0 % to 6.2 %, doc/lut.md), and tests/test_lut.py::test_a_lookup_off_the_grid_names_its_axis checks that a lookup past either end of each axis raises OutsideTable with that axis, which the sizer will take as an infeasible candidate. Not built: the sizer's test with a candidate outside the table.
    * - R5
      - The VDS = 0 plane is singular for every ratio to id.
      - medium
      - Raw values per width, VDS from 25 mV, ratios formed at lookup with a guard.
-     - ``analogsizer lut`` stores id, gm, gmb, gds and cgg per um of width from VDS = 25 mV, and analogsizer.lut.Table forms the ratios when it opens a table. In tests/test_lut.py, test_a_lookup_where_id_is_zero_fails sets id to zero at one node and every ratio there must raise, test_a_failed_run_fails_the_command_and_keeps_the_old_table[nan] writes a NaN into one deck's raw file and the command must fail and leave the earlier table, and test_bad_names_and_values_write_nothing refuses a VDS sweep from 0 V.
+     - ``analogsizer lut`` stores id, gm, gmb, gds and the capacitances per um of width from VDS = 25 mV, and analogsizer.lut.Table forms the ratios when it opens a table. The guard is needed: the full nMOS table has id = 0 at 912 nodes (L = 0.13 um, 125 C, VBS = +0.6 V, VGS up to 50 mV, fingers of 0.3 and 0.5 um). In tests/test_lut.py, test_a_lookup_where_id_or_a_capacitance_is_zero_fails sets id, cgg or cjd to zero at one node and every lookup there must raise, test_a_failed_run_fails_the_command_and_keeps_the_old_table[nan] writes a NaN into one deck's raw file and the command must fail and leave the earlier table, and test_bad_names_and_values_write_nothing refuses a VDS sweep from 0 V.
    * - R6
      - ngspice ignores OMP_NUM_THREADS, so decks run side by side stall.
      - high
@@ -127,3 +127,38 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - low
      - The text is corrected.
      - The unity_gain_frequency row holds on the schematic at all 15 corners with Cc of 1.02 pF (26 by 26 um), from 507.5 kHz at ss_125 (Cc at +10 %) to 766.6 kHz at ff_m40 (Cc at -10 %).
+   * - U1
+     - The stored cgg was PSP's intrinsic part only, so fT was up to 5.4 times too high at L = 0.13 um, and the test of fT against gm / (2 pi cgg) used the same cgg.
+     - high
+     - cgg is the gate's whole capacitance, and the capacitances are held to AC currents and fT to the current gain.
+     - ``analogsizer lut`` stores cgg as PSP's cgg + cgsol + cgdol + lp_cgbov (doc/lut.md). tests/test_lut_accuracy.py::test_capacitances_match_the_ac_currents_of_one_finger drives the gate, then the drain, of one 1/1 um finger at VGS = VDS = 0.6 V and VBS = +0.2 V (typ, 27 C) and holds cgg, cgd and cdd of the full tables to the imaginary parts of the AC currents within 1 %. The nMOS reads 8.941, 0.660 and 1.010 fF against 8.941, 0.660 and 1.011 fF, the pMOS 8.810, 0.495 and 0.824 fF against the same to four digits. test_ft_is_where_the_current_gain_falls_to_one finds where the drain's AC current over the gate's falls to one (drain held) and holds the table's fT to it within 10 %: 2.116 GHz against 2.296 GHz for the nMOS (-7.8 %), 0.467 GHz against 0.501 GHz for the pMOS (-6.9 %). gm / (2 pi cgg) leaves out the drain's own capacitive current, and the same test holds the measured crossing within 0.5 % to gm / (2 pi sqrt(cgg^2 - cdg^2)) with PSP's cdg and the gate to drain overlap from an op run (2.296 and 0.501 GHz).
+   * - U2
+     - The kit's devices do not scale with width, so a table of 5 um fingers sizes M2 and M3 with errors of 10 % to 20 %.
+     - high
+     - A finger-width axis of 0.3, 0.5, 1, 2 and 5 um.
+     - Each deck holds one single-finger instance per width on shared nodes, and tests/test_lut.py::test_one_deck_of_several_widths_gives_the_values_of_separate_decks finds the same values, bit for bit, in separate decks. tests/test_lut_accuracy.py::test_the_stage_devices_at_their_finger_widths_match_the_hand_run looks up M1 (5 um fingers), M2 (0.34 um) and one M3 unit (0.31 um) at the operating point of ``sizing/stage1_hand.py`` at tt and 27 C (V1 = 0.231 V) and holds id, gm, gmb and gds to it within 2 %. The largest miss is gds of M2, -0.68 %. test_a_table_of_five_micron_fingers_alone_would_miss_m2_and_m3 asks the same lookups at 5 um fingers, which must miss id by more than 5 %: they miss by +15.0 % (M2) and +12.5 % (M3), and gds by +43 % and +45 %.
+   * - W1
+     - Snapping finger widths to the axis moves W3/W2 from 0.912 to 1.0 or 0.889.
+     - high
+     - No snap. Lookups take the drawn finger width and interpolate in log w.
+     - analogsizer.lut.Table takes w in um on every lookup (tests/test_lut.py::test_widths_are_interpolated_in_log_w), and the stage test of U2 looks up M2 and M3 between the 0.3 and 0.5 um nodes. Not built: the sizer and its prediction check (analogsizer:size and analogsizer:prediction on signoff/pending).
+   * - W2
+     - Five widths at 25 bulk voltages do not fit the time budget.
+     - high
+     - VBS in 100 mV steps (13 values), VDS coarser above 0.5 V, 12 minutes for both tables on two cores.
+     - With VDS at 25 mV over the whole range, ``taskset -c 0,1 make lut`` took 495 s in one session and 1058 s in another. VDS now steps 25 mV to 0.5 V, 50 mV to 0.8 V and 100 mV to 1.2 V (30 values in place of 48), chosen among four axes of 30 values with benchmarks/vds_steps.py (doc/lut.md), and ``taskset -c 0,1 make lut`` took 538 s for both tables in the session that took 1058 s before. .ci/run prints the time of ``make lut``. The 28 probe points of tests/test_lut_accuracy.py lie between the bulk nodes. The VBS step alone gives at most +0.57 % at any of the first 26 (cdd/W). 12 points miss by more than 1 %, each a listed miss with its figures: 8 from the L, W, VGS and VDS steps together (1.01 % to 2.85 %), and 4 from the coarser VDS steps (1.21 % to 6.15 %, the worst at the knee of a 9 um nMOS finger at VDS = 0.525 V).
+   * - W3
+     - A table opened for lookups would take 3.8 GB.
+     - high
+     - Single-precision planes, one mask, the Dataset released.
+     - analogsizer.lut.Table reads one quantity at a time, forms nine planes and one mask in single precision and closes the Dataset. The resident memory and opening time of both full tables are in doc/benchmarks.md. tests/test_lut.py::test_the_table_is_single_precision_and_says_what_it_holds checks the stored types.
+   * - W4
+     - Drain junction and overlap capacitances do not scale with the finger count.
+     - medium
+     - cgd and cdd are stored as intrinsic parts, and the overlap and junction apart at one finger.
+     - The table holds cgd, cdd, cgdol and cjd (doc/lut.md), and Table.drain_parts gives the four parts per um for the sizer to scale (tests/test_lut.py::test_the_drain_capacitances_are_their_parts). The AC test of U1 holds the single-finger sums to the AC currents. Not built: the sizer's prediction check with a drawn finger count (analogsizer:prediction).
+   * - W5
+     - The pMOS cgg with overlaps is 1 % below the AC figure.
+     - low
+     - The gate to bulk overlap that PSP reports is added.
+     - PSP reports it as lp_cgbov. In a probe run of one 0.3/10 um finger at VGS = 0.5 V and VDS = 0.6 V (typ, 27 C, not kept as a test) it read 0.219 fF for the pMOS and 4e-27 F for the nMOS. cgg includes it, and the pMOS AC test of U1 meets the AC figure to four digits.

@@ -166,6 +166,19 @@ def test_one_deck_of_several_widths_gives_the_values_of_separate_decks(tmp_path)
     assert not np.allclose(shared["id"][0], shared["id"][1], rtol=0.01)  # the widths differ per um
 
 
+def test_a_vds_axis_of_two_sweeps_gives_the_values_of_one_sweep(tmp_path):
+    grid = lut.Grid(l=(1.0, 2.0), w=(0.5, 1.0), vgs=lut.Sweep(0.3, 0.6, 0.1), vds=lut.Sweep(0.1, 0.6, 0.1),
+                    vbs=(-0.2, 0.3))
+    split = dataclasses.replace(grid, vds=lut.sweeps_of("0.1:0.2:0.1,0.4:0.6:0.2", "vds"))
+    assert list(split.vds.values) == [0.1, 0.2, 0.4, 0.6]
+    one = lut.sweep("sg13_lv_nmos", "ss", 125.0, 1.0, grid, tmp_path / "one")
+    two = lut.sweep("sg13_lv_nmos", "ss", 125.0, 1.0, split, tmp_path / "two")
+    common = [0, 1, 3, 5]
+    for name in lut.QUANTITIES:
+        assert np.allclose(two[name], one[name][:, :, common], rtol=1e-6, atol=0), name
+    assert not np.allclose(two["id"][:, :, 2], two["id"][:, :, 3], rtol=0.01)  # the planes differ
+
+
 def test_each_run_folder_has_one_thread(tables):
     folders = sorted((tables / "runs").iterdir())
     assert len(folders) == 2 * 2 * 2 * 2
@@ -183,6 +196,9 @@ def test_each_run_folder_has_one_thread(tables):
     (["--device", "sg13_lv_nmos", "--temps", "warm"], "give numbers"),
     (["--device", "sg13_lv_nmos", "--vds", "0:1.2:0.025"], "vds must start above 0 V"),
     (["--device", "sg13_lv_nmos", "--vgs", "0:1.2:0.07"], "whole number"),
+    (["--device", "sg13_lv_nmos", "--vds", "0.025:0.3:0.025,0.35:1.2:0.07"], "whole number"),
+    (["--device", "sg13_lv_nmos", "--vds", "0.025:0.3:0.025,0.3:1.2:0.05"], "start above the stop"),
+    (["--device", "sg13_lv_nmos", "--vds", "0.025:0.3:0.025,0.2:1.2:0.05"], "start above the stop"),
     (["--device", "sg13_lv_nmos", "--lengths", "0.12,1"], "0.13 um"),
     (["--device", "sg13_lv_nmos", "--widths", "0.1,1"], "0.15 um"),
     (["--device", "sg13_lv_nmos", "--widths", "1,0.5"], "rising order"),

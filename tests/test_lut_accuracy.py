@@ -227,21 +227,29 @@ PROBES = [
     ("sg13_lv_pmos", "fs", 27.0, 0.45, 0.75, 0.6625, 0.3625, -0.55),
     ("sg13_lv_pmos", "typ", -40.0, 2.8, 0.55, 1.0875, 0.8375, -0.05),
     ("sg13_lv_pmos", "typ", 125.0, 6.0, 1.1, 0.3875, 0.6875, 0.45),
+    # Long fingers at the knee of saturation just above 0.5 V, where the VDS step grows from 25 to 50 mV.
+    ("sg13_lv_nmos", "typ", 27.0, 9.0, 1.1, 0.7625, 0.525, 0.05),
+    ("sg13_lv_pmos", "typ", 27.0, 9.0, 0.9, 0.7125, 0.575, -0.05),
 ]
 # A point that misses by more than 1 % on any quantity stays in as a listed miss, with its misses against the op
-# run of the full tables built at the commit that added this list.
+# run of the full tables built at the commit that added it. Points 7, 19 and 24 met 1 % on the tables of commit
+# 0a6ece5, whose VDS axis stepped 25 mV throughout, and miss on the coarser VDS axis above 0.5 V.
 LISTED_MISSES = {
     2: "id/W -1.06 %, from the L step (-0.75 % alone) and the VGS step (-0.41 %)",
     3: "id/W -1.92 %, gds/id +1.89 %, fT -1.62 %, cgd/W +1.31 %; the L step from 0.25 to 0.35 um alone gives the "
        "id/W miss",
     6: "id/W -1.42 %, from the L step (-0.80 % alone) and the VDS step at 0.1125 V in the linear region (-0.66 %)",
+    7: "cdd/W +1.30 %, cgd/W +1.26 %, in the 50 mV VDS step from 0.65 to 0.7 V",
     11: "id/W -1.04 %, from the VGS step near threshold (-1.40 % alone) and the L step (-0.73 %), against +1.36 % "
         "from the width step",
     12: "id/W -2.85 %, fT -1.69 %, gm/id +1.46 %, between the two shortest lengths 0.13 and 0.18 um (id/W -2.04 % "
         "from L alone)",
     14: "cdd/W +1.16 %, from the VDS step at the knee of saturation (0.3125 V) and the L step",
-    15: "gds/id -1.33 %, from the width step from 0.3 to 0.5 um (-1.47 % alone)",
+    15: "gds/id -1.26 %, from the width step from 0.3 to 0.5 um (-1.47 % alone)",
     17: "cdd/W +1.01 %, from several axes together (the VBS step alone +0.57 %)",
+    19: "gds/id +1.21 %, in the 100 mV VDS step from 1.0 to 1.1 V",
+    24: "gds/id +2.09 %, cgd/W +1.71 %, cdd/W +1.21 %, in the 100 mV VDS step from 0.8 to 0.9 V",
+    26: "cdd/W +6.15 %, cgd/W +5.87 %, gds/id +4.26 %, at the knee in the 50 mV VDS step from 0.5 to 0.55 V",
 }
 
 
@@ -266,7 +274,7 @@ def test_the_probes_lie_off_the_grid_on_every_axis():
     for device, corner, temp, *point in PROBES:
         for axis, value in zip(lut.LOOKUP_AXES, point):
             nodes = getattr(lut.FULL, axis)
-            nodes = nodes.values if isinstance(nodes, lut.Sweep) else nodes
+            nodes = nodes.values if isinstance(nodes, (lut.Sweep, lut.Sweeps)) else nodes
             assert min(abs(node - value) for node in nodes) > 1e-6, (axis, value)
     for device in lut.DEVICES:
         bulk = [probe[-1] for probe in PROBES if probe[0] == device]

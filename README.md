@@ -11,11 +11,11 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice
 | command | what it does |
 |---|---|
 | `make signoff` | installs the package, builds every GDS, netlist and lookup table from source and runs `signoff run` on the primitives and on the OTA |
-| `make test` | installs the package with its test extra, builds the views and runs the tests with pytest |
+| `make test` | installs the package with its test extra, builds the views and the lookup tables and runs the tests with pytest |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which is not a sign-off. `make signoff` and `signoff run` exit 0 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the exit status can't tell them apart and only the last line says whether a block is signed off.
 
-Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netlists of ota_bulk_stage1 and of ota_bulk, which every bench and sizing run instantiates), `make lut` builds the lookup tables build/lut/sg13_lv_nmos.nc and build/lut/sg13_lv_pmos.nc (about four minutes on two cores), `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
+Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netlists of ota_bulk_stage1 and of ota_bulk, which every bench and sizing run instantiates), `make lut` builds the lookup tables build/lut/sg13_lv_nmos.nc and build/lut/sg13_lv_pmos.nc (about nine minutes on two cores, and about 620 MB each), `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
 
 `make check-layout` runs our own layout check on every GDS in build/gds/ and builds nothing. Every device of a matched pair must have a dummy at both ends, the A and B centroids of a pair must lie within 10 nm, and each group of devices must have a closed guard ring of its own.
 
@@ -28,7 +28,7 @@ Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netli
 | `analogsizer schematic SOURCE --sizes SIZES --out OUT` | writes the w, l and ng of a sizes file into the MOS instances, and w and l into the MIM capacitors, of an xschem schematic; each sizes entry names the cell (schematic) that draws it |
 | `analogsizer netlist SOURCE --out OUT [--lvs]` | runs xschem in the schematic's folder and writes its netlist, a subcircuit named after the file |
 | `analogsizer check-layout GDS ...` | our own layout check of every top cell (see above) |
-| `analogsizer lut --device DEVICE [--corners, --temps, --lengths, --vgs, --vds, --vbs, --jobs, --plot]` | sweeps one device at every corner and temperature into a gm/ID table (doc/lut.md) |
+| `analogsizer lut --device DEVICE [--corners, --temps, --lengths, --widths, --vgs, --vds, --vbs, --jobs, --plot]` | sweeps single fingers of one device at every corner and temperature into a gm/ID table (doc/lut.md) |
 
 Every subcommand exits 2 on bad input, naming the file and line, and then writes nothing. A failed ngspice or xschem run exits 1 and leaves an earlier output as it was, and so does a layout that fails its check.
 
@@ -49,7 +49,7 @@ The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing
 | doc/ | design notes, the lookup tables' note and figures, benchmarks and the table of the design review |
 | benchmarks/ | speed measurements that are run by hand, not in CI |
 | tests/ | pytest tests, with our own inputs in tests/cases and planted faults in tests/faults |
-| .ci/ | the CI script .ci/run, which installs what is missing, runs `make test`, `make lut`, the kit's LVS, our layout check and both sign-off runs, and prints signoff/pending |
+| .ci/ | the CI script .ci/run, which installs what is missing, runs `make lut` (and prints its time), `make test`, the kit's LVS, our layout check and both sign-off runs, and prints signoff/pending |
 
 ngspice runs need PDK=ihp-sg13g2 (the Makefile sets it) and `set num_threads=1` in their .spiceinit, because ngspice here ignores OMP_NUM_THREADS and runs side by side stall without it.
 
