@@ -76,6 +76,10 @@ def curves(path, command, corner="typ", temp=27.0):
         axes.set_ylabel(y)
         axes.set_title(note, fontsize="small")
         axes.grid(True, which="both", alpha=0.3)
+        if kind == "width":  # the table's widths as plain numbers, in place of the log axis's crowded labels
+            from matplotlib.ticker import NullFormatter
+            axes.set_xticks(widths, [f"{w:g}" for w in widths])
+            axes.xaxis.set_minor_formatter(NullFormatter())
 
     written = []
     out = Path(path).parent
