@@ -92,4 +92,4 @@ The first stage's devices are looked up at their drawn finger widths and at the 
 
 ![sg13_lv_pmos](lut_sg13_lv_pmos.png)
 
-Both figures are build/lut/DEVICE_curves.png from the two commands above with `--plot` added.
+Both figures were drawn by analogsizer.lutplot.curves, which `--plot` calls, from the tables that `make lut` wrote, at commit 24b6cbc; the caption of each names the command and the commit.
