@@ -117,12 +117,7 @@ def sweep_of(text, axis):
 def sweeps_of(text, axis):
     """A Sweep, or Sweeps one after another, from START:STOP:STEP[,START:STOP:STEP ...] in V."""
     parts = tuple(sweep_of(part, axis) for part in text.split(","))
-    if len(parts) == 1:
-        return parts[0]
-    for before, after in zip(parts, parts[1:]):
-        if after.start <= before.stop + SNAP:
-            raise LutError(f"--{axis} {text!r}: each sweep must start above the stop of the one before")
-    return Sweeps(parts)
+    return parts[0] if len(parts) == 1 else Sweeps(parts)
 
 
 def numbers_of(text, option):
@@ -158,6 +153,8 @@ def check(device, corners, temps, grid):
     single = [axis for axis, count in counts.items() if count < 2]
     if single:
         raise LutError(f"{', '.join(single)}: a lookup interpolates, so every axis needs at least two values")
+    if any(after.start <= before.stop + SNAP for before, after in zip(grid.vds.parts, grid.vds.parts[1:])):
+        raise LutError("vds: each sweep must start above the stop of the one before")
     if grid.vds.start <= 0:
         raise LutError("vds must start above 0 V, because id is exactly zero at VDS = 0 and every ratio to it "
                        "is undefined")
@@ -234,6 +231,34 @@ def read_raw(path):
     return plots
 
 
+def per_um(names, block, device, widths, where):
+    """{quantity: array (finger, point)} per um of finger width, each the sum of its PSP parts, from one plot's
+    vector names and values (point by vector), and {name: column} of the plot's other vectors. A missing vector
+    or a NaN is a RunError that says where."""
+    columns, others = {}, {}
+    for column, name in enumerate(names):
+        found = re.search(r"@n\.xm(\d+)\.n\w+\[(\w+)\]", name)  # ngspice wraps some in i() or v()
+        if found:
+            columns[(int(found.group(1)), found.group(2))] = column
+        else:
+            others[name] = column
+    missing = [vector(device, finger, psp) for finger in range(len(widths)) for psp in SAVED
+               if (finger, psp) not in columns]
+    if missing:
+        raise RunError(f"{where} has no vector {', '.join(missing)}")
+    values = {}
+    for name, (parts, _, _) in QUANTITIES.items():
+        values[name] = np.zeros((len(widths), block.shape[0]))
+        for finger, width in enumerate(widths):
+            for psp in parts:
+                part = block[:, columns[(finger, psp)]]
+                if not np.all(np.isfinite(part)):
+                    raise RunError(f"{where}: ngspice gave NaN or inf for {psp} of the {width:g} um finger")
+                values[name][finger] += part
+            values[name][finger] /= width
+    return values, others
+
+
 def sweep(device, corner, temp, l, grid, folder):
     """{quantity: single-precision array (w, vgs, vds, vbs)} per um of finger width of one device, corner,
     temperature and length. A plain function of its arguments, so that any executor with the concurrent.futures
@@ -257,32 +282,18 @@ def sweep(device, corner, temp, l, grid, folder):
         if any(other != names for other, _ in own):
             raise RunError(f"{folder}: the VDS sweeps at vbs = {grid.vbs[index]:g} V do not hold the same vectors")
         block = np.concatenate([block for _, block in own])
-        columns = {}
-        for column, name in enumerate(names):
-            found = re.search(r"@n\.xm(\d+)\.n\w+\[(\w+)\]", name)  # ngspice wraps some in i() or v()
-            columns[(int(found.group(1)), found.group(2)) if found else name] = column
-        wanted = [(finger, psp) for finger in range(len(grid.w)) for psp in SAVED]
-        missing = [vector(device, *key) for key in wanted if key not in columns]
-        if "v(d)" not in columns:
-            missing.append("v(d)")
-        if missing:
-            raise RunError(f"{folder}: the sweep at vbs = {grid.vbs[index]:g} V has no vector {', '.join(missing)}")
+        where = f"{folder}: the sweep at vbs = {grid.vbs[index]:g} V"
+        planes, others = per_um(names, block, device, grid.w, where)
+        if "v(d)" not in others:
+            raise RunError(f"{where} has no vector v(d)")
         if block.shape[0] != len(vgs) * len(vds):
             raise RunError(f"{folder}: {block.shape[0]} points in a sweep of {len(vgs)} by {len(vds)}")
         gate = DEVICES[device] * block[:, 0].reshape(len(vds), len(vgs))
-        drain = DEVICES[device] * block[:, columns["v(d)"]].reshape(len(vds), len(vgs))
+        drain = DEVICES[device] * block[:, others["v(d)"]].reshape(len(vds), len(vgs))
         if not (np.allclose(gate, vgs[None, :], atol=1e-9) and np.allclose(drain, vds[:, None], atol=1e-9)):
             raise RunError(f"{folder}: the swept gate and drain voltages are not the grid's")
-        for finger, width in enumerate(grid.w):
-            for name, (parts, _, _) in QUANTITIES.items():
-                plane = np.zeros(len(vgs) * len(vds))
-                for psp in parts:
-                    part = block[:, columns[(finger, psp)]]
-                    if not np.all(np.isfinite(part)):
-                        raise RunError(f"{folder}: ngspice gave NaN or inf for {psp} of the {width:g} um finger "
-                                       f"at vbs = {grid.vbs[index]:g} V")
-                    plane += part
-                values[name][finger, :, :, index] = plane.reshape(len(vds), len(vgs)).T / width
+        for name, plane in planes.items():
+            values[name][:, :, :, index] = plane.reshape(len(grid.w), len(vds), len(vgs)).transpose(0, 2, 1)
     (folder / RAW).unlink()
     return values
 

@@ -5,7 +5,6 @@ run at once."""
 import argparse
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -138,28 +137,23 @@ def point_sweep(device, corner, temp, l, grid, folder):
     names = plots[0][0]
     if any(other != names for other, _ in plots):
         sys.exit(f"lut_speed: {folder}: the op points do not all hold the same vectors")
-    columns = {}
-    for column, name in enumerate(names):
-        found = re.search(r"@n\.xm(\d+)\.n\w+\[(\w+)\]", name)
-        columns[(int(found.group(1)), found.group(2)) if found else name] = column
-    missing = [key for key in [*((finger, psp) for finger in range(len(grid.w)) for psp in lut.SAVED),
-                               "v(g)", "v(d)", "v(b)"] if key not in columns]
+    block = np.concatenate([block for _, block in plots])
+    try:
+        planes, others = lut.per_um(names, block, device, grid.w, f"{folder}: {POINTS}")
+    except ngspice.RunError as error:
+        sys.exit(f"lut_speed: {error}")
+    missing = [name for name in ("v(g)", "v(d)", "v(b)") if name not in others]
     if missing:
         sys.exit(f"lut_speed: {folder}: no vector {missing[0]} in {POINTS}")
-    block = np.concatenate([block for _, block in plots]).reshape(*shape, len(names))
 
     # order of the loops: vbs, vds, vgs
     sign = lut.DEVICES[device]
     expected = {"v(g)": gate[None, None, :], "v(d)": drain[None, :, None], "v(b)": bulk[:, None, None]}
     for name, values in expected.items():
-        if not np.allclose(sign * block[..., columns[name]], values, atol=1e-9):
+        if not np.allclose(sign * block[:, others[name]].reshape(shape), values, atol=1e-9):
             sys.exit(f"lut_speed: {folder}: {name} of the op points is not the grid's")
 
-    values = {}
-    for name, (parts, _, _) in lut.QUANTITIES.items():
-        plane = np.stack([sum(block[..., columns[(finger, psp)]] for psp in parts) / width
-                          for finger, width in enumerate(grid.w)])
-        values[name] = np.transpose(plane, (0, 3, 2, 1))
+    values = {name: plane.reshape(len(grid.w), *shape).transpose(0, 3, 2, 1) for name, plane in planes.items()}
     (folder / POINTS).unlink()
     return values, simulated
 
@@ -264,7 +258,7 @@ def main():
         worst = compare(table_path, values)
         print("  largest relative difference, table against op points: "
               + ", ".join(f"{name} {value:.1e}" for name, value in worst.items()))
-        failed = [name for name, value in worst.items() if value > TOLERANCE]
+        failed = [name for name, value in worst.items() if not value <= TOLERANCE]  # NaN fails too
         if failed:
             sys.exit(f"lut_speed: the table and the op points differ by more than {TOLERANCE:g} in "
                      f"{', '.join(failed)}")

@@ -51,22 +51,16 @@ def single_finger(device, corner, temp, l, w, vgs, vds, vbs, control, gate_ac=0)
         ""])
 
 
-def printed(output, names):
-    values = {}
-    for line in output.splitlines():
-        found = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if found and found.group(1) in names:
-            values[found.group(1)] = float(found.group(2))
-    assert set(values) == set(names), output
-    return values
+def op_values(device, names):
+    """Control lines of an op run that print PSP's quantities of XM0 under their own names."""
+    return ["op", *(f"let {name} = {lut.vector(device, 0, name)}" for name in names),
+            *(f"print {name}" for name in names)]
 
 
 def operating_point(folder, device, corner, temp, l, w, vgs, vds, vbs):
     """Every lookup of the table, from an op run of the same single finger: the second simulation."""
-    names = [lut.vector(device, 0, psp) for psp in lut.SAVED]
-    text = single_finger(device, corner, temp, l, w, vgs, vds, vbs, ["op", *(f"print {name}" for name in names)])
-    found = printed(ngspice.run_text("op.spice", text, folder), names)
-    psp = {name: found[lut.vector(device, 0, name)] for name in lut.SAVED}
+    text = single_finger(device, corner, temp, l, w, vgs, vds, vbs, op_values(device, lut.SAVED))
+    psp = ngspice.figures(ngspice.run_text("op.spice", text, folder), folder, lut.SAVED)
     ids = psp["ids"]
     cgg = psp["cgg"] + psp["cgsol"] + psp["cgdol"] + psp["lp_cgbov"]
     return {"id_w": ids / w, "gm_id": psp["gm"] / ids, "gmb_id": psp["gmb"] / ids, "gds_id": psp["gds"] / ids,
@@ -102,7 +96,7 @@ def ac_capacitances(folder, device, point):
                "let cdd_ac = -imag(i(vd)) / (2 * pi * real(frequency))",
                "print cgd_ac cdd_ac"]
     text = single_finger(device, "typ", 27.0, *point, control, gate_ac=1)
-    values = printed(ngspice.run_text("ac.spice", text, folder), ["cgg_ac", "cgd_ac", "cdd_ac"])
+    values = ngspice.figures(ngspice.run_text("ac.spice", text, folder), folder, ["cgg_ac", "cgd_ac", "cdd_ac"])
     return {name[:-3]: value for name, value in values.items()}
 
 
@@ -126,14 +120,14 @@ def unity_gain_frequency(folder, device, point):
                "print f_unity"]
     text = single_finger(device, "typ", 27.0, *point, control, gate_ac=1)
     output = ngspice.run_text("ft.spice", text, folder)
-    return printed(output, ["f_unity"])["f_unity"]
+    return ngspice.figures(output, folder, ["f_unity"])["f_unity"]
 
 
 def current_gain_of_one(folder, device, point):
     """gm / (2 pi sqrt(cgg^2 - cdg^2)) from the op run: where |gm - j w cdg| equals w cgg."""
-    names = [lut.vector(device, 0, psp) for psp in ("gm", "cgg", "cgsol", "cgdol", "lp_cgbov", "cdg")]
-    text = single_finger(device, "typ", 27.0, *point, ["op", *(f"print {name}" for name in names)])
-    values = printed(ngspice.run_text("op.spice", text, folder), names)
+    names = ("gm", "cgg", "cgsol", "cgdol", "lp_cgbov", "cdg")
+    text = single_finger(device, "typ", 27.0, *point, op_values(device, names))
+    values = ngspice.figures(ngspice.run_text("op.spice", text, folder), folder, names)
     gm, cgg, cgsol, cgdol, cgbov, cdg = (values[name] for name in names)
     whole, drain = cgg + cgsol + cgdol + cgbov, cdg + cgdol
     return gm / (2 * math.pi * math.sqrt(whole ** 2 - drain ** 2))
@@ -256,7 +250,8 @@ LISTED_MISSES = {
 def probe_cases():
     for index, probe in enumerate(PROBES):
         name = f"{index:02d}-{probe[0][-4:]}-{probe[1]}-{probe[2]:g}C"
-        marks = ([pytest.mark.xfail(strict=True, reason=f"listed miss: {LISTED_MISSES[index]}")]
+        marks = ([pytest.mark.xfail(strict=True, raises=AssertionError,
+                                    reason=f"listed miss: {LISTED_MISSES[index]}")]
                  if index in LISTED_MISSES else [])
         yield pytest.param(probe, id=name, marks=marks)
 
