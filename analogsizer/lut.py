@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import functools
 import math
 import os
 import re
@@ -96,7 +97,7 @@ class Grid:
 
 # VDS steps 25 mV up to 0.5 V and more coarsely above, which keeps both tables within 12 minutes on two cores
 # (doc/lut.md gives the times and what the coarser steps cost).
-FULL = Grid(l=(0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0), w=(0.3, 0.5, 1.0, 2.0, 5.0),
+FULL = Grid(l=(0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0), w=(0.15, 0.3, 0.5, 1.0, 2.0, 5.0),
             vgs=Sweep(0.0, 1.2, 0.025),
             vds=Sweeps((Sweep(0.025, 0.5, 0.025), Sweep(0.55, 0.8, 0.05), Sweep(0.9, 1.2, 0.1))),
             vbs=tuple(Sweep(-0.6, 0.6, 0.1).values))
@@ -353,15 +354,40 @@ def build(device, corners, temps, grid=FULL, out=None, runs="build/lut/runs", jo
 
 LOOKUP_AXES = ("l", "w", "vgs", "vds", "vbs")
 UNITS_OF = {"l": "um", "w": "um", "vgs": "V", "vds": "V", "vbs": "V"}
+# What an opened table keeps of each node: logarithms of the quantities that are positive by nature, which follow
+# power laws in l and w and the exponential current of weak inversion, and gm/id and gmb/id as they are, because gm
+# and gmb turn slightly negative at a few nodes. cgd and cdd are the single finger's totals (overlap and junction
+# included), as the stored cgd and cdd alone can be close to zero.
+COLUMNS = ("log_id", "gm_id", "gmb_id", "log_gds_id", "log_cgg", "log_cgd", "log_cdd", "log_cgdol", "log_cjd")
+
+# Why an element of a lookup, an inverse or a solve is masked. 1 to 5 name an axis of LOOKUP_AXES that the element
+# lies off, or a NaN or infinite argument on it.
+INSIDE = 0
+UNDEFINED = 6  # a node it gives weight to has id, gds or a capacitance not positive, or a NaN
+NO_ZERO = 7  # no VGS meets the target, or the bracket of a solve holds no zero
+UNSETTLED = 8  # a solve that had not settled when its steps ran out
+REASONS = {INSIDE: "inside the table", **{axis: f"off the table's {name} axis" for axis, name in
+                                          enumerate(LOOKUP_AXES, 1)},
+           UNDEFINED: "next to a node where id, gds or a capacitance is not positive or NaN",
+           NO_ZERO: "no zero in its bracket", UNSETTLED: "not settled"}
+PROCESSES = {"tt": "typ", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}  # the sign-off's name: the table's
+
+
+def first_reason(*reasons):
+    """The first reason that is not INSIDE, element by element."""
+    combined = np.asarray(reasons[-1])
+    for reason in reversed(reasons[:-1]):
+        combined = np.where(reason != INSIDE, reason, combined)
+    return combined
 
 
 class Table:
-    """Lookups at (l, w, vgs, vds, vbs), with l and the finger width w in um, each broadcast over its arguments
-    and given at every corner and temperature of the table: an array of shape (..., corner, temp)."""
+    """Lookups at (l, w, vgs, vds, vbs), with l and the finger width w in um. The arguments broadcast against each
+    other, and every result is given at each corner and temperature of the table: an array of shape
+    (..., corner, temp)."""
 
     def __init__(self, path):
         import xarray
-        from scipy.interpolate import RegularGridInterpolator
 
         path = Path(path)
         if not path.is_file():
@@ -385,162 +411,409 @@ class Table:
             if single:
                 raise LutError(f"{path}: {', '.join(single)} has one value, and a lookup needs at least two on "
                                f"each axis")
-            self._interpolators = {}
-            grid = (np.log(self.axes["l"]), np.log(self.axes["w"]), self.axes["vgs"], self.axes["vds"],
-                    self.axes["vbs"])
+            shape = tuple(len(self.axes[name]) for name in LOOKUP_AXES)
+            count = len(self.corners) * len(self.temps)
+            self.values = np.empty((math.prod(shape), count, len(COLUMNS)), dtype=np.float32)
+            self.undefined = np.empty((math.prod(shape), count), dtype=bool)
 
-            def keep(name, plane):
-                """The plane in single precision, with corner and temperature moved last for the interpolator."""
-                plane = np.ascontiguousarray(np.moveaxis(plane.astype(np.float32, copy=False), (0, 1), (-2, -1)))
-                self._interpolators[name] = RegularGridInterpolator(grid, plane, method="linear")
+            # One corner and temperature at a time, so that the whole quantities are never held in memory.
+            for c in range(len(self.corners)):
+                for t in range(len(self.temps)):
+                    planes = {name: np.asarray(dataset[name][c, t].values, dtype=np.float32).reshape(-1)
+                              for name in QUANTITIES}
+                    self._keep(c * len(self.temps) + t, planes)
 
-            def read(name):
-                return dataset[name].values.astype(np.float32, copy=False)
+        self.lookups = 0
+        self._nodes = [np.log(self.axes["l"]), np.log(self.axes["w"]), self.axes["vgs"], self.axes["vds"],
+                       self.axes["vbs"]]
+        self._strides = [math.prod(shape[axis + 1:]) for axis in range(len(shape))]
+        offsets = np.zeros(1, dtype=np.intp)
+        for stride in self._strides:
+            offsets = (offsets[:, None] + np.array([0, stride], dtype=np.intp)).reshape(-1)
+        self._offsets = offsets  # the 32 corners of a cell, in the order in which lookup() forms their weights
+        self._rows = self.values.reshape(-1, len(COLUMNS))
+        self._undefined_rows = self.undefined.reshape(-1)
 
-            # Ratios and whole capacitances are formed on the grid. Those that are positive by nature are kept as
-            # logarithms, which follows power laws in l and w and the exponential current of weak inversion. gm and
-            # gmb turn slightly negative at a few nodes, so their ratios stay linear. Where a logged quantity is not
-            # positive the node is marked in the one mask, and a lookup that gives a marked node any weight is
-            # refused. A NaN in its place would also spoil exact lookups at the neighbouring nodes, because the
-            # interpolator multiplies it by a weight of 0.
-            undefined = np.zeros(dataset["id"].shape, dtype=bool)
+    def _keep(self, point, planes):
+        """The columns of one corner and temperature, and the mask of its undefined nodes. An undefined node is
+        stored as zero, because a NaN would spoil exact lookups beside it even with a weight of 0."""
+        undefined = np.zeros(planes["id"].shape, dtype=bool)
+        for plane in planes.values():
+            undefined |= ~np.isfinite(plane)
+        current = planes["id"]
+        safe = np.where(current > 0, current, np.float32(1.0))
 
-            def logged(name, plane):
-                nonlocal undefined
-                positive = plane > 0
-                undefined |= ~positive
-                keep(name, np.log(np.where(positive, plane, np.float32(1.0))))
+        def logged(value):
+            nonlocal undefined
+            with np.errstate(invalid="ignore"):
+                positive = value > 0
+            undefined |= ~positive
+            return np.log(np.where(positive, value, np.float32(1.0)))
 
-            current = read("id")
-            safe = np.where(current > 0, current, np.float32(1.0))
-            logged("log_id", current)
-            del current
-            logged("log_gds_id", read("gds") / safe)
-            for name in ("gm", "gmb"):
-                keep(f"{name}_id", read(name) / safe)
-            del safe
-            logged("log_cgg", read("cgg"))
-            overlap, junction = read("cgdol"), read("cjd")
-            logged("log_cgdol", overlap)
-            logged("log_cjd", junction)
-            logged("log_cgd", read("cgd") + overlap)
-            logged("log_cdd", read("cdd") + overlap + junction)
-            del overlap, junction
-            keep("undefined", undefined.astype(np.float32))
-            del undefined
+        overlap, junction = planes["cgdol"], planes["cjd"]
+        columns = (logged(current), planes["gm"] / safe, planes["gmb"] / safe, logged(planes["gds"] / safe),
+                   logged(planes["cgg"]), logged(planes["cgd"] + overlap), logged(planes["cdd"] + overlap + junction),
+                   logged(overlap), logged(junction))
+        for index, column in enumerate(columns):
+            self.values[:, point, index] = np.where(undefined, np.float32(0.0), column)
+        self.undefined[:, point] = undefined
 
-    def _points(self, arguments):
-        arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in arguments))
-        clipped = []
-        for name, array in zip(LOOKUP_AXES, arrays):
-            axis = self.axes[name]
-            low, high = axis[0], axis[-1]
-            unit = UNITS_OF[name]
-            bad = ~np.isfinite(array) | (array < low - SNAP) | (array > high + SNAP)
-            if bad.any():
-                value = array[bad].flat[0]
-                raise OutsideTable(name, f"{self.device}: {name} = {value:g} {unit} is outside the table's "
-                                         f"{low:g} to {high:g} {unit} ({self.path})")
-            clipped.append(np.clip(array, low, high))
-        clipped[0], clipped[1] = np.log(clipped[0]), np.log(clipped[1])
-        return np.stack(clipped, axis=-1), arrays[0].shape
+    @property
+    def shape(self):
+        """(corners, temperatures)"""
+        return len(self.corners), len(self.temps)
 
-    def _plane(self, name, arguments, what):
-        points, shape = self._points(arguments)
-        points = points.reshape(-1, len(LOOKUP_AXES))
-        size = shape + (len(self.corners), len(self.temps))
-        result = self._interpolators[name](points).reshape(size)
-        touched = self._interpolators["undefined"](points).reshape(size) > 0
-        if touched.any():
-            where = np.argwhere(touched)[0]
-            point = [np.broadcast_to(np.asarray(value, dtype=float), shape)[tuple(where[:-2])]
-                     for value in arguments]
-            place = ", ".join(f"{axis} = {value:g} {UNITS_OF[axis]}" for axis, value in zip(LOOKUP_AXES, point))
-            raise LutError(f"{self.device}: id, gds or a capacitance is not positive at a node next to {place} "
-                           f"at {self.corners[where[-2]]} and {self.temps[where[-1]]:g} C, so {what} is undefined "
-                           f"there ({self.path})")
-        return result
+    def corner_index(self, process, temp):
+        """(c, t) of a sign-off corner such as tt at 27 C."""
+        corner = PROCESSES.get(process, process)
+        if corner not in self.corners or float(temp) not in self.temps:
+            raise LutError(f"{self.path}: no corner {process} at {temp:g} C; the table holds "
+                           f"{', '.join(self.corners)} at {', '.join(f'{t:g}' for t in self.temps)} C")
+        return self.corners.index(corner), self.temps.index(float(temp))
+
+    def _broadcast(self, arguments, per_corner):
+        """The arguments' common shape, and the shape of the result."""
+        corners = self.shape
+        try:
+            shape = np.broadcast_shapes(*(argument.shape for argument in arguments),
+                                        *((corners,) if per_corner else ()))
+        except ValueError:
+            shapes = ", ".join(str(argument.shape) for argument in arguments)
+            raise LutError(f"{self.device}: arguments of shapes {shapes} do not broadcast"
+                           + (f" against the table's {corners[0]} corners by {corners[1]} temperatures"
+                              if per_corner else "")) from None
+        if per_corner and shape[-2:] != corners:
+            raise LutError(f"{self.device}: arguments given per corner must end in the table's {corners[0]} "
+                           f"corners by {corners[1]} temperatures, not {shape}")
+        return shape, (shape if per_corner else shape + corners)
+
+    def lookup(self, l, w, vgs, vds, vbs, per_corner=False):
+        """Every quantity of one device at its points, from one set of interpolation weights. By default each
+        point is looked up at every corner and temperature, and the result has shape (..., corner, temp). With
+        per_corner the arguments' last two axes are the table's corners and temperatures, and each element is
+        looked up at its own. A point off the table is masked in the result and never raises."""
+        self.lookups += 1
+        arguments = [np.asarray(value, dtype=float) for value in (l, w, vgs, vds, vbs)]
+        shape, result = self._broadcast(arguments, per_corner)
+        points = math.prod(self.shape)
+        across = points if per_corner else 1
+        flat = [np.broadcast_to(argument, shape).reshape(-1, across) for argument in arguments]
+        count = flat[0].shape[0]
+
+        # an index and a fraction on each axis, and the weights of the cell's 32 corners
+        reason = np.zeros((count, across), dtype=np.int8)
+        base = np.zeros((count, across), dtype=np.intp)
+        weights = np.ones((count, across, 1))
+        for axis, (name, values) in enumerate(zip(LOOKUP_AXES, flat)):
+            low, high = self.axes[name][0], self.axes[name][-1]
+            with np.errstate(invalid="ignore"):
+                off = ~np.isfinite(values) | (values < low - SNAP) | (values > high + SNAP)
+            reason[(reason == INSIDE) & off] = axis + 1
+            values = np.clip(np.where(off, low, values), low, high)
+            if name in ("l", "w"):
+                values = np.log(values)
+            nodes = self._nodes[axis]
+            index = np.clip(np.searchsorted(nodes, values, side="right") - 1, 0, len(nodes) - 2)
+            fraction = np.clip((values - nodes[index]) / (nodes[index + 1] - nodes[index]), 0.0, 1.0)
+            base += index * self._strides[axis]
+            weights = (weights[..., :, None] * np.stack((1 - fraction, fraction), axis=-1)[..., None, :]) \
+                .reshape(count, across, 2 ** (axis + 1))
+
+        rows = (base[..., None] + self._offsets) * points + np.arange(points).reshape(1, -1, 1)
+        gathered = self._rows[rows]  # (point, corner and temperature, cell corner, column)
+        columns = np.matmul(weights[..., None, :], gathered)[..., 0, :]
+        touched = (self._undefined_rows[rows] & (weights > 0)).any(axis=-1)
+        reason = np.where((reason == INSIDE) & touched, UNDEFINED, reason)
+        columns[reason != INSIDE] = np.nan
+        kept = [np.broadcast_to(argument if per_corner else argument[..., None, None], result)
+                for argument in arguments]
+        return Lookup(self, columns.reshape(*result, len(COLUMNS)), reason.reshape(result), kept, per_corner)
+
+    def vgs_at(self, quantity, target, l, w, vds, vbs, per_corner=False):
+        """The VGS at which id_w or gm_id equals target, as an Inverse with its mask, following the rules of
+        lookup(). Where the target is met twice along VGS, the higher VGS is taken, which is the usual branch of
+        gm/id."""
+        if quantity not in ("id_w", "gm_id"):
+            raise LutError(f"the table is inverted along VGS for id_w or gm_id, not {quantity!r}")
+        values = [np.asarray(value, dtype=float) for value in (target, l, w, vds, vbs)]
+        shape, result = self._broadcast(values, per_corner)
+        gate = self.axes["vgs"]
+        if per_corner:
+            expanded = [np.broadcast_to(value, shape)[..., None, :, :] for value in values[1:]]
+            nodes = gate[:, None, None]
+            wanted = np.broadcast_to(values[0], shape)
+        else:
+            expanded = [np.broadcast_to(value, shape)[..., None] for value in values[1:]]
+            nodes = gate
+            wanted = np.broadcast_to(values[0][..., None, None], result)
+        found = self.lookup(expanded[0], expanded[1], nodes, expanded[2], expanded[3], per_corner=per_corner)
+        along = np.moveaxis(found.id if quantity == "id_w" else found.gm_id, -3, -1)  # (..., corner, temp, vgs)
+        reasons = np.moveaxis(found.reason, -3, -1)
+        scale = along
+        with np.errstate(divide="ignore", invalid="ignore"):
+            if quantity == "id_w":
+                scale, wanted = np.log(along), np.where(wanted > 0, np.log(wanted), np.nan)
+            index = crossing(scale, wanted)
+            low = np.take_along_axis(scale, np.maximum(index, 0)[..., None], -1)[..., 0]
+            high = np.take_along_axis(scale, np.maximum(index, 0)[..., None] + 1, -1)[..., 0]
+            fraction = np.where(high != low, (wanted - low) / (high - low), 0.0)
+        start = np.maximum(index, 0)
+        vgs = gate[start] + fraction * (gate[start + 1] - gate[start])
+        off = reasons[..., 0]
+        off = np.where(off == UNDEFINED, INSIDE, off)  # an undefined node only takes out the steps beside it
+        reason = np.where(off != INSIDE, off, np.where(index < 0, NO_ZERO, INSIDE)).astype(np.int8)
+        return Inverse(np.where(reason == INSIDE, vgs, np.nan), reason, along)
+
+    # Single-point lookups that raise, for callers such as a report that want an error rather than a mask.
 
     def id_w(self, l, w, vgs, vds, vbs):
         """A per um of width."""
-        return np.exp(self._plane("log_id", (l, w, vgs, vds, vbs), "id/W"))
+        return self.lookup(l, w, vgs, vds, vbs).require("id/W").id
 
     def gm_id(self, l, w, vgs, vds, vbs):
         """1/V"""
-        return self._plane("gm_id", (l, w, vgs, vds, vbs), "gm/id")
+        return self.lookup(l, w, vgs, vds, vbs).require("gm/id").gm_id
 
     def gmb_id(self, l, w, vgs, vds, vbs):
-        return self._plane("gmb_id", (l, w, vgs, vds, vbs), "gmb/id")
+        return self.lookup(l, w, vgs, vds, vbs).require("gmb/id").gmb_id
 
     def gds_id(self, l, w, vgs, vds, vbs):
-        return np.exp(self._plane("log_gds_id", (l, w, vgs, vds, vbs), "gds/id"))
+        return self.lookup(l, w, vgs, vds, vbs).require("gds/id").gds_id
 
     def cgg_w(self, l, w, vgs, vds, vbs):
         """F per um of width: the gate's whole capacitance, overlaps included."""
-        return np.exp(self._plane("log_cgg", (l, w, vgs, vds, vbs), "cgg/W"))
+        return self.lookup(l, w, vgs, vds, vbs).require("cgg/W").cgg
 
     def cgd_w(self, l, w, vgs, vds, vbs):
         """F per um of width of a single finger: intrinsic cgd plus the gate to drain overlap."""
-        return np.exp(self._plane("log_cgd", (l, w, vgs, vds, vbs), "cgd/W"))
+        return self.lookup(l, w, vgs, vds, vbs).require("cgd/W").cgd_finger
 
     def cdd_w(self, l, w, vgs, vds, vbs):
         """F per um of width of a single finger: intrinsic cdd plus the gate to drain overlap and the drain
         junction."""
-        return np.exp(self._plane("log_cdd", (l, w, vgs, vds, vbs), "cdd/W"))
+        return self.lookup(l, w, vgs, vds, vbs).require("cdd/W").cdd_finger
 
     def drain_parts(self, l, w, vgs, vds, vbs):
         """F per um of width: {cgd, cdd} intrinsic, which scale with the finger count, and {cgdol, cjd}, the
         gate to drain overlap and the drain junction of a single finger, which do not."""
-        arguments = (l, w, vgs, vds, vbs)
-        overlap = np.exp(self._plane("log_cgdol", arguments, "cgdol/W"))
-        junction = np.exp(self._plane("log_cjd", arguments, "cjd/W"))
-        return {"cgd": self.cgd_w(*arguments) - overlap, "cdd": self.cdd_w(*arguments) - overlap - junction,
-                "cgdol": overlap, "cjd": junction}
+        found = self.lookup(l, w, vgs, vds, vbs).require("the drain's capacitances")
+        return {"cgd": found.cgd, "cdd": found.cdd, "cgdol": found.cgdol, "cjd": found.cjd}
 
     def ft(self, l, w, vgs, vds, vbs):
         """Hz, gm / (2 pi cgg) with the whole gate capacitance."""
-        arguments = (l, w, vgs, vds, vbs)
-        gm_w = self.gm_id(*arguments) * self.id_w(*arguments)
-        return gm_w / (2 * math.pi * self.cgg_w(*arguments))
+        return self.lookup(l, w, vgs, vds, vbs).require("fT").ft
 
     def vgs_for(self, quantity, target, l, w, vds, vbs):
-        """The VGS at which id_w or gm_id equals target, at every corner and temperature. Where the target is met
-        twice along VGS, the higher VGS is taken, which is the usual branch of gm/id."""
-        if quantity not in ("id_w", "gm_id"):
-            raise LutError(f"the table is inverted along VGS for id_w or gm_id, not {quantity!r}")
-        target, l, w, vds, vbs = np.broadcast_arrays(*(np.asarray(value, dtype=float)
-                                                       for value in (target, l, w, vds, vbs)))
+        """vgs_at() that raises for an element it masks."""
+        if quantity == "id_w" and (np.asarray(target) <= 0).any():
+            raise LutError(f"{self.device}: id/W must be above zero")
+        found = self.vgs_at(quantity, target, l, w, vds, vbs)
+        if found.inside.all():
+            return found.vgs
+        where = tuple(np.argwhere(~found.inside)[0])
+        reason = int(found.reason[where])
+        if reason != NO_ZERO:
+            self.lookup(l, w, self.axes["vgs"][0], vds, vbs).require(f"{quantity} along VGS")
         gate = self.axes["vgs"]
-        expand = [value[..., None] for value in (l, w, vds, vbs)]
-        along = getattr(self, quantity)(expand[0], expand[1], gate, expand[2], expand[3])  # (..., vgs, corner, temp)
-        along = np.moveaxis(along, -3, -1)  # (..., corner, temp, vgs)
-        wanted = np.broadcast_to(target[..., None, None], along.shape[:-1])
-        if quantity == "id_w":
-            if (wanted <= 0).any():
-                raise LutError(f"{self.device}: id/W must be above zero")
-            along, wanted = np.log(along), np.log(wanted)
-        index = crossing(along, wanted)
-        if (index < 0).any():
-            where = tuple(np.argwhere(index < 0)[0])
-            span = along[where]
-            if quantity == "id_w":
-                span = np.exp(span)
-            raise OutsideTable("vgs", f"{self.device}: no VGS from {gate[0]:g} to {gate[-1]:g} V gives {quantity} = "
-                                      f"{target[where[:-2]]:g} at {self.corners[where[-2]]} and "
-                                      f"{self.temps[where[-1]]:g} C; the table spans {span.min():.4g} to "
-                                      f"{span.max():.4g} there")
-        low = np.take_along_axis(along, index[..., None], -1)[..., 0]
-        high = np.take_along_axis(along, index[..., None] + 1, -1)[..., 0]
+        span = found.along[where]
+        wanted = np.broadcast_to(np.asarray(target, dtype=float), found.vgs.shape[:-2])[where[:-2]]
+        raise OutsideTable("vgs", f"{self.device}: no VGS from {gate[0]:g} to {gate[-1]:g} V gives {quantity} = "
+                                  f"{wanted:g} at {self.corners[where[-2]]} and {self.temps[where[-1]]:g} C; the "
+                                  f"table spans {np.nanmin(span):.4g} to {np.nanmax(span):.4g} there")
+
+
+class Lookup:
+    """Every quantity of a device per um of finger width at its points, NaN where an element is masked. reason
+    says why (INSIDE where it is not)."""
+
+    def __init__(self, table, columns, reason, arguments, per_corner):
+        self.table, self.columns, self.reason = table, columns, reason
+        self.arguments, self.per_corner = arguments, per_corner
+
+    @property
+    def inside(self):
+        return self.reason == INSIDE
+
+    def _column(self, name):
+        return self.columns[..., COLUMNS.index(name)]
+
+    @functools.cached_property
+    def id(self):
+        """A/um"""
+        return np.exp(self._column("log_id"))
+
+    @property
+    def gm_id(self):
+        return self._column("gm_id")
+
+    @property
+    def gmb_id(self):
+        return self._column("gmb_id")
+
+    @functools.cached_property
+    def gds_id(self):
+        return np.exp(self._column("log_gds_id"))
+
+    @property
+    def gm(self):
+        """S/um"""
+        return self.gm_id * self.id
+
+    @property
+    def gmb(self):
+        return self.gmb_id * self.id
+
+    @property
+    def gds(self):
+        return self.gds_id * self.id
+
+    @functools.cached_property
+    def cgg(self):
+        """F/um, overlaps included"""
+        return np.exp(self._column("log_cgg"))
+
+    @functools.cached_property
+    def cgdol(self):
+        """F/um, the gate to drain overlap of a single finger"""
+        return np.exp(self._column("log_cgdol"))
+
+    @functools.cached_property
+    def cjd(self):
+        """F/um, the drain junction of a single finger"""
+        return np.exp(self._column("log_cjd"))
+
+    @functools.cached_property
+    def cgd_finger(self):
+        """F/um, intrinsic cgd with the single finger's overlap"""
+        return np.exp(self._column("log_cgd"))
+
+    @functools.cached_property
+    def cdd_finger(self):
+        """F/um, intrinsic cdd with the single finger's overlap and junction"""
+        return np.exp(self._column("log_cdd"))
+
+    @property
+    def cgd(self):
+        """F/um, intrinsic"""
+        return self.cgd_finger - self.cgdol
+
+    @property
+    def cdd(self):
+        """F/um, intrinsic"""
+        return self.cdd_finger - self.cgdol - self.cjd
+
+    @property
+    def ft(self):
+        """Hz, gm / (2 pi cgg)"""
+        return self.gm / (2 * math.pi * self.cgg)
+
+    def error(self, what="the lookup", name=None):
+        """The error of the first masked element, naming the device, the axis or node, the value and the corner,
+        or None."""
+        if self.inside.all():
+            return None
+        table = self.table
+        where = tuple(np.argwhere(~self.inside)[0])
+        reason = int(self.reason[where])
+        device = f"{name} ({table.device})" if name else table.device
+        corner = (f"at {table.corners[where[-2]]} and {table.temps[where[-1]]:g} C" if self.per_corner
+                  else "at every corner")
+        point = [float(argument[where]) for argument in self.arguments]
+        if reason == UNDEFINED:
+            place = ", ".join(f"{axis} = {value:g} {UNITS_OF[axis]}" for axis, value in zip(LOOKUP_AXES, point))
+            return LutError(f"{device}: id, gds or a capacitance is not positive or a stored value is NaN at a node "
+                            f"next to {place} at {table.corners[where[-2]]} and {table.temps[where[-1]]:g} C, so "
+                            f"{what} is undefined there ({table.path})")
+        axis = LOOKUP_AXES[reason - 1]
+        low, high, unit = table.axes[axis][0], table.axes[axis][-1], UNITS_OF[axis]
+        return OutsideTable(axis, f"{device}: {axis} = {point[reason - 1]:g} {unit} is outside the table's {low:g} "
+                                  f"to {high:g} {unit} {corner} ({table.path})")
+
+    def require(self, what="the lookup", name=None):
+        """This lookup, or the error of its first masked element."""
+        error = self.error(what, name)
+        if error:
+            raise error
+        return self
+
+
+@dataclasses.dataclass
+class Inverse:
+    vgs: np.ndarray  # V, NaN where masked
+    reason: np.ndarray
+    along: np.ndarray  # the quantity at each VGS node of the table, on a last axis
+
+    @property
+    def inside(self):
+        return self.reason == INSIDE
+
+
+@dataclasses.dataclass
+class Solution:
+    x: np.ndarray  # NaN where masked
+    reason: np.ndarray
+    evaluations: int  # calls of the function, each over all elements
+
+    @property
+    def inside(self):
+        return self.reason == INSIDE
+
+
+def solve(function, low, high, tolerance=1e-7, steps=60):
+    """The zero of function(x) -> (residual, slope, reason) in [low, high], element by element over arrays. A Newton
+    step with the function's own slope is taken where it stays inside the bracket and shrinks it fast enough, and a
+    bisection otherwise. An element with no sign change in its bracket, or whose lookup is masked at any step, is
+    masked with its reason and takes only itself out."""
+    low, high = (np.array(value, dtype=float) for value in np.broadcast_arrays(low, high))
+    if low.size == 0:
+        raise LutError("solve: the bracket is empty, so there is nothing to solve")
+    f_low, _, reason_low = function(low)
+    f_high, _, reason_high = function(high)
+    evaluations = 2
+    shape = np.broadcast_shapes(low.shape, np.shape(f_low), np.shape(f_high))
+    low, high, f_low, f_high = (np.array(np.broadcast_to(value, shape)) for value in (low, high, f_low, f_high))
+    reason = np.array(np.broadcast_to(first_reason(reason_low, reason_high), shape), dtype=np.int8)
+    with np.errstate(invalid="ignore"):
+        reason[(reason == INSIDE) & ~(f_low * f_high <= 0)] = NO_ZERO
+    x = np.where(f_high == 0, high, low)
+    active = (reason == INSIDE) & (f_low != 0) & (f_high != 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        x = np.where(active, low - f_low * (high - low) / (f_high - f_low), x)
+    step = np.abs(high - low)
+    for _ in range(steps):
+        if not active.any():
+            break
+        f, slope, found = function(x)
+        evaluations += 1
+        f, slope, found = (np.broadcast_to(value, shape) for value in (f, slope, found))
+        lost = active & ((found != INSIDE) | ~np.isfinite(f))
+        reason[lost] = np.where(found != INSIDE, found, UNDEFINED)[lost]
+        active &= ~lost
+        settled = active & (f == 0)
+        same = active & (np.sign(f) == np.sign(f_low))
+        other = active & ~same
+        low, f_low = np.where(same, x, low), np.where(same, f, f_low)
+        high, f_high = np.where(other, x, high), np.where(other, f, f_high)
         with np.errstate(divide="ignore", invalid="ignore"):
-            fraction = np.where(high != low, (wanted - low) / (high - low), 0.0)
-        return gate[index] + fraction * (gate[index + 1] - gate[index])
+            newton = x - f / slope
+            slow = np.abs(2 * f) > np.abs(step * slope)
+        bisect = ~np.isfinite(newton) | (newton <= np.minimum(low, high)) | (newton >= np.maximum(low, high)) | slow
+        middle = (low + high) / 2
+        moved = np.where(bisect, middle, newton)
+        step = np.where(active, np.abs(moved - x), step)
+        settled |= active & ((step < tolerance) | (np.abs(high - low) < tolerance))
+        x = np.where(active & ~(f == 0), moved, x)
+        active &= ~settled
+    reason[active] = UNSETTLED
+    return Solution(np.where(reason == INSIDE, x, np.nan), reason, evaluations)
 
 
 def crossing(values, target):
     """The index k of the highest interval [k, k + 1] along the last axis in which values reach target, or -1."""
-    below = values[..., :-1] - target[..., None]
-    above = values[..., 1:] - target[..., None]
-    inside = below * above <= 0
+    with np.errstate(invalid="ignore"):
+        below = values[..., :-1] - target[..., None]
+        above = values[..., 1:] - target[..., None]
+        inside = below * above <= 0
     count = inside.shape[-1]
     last = count - 1 - np.argmax(inside[..., ::-1], axis=-1)
     return np.where(inside.any(axis=-1), last, -1)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of analogsizer was reviewed before any part was built, and the findings R1 to R13 below came out of it. A second reading of the plan added the cases S1 to S5, the review of the changed output stage (a self-cascode M8 with M9 and the CMFB-driven M10) added T1 to T5, and the review of the lookup tables added U1, U2 and W1 to W5. This table says how each is fixed in the project and which test or run covers it. A row whose part is not built yet says so and names the part, and the part's row stays on signoff/pending.
+The plan of analogsizer was reviewed before any part was built, and the findings R1 to R13 below came out of it. A second reading of the plan added the cases S1 to S5, the review of the changed output stage (a self-cascode M8 with M9 and the CMFB-driven M10) added T1 to T5, the review of the lookup tables added U1, U2 and W1 to W5, and the review of the sizer plan added V1 to V5. V3 to V5 are fixed with the sizer's block description and get their rows with it. This table says how each is fixed in the project and which test or run covers it. A row whose part is not built yet says so and names the part, and the part's row stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The table's bulk axis stops at +0.4 V, below M3's bulk bias.
      - medium
      - VBS runs from -0.6 V to +0.6 V.
-     - ``analogsizer lut`` sweeps VBS from -0.6 V to +0.6 V (doc/lut.md). tests/test_lut_accuracy.py::test_a_lookup_off_the_grid_matches_an_operating_point looks up both full tables at 28 points with VBS from -0.55 V to +0.55 V and holds every quantity to an op run of the same finger within 1 % (12 points are listed misses of 1.0 % to 6.2 %, doc/lut.md), and tests/test_lut.py::test_a_lookup_off_the_grid_names_its_axis checks that a lookup past either end of each axis raises OutsideTable with that axis, which the sizer will take as an infeasible candidate. Not built: the sizer's test with a candidate outside the table.
+     - ``analogsizer lut`` sweeps VBS from -0.6 V to +0.6 V (doc/lut.md). tests/test_lut_accuracy.py::test_a_lookup_off_the_grid_matches_an_operating_point looks up both full tables at 36 points with VBS from -0.55 V to +0.55 V and holds every quantity to an op run of the same finger within 1 % (18 points are listed misses of 1.0 % to 12.1 %, doc/lut.md), and tests/test_lut.py::test_a_lookup_off_the_grid_names_its_axis checks that a single-point lookup past either end of each axis raises OutsideTable with that axis, while test_a_point_off_the_table_is_masked_and_the_rest_are_given masks it in a lookup of several points. tests/test_lut_population.py::test_one_candidate_off_the_table_takes_out_only_itself passes 225 candidates at 15 corners with one of them off the VBS axis (V1).
    * - R5
      - The VDS = 0 plane is singular for every ratio to id.
      - medium
      - Raw values per width, VDS from 25 mV, ratios formed at lookup with a guard.
-     - ``analogsizer lut`` stores id, gm, gmb, gds and the capacitances per um of width from VDS = 25 mV, and analogsizer.lut.Table forms the ratios when it opens a table. The guard is needed: the full nMOS table has id = 0 at 912 nodes (L = 0.13 um, 125 C, VBS = +0.6 V, VGS up to 50 mV, fingers of 0.3 and 0.5 um). In tests/test_lut.py, test_a_lookup_where_id_or_a_capacitance_is_zero_fails sets id, cgg or cjd to zero at one node and every lookup there must raise, test_a_failed_run_fails_the_command_and_keeps_the_old_table[nan] writes a NaN into one deck's raw file and the command must fail and leave the earlier table, and test_bad_names_and_values_write_nothing refuses a VDS sweep from 0 V.
+     - ``analogsizer lut`` stores id, gm, gmb, gds and the capacitances per um of width from VDS = 25 mV, and analogsizer.lut.Table forms the ratios when it opens a table. The guard is needed: the full tables have id = 0 at 2,140 nMOS and 1,231 pMOS nodes, all at VBS = +0.5 or +0.6 V and VGS up to 150 mV with short, narrow fingers (doc/lut.md). In tests/test_lut.py, test_a_lookup_where_id_or_a_capacitance_is_zero_fails sets id, cgg or cjd to zero at one node and every single-point lookup there must raise, test_a_nan_in_a_plane_masks_the_lookups_beside_it masks the lookups beside a NaN, test_a_failed_run_fails_the_command_and_keeps_the_old_table[nan] writes a NaN into one deck's raw file and the command must fail and leave the earlier table, and test_bad_names_and_values_write_nothing refuses a VDS sweep from 0 V.
    * - R6
      - ngspice ignores OMP_NUM_THREADS, so decks run side by side stall.
      - high
@@ -146,12 +146,12 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - Five widths at 25 bulk voltages do not fit the time budget.
      - high
      - VBS in 100 mV steps (13 values), VDS coarser above 0.5 V, 12 minutes for both tables on two cores.
-     - With VDS at 25 mV over the whole range, ``taskset -c 0,1 make lut`` took 495 s in one session and 1058 s in another. VDS now steps 25 mV to 0.5 V, 50 mV to 0.8 V and 100 mV to 1.2 V (30 values in place of 48), chosen among four axes of 30 values with benchmarks/vds_steps.py (doc/lut.md), and ``taskset -c 0,1 make lut`` took 538 s for both tables in the session that took 1058 s before. .ci/run prints the time of ``make lut``. The 28 probe points of tests/test_lut_accuracy.py lie between the bulk nodes. The VBS step alone gives at most +0.57 % at any of the first 26 (cdd/W). 12 points miss by more than 1 %, each a listed miss with its figures: 8 from the L, W, VGS and VDS steps together (1.01 % to 2.85 %), and 4 from the coarser VDS steps (1.21 % to 6.15 %, the worst at the knee of a 9 um nMOS finger at VDS = 0.525 V).
+     - With VDS at 25 mV over the whole range, ``taskset -c 0,1 make lut`` took 495 s in one session and 1058 s in another. VDS now steps 25 mV to 0.5 V, 50 mV to 0.8 V and 100 mV to 1.2 V (30 values in place of 48), chosen among four axes of 30 values with benchmarks/vds_steps.py (doc/lut.md), and ``taskset -c 0,1 make lut`` took 538 s for both tables in the session that took 1058 s before. .ci/run prints the time of ``make lut``. With the 0.15 um width added (V1), ``taskset -c 0,1 make lut`` took 435 s in one session. The first 28 probe points of tests/test_lut_accuracy.py lie between the bulk nodes. The VBS step alone gives at most +0.57 % at any of the first 26 (cdd/W). 12 points miss by more than 1 %, each a listed miss with its figures: 8 from the L, W, VGS and VDS steps together (1.01 % to 2.85 %), and 4 from the coarser VDS steps (1.21 % to 6.15 %, the worst at the knee of a 9 um nMOS finger at VDS = 0.525 V).
    * - W3
      - A table opened for lookups would take 3.8 GB.
      - high
      - Single-precision planes, one mask, the Dataset released.
-     - analogsizer.lut.Table reads one quantity at a time, forms nine planes and one mask in single precision and closes the Dataset. The resident memory and opening time of both full tables are in doc/benchmarks.md. tests/test_lut.py::test_the_table_is_single_precision_and_says_what_it_holds checks the stored types.
+     - analogsizer.lut.Table reads one corner and temperature at a time and keeps one array of nine columns and one mask in single precision (doc/lut.md). The resident memory and opening time of both full tables are in doc/benchmarks.md. tests/test_lut.py::test_the_table_is_single_precision_and_says_what_it_holds checks the stored types.
    * - W4
      - Drain junction and overlap capacitances do not scale with the finger count.
      - medium
@@ -162,3 +162,8 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - low
      - The gate to bulk overlap that PSP reports is added.
      - PSP reports it as lp_cgbov. In a probe run of one 0.3/10 um finger at VGS = 0.5 V and VDS = 0.6 V (typ, 27 C, not kept as a test) it read 0.219 fF for the pMOS and 4e-27 F for the nMOS. cgg includes it, and the pMOS AC test of U1 meets the AC figure to four digits.
+   * - V1
+     - A point outside the table stopped the whole call, so one candidate of 225 voided a generation, and the bias generator's MT3 (0.15/10 um) lay below the table's least finger width of 0.3 um.
+     - high
+     - The width axis gains the kit's least finger width, 0.15 um. A lookup returns a mask and never raises, and a node solve masks only the elements that fail.
+     - Both tables hold fingers of 0.15, 0.3, 0.5, 1, 2 and 5 um (doc/lut.md), and tests/test_lut_accuracy.py holds lookups at 0.15 um fingers and probe points between 0.15 and 0.3 um to op runs of the same finger. In tests/test_lut_population.py, 225 M3 candidates at 15 corners in one call with one of them at VBS = 0.65 V give 224 with values and one masked, with the odd one first, in the middle and last, and the other 224 equal a call without it. The same file solves V1 of the built stage from I1 = I2(V1) + I3(V1) at all 15 corners and holds it to the stage1 bench on the schematic (``signoff sim signoff/ota_bulk.toml stage1 --schematic --samples 0``) within 1 mV (0.39 mV at most, sf_125), and masks a candidate whose bracket holds no zero alone. tests/test_lut.py masks a point off each end, a NaN in a stored plane, an empty lookup, a bracket without a zero, a lookup masked during a solve and a solve out of steps. Not built: the bracket check when a block description is read, which comes with ``analogsizer size``.

@@ -286,3 +286,139 @@ def test_the_plot_writes_its_curves(tables, tmp_path):
                                                "sg13_lv_pmos_gmb.png", "sg13_lv_pmos_width.png",
                                                "sg13_lv_pmos_curves.png"]
     assert all(path.read_bytes()[:4] == b"\x89PNG" for path in written)
+
+
+# one lookup of every quantity, with its mask
+
+def test_one_lookup_gives_what_the_single_lookups_give(tables):
+    table = lut.Table(tables / "sg13_lv_pmos.nc")
+    point = (np.array([0.8, 0.9]), 0.7, 0.55, 0.61, 0.25)
+    found = table.lookup(*point)
+    assert found.inside.all() and found.id.shape == (2, 2, 2)
+    assert found.gm == pytest.approx(table.gm_id(*point) * table.id_w(*point), rel=1e-12)
+    assert found.gds == pytest.approx(table.gds_id(*point) * table.id_w(*point), rel=1e-12)
+    assert found.gmb_id == pytest.approx(table.gmb_id(*point), rel=1e-12)
+    assert found.cgg == pytest.approx(table.cgg_w(*point), rel=1e-12)
+    parts = table.drain_parts(*point)
+    for name in ("cgd", "cdd", "cgdol", "cjd"):
+        assert getattr(found, name) == pytest.approx(parts[name], rel=1e-9), name
+
+
+def test_each_element_can_be_looked_up_at_its_own_corner(tables):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    gates = np.array([[0.45, 0.5], [0.55, 0.6]])  # (corner, temp)
+    own = table.lookup(1.0, 0.7, gates, 0.6, 0.3, per_corner=True)
+    every = table.lookup(1.0, 0.7, gates, 0.6, 0.3)
+    assert own.id.shape == (2, 2) and every.id.shape == (2, 2, 2, 2)
+    for c in range(2):
+        for t in range(2):
+            assert own.gm[c, t] == pytest.approx(every.gm[c, t, c, t], rel=1e-12)
+    population = table.lookup(1.0, 0.7, gates + np.linspace(0, 0.05, 7)[:, None, None], 0.6, 0.3, per_corner=True)
+    assert population.id.shape == (7, 2, 2)
+    with pytest.raises(lut.LutError, match="2 corners by 2 temperatures"):
+        table.lookup(1.0, 0.7, np.full((2, 3), 0.5), 0.6, 0.3, per_corner=True)
+
+
+@pytest.mark.parametrize("where", [0, 4, 9])
+def test_a_point_off_the_table_is_masked_and_the_rest_are_given(tables, where):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    bulk = np.full(10, 0.3)
+    bulk[where] = 0.55
+    found = table.lookup(1.0, 0.7, 0.5, 0.6, bulk)
+    assert np.isnan(found.id[where]).all() and (found.reason[where] == 5).all()
+    kept = np.delete(np.arange(10), where)
+    assert found.inside[kept].all() and np.isfinite(found.gds[kept]).all()
+    with pytest.raises(lut.OutsideTable, match="M3A \\(sg13_lv_nmos\\): vbs = 0.55 V .* at every corner") as caught:
+        found.require(name="M3A")
+    assert caught.value.axis == "vbs"
+
+
+def test_a_masked_element_at_its_own_corner_names_that_corner(tables):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    drain = np.array([[0.6, 0.61], [0.62, 0.7]])
+    found = table.lookup(1.0, 0.7, 0.5, drain, 0.3, per_corner=True)
+    assert found.inside.tolist() == [[True, True], [True, False]]
+    with pytest.raises(lut.OutsideTable, match="M2A \\(sg13_lv_nmos\\): vds = 0.7 V .* at ff and 125 C"):
+        found.require(name="M2A")
+
+
+def test_an_empty_lookup_gives_nothing(tables):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    found = table.lookup(1.0, 0.7, np.array([]), 0.6, 0.3)
+    assert found.id.shape == (0, 2, 2) and found.inside.shape == (0, 2, 2)
+    with pytest.raises(lut.LutError, match="nothing to solve"):
+        lut.solve(lambda x: (x, np.ones_like(x), np.zeros(x.shape, dtype=np.int8)), np.array([]), np.array([]))
+
+
+def test_a_nan_in_a_plane_masks_the_lookups_beside_it(tables, tmp_path):
+    with xarray.open_dataset(tables / "sg13_lv_nmos.nc", engine="h5netcdf") as dataset:
+        dataset = dataset.load()
+    dataset["gm"].loc[dict(corner="ff", temp=125.0, l=1.0, w=1.0, vgs=0.5, vds=0.6, vbs=0.3)] = np.nan
+    dataset.to_netcdf(tmp_path / "nan.nc", engine="h5netcdf")
+    table = lut.Table(tmp_path / "nan.nc")
+    found = table.lookup(1.0, 0.8, 0.5, 0.6, np.array([0.3, 0.4]))
+    assert found.reason[0].tolist() == [[0, 0], [0, lut.UNDEFINED]]
+    assert np.isnan(found.gm[0, 1, 1]) and np.isnan(found.id[0, 1, 1]) and found.inside[1].all()
+    with pytest.raises(lut.LutError, match="not positive or a stored value is NaN .* at ff and 125 C"):
+        table.gm_id(1.0, 0.8, 0.5, 0.6, 0.3)
+
+
+def test_the_masked_inverse_along_vgs(tables):
+    table = lut.Table(tables / "sg13_lv_nmos.nc")
+    wanted = np.array([12.0, 60.0, 15.0])
+    found = table.vgs_at("gm_id", wanted, 1.0, 0.7, 0.6, np.array([0.3, 0.3, 0.55]))
+    assert found.reason[:, 0, 0].tolist() == [0, lut.NO_ZERO, 5]
+    assert np.isnan(found.vgs[1:]).all()
+    assert table.gm_id(1.0, 0.7, found.vgs[0, 1, 0], 0.6, 0.3)[1, 0] == pytest.approx(12.0, rel=1e-6)
+    own = table.vgs_at("id_w", np.array([[1e-6, 2e-6], [3e-6, -1.0]]), 1.0, 0.7, 0.6, 0.3, per_corner=True)
+    assert own.inside.tolist() == [[True, True], [True, False]]
+    assert table.id_w(1.0, 0.7, own.vgs[1, 0], 0.6, 0.3)[1, 0] == pytest.approx(3e-6, rel=1e-6)
+
+
+# the vectorised solve
+
+def cube(target, counted=None):
+    """x^3 - target with its slope, masked where x leaves -1 to 2."""
+    def function(x):
+        if counted is not None:
+            counted.append(np.size(x))
+        reason = np.where((x < -1) | (x > 2), 3, 0).astype(np.int8)
+        return x ** 3 - target, 3 * x ** 2, reason
+    return function
+
+
+@pytest.mark.parametrize("low, high", [(-1.0, 2.0), (2.0, -1.0)])
+def test_the_solve_finds_each_zero_from_either_end(low, high):
+    target = np.array([0.001, 1.0, 5.0, 7.999])
+    found = lut.solve(cube(target), low, high)
+    assert found.inside.all()
+    assert found.x == pytest.approx(np.cbrt(target), abs=1e-7)
+    assert found.evaluations < 20
+
+
+def test_a_bracket_without_a_zero_is_masked_alone():
+    target = np.array([1.0, 9.0, 0.5])  # 9 is above 2^3
+    found = lut.solve(cube(target), -1.0, 2.0)
+    assert found.reason.tolist() == [0, lut.NO_ZERO, 0]
+    assert np.isnan(found.x[1]) and found.x[[0, 2]] == pytest.approx(np.cbrt([1.0, 0.5]), abs=1e-7)
+
+
+def test_an_element_whose_lookup_is_masked_during_the_solve_is_masked_alone():
+    def function(x):
+        reason = np.where((x > 0.9) & (x < 1.1) & (np.arange(3) == 1), 5, 0).astype(np.int8)
+        return x - np.array([0.5, 1.0, 1.5]), np.ones(3), reason
+    found = lut.solve(function, 0.0, 2.0)
+    assert found.reason.tolist() == [0, 5, 0]
+    assert found.x[[0, 2]] == pytest.approx([0.5, 1.5])
+
+
+def test_a_solve_out_of_steps_is_masked():
+    found = lut.solve(cube(np.array([2.0])), -1.0, 2.0, steps=1)
+    assert found.reason.tolist() == [lut.UNSETTLED] and np.isnan(found.x).all()
+
+
+def test_a_nan_residual_is_never_a_zero():
+    def function(x):
+        return np.where((x > 0.4) & (x < 0.9), np.nan, x - 0.7), np.ones_like(x), np.zeros(x.shape, np.int8)
+    found = lut.solve(function, np.array([0.0, 0.0]), np.array([1.0, 0.3]))
+    assert found.reason.tolist() == [lut.UNDEFINED, lut.NO_ZERO] and np.isnan(found.x).all()

@@ -224,6 +224,15 @@ PROBES = [
     # Long fingers at the knee of saturation just above 0.5 V, where the VDS step grows from 25 to 50 mV.
     ("sg13_lv_nmos", "typ", 27.0, 9.0, 1.1, 0.7625, 0.525, 0.05),
     ("sg13_lv_pmos", "typ", 27.0, 9.0, 0.9, 0.7125, 0.575, -0.05),
+    # Fingers between the kit's least width and 0.3 um
+    ("sg13_lv_nmos", "typ", 27.0, 0.6, 0.2, 0.4375, 0.3625, 0.15),
+    ("sg13_lv_nmos", "ss", 125.0, 2.5, 0.17, 0.5625, 0.6625, -0.35),
+    ("sg13_lv_nmos", "ff", -40.0, 8.0, 0.26, 0.3375, 0.2125, 0.45),
+    ("sg13_lv_nmos", "fs", 27.0, 0.3, 0.22, 0.7875, 0.1375, -0.15),
+    ("sg13_lv_pmos", "typ", 27.0, 4.0, 0.18, 0.5375, 0.4375, -0.25),
+    ("sg13_lv_pmos", "sf", 125.0, 1.2, 0.24, 0.6875, 0.9375, 0.35),
+    ("sg13_lv_pmos", "ff", -40.0, 0.42, 0.28, 0.8125, 0.2875, -0.45),
+    ("sg13_lv_pmos", "ss", 27.0, 7.0, 0.16, 0.4125, 0.3875, 0.05),
 ]
 # A point that misses by more than 1 % on any quantity stays in as a listed miss, with its misses against the op
 # run of the full tables built at the commit that added it. Points 7, 19 and 24 met 1 % on the tables of commit
@@ -244,19 +253,30 @@ LISTED_MISSES = {
     19: "gds/id +1.21 %, in the 100 mV VDS step from 1.0 to 1.1 V",
     24: "gds/id +2.09 %, cgd/W +1.71 %, cdd/W +1.21 %, in the 100 mV VDS step from 0.8 to 0.9 V",
     26: "cdd/W +6.15 %, cgd/W +5.87 %, gds/id +4.26 %, at the knee in the 50 mV VDS step from 0.5 to 0.55 V",
+    28: "id/W +1.54 %, fT +1.14 %, from the width step from 0.15 to 0.3 um (+3.77 % alone), against -1.23 % from "
+        "the L step",
+    30: "gds/id +12.14 %, cdd/W +10.48 %, cgd/W +8.39 %, fT -1.23 %, cgg/W +1.17 %, at the knee of an 8 um finger "
+        "(VDSsat 0.199 V), from the VDS step (gds/id +5.25 % alone), the width step (+3.39 %) and the VGS step "
+        "(+1.82 %)",
+    31: "id/W +2.79 %, fT +2.57 %, from the width step from 0.15 to 0.3 um (+5.85 % alone), against -1.01 % from "
+        "the L step",
+    32: "gds/id -4.82 %, id/W -2.21 %, from the width step from 0.15 to 0.3 um (gds/id -5.03 %, id/W -1.59 % alone)",
+    33: "id/W -2.16 %, gds/id +1.85 %, fT -1.52 %, gmb/id -1.36 %, from the width step from 0.15 to 0.3 um (id/W "
+        "-1.84 %, gmb/id -1.56 % alone)",
+    35: "id/W -4.67 %, gds/id -4.45 %, fT -2.01 %, cgg/W -1.99 %, from the width step from 0.15 to 0.3 um (id/W "
+        "-3.54 % alone) and the VGS step (-0.95 %)",
 }
 
 
-def probe_cases():
-    for index, probe in enumerate(PROBES):
-        name = f"{index:02d}-{probe[0][-4:]}-{probe[1]}-{probe[2]:g}C"
-        marks = ([pytest.mark.xfail(strict=True, raises=AssertionError,
-                                    reason=f"listed miss: {LISTED_MISSES[index]}")]
-                 if index in LISTED_MISSES else [])
-        yield pytest.param(probe, id=name, marks=marks)
+def cases(points, listed):
+    for index, point in enumerate(points):
+        name = f"{index:02d}-{point[0][-4:]}-{point[1]}-{point[2]:g}C"
+        marks = ([pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"listed miss: {listed[index]}")]
+                 if index in listed else [])
+        yield pytest.param(point, id=name, marks=marks)
 
 
-@pytest.mark.parametrize("probe", list(probe_cases()))
+@pytest.mark.parametrize("probe", list(cases(PROBES, LISTED_MISSES)))
 def test_a_lookup_off_the_grid_matches_an_operating_point(full, tmp_path, probe):
     device, corner, temp, *point = probe
     found = looked_up(full(device), corner, temp, point)
@@ -264,15 +284,68 @@ def test_a_lookup_off_the_grid_matches_an_operating_point(full, tmp_path, probe)
     assert not misses(found, wanted, 0.01), misses(found, wanted, 0.01)
 
 
+def grid_nodes(axis):
+    nodes = getattr(lut.FULL, axis)
+    return nodes.values if isinstance(nodes, (lut.Sweep, lut.Sweeps)) else nodes
+
+
+def off_grid(axis, value):
+    return min(abs(node - value) for node in grid_nodes(axis)) > 1e-6
+
+
 def test_the_probes_lie_off_the_grid_on_every_axis():
-    assert len(PROBES) >= 24
+    assert len(PROBES) >= 36
     for device, corner, temp, *point in PROBES:
         for axis, value in zip(lut.LOOKUP_AXES, point):
-            nodes = getattr(lut.FULL, axis)
-            nodes = nodes.values if isinstance(nodes, (lut.Sweep, lut.Sweeps)) else nodes
-            assert min(abs(node - value) for node in nodes) > 1e-6, (axis, value)
+            assert off_grid(axis, value), (axis, value)
     for device in lut.DEVICES:
         bulk = [probe[-1] for probe in PROBES if probe[0] == device]
         assert min(bulk) < 0 < max(bulk)
         assert {probe[1] for probe in PROBES if probe[0] == device} == set(lut.CORNERS)
         assert {probe[2] for probe in PROBES if probe[0] == device} == {-40.0, 27.0, 125.0}
+
+
+# Single fingers of the kit's least width, which is the table's lowest w node, so that these lookups interpolate on
+# the other axes alone. The first two are MT3 of the bias generator (0.15/10 um, bulk on VSS) at the operating point
+# of sizing/ota_bulk_hand.py at tt_27 and ss_125, with VBS moved off the node at 0. MT3's length is the table's
+# longest node. (device, corner, temp, l, vgs, vds, vbs)
+NARROWEST = [
+    ("sg13_lv_nmos", "typ", 27.0, 10.0, 0.544, 0.927, -0.05),
+    ("sg13_lv_nmos", "ss", 125.0, 10.0, 0.649, 0.971, -0.05),
+    ("sg13_lv_nmos", "typ", 27.0, 7.0, 0.4625, 0.2875, 0.05),
+    ("sg13_lv_pmos", "typ", 27.0, 1.2, 0.5625, 0.4375, -0.15),
+    ("sg13_lv_pmos", "sf", 125.0, 3.5, 0.4375, 0.6625, 0.25),
+]
+# A point that misses by more than 2 % stays in as a listed miss, with its misses against the op run.
+NARROWEST_MISSES = {
+    2: "gds +4.51 %, at the knee of a 7 um finger (VDSsat 0.266 V), from the VDS step (gds/id +2.52 % alone), the "
+       "VGS step (+0.98 %) and the L step (+0.88 %)",
+}
+
+
+@pytest.mark.parametrize("point", list(cases(NARROWEST, NARROWEST_MISSES)))
+def test_a_lookup_at_the_least_finger_width_matches_an_operating_point(full, tmp_path, point):
+    device, corner, temp, l, *bias = point
+    probe = (l, lut.MIN_WIDTH_UM, *bias)
+    found = looked_up(full(device), corner, temp, probe)
+    wanted = operating_point(tmp_path, device, corner, temp, *probe)
+
+    def whole(values):
+        return {"id": values["id_w"], "gm": values["gm_id"] * values["id_w"],
+                "gmb": values["gmb_id"] * values["id_w"], "gds": values["gds_id"] * values["id_w"]}
+
+    assert not misses(whole(found), whole(wanted), 0.02), misses(whole(found), whole(wanted), 0.02)
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+def test_the_tables_start_at_the_least_finger_width(full, device):
+    assert full(device).axes["w"][0] == lut.MIN_WIDTH_UM == 0.15
+
+
+def test_the_least_width_points_lie_off_the_grid_but_for_w():
+    assert {point[0] for point in NARROWEST} == set(lut.DEVICES)
+    assert {point[1:3] for point in NARROWEST} > {("typ", 27.0)}
+    for device, corner, temp, l, *bias in NARROWEST:
+        assert off_grid("l", l) or l == grid_nodes("l")[-1], l
+        for axis, value in zip(("vgs", "vds", "vbs"), bias):
+            assert off_grid(axis, value), (axis, value)

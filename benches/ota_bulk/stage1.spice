@@ -29,7 +29,9 @@ IOFFSET v1n v1p dc {ioffset}
 .control
 op
 let split_servo_mv = 1e3 * (v(v1p) - v(v1n))
-print split_servo_mv
+let v1_v = (v(v1p) + v(v1n)) / 2
+let vbp_v = v(vbp)
+print split_servo_mv v1_v vbp_v
 
 * differential and common-mode conductance at 1 Hz
 ac lin 1 1 1

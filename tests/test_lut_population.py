@@ -1,0 +1,119 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from analogsizer import limits, lut, stage1
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "lut"
+LIMITS = ROOT / "signoff" / "ota_bulk.limits.toml"
+SIZES = ROOT / "blocks" / "ota_bulk.sizes.yaml"
+BENCH = ROOT / "benches" / "ota_bulk" / "stage1.spice"
+CANDIDATES = 225
+SEED = 20
+
+
+@pytest.fixture(scope="module")
+def tables():
+    """(nmos, pmos): both full tables that make lut builds, opened in this process."""
+    opened = []
+    for device in lut.DEVICES:
+        path = TABLES / f"{device}.nc"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; make lut builds it, and make test runs it first")
+        opened.append(lut.Table(path))
+    return tuple(opened)
+
+
+def supply(table):
+    """VDD of each corner of the specification, on the table's corners and temperatures."""
+    vdd = np.full(table.shape, np.nan)
+    for corner in limits.corners(LIMITS):
+        vdd[table.corner_index(corner.process, corner.temp)] = corner.vdd
+    assert np.isfinite(vdd).all(), "the specification's corners should cover the table's"
+    return vdd
+
+
+def bench_parameters():
+    """vcm in V and iside in A, as the stage1 bench sets them."""
+    found = re.search(r"(?m)^\.param vcm=([0-9.]+) iside=([0-9.]+)u\b", BENCH.read_text())
+    assert found, f"{BENCH} should set vcm and iside on one .param line"
+    return float(found[1]), float(found[2]) * 1e-6
+
+
+# a population at every corner
+
+def m3_population(outside):
+    """M3 units of the built stage at V1 from 140 to 310 mV, each candidate with its own V1 at each corner, and
+    one candidate's bulk at 0.65 V, off the table's VBS axis."""
+    v1 = np.random.default_rng(SEED).uniform(0.14, 0.31, (CANDIDATES, 5, 3))
+    bulk = v1.copy()
+    bulk[outside] = 0.65
+    return v1, bulk
+
+
+@pytest.mark.parametrize("outside", [0, CANDIDATES // 2, CANDIDATES - 1], ids=["first", "middle", "last"])
+def test_one_candidate_off_the_table_takes_out_only_itself(tables, outside):
+    nmos, _ = tables
+    v1, bulk = m3_population(outside)
+    calls = nmos.lookups
+    found = nmos.lookup(10.0, 0.31, v1, v1, bulk, per_corner=True)
+    assert nmos.lookups == calls + 1
+    assert found.id.shape == (CANDIDATES, 5, 3)
+
+    whole = found.inside.all(axis=(1, 2))
+    assert whole.sum() == CANDIDATES - 1 and not found.inside[outside].any()
+    assert (found.reason[outside] == 1 + lut.LOOKUP_AXES.index("vbs")).all()
+    for name in ("id", "gm", "gmb", "gds", "cgg", "cgd", "cdd", "cgdol", "cjd"):
+        values = getattr(found, name)
+        assert np.isfinite(values[whole]).all() and np.isnan(values[outside]).all(), name
+
+    # the others as if the candidate were not there
+    kept = np.delete(np.arange(CANDIDATES), outside)
+    alone = nmos.lookup(10.0, 0.31, v1[kept], v1[kept], bulk[kept], per_corner=True)
+    assert np.array_equal(alone.gm, found.gm[kept]) and np.array_equal(alone.cdd, found.cdd[kept])
+    with pytest.raises(lut.OutsideTable, match=r"M3A \(sg13_lv_nmos\): vbs = 0.65 V .* at typ and -40 C"):
+        found.require(name="M3A")
+
+
+# the first stage's node
+
+@pytest.fixture(scope="module")
+def bench_v1():
+    """{corner: V1} of the stage1 bench on the stage's schematic, from signoff's own run."""
+    result = subprocess.run(["signoff", "sim", "signoff/ota_bulk.toml", "stage1", "--schematic", "--samples", "0"],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = {name: float(value) for name, value in
+             re.findall(r"(?m)^stage1 (\w+): .*\bv1_v=([-+0-9.e]+)", result.stdout)}
+    assert set(found) == {corner.name for corner in limits.corners(LIMITS)}, result.stdout
+    return found
+
+
+def test_v1_solved_from_the_tables_matches_the_stage1_bench(tables, bench_v1):
+    nmos, pmos = tables
+    devices = stage1.lookup_devices(stage1.stage_sizes(SIZES))
+    solved = stage1.bias(nmos, pmos, *devices, supply(nmos), *bench_parameters())
+    assert solved.reason.shape == (5, 3) and (solved.reason == lut.INSIDE).all()
+    misses = {}
+    for corner in limits.corners(LIMITS):
+        here = nmos.corner_index(corner.process, corner.temp)
+        misses[corner.name] = 1e3 * (solved.v1[here] - bench_v1[corner.name])
+    assert max(map(abs, misses.values())) < 1.0, misses  # mV
+    assert (solved.margin_pct > 5).all() and (solved.g1 > 0).all()
+
+
+def test_a_stage_without_a_zero_in_its_bracket_is_masked_alone(tables):
+    nmos, pmos = tables
+    m1, m2, m3 = stage1.lookup_devices(stage1.stage_sizes(SIZES))
+    # The middle candidate's M2 and M3 are a hundredth of a micron wide, far too weak to sink I1 below 0.6 V.
+    narrow = np.array([1.0, 0.0037, 1.0])
+    m2 = (m2[0], m2[1], m2[2] * narrow)
+    m3 = (m3[0], m3[1], m3[2] * narrow)
+    solved = stage1.bias(nmos, pmos, m1, m2, m3, supply(nmos), *bench_parameters())
+    assert (solved.reason[1] == lut.NO_ZERO).all() and np.isnan(solved.v1[1]).all() and np.isnan(solved.g1[1]).all()
+    assert (solved.reason[[0, 2]] == lut.INSIDE).all()
+    assert solved.v1[0] == pytest.approx(solved.v1[2], abs=1e-9)

@@ -2,7 +2,7 @@
 
 analogsizer sizes analog blocks for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos) by the gm/ID method, and carries each block through its views to sign-off. It is proved on one real block, the pseudo-differential bulk-driven OTA of the reference chapter (Pseudo-Differential Bulk-Driven OTA with Enhanced DC-gain, sections 4.2.1 to 4.2.5), mirrored for a p-substrate process so that the input pair is a bulk-driven pMOS pair. A brown-out detector follows in the next release.
 
-The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to every row of the specification that a bench measures, offset over 40 mismatch samples included, and to our own rows for M10's share, the bias loop, power-up and the isolated wells' capacitance, at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut` (doc/lut.md). The sizing command and the OTA's layout are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
+The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to every row of the specification that a bench measures, offset over 40 mismatch samples included, and to our own rows for M10's share, the bias loop, power-up and the isolated wells' capacitance, at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut`, and one lookup gives every quantity of a device over a population of candidates at all 15 corners, with a mask of the points off the table, and solves a node such as the first stage's V1 (doc/lut.md). The sizing command and the OTA's layout are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
 
 ## Set-up and the two commands
 
@@ -15,7 +15,7 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which is not a sign-off. `make signoff` and `signoff run` exit 0 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the exit status can't tell them apart and only the last line says whether a block is signed off.
 
-Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netlists of ota_bulk_stage1 and of ota_bulk, which every bench and sizing run instantiates), `make lut` builds the lookup tables build/lut/sg13_lv_nmos.nc and build/lut/sg13_lv_pmos.nc (about nine minutes on two cores, and about 620 MB each), `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
+Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netlists of ota_bulk_stage1 and of ota_bulk, which every bench and sizing run instantiates), `make lut` builds the lookup tables build/lut/sg13_lv_nmos.nc and build/lut/sg13_lv_pmos.nc (seven to ten minutes on two cores, as the machine's load varies, and about 740 MB each; .ci/run prints its time), `make lvs-klayout` runs the kit's KLayout LVS on the first stage (kept apart from the GDS build), and `make clean` removes build/.
 
 `make check-layout` runs our own layout check on every GDS in build/gds/ and builds nothing. Every device of a matched pair must have a dummy at both ends, the A and B centroids of a pair must lie within 10 nm, and each group of devices must have a closed guard ring of its own.
 
