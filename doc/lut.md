@@ -127,4 +127,4 @@ A design at a length between 0.13 and 0.35 um, with fingers between 0.15 and 0.3
 
 ![sg13_lv_pmos](lut_sg13_lv_pmos.png)
 
-Both figures were drawn by analogsizer.lutplot.curves, which `--plot` calls, from the tables that `make lut` wrote, at commit 24b6cbc; the caption of each names the command and the commit.
+Both figures were drawn by analogsizer.lutplot.curves, which `--plot` calls, from the tables that `make lut` wrote, at commit a6ad9df, whose width axis starts at 0.15 um; the caption of each names the command and the commit.
