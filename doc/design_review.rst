@@ -167,3 +167,8 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - high
      - The width axis gains the kit's least finger width, 0.15 um. A lookup returns a mask and never raises, and a node solve masks only the elements that fail.
      - Both tables hold fingers of 0.15, 0.3, 0.5, 1, 2 and 5 um (doc/lut.md), and tests/test_lut_accuracy.py holds lookups at 0.15 um fingers and probe points between 0.15 and 0.3 um to op runs of the same finger. In tests/test_lut_population.py, 225 M3 candidates at 15 corners in one call with one of them at VBS = 0.65 V give 224 with values and one masked, with the odd one first, in the middle and last, and the other 224 equal a call without it. The same file solves V1 of the built stage from I1 = I2(V1) + I3(V1) at all 15 corners and holds it to the stage1 bench on the schematic (``signoff sim signoff/ota_bulk.toml stage1 --schematic --samples 0``) within 1 mV (0.39 mV at most, sf_125), and masks a candidate whose bracket holds no zero alone. tests/test_lut.py masks a point off each end, a NaN in a stored plane, an empty lookup, a bracket without a zero, a lookup masked during a solve and a solve out of steps. Not built: the bracket check when a block description is read, which comes with ``analogsizer size``.
+   * - V2
+     - One quantity over 225 candidates and 15 corners took about 20 ms, and a generation counts 800 to 2,600 such lookups, so ``--min-area`` could not finish in five minutes. Two tables opened one after the other peaked near 2.2 GB.
+     - high
+     - One interpolation per device returns every quantity, Newton steps reuse the gm, gmb and gds of the same lookup, and a table is read one corner and temperature at a time.
+     - benchmarks/lookup_speed.py (doc/benchmarks.md, on one core): the whole-device lookup of nine quantities at 3,375 points (225 candidates, each at its own bias at each of the 15 corners) takes 16 to 20 ms, 13 to 16 times as fast as the nine per-quantity lookups of commit c1dfb22 at the same points, with the same values. One evaluation of the first stage (VBP, V1 and G1) over 225 candidates at 15 corners takes 231 to 242 ms with 52 lookup calls, and both tables opened in one process peak at 1,667 MB with 1,568 MB resident. tests/test_lut_population.py holds the population's lookups and V1 (V1 above). Not built: the bias loop as one residual system, the search split between two processes and the timed generation of ``--min-area``, which come with the sizer.
