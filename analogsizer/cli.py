@@ -44,7 +44,7 @@ def main(argv=None):
     table.add_argument("--temps", default="-40,27,125", help="temperatures in C (default %(default)s)")
     table.add_argument("--lengths", help="gate lengths in um (default 0.13 to 10 in 12 steps)")
     table.add_argument("--widths", help="finger widths in um, one single-finger instance each (default "
-                       "0.3,0.5,1,2,5)")
+                       "0.15,0.3,0.5,1,2,5)")
     table.add_argument("--vgs", help="START:STOP:STEP in V (default 0:1.2:0.025)")
     table.add_argument("--vds", help="START:STOP:STEP in V, or several such sweeps separated by commas, each "
                        "starting above the stop of the one before "
