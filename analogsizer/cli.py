@@ -55,6 +55,14 @@ def main(argv=None):
     table.add_argument("--jobs", type=int, help="decks run at once (default: the cores this process may use)")
     table.add_argument("--plot", action="store_true", help="also write the usual curves as PNG beside the table")
 
+    about = "size a block from its description, or evaluate a sizes file, at every corner of its limits file"
+    size = commands.add_parser("size", help=about, description=about)
+    size.add_argument("description", help="block description, such as blocks/ota_bulk_stage1.yaml")
+    size.add_argument("--evaluate", metavar="SIZES", help="take the geometry from this sizes file as drawn, and "
+                      "write the report only")
+    size.add_argument("--check", action="store_true", help="put each prediction beside ngspice's figure on "
+                      "xschem's netlist of those sizes")
+
     given = list(sys.argv[1:] if argv is None else argv)
     args = parser.parse_args(joined(given))
     try:
@@ -74,9 +82,42 @@ def main(argv=None):
             return layout_check.report(args.gds)
         elif args.command == "lut":
             return table_command(args, given)
+        elif args.command == "size":
+            return size_command(args, given)
     except InputError as error:
         print(f"analogsizer: {error}", file=sys.stderr)
         return 2
+    return 0
+
+
+def size_command(args, given):
+    from . import size
+    from .ngspice import RunError
+
+    command = shlex.join(["analogsizer", *given])
+    try:
+        block = size.main(args.description, evaluate=args.evaluate, check=args.check, command=command)
+    except RunError as error:
+        print(f"analogsizer size: {error}; the check did not finish, so no report was written",
+              file=sys.stderr)
+        return 1
+    written = [] if args.evaluate else [str(block.description.sizes)]
+    written.append(str(block.report_path))
+    print(f"analogsizer size: wrote {' and '.join(written)} in {block.seconds:.1f} s "
+          f"({block.lookups} lookup calls)")
+    for constraint, corner, value, margin in block.constraints():
+        state = "holds" if margin >= 0 else "does not hold"
+        print(f"analogsizer size: row {constraint.row.name} {state}: worst {value:.4g} at {corner}, margin "
+              f"{margin:.4g} past limit and guard")
+    if args.check:
+        from . import check
+
+        missed = check.misses(block.comparisons)
+        for comparison in missed:
+            print(f"analogsizer size: miss: {check.describe(comparison)}")
+        print(f"analogsizer size: {len(block.comparisons)} comparisons against ngspice, {len(missed)} "
+              f"{'miss' if len(missed) == 1 else 'misses'}")
+        return 1 if missed else 0
     return 0
 
 

@@ -3,6 +3,7 @@
 import contextlib
 import os
 import shutil
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -40,3 +41,15 @@ def read_text(path, what):
         return data.decode("utf-8")
     except UnicodeDecodeError as error:
         raise InputError(path, data[:error.start].count(b"\n") + 1, "not UTF-8 text") from None
+
+
+def commit():
+    """The commit the working tree is at, marked where files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              cwd=Path(__file__).parent, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, cwd=Path(__file__).parent, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git commit"
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")

@@ -761,9 +761,9 @@ class Solution:
 
 def solve(function, low, high, tolerance=1e-7, steps=60):
     """The zero of function(x) -> (residual, slope, reason) in [low, high], element by element over arrays. A Newton
-    step with the function's own slope is taken where it stays inside the bracket and shrinks it fast enough, and a
-    bisection otherwise. An element with no sign change in its bracket, or whose lookup is masked at any step, is
-    masked with its reason and takes only itself out."""
+    step with the function's own slope (or the bracket's secant where the slope is None) is taken where it stays
+    inside the bracket and shrinks it fast enough, and a bisection otherwise. An element with no sign change in its
+    bracket, or whose lookup is masked at any step, is masked with its reason and takes only itself out."""
     low, high = (np.array(value, dtype=float) for value in np.broadcast_arrays(low, high))
     if low.size == 0:
         raise LutError("solve: the bracket is empty, so there is nothing to solve")
@@ -785,7 +785,7 @@ def solve(function, low, high, tolerance=1e-7, steps=60):
             break
         f, slope, found = function(x)
         evaluations += 1
-        f, slope, found = (np.broadcast_to(value, shape) for value in (f, slope, found))
+        f, found = (np.broadcast_to(value, shape) for value in (f, found))
         lost = active & ((found != INSIDE) | ~np.isfinite(f))
         reason[lost] = np.where(found != INSIDE, found, UNDEFINED)[lost]
         active &= ~lost
@@ -795,6 +795,7 @@ def solve(function, low, high, tolerance=1e-7, steps=60):
         low, f_low = np.where(same, x, low), np.where(same, f, f_low)
         high, f_high = np.where(other, x, high), np.where(other, f, f_high)
         with np.errstate(divide="ignore", invalid="ignore"):
+            slope = (f_high - f_low) / (high - low) if slope is None else np.broadcast_to(slope, shape)
             newton = x - f / slope
             slow = np.abs(2 * f) > np.abs(step * slope)
         bisect = ~np.isfinite(newton) | (newton <= np.minimum(low, high)) | (newton >= np.maximum(low, high)) | slow

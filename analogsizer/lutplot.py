@@ -1,10 +1,10 @@
 """The usual gm/ID curves of a lookup table, as PNG files beside it."""
 
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from .files import commit
 from .lut import LutError, Table
 
 VDS = 0.6  # V
@@ -13,18 +13,6 @@ LENGTHS = (0.13, 0.25, 0.5, 1.0, 2.0, 5.0, 10.0)  # um, those of the table
 FINGER = 1.0  # um, the finger width of the curves against bias
 WIDTH_VGS = 0.35  # V, of the curves against finger width
 KINDS = ("gmid", "ft", "gmb", "width")
-
-
-def commit():
-    """The commit the working tree is at, marked where files differ from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              cwd=Path(__file__).parent, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                                 text=True, cwd=Path(__file__).parent, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no git commit"
-    return f"commit {head}" + (" with uncommitted changes" if changed else "")
 
 
 def curves(path, command, corner="typ", temp=27.0):

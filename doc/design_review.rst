@@ -16,7 +16,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - Corners looked up at the sized gm/ID describe another device at each corner. M2 2/2 um and M3 1/2 um at 0.7 uA give G1 = -1.29 uS at ss and -40 C while a fixed-gm/ID sizer reports a margin.
      - high
      - The geometry is fixed at tt and 27 C, and every other corner is solved at that geometry.
-     - Not built: the sizer (``analogsizer size``). The hand sizing of the first stage simulates every corner at the committed geometry (``python3 sizing/stage1_hand.py``), so it has no such error.
+     - ``analogsizer size`` sets the widths at tt and 27 C and solves V1 at each of the 15 corners at that geometry before it looks up gm, gmb and gds (doc/size.md). tests/test_size.py::test_latch_case_against_ngspice describes this latch (tests/cases/size/stage1_latch.yaml: M2 2/2 um with its bulk on VSS, M3 one unit of 1/2 um, 0.7 uA a side) and evaluates it with ``--evaluate``: G1 is predicted at +0.845, -0.741 and -1.286 uS at tt_27, tt_m40 and ss_m40, against +0.861, -0.747 and -1.246 uS from ngspice on the same devices (within 3.2 %, the test's bound is 10 %), and test_latch_case_fails_the_margin_row finds the stage1_margin row not held. The hand sizing of the first stage (``python3 sizing/stage1_hand.py``) simulates every corner at the committed geometry and stays as a second simulation.
    * - R2
      - With M2's bulk on VSS, alpha drifts by 12 % over temperature and the first stage latches when cold.
      - high
@@ -141,7 +141,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - Snapping finger widths to the axis moves W3/W2 from 0.912 to 1.0 or 0.889.
      - high
      - No snap. Lookups take the drawn finger width and interpolate in log w.
-     - analogsizer.lut.Table takes w in um on every lookup (tests/test_lut.py::test_widths_are_interpolated_in_log_w), and the stage test of U2 looks up M2 and M3 between the 0.3 and 0.5 um nodes. Not built: the sizer and its prediction check (analogsizer:size and analogsizer:prediction on signoff/pending).
+     - analogsizer.lut.Table takes w in um on every lookup (tests/test_lut.py::test_widths_are_interpolated_in_log_w), and the stage test of U2 looks up M2 and M3 between the 0.3 and 0.5 um nodes. ``analogsizer size`` rounds finger widths to 10 nm and never snaps them, and M3 takes M2's finger width within 10 % (``finger: M2``). tests/test_size.py::test_start_values_give_the_built_stage sizes the stage from the built stage's currents and gm/ID and gets back its widths and finger counts within 5 % (M2 with 8 fingers of 0.34 um, M3 with 2 fingers of 0.31 um a unit), and tests/test_size_check.py runs ``size blocks/ota_bulk_stage1.yaml --evaluate blocks/ota_bulk.sizes.yaml --check``, which holds every device's ID, gm, gmb and gds at those finger widths to its PSP operating point at tt and -40, 27 and 125 C within 10 % (worst gds of M2, +2.84 % at tt_125), and V1, G1 and m1 to the stage1 bench at all 15 corners (V1 within 0.38 mV, G1 within 5.9 % and m1 within 5.5 %, worst at ff_27). Not built: the whole OTA's prediction check (analogsizer:prediction on signoff/pending).
    * - W2
      - Five widths at 25 bulk voltages do not fit the time budget.
      - high
@@ -172,3 +172,18 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - high
      - One interpolation per device returns every quantity, Newton steps reuse the gm, gmb and gds of the same lookup, and a table is read one corner and temperature at a time.
      - benchmarks/lookup_speed.py (doc/benchmarks.md, on one core): the whole-device lookup of nine quantities at 3,375 points (225 candidates, each at its own bias at each of the 15 corners) takes 16 to 20 ms, 13 to 16 times as fast as the nine per-quantity lookups of commit c1dfb22 at the same points, with the same values. One evaluation of the first stage (VBP, V1 and G1) over 225 candidates at 15 corners takes 231 to 242 ms with 52 lookup calls, and both tables opened in one process peak at 1,667 MB with 1,568 MB resident. tests/test_lut_population.py holds the population's lookups and V1 (V1 above). Not built: the bias loop as one residual system, the search split between two processes and the timed generation of ``--min-area``, which come with the sizer.
+   * - V3
+     - The gain tolerance of the prediction check let a factor of 2 through, and a phase-margin estimate with the VF pole as an open-loop pole gave 62 deg at ff_m40 against 83.9 on the bench.
+     - high
+     - The gain within 2 dB at every corner and on the same side of 55 dB wherever the bench is more than 2 dB away, and the phase margin within 10 degrees with the VF pole inside the Miller capacitor's local loop.
+     - Not built: the whole OTA's description and its prediction check, which the issue "The whole OTA's description and the prediction check against the hand-sized schematic" covers (analogsizer:size:ota_bulk and analogsizer:prediction on signoff/pending).
+   * - V4
+     - Rows that the search moves had no figure (the CMFB's and the bias loop's phase margins) or one off by 2 to 4 times (the area, M10's share sigma).
+     - high
+     - Figures for both loops, a layout-area estimate held to the area row, and the share's sigma over M4 to M10 with the samples' mean shift, each compared with its bench or the drawn layout.
+     - Not built: these figures belong to the whole OTA's description, which the same issue as V3 covers. The first stage's description has its gate area (gate_area_um2) and no layout-area estimate yet.
+   * - V5
+     - The quarter-width fault crashed the layout build instead of being caught.
+     - medium
+     - The layout and the sizer take units and fingers from the sizes file, and accept one unit of one finger or one unit with the other positions drawn as dummies.
+     - The sizer's part is built: ``size --evaluate`` takes units and fingers from the sizes file as drawn, and the latch case of R1 evaluates M3 as one unit of one finger. Not built: the layout's part and the xcp_quarter_width fault, which the issue "The block re-sized by the tool, and the quarter-width fault built and predicted" covers (analogsizer:fault:xcp_quarter_width on signoff/pending).

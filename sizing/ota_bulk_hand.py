@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Runs the whole OTA's loop, cmloop and op benches and the device operating points at every corner of its limits file."""
+"""Runs the whole OTA's loop, cmloop and op benches and the device operating points at every corner of its limits file.
+It chose the hand sizes, and it stays as a second simulation beside analogsizer size."""
 
 import argparse
 import concurrent.futures

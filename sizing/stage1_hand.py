@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Runs the first-stage testbench sizing/stage1_hand.spice at every corner of the OTA's limits file."""
+"""Runs the first-stage testbench sizing/stage1_hand.spice at every corner of the OTA's limits file. It chose the hand
+sizes, and it stays as a second simulation beside analogsizer size."""
 
 import argparse
 import concurrent.futures

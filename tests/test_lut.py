@@ -396,6 +396,14 @@ def test_the_solve_finds_each_zero_from_either_end(low, high):
     assert found.evaluations < 20
 
 
+def test_the_solve_takes_secant_steps_without_a_slope():
+    function = cube(np.array([0.001, 1.0, 7.999]))
+    found = lut.solve(lambda x: (function(x)[0], None, function(x)[2]), -1.0, 2.0)
+    assert found.inside.all()
+    assert found.x == pytest.approx(np.cbrt([0.001, 1.0, 7.999]), abs=1e-7)
+    assert found.evaluations < 60
+
+
 def test_a_bracket_without_a_zero_is_masked_alone():
     target = np.array([1.0, 9.0, 0.5])  # 9 is above 2^3
     found = lut.solve(cube(target), -1.0, 2.0)

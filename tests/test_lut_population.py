@@ -5,12 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analogsizer import limits, lut, stage1
+from analogsizer import limits, lut, size, stage1
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "lut"
 LIMITS = ROOT / "signoff" / "ota_bulk.limits.toml"
 SIZES = ROOT / "blocks" / "ota_bulk.sizes.yaml"
+DESCRIPTION = ROOT / "blocks" / "ota_bulk_stage1.yaml"
 BENCH = ROOT / "benches" / "ota_bulk" / "stage1.spice"
 CANDIDATES = 225
 SEED = 20
@@ -26,15 +27,6 @@ def tables():
             pytest.fail(f"{path} is missing; make lut builds it, and make test runs it first")
         opened.append(lut.Table(path))
     return tuple(opened)
-
-
-def supply(table):
-    """VDD of each corner of the specification, on the table's corners and temperatures."""
-    vdd = np.full(table.shape, np.nan)
-    for corner in limits.corners(LIMITS):
-        vdd[table.corner_index(corner.process, corner.temp)] = corner.vdd
-    assert np.isfinite(vdd).all(), "the specification's corners should cover the table's"
-    return vdd
 
 
 def bench_parameters():
@@ -95,25 +87,36 @@ def bench_v1():
 
 def test_v1_solved_from_the_tables_matches_the_stage1_bench(tables, bench_v1):
     nmos, pmos = tables
-    devices = stage1.lookup_devices(stage1.stage_sizes(SIZES))
-    solved = stage1.bias(nmos, pmos, *devices, supply(nmos), *bench_parameters())
-    assert solved.reason.shape == (5, 3) and (solved.reason == lut.INSIDE).all()
-    misses = {}
-    for corner in limits.corners(LIMITS):
-        here = nmos.corner_index(corner.process, corner.temp)
-        misses[corner.name] = 1e3 * (solved.v1[here] - bench_v1[corner.name])
-    assert max(map(abs, misses.values())) < 1.0, misses  # mV
-    assert (solved.margin_pct > 5).all() and (solved.g1 > 0).all()
+    description = size.read(DESCRIPTION)
+    opened = dict(zip(lut.DEVICES, tables))
+    vcm, iside = bench_parameters()
+    assert (description.variables["vcm"].start, description.variables["i1"].start) == (vcm, iside)
+    block = size.Block(description, opened, size.drawn(description, SIZES, opened)).run()
+    solved = block.at("v1")
+    misses = {corner: 1e3 * (solved[corner] - bench_v1[corner]) for corner in bench_v1}  # mV
+    assert max(map(abs, misses.values())) < 1.0, misses
+    assert min(block.at("m1").values()) > 5
 
 
-def test_a_stage_without_a_zero_in_its_bracket_is_masked_alone(tables):
-    nmos, pmos = tables
-    m1, m2, m3 = stage1.lookup_devices(stage1.stage_sizes(SIZES))
-    # The middle candidate's M2 and M3 are a hundredth of a micron wide, far too weak to sink I1 below 0.6 V.
-    narrow = np.array([1.0, 0.0037, 1.0])
-    m2 = (m2[0], m2[1], m2[2] * narrow)
-    m3 = (m3[0], m3[1], m3[2] * narrow)
-    solved = stage1.bias(nmos, pmos, m1, m2, m3, supply(nmos), *bench_parameters())
-    assert (solved.reason[1] == lut.NO_ZERO).all() and np.isnan(solved.v1[1]).all() and np.isnan(solved.g1[1]).all()
+def test_a_population_without_a_zero_in_its_bracket_is_masked_alone(tables):
+    nmos, _ = tables
+    # M2 and M3 of the built stage sink a fixed 0.7 uA. The middle candidate is a hundredth of a micron wide on
+    # both, far too weak to sink it below 0.6 V, so its bracket holds no zero at any corner.
+    stage = stage1.stage_sizes(SIZES)
+    two, three = stage["M2"], stage["M3"]
+    scale = np.array([1.0, 0.0037, 1.0])[:, None, None]
+    wide2, wide3 = two.w * scale, three.w * three.units * scale
+    calls = nmos.lookups
+
+    def node(v1):
+        found2 = nmos.lookup(two.l, two.finger_w, v1, v1, v1, per_corner=True)
+        found3 = nmos.lookup(three.l, three.finger_w, v1, v1, v1, per_corner=True)
+        residual = 0.7e-6 - wide2 * found2.id - wide3 * found3.id
+        slope = -wide2 * (found2.gm + found2.gmb + found2.gds) - wide3 * (found3.gm + found3.gmb + found3.gds)
+        return residual, slope, lut.first_reason(found2.reason, found3.reason)
+
+    solved = lut.solve(node, np.full((3, 5, 3), 0.025), 0.6)
+    assert (solved.reason[1] == lut.NO_ZERO).all() and np.isnan(solved.x[1]).all()
     assert (solved.reason[[0, 2]] == lut.INSIDE).all()
-    assert solved.v1[0] == pytest.approx(solved.v1[2], abs=1e-9)
+    assert solved.x[0] == pytest.approx(solved.x[2], abs=1e-9)
+    assert nmos.lookups - calls == 2 * solved.evaluations

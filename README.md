@@ -2,11 +2,11 @@
 
 analogsizer sizes analog blocks for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos) by the gm/ID method, and carries each block through its views to sign-off. It is proved on one real block, the pseudo-differential bulk-driven OTA of the reference chapter (Pseudo-Differential Bulk-Driven OTA with Enhanced DC-gain, sections 4.2.1 to 4.2.5), mirrored for a p-substrate process so that the input pair is a bulk-driven pMOS pair. A brown-out detector follows in the next release.
 
-The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to every row of the specification that a bench measures, offset over 40 mismatch samples included, and to our own rows for M10's share, the bias loop, power-up and the isolated wells' capacitance, at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut`, and one lookup gives every quantity of a device over a population of candidates at all 15 corners, with a mask of the points off the table, and solves a node such as the first stage's V1 (doc/lut.md). The sizing command and the OTA's layout are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
+The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to every row of the specification that a bench measures, offset over 40 mismatch samples included, and to our own rows for M10's share, the bias loop, power-up and the isolated wells' capacitance, at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut`, and one lookup gives every quantity of a device over a population of candidates at all 15 corners, with a mask of the points off the table, and solves a node such as the first stage's V1 (doc/lut.md). `analogsizer size` reads a block description of design equations, sizes or evaluates a block at every corner from those tables and checks its predictions against ngspice, so far on the first stage (doc/size.md). The whole OTA's description and its layout are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
 
 ## Set-up and the two commands
 
-The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice 45 with the kit's OSDI models, KLayout 0.30, xschem, Magic and netgen, Python 3.11 with pip, and the sign-off command `signoff`, which the project needs and does not ship. The Python packages (NumPy, SciPy, xarray with h5netcdf, Matplotlib, tqdm, PyYAML, klayout) come from PyPI through pyproject.toml. On a fresh machine these two commands do all the set-up:
+The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice 45 with the kit's OSDI models, KLayout 0.30, xschem, Magic and netgen, Python 3.11 with pip, and the sign-off command `signoff`, which the project needs and does not ship. The Python packages (NumPy, SciPy, xarray with h5netcdf, asteval, Matplotlib, tqdm, PyYAML, klayout) come from PyPI through pyproject.toml. On a fresh machine these two commands do all the set-up:
 
 | command | what it does |
 |---|---|
@@ -29,6 +29,7 @@ Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netli
 | `analogsizer netlist SOURCE --out OUT [--lvs]` | runs xschem in the schematic's folder and writes its netlist, a subcircuit named after the file |
 | `analogsizer check-layout GDS ...` | our own layout check of every top cell (see above) |
 | `analogsizer lut --device DEVICE [--corners, --temps, --lengths, --widths, --vgs, --vds, --vbs, --jobs, --plot]` | sweeps single fingers of one device at every corner and temperature into a gm/ID table (doc/lut.md) |
+| `analogsizer size DESCRIPTION [--evaluate SIZES] [--check]` | sizes a block from its description at tt and 27 C, or takes the geometry of a sizes file, evaluates it at every corner of its limits file from the lookup tables, and writes the sizes file that the description names and the report build/size/BLOCK.md; `--check` puts each prediction beside ngspice on xschem's netlist (doc/size.md) |
 
 Every subcommand exits 2 on bad input, naming the file and line, and then writes nothing. A failed ngspice or xschem run exits 1 and leaves an earlier output as it was, and so does a layout that fails its check.
 

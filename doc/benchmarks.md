@@ -76,7 +76,7 @@ The whole-device lookup is 13 to 16 times as fast as the old per-quantity lookup
 
 ## The first stage over a population
 
-`stage1.bias` solves the first stage's VBP from the diode replica of M1 and V1 from I1 = I2(V1) + I3(V1), and gives G1 and the margin, for every candidate at every corner. The script keeps M1 as built (blocks/ota_bulk.sizes.yaml) and varies the length, finger width and whole width of M2 and M3, each by its own log-uniform factor from 0.5 to 2 (seed 20). Lengths are kept within 0.13 to 10 um and finger widths within 0.15 to 5 um, and no whole width is let below its finger. The built L of 10 um is the table's end, so the lengths of M2 and M3 lie between 5 and 10 um, and about half of them are at 10 um. The first candidate is the built stage. VCM is 0.9 V and the side current 0.7 uA, as in the stage1 bench, and VDD is 1.2 V at every corner. Both tables are open in one fresh interpreter on core 7, and one evaluation of the 225 candidates at 15 corners is timed 20 times after a warm-up call.
+The function that was timed, `stage1.bias` at commit a6ad9df, now lives in the script as `stage_bias`, unchanged, because analogsizer size reads the stage's equations from its block description. It solves the first stage's VBP from the diode replica of M1 and V1 from I1 = I2(V1) + I3(V1), and gives G1 and the margin, for every candidate at every corner. The script keeps M1 as built (blocks/ota_bulk.sizes.yaml) and varies the length, finger width and whole width of M2 and M3, each by its own log-uniform factor from 0.5 to 2 (seed 20). Lengths are kept within 0.13 to 10 um and finger widths within 0.15 to 5 um, and no whole width is let below its finger. The built L of 10 um is the table's end, so the lengths of M2 and M3 lie between 5 and 10 um, and about half of them are at 10 um. The first candidate is the built stage. VCM is 0.9 V and the side current 0.7 uA, as in the stage1 bench, and VDD is 1.2 V at every corner. Both tables are open in one fresh interpreter on core 7, and one evaluation of the 225 candidates at 15 corners is timed 20 times after a warm-up call.
 
 | run | one evaluation, median (fastest) | lookup calls | function evaluations of both solves and the figures | candidates masked |
 |---|---|---|---|---|

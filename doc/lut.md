@@ -84,7 +84,7 @@ A lookup never raises for a point off the table. An element whose argument lies 
 
 `lut.solve(function, low, high)` finds the zero of a node's residual in [low, high] for every element of an array at once. The function returns the residual, its slope and a reason for each element, and the slope comes from the gm, gmb and gds that the same lookup gave. A Newton step is taken where it stays inside the bracket and shrinks it fast enough, and a bisection otherwise, until the step is under 0.1 uV. An element without a sign change between its ends is masked as `NO_ZERO`, one whose lookup is masked at any step keeps that reason, one with a NaN residual is masked as `UNDEFINED`, and one that has not settled after 60 steps is masked as `UNSETTLED`. A failing element takes only itself out.
 
-`analogsizer.stage1.bias` solves the first stage this way. VBP comes from the stage1 bench's diode replica of M1 at iside, and V1 from I1 = I2(V1) + I3(V1), with M2's gate, drain and bulk and M3's drain, bulk and (with the split at zero) gate all on V1. Its bracket runs from 25 mV to 0.6 V, the ends of the VDS and VBS axes. At the solution it gives G1 = gm2 + gmb2 + gds1 + gds2 + gds3 - gm3 - gmb3 of one side and the margin G1 over its positive part. For the built stage at the 15 corners, V1 lies within 0.39 mV of the stage1 bench on the schematic (tests/test_lut_population.py, which runs `signoff sim signoff/ota_bulk.toml stage1 --schematic --samples 0`), and one evaluation of both solves takes 24 function calls of three lookups or fewer. The time for a population is in doc/benchmarks.md.
+`analogsizer size` solves the nodes of a block description this way (doc/size.md). For the first stage, blocks/ota_bulk_stage1.yaml solves VBP from the stage1 bench's diode replica of M1 at its side current, and V1 from I1 = I2(V1) + I3(V1), with M2's gate, drain and bulk and M3's drain, bulk and (with the split at zero) gate all on V1. The bracket of V1 runs from 25 mV to 0.6 V, the ends of the VDS and VBS axes, and the slope is -gds1 - (gm2 + gmb2 + gds2) - (gm3 + gmb3 + gds3) from the same lookups. For the built stage at the 15 corners, V1 lies within 0.39 mV of the stage1 bench on the schematic (tests/test_lut_population.py, which runs `signoff sim signoff/ota_bulk.toml stage1 --schematic --samples 0`). The time for a population of 225 candidates is in doc/benchmarks.md.
 
 ## Accuracy
 
