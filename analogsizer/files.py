@@ -7,6 +7,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import yaml
+
 from .errors import InputError
 
 
@@ -53,3 +55,12 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "no git commit"
     return f"commit {head}" + (" with uncommitted changes" if changed else "")
+
+
+def compose(path, what):
+    """The YAML node tree of an input file, which keeps the line of every key; bad YAML is an InputError."""
+    try:
+        return yaml.compose(read_text(path, what))
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        raise InputError(path, mark.line + 1 if mark else 0, f"not YAML: {getattr(error, 'problem', error)}") from None

@@ -13,7 +13,7 @@ import yaml
 
 from . import limits, lut, sizes
 from .errors import InputError
-from .files import commit, read_text, replacing
+from .files import commit, compose, replacing
 
 SECTIONS = ("block", "limits", "sizes", "tables", "variables", "devices", "nodes", "figures", "constraints", "check")
 TERMINALS = ("vgs", "vds", "vbs")
@@ -115,12 +115,7 @@ class Geometry:
 # reading a description
 
 def _compose(path):
-    text = read_text(path, "block description")
-    try:
-        root = yaml.compose(text)
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        raise InputError(path, mark.line + 1 if mark else 0, f"not YAML: {getattr(error, 'problem', error)}") from None
+    root = compose(path, "block description")
     if not isinstance(root, yaml.MappingNode):
         raise InputError(path, 1, f"a block description is a mapping of {', '.join(SECTIONS)}")
     return root
@@ -696,7 +691,7 @@ def _from_current(path, spec, block, tables, geometry, length, place):
 
 def _devices_line(path):
     """Line of the sizes file's 'devices' key, for a device that is missing altogether."""
-    for key, _ in yaml.compose(read_text(path, "sizes file")).value:
+    for key, _ in compose(path, "sizes file").value:
         if key.value == "devices":
             return _line(key)
     return 0

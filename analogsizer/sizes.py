@@ -7,7 +7,7 @@ from pathlib import Path
 import yaml
 
 from .errors import InputError
-from .files import read_text
+from .files import compose, read_text
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CAPACITORS = ("cap_cmim",)
@@ -87,12 +87,7 @@ def of_cell(devices, cell):
 def read(path):
     """{device name: Device}, with every fault named by file and line. Nothing is written."""
     path = Path(path)
-    text = read_text(path, "sizes file")
-    try:
-        root = yaml.compose(text)
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        raise InputError(path, mark.line + 1 if mark else 0, f"not YAML: {getattr(error, 'problem', error)}") from None
+    root = compose(path, "sizes file")
     if not isinstance(root, yaml.MappingNode):
         raise InputError(path, 1, "the file must be a mapping with a 'devices' entry")
     top = {key.value: value for key, value in root.value}
