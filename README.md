@@ -39,8 +39,8 @@ The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing
 
 | folder | holds |
 |---|---|
-| analogsizer/ | the Python package: sizes file reader, schematic writer, xschem netlisting, layout primitives, layout check, lookup tables |
-| blocks/ | sizes files of the blocks, the single source of every device and MIM capacitor size of a block |
+| analogsizer/ | the Python package: sizes file reader, schematic writer, xschem netlisting, layout primitives, layout check, lookup tables, and the sizer with its block descriptions and prediction check |
+| blocks/ | sizes files of the blocks, the single source of every device and MIM capacitor size of a block, and the block descriptions that `analogsizer size` reads (blocks/ota_bulk_stage1.yaml) |
 | xschem/ | schematics and symbols of ota_bulk_stage1 and ota_bulk, the scripts that type them out, and the project's xschemrc |
 | layout/ | layout generators of the blocks and of the primitive twins |
 | cells/ | the twin schematics of the device primitives (SPICE), which signoff's LVS holds the twin layouts to |
