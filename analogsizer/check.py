@@ -13,7 +13,7 @@ from . import xschem
 from .errors import InputError
 from .files import read_text
 from .ngspice import RunError, figures, run_bench
-from .size import Handle, _keys, _line, _mapping, _scalar, expression
+from .size import Handle, _keys, _line, _mapping, _number as size_number, _scalar, expression
 
 KEYS = ("bench", "cell", "instance", "committed", "replica", "params", "figures", "devices")
 FIGURE_KEYS = ("bench", "scale", "unit", "within")
@@ -119,14 +119,10 @@ def _path(path, node, what, kind):
 
 
 def _number(path, node, what):
-    """A number other than zero. YAML reads 1e-6 without a point as text, so text is converted here."""
-    value = _scalar(path, node, what)
-    try:
-        number = math.nan if isinstance(value, bool) else float(value)
-    except (TypeError, ValueError):
-        number = math.nan
-    if not math.isfinite(number) or number == 0:
-        raise InputError(path, _line(node), f"{what} must be a number other than 0, not {value!r}")
+    """A number other than zero."""
+    number = size_number(path, node, what)
+    if number == 0:
+        raise InputError(path, _line(node), f"{what} must be a number other than 0")
     return number
 
 
@@ -317,7 +313,7 @@ def run(block, sizes_path, build=None, jobs=JOBS):
     for device, names in sides.items():
         source = "PSP op of " + ", ".join(name.split(".")[2] for name in names)
         for quantity in plan.quantities:
-            predicted = np.broadcast_to(getattr(block, f"_{quantity}")(Handle(device)), block.shape)
+            predicted = np.broadcast_to(block.whole(quantity, Handle(device)), block.shape)
             for corner in plan.corners:
                 folder = build / f"op_{corner.name}"
                 comparisons.append(_compare(f"{device} {quantity}", corner.name, float(predicted[places[corner.name]]),

@@ -562,7 +562,7 @@ class Table:
         off = reasons[..., 0]
         off = np.where(off == UNDEFINED, INSIDE, off)  # an undefined node only takes out the steps beside it
         reason = np.where(off != INSIDE, off, np.where(index < 0, NO_ZERO, INSIDE)).astype(np.int8)
-        return Inverse(np.where(reason == INSIDE, vgs, np.nan), reason, along)
+        return Inverse(np.where(reason == INSIDE, vgs, np.nan), reason, along, found)
 
     # Single-point lookups that raise, for callers such as a report that want an error rather than a mask.
 
@@ -613,7 +613,8 @@ class Table:
         where = tuple(np.argwhere(~found.inside)[0])
         reason = int(found.reason[where])
         if reason != NO_ZERO:
-            self.lookup(l, w, self.axes["vgs"][0], vds, vbs).require(f"{quantity} along VGS")
+            off = (found.lookup.reason >= 1) & (found.lookup.reason <= len(LOOKUP_AXES))
+            raise found.lookup.error(f"{quantity} along VGS", among=off)
         gate = self.axes["vgs"]
         span = found.along[where]
         wanted = np.broadcast_to(np.asarray(target, dtype=float), found.vgs.shape[:-2])[where[:-2]]
@@ -707,13 +708,14 @@ class Lookup:
         """Hz, gm / (2 pi cgg)"""
         return self.gm / (2 * math.pi * self.cgg)
 
-    def error(self, what="the lookup", name=None):
-        """The error of the first masked element, naming the device, the axis or node, the value and the corner,
-        or None."""
-        if self.inside.all():
+    def error(self, what="the lookup", name=None, among=None):
+        """The error of the first masked element (of those in among, where it is given), naming the device, the
+        axis or node, the value and the corner, or None."""
+        masked = ~self.inside if among is None else ~self.inside & among
+        if not masked.any():
             return None
         table = self.table
-        where = tuple(np.argwhere(~self.inside)[0])
+        where = tuple(np.argwhere(masked)[0])
         reason = int(self.reason[where])
         device = f"{name} ({table.device})" if name else table.device
         corner = (f"at {table.corners[where[-2]]} and {table.temps[where[-1]]:g} C" if self.per_corner
@@ -742,6 +744,7 @@ class Inverse:
     vgs: np.ndarray  # V, NaN where masked
     reason: np.ndarray
     along: np.ndarray  # the quantity at each VGS node of the table, on a last axis
+    lookup: "Lookup"  # the device at each VGS node, on the axis before the corners
 
     @property
     def inside(self):

@@ -3,6 +3,7 @@ from a sizes file, and the block evaluated at every corner of its limits file fr
 
 import ast
 import dataclasses
+import functools
 import io
 import math
 import time
@@ -159,10 +160,15 @@ def expression(path, node, what):
 
 
 def _number(path, node, what):
+    """A finite number. YAML 1.1 reads 1e-6, which has no point, as text, so numeric text is taken too."""
     value = _scalar(path, node, what)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    try:
+        number = math.nan if isinstance(value, bool) else float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if not math.isfinite(number):
         raise InputError(path, _line(node), f"{what} must be a number, not {value!r}")
-    return float(value)
+    return number
 
 
 def _keys(path, line, what, found, allowed, needed=()):
@@ -296,7 +302,10 @@ def _device(path, name, line, node, earlier):
 
 # evaluation
 
-LOOKUPS = ("id", "gm", "gmb", "gds", "cgg", "cgd", "cdd", "ft", "vgs", "w", "l", "fingers", "area", "sigma_vt")
+# name in an expression: the lookup's attribute that is scaled to the whole side
+WHOLE = {"id": "id", "gm": "gm", "gmb": "gmb", "gds": "gds", "cgg": "cgg",
+         "cgd": "cgd_finger", "cdd": "cdd_finger"}  # with single fingers' overlap and junction, an upper bound
+LOOKUPS = (*WHOLE, "ft", "vgs", "w", "l", "fingers", "area", "sigma_vt")
 
 
 class Handle:
@@ -332,8 +341,7 @@ class Block:
         self.values.update({name: Handle(name) for name in description.devices})
         self.strict = True  # a masked lookup is an error, as in a reported design
         self.cache, self.reasons, self.failure = {}, [], None
-        self.lookups = 0
-
+        self.lookups, self.evaluations = 0, 0
         self.interpreters, self.depth = [], 0
 
     def _interpreter(self):
@@ -343,7 +351,8 @@ class Block:
 
         while len(self.interpreters) <= self.depth:
             symbols = dict(MATH)
-            symbols.update({name: getattr(self, f"_{name}") for name in LOOKUPS})
+            symbols.update({name: functools.partial(self.whole, quantity) for name, quantity in WHOLE.items()})
+            symbols.update({name: getattr(self, f"_{name}") for name in LOOKUPS if name not in WHOLE})
             interpreter = Interpreter(symtable=symbols, minimal=True, use_numpy=False, writer=io.StringIO(),
                                       err_writer=io.StringIO())
             interpreter.symtable.pop("print", None)
@@ -449,34 +458,9 @@ class Block:
         self.cache[key] = result
         return result
 
-    def _whole(self, quantity):
-        def lookup(device, **overrides):
-            value = getattr(self.found(device, overrides), quantity)
-            return value * self.geometry[device.name].side
-        return lookup
-
-    def _id(self, device, **overrides):
-        return self._whole("id")(device, **overrides)
-
-    def _gm(self, device, **overrides):
-        return self._whole("gm")(device, **overrides)
-
-    def _gmb(self, device, **overrides):
-        return self._whole("gmb")(device, **overrides)
-
-    def _gds(self, device, **overrides):
-        return self._whole("gds")(device, **overrides)
-
-    def _cgg(self, device, **overrides):
-        return self._whole("cgg")(device, **overrides)
-
-    def _cgd(self, device, **overrides):
-        """Intrinsic cgd with the overlap of single fingers, which is an upper bound for shared drains."""
-        return self._whole("cgd_finger")(device, **overrides)
-
-    def _cdd(self, device, **overrides):
-        """Intrinsic cdd with the overlap and junction of single fingers, an upper bound for shared drains."""
-        return self._whole("cdd_finger")(device, **overrides)
+    def whole(self, quantity, device, **overrides):
+        """A quantity of the lookup times the width of one side: A, S or F of the whole side."""
+        return getattr(self.found(device, overrides), quantity) * self.geometry[self._spec(device).name].side
 
     def _ft(self, device, **overrides):
         return self.found(device, overrides).ft
@@ -499,8 +483,10 @@ class Block:
             where = tuple(np.argwhere(~inside)[0])
             reason = lut.REASONS.get(int(found.reason[where]), "masked")
             wanted = float(np.broadcast_to(current, self.shape)[where])
-            self._raise(InputError(self.path, spec.line, f"{spec.name}: no VGS carries {wanted:g} A ({reason}) at "
-                                                         f"{self.corner(where)}"))
+            error = InputError(self.path, spec.line, f"{spec.name}: no VGS carries {wanted:g} A ({reason}), "
+                                                     f"{self.place(~inside)}")
+            error.lookup = True
+            self._raise(error)
         self.reasons.append(np.where(self.covered, found.reason, lut.INSIDE))
         return found.vgs
 
@@ -526,11 +512,22 @@ class Block:
 
     # nodes, figures and constraints
 
+    def bracket(self, node):
+        return tuple(np.broadcast_to(self.evaluate(end, f"node {node.name}: between"), self.shape)
+                     for end in node.between)
+
+    def start_nodes(self):
+        """Every node at the middle of its bracket, in order; {node: (low, high)}."""
+        brackets = {}
+        for node in self.description.nodes:
+            low, high = brackets[node.name] = self.bracket(node)
+            self.set(node.name, (low + high) / 2)
+        return brackets
+
     def solve(self, node):
         """Each node's voltage at every corner; a corner without a zero in its bracket, or off the table, is an
         error that names the node and the corner."""
-        low, high = (np.broadcast_to(self.evaluate(end, f"node {node.name}: between"), self.shape)
-                     for end in node.between)
+        low, high = self.bracket(node)
         strict, self.strict = self.strict, False
 
         def function(x):
@@ -555,7 +552,7 @@ class Block:
                                                    f"{float(low[where]):g} to {float(high[where]):g} V "
                                                    f"{self.place(failed)}")
         self.set(node.name, np.where(self.covered, solution.x, np.nanmean(solution.x)))
-        self.evaluations = getattr(self, "evaluations", 0) + solution.evaluations
+        self.evaluations += solution.evaluations
         return solution
 
     def run(self):
@@ -620,14 +617,16 @@ def fingers_of(path, spec, width, block, geometry):
         count = max(1, round(width / geometry[spec.finger].finger))
     else:
         count = max(1, math.ceil(width / sizes.MAX_FINGER_UM - 1e-9))
+    if count < 1:
+        raise InputError(path, spec.line, f"{spec.name}: {count} fingers; a device needs at least one")
     if spec.even and count % 2:
         count += 1
     while _grid(width / count) > sizes.MAX_FINGER_UM + 1e-9:
         count += 2 if spec.even else 1
     finger = _grid(width / count)
-    if count < 1 or finger < sizes.MIN_W_UM - 1e-9:
-        raise InputError(path, spec.line, f"{spec.name}: {count} fingers of {width / max(count, 1):.3g} um are "
-                                          f"under the kit's {sizes.MIN_W_UM:g} um finger")
+    if finger < sizes.MIN_W_UM - 1e-9:
+        raise InputError(path, spec.line, f"{spec.name}: {count} fingers of {width / count:.3g} um are under the "
+                                          f"kit's {sizes.MIN_W_UM:g} um finger")
     if spec.finger is not None:
         other = geometry[spec.finger].finger
         if abs(finger / other - 1) > 0.10 + 1e-9:
@@ -643,10 +642,7 @@ def sized(description, tables):
     c, t = tables["sg13_lv_nmos"].corner_index("tt", SIZING[1])
     geometry = {}
     block = Block(description, tables, geometry)
-    for node in description.nodes:
-        low, high = (np.broadcast_to(block.evaluate(end, f"node {node.name}: between"), block.shape)
-                     for end in node.between)
-        block.set(node.name, (low + high) / 2)
+    block.start_nodes()
     for step in range(SETTLE_STEPS):
         previous = dict(geometry)
         for spec in description.devices.values():
@@ -682,19 +678,12 @@ def _from_current(path, spec, block, tables, geometry, length, place):
     vgs = float(inverse.vgs[place])
     if not inverse.inside[place]:
         raise InputError(path, spec.line, f"{spec.name}: no VGS gives gm/ID = {gmid:g} /V at L = {length:g} um, "
-                                          f"VDS = {bias['vds']:g} V and VBS = {bias['vbs']:g} V at tt_27")
+                                          f"VDS = {bias['vds']:g} V and VBS = {bias['vbs']:g} V at "
+                                          f"{block.corner(place)}")
     found = table.lookup(length, finger, vgs, bias["vds"], bias["vbs"])
     if not found.inside[place]:
         raise InputError(path, spec.line, str(found.error(name=spec.name)))
     return current / float(found.id[place])
-
-
-def _devices_line(path):
-    """Line of the sizes file's 'devices' key, for a device that is missing altogether."""
-    for key, _ in compose(path, "sizes file").value:
-        if key.value == "devices":
-            return _line(key)
-    return 0
 
 
 def drawn(description, path, tables):
@@ -707,7 +696,8 @@ def drawn(description, path, tables):
         for name in spec.instances:
             device = found.get(name)
             if device is None:
-                raise InputError(path, _devices_line(path), f"{name} of {description.path}'s {spec.name} is missing")
+                raise InputError(path, sizes.devices_line(path),
+                                 f"{name} of {description.path}'s {spec.name} is missing")
             if device.model != spec.model:
                 raise InputError(path, device.line, f"{name}: model {device.model}, the description has {spec.model}")
             if first and (device.w, device.l, device.ng, device.units) != (first.w, first.l, first.ng, first.units):
@@ -726,14 +716,9 @@ def drawn(description, path, tables):
 def check_brackets(description, tables, geometry):
     """Each node's bracket, at both ends, keeps the terminal voltages that it sets inside the table's axes."""
     block = Block(description, tables, geometry)
-    middles = {}
+    brackets = block.start_nodes()
     for node in description.nodes:
-        ends = [np.broadcast_to(block.evaluate(end, f"node {node.name}: between"), block.shape)
-                for end in node.between]
-        middles[node.name] = ends
-        block.set(node.name, (ends[0] + ends[1]) / 2)
-    for node in description.nodes:
-        low, high = middles[node.name]
+        low, high = brackets[node.name]
         for end in (low, high):
             block.set(node.name, end)
             for spec in description.devices.values():
@@ -773,8 +758,7 @@ def report(block, command, seconds, mode):
     for spec in description.devices.values():
         geometry = block.geometry[spec.name]
         handle = Handle(spec.name)
-        current = float(block._id(handle)[c, t])
-        gm, gmb, gds = (float(lookup(handle)[c, t]) for lookup in (block._gm, block._gmb, block._gds))
+        current, gm, gmb, gds = (float(block.whole(quantity, handle)[c, t]) for quantity in ("id", "gm", "gmb", "gds"))
         lines.append(f"| {spec.name} | {', '.join(spec.instances)} | {spec.model} | {geometry.w:g} | {geometry.l:g} | "
                      f"{geometry.ng} | {geometry.finger:.3g} | {geometry.units} | {current * 1e6:.4g} | "
                      f"{gm / current:.3g} | {gm * 1e6:.4g} | {gmb * 1e6:.4g} | {gds * 1e9:.4g} | "

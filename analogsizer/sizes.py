@@ -84,6 +84,15 @@ def of_cell(devices, cell):
     return {name: device for name, device in devices.items() if device.cell in (None, cell)}
 
 
+def devices_line(path):
+    """Line of the file's 'devices' key, for a device that is missing altogether."""
+    root = compose(path, "sizes file")
+    for key, _ in root.value if isinstance(root, yaml.MappingNode) else []:
+        if key.value == "devices":
+            return key.start_mark.line + 1
+    return 0
+
+
 def read(path):
     """{device name: Device}, with every fault named by file and line. Nothing is written."""
     path = Path(path)

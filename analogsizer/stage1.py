@@ -1,23 +1,11 @@
 """The first stage of the bulk-driven OTA: its devices, and the sizes that its bench and layout take."""
 
-import yaml
-
 from . import sizes
 from .errors import InputError
-from .files import read_text
 
 # prefix: (model, units a side)
 DEVICES = {"M1": ("sg13_lv_pmos", 1), "M2": ("sg13_lv_nmos", 1), "M3": ("sg13_lv_nmos", 4)}
 MIN_FINGER_UM = 0.3
-
-
-def _devices_line(path):
-    """Line of the 'devices' key, for a device that is missing altogether."""
-    root = yaml.compose(read_text(path, "sizes file"))
-    for key, _ in root.value:
-        if key.value == "devices":
-            return key.start_mark.line + 1
-    return 0
 
 
 def stage_sizes(path):
@@ -32,7 +20,7 @@ def stage_sizes(path):
             device = found.get(name)
             if device is None:
                 partner = found.get(prefix + ("B" if side == "A" else "A"))
-                raise InputError(path, partner.line if partner else _devices_line(path),
+                raise InputError(path, partner.line if partner else sizes.devices_line(path),
                                  f"{name} is missing" + (f" beside {partner.name}" if partner else ""))
             if device.model != model:
                 raise InputError(path, device.line, f"{name}: model {device.model}, the stage needs {model}")
@@ -48,4 +36,3 @@ def stage_sizes(path):
             raise InputError(path, second.line, f"{second.name} differs from {first.name}; the stage must be symmetric")
         chosen[prefix] = first
     return chosen
-

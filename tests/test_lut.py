@@ -110,6 +110,9 @@ def test_the_table_inverts_along_vgs(tables):
     with pytest.raises(lut.OutsideTable, match="no VGS") as caught:
         table.vgs_for("gm_id", 60.0, 1.0, 0.7, 0.6, 0.3)
     assert caught.value.axis == "vgs"
+    with pytest.raises(lut.OutsideTable, match=" l = 1.5 um") as caught:
+        table.vgs_for("gm_id", np.array([12.0, 15.0]), np.array([1.0, 1.5]), 0.7, 0.6, 0.3)
+    assert caught.value.axis == "l"
 
 
 @pytest.mark.parametrize("values, index", [

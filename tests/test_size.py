@@ -264,6 +264,16 @@ def length_past_the_table(folder):
     return placed(STAGE.read_text(), folder), evaluate, evaluate, line_of(text, "M2A:"), ["M2A", "l = 12"]
 
 
+def no_fingers(folder):
+    return stage_case(folder, "fingers: 8", "fingers: 0", "M2:", ["M2: 0 fingers", "at least one"])
+
+
+def current_no_gate_can_carry(folder):
+    # 1 A through M2 is past the top of the table's VGS at every corner.
+    return stage_case(folder, "a1: gmb(M1) / g1", "a1: vgs(M2, 1.0)", "a1:",
+                      ["figure a1", "M2: no VGS carries 1 A", "at every corner"], BUILT)
+
+
 def missing_limits(folder):
     return stage_case(folder, "limits: signoff/ota_bulk.limits.toml", "limits: signoff/nokit.limits.toml", "limits:",
                       ["nokit.limits.toml", "no such limits file"])
@@ -283,7 +293,7 @@ def sizes_without_a_device(folder):
 BAD = [undefined_name, syntax_error, division_at_one_corner, division_everywhere, scalar_division, unknown_model,
        bracket_off_the_axes, bracket_off_the_axes_when_sizing, bracket_without_zero, bulk_past_the_table_at_one_corner,
        length_past_the_table,
-       missing_limits, garbled_yaml, sizes_without_a_device]
+       no_fingers, current_no_gate_can_carry, missing_limits, garbled_yaml, sizes_without_a_device]
 THROUGH_COMMAND = [syntax_error, unknown_model, missing_limits, garbled_yaml, division_at_one_corner]
 
 
@@ -341,3 +351,9 @@ def test_command_exits_2_on_bad_input(tmp_path, case):
         assert word in result.stderr
     assert result.stdout == ""
     untouched(tmp_path, before)
+
+
+def test_a_number_without_a_point_is_a_number(tmp_path):
+    # YAML 1.1 reads 2e-6 as text.
+    description = placed(edited("max: 2.0e-6}", "max: 2e-6}"), tmp_path)
+    assert size.read(description).variables["i1"].high == 2e-6
