@@ -15,7 +15,7 @@ LUT_DEVICES := sg13_lv_nmos sg13_lv_pmos
 LUT_CORNERS := typ,ss,ff,sf,fs
 LUT_TEMPS := -40,27,125
 
-.PHONY: all setup views gds netlists schematics primitives lut lvs-klayout check-layout signoff test clean
+.PHONY: all setup views gds netlists schematics primitives lut lvs-klayout check-layout signoff prediction test clean
 
 all: views lut
 
@@ -84,6 +84,12 @@ check-layout:
 signoff: setup views lut
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota_bulk.toml
+
+# The sizer's predictions for the whole OTA against ngspice. The stage1 and op benches run here, and the loop,
+# cmloop, biasloop and op figures and the mismatch samples are read from the last `signoff run signoff/ota_bulk.toml`,
+# which must have run on the netlist built now.
+prediction: setup views lut
+	$(PYTHON) -m analogsizer size blocks/ota_bulk.yaml --evaluate $(SIZES) --check
 
 # The tests of the tables' accuracy read the full tables.
 test: setup views lut

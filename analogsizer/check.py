@@ -1,9 +1,14 @@
 """analogsizer size --check: the sizer's predictions beside ngspice on xschem's netlist of the same sizes."""
 
 import concurrent.futures
+import csv
 import dataclasses
+import hashlib
+import json
 import math
+import os
 import re
+import statistics
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +17,19 @@ import yaml
 from . import xschem
 from .errors import InputError
 from .files import read_text
-from .ngspice import RunError, figures, run_bench
+from .ngspice import NUMBER, RunError, figures, run_bench
 from .size import Handle, _keys, _line, _mapping, _number as size_number, _scalar, expression
 
-KEYS = ("bench", "cell", "instance", "committed", "replica", "params", "figures", "devices")
+KEYS = ("bench", "cell", "instance", "committed", "replica", "params", "figures", "devices", "cells")
+SECTION_KEYS = ("committed", "benches", "signoff", "layout")
+SIGNOFF_KEYS = ("report", "netlist", "pending", "figures", "samples")
 FIGURE_KEYS = ("bench", "scale", "unit", "within")
+SAMPLE_KEYS = ("row", "corners", "unit", "within")
+LAYOUT_KEYS = ("gds", "cell", "within")
 DEVICE_KEYS = ("corners", "quantities", "within")
 UNITS = {"id": "A", "gm": "S", "gmb": "S", "gds": "S"}  # the lookups that a PSP operating point gives
 PREFIXES = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+PENDING_KEY = "analogsizer:prediction:"  # a listed miss is a row of signoff/pending under this key and its figure
 JOBS = 2
 OPERATING_POINT = "operating_point.spice"
 CONTROL = re.compile(r"(?ims)^\.control\s*$.*?^\.endc\s*$")
@@ -75,6 +85,41 @@ class FigureCheck:
 
 
 @dataclasses.dataclass
+class SampleCheck:
+    name: str  # the description's sigma
+    row: str  # signoff's row whose samples give the sigma
+    corners: list
+    unit: str
+    tolerance: Tolerance
+
+
+@dataclasses.dataclass
+class SignoffPlan:
+    report: Path
+    netlist: Path
+    pending: Path
+    figures: list  # FigureCheck, bench as BENCH.NAME
+    samples: list  # SampleCheck
+    line: int
+
+
+@dataclasses.dataclass
+class LayoutCheck:
+    name: str
+    gds: Path
+    cell: str
+    tolerance: Tolerance
+
+
+@dataclasses.dataclass
+class Checks:
+    committed: Path | None
+    plans: list  # Plan, each run here
+    signoff: SignoffPlan | None
+    layouts: list  # LayoutCheck
+
+
+@dataclasses.dataclass
 class Plan:
     bench: Path
     cell: str
@@ -86,6 +131,7 @@ class Plan:
     corners: list  # limits.Corner of the operating points
     quantities: list
     tolerance: Tolerance | None
+    cells: dict = dataclasses.field(default_factory=dict)  # subcircuit: its instance under the bench's instance
 
 
 # reading the check section
@@ -102,6 +148,8 @@ def tolerance(path, node, unit):
     given = match[2]
     if given == "%":
         return Tolerance(text, True, limit / 100)
+    if given == "points":
+        return Tolerance(text, False, limit, 1.0, "points")
     prefix = given[:-len(unit)] if unit and given.endswith(unit) else None
     if prefix not in PREFIXES:
         raise InputError(path, _line(node), f"within: {text!r} must be a share in % of ngspice's figure, or a "
@@ -140,13 +188,71 @@ def _names(path, node, what, allowed):
     return listed
 
 
-def read_plan(description):
-    """The Plan of a description's check section, every fault named by file and line before anything runs."""
+def read_checks(description):
+    """The Checks of a description's check section, every fault named by file and line before anything runs. A
+    section of one bench is written flat; a section of several has committed, benches, signoff and layout."""
     path, node = description.path, description.check
     if node is None:
         raise InputError(path, 1, "there is no check section, so nothing can be compared")
     entry = {key: value for key, _, value in _mapping(path, node, "check")}
-    _keys(path, _line(node), "check", entry, KEYS, ("bench", "cell", "instance", "figures"))
+    lines = {key: line for key, line, _ in _mapping(path, node, "check")}
+    if not set(entry) & {"benches", "signoff", "layout"}:
+        committed = _committed(path, entry)
+        return Checks(committed, [_bench(description, node, entry, committed)], None, [])
+    _keys(path, _line(node), "check", entry, SECTION_KEYS, ("committed",))
+    committed = _committed(path, entry)
+    plans = []
+    if "benches" in entry:
+        if not isinstance(entry["benches"], yaml.SequenceNode) or not entry["benches"].value:
+            raise InputError(path, _line(entry["benches"]), "check: benches must be a list of benches")
+        for item in entry["benches"].value:
+            found = {key: value for key, _, value in _mapping(path, item, "a bench")}
+            if "committed" in found:
+                raise InputError(path, _line(found["committed"]), "check: committed is given once, for every bench")
+            plans.append(_bench(description, item, found, committed))
+    signoff = _signoff(description, entry["signoff"], lines.get("signoff")) if "signoff" in entry else None
+    layouts = []
+    for name, line, value in _mapping(path, entry["layout"], "check: layout") if "layout" in entry else []:
+        if name not in description.figures:
+            raise InputError(path, line, f"check: {name} is no figure of the description")
+        item = {key: found for key, _, found in _mapping(path, value, f"layout {name}")}
+        _keys(path, line, f"layout {name}", item, LAYOUT_KEYS, LAYOUT_KEYS)
+        gds = _scalar(path, item["gds"], f"{name}: gds")
+        if not isinstance(gds, str) or not gds.endswith(".gds"):
+            raise InputError(path, _line(item["gds"]), f"{name}: gds must be the path of a .gds file")
+        tolerance_of = tolerance(path, item["within"], "um2")
+        layouts.append(LayoutCheck(name, Path(gds), _name(path, item["cell"], f"{name}: cell"), tolerance_of))
+    return Checks(committed, plans, signoff, layouts)
+
+
+def _committed(path, entry):
+    return _path(path, entry["committed"], "check: committed", "sizes file") if "committed" in entry else None
+
+
+def _figure_checks(description, path, node, what, bench_name):
+    """FigureCheck of each entry of a figures mapping."""
+    checks = []
+    known = set(description.figures) | set(description.node_names())
+    for name, line, value in _mapping(path, node, what):
+        if name not in known:
+            raise InputError(path, line, f"check: {name} is no node or figure of the description")
+        item = {key: found for key, _, found in _mapping(path, value, f"check {name}")}
+        _keys(path, line, f"check {name}", item, FIGURE_KEYS, ("bench", "within"))
+        unit = str(_scalar(path, item["unit"], f"{name}: unit")) if "unit" in item else ""
+        scale = _number(path, item["scale"], f"{name}: scale") if "scale" in item else 1.0
+        checks.append(FigureCheck(name, bench_name(path, item["bench"], f"{name}: bench"), scale, unit,
+                                  tolerance(path, item["within"], unit)))
+    if not checks:
+        raise InputError(path, _line(node), f"{what} names no figure")
+    return checks
+
+
+def _bench(description, node, entry, committed):
+    """The Plan of one bench run here at every corner."""
+    path = description.path
+    _keys(path, _line(node), "check", entry, KEYS, ("bench", "cell", "instance"))
+    if "figures" not in entry and "devices" not in entry:
+        raise InputError(path, _line(node), "check: a bench needs figures, devices or both")
 
     # the bench
     bench = _path(path, entry["bench"], "check: bench", "bench deck")
@@ -158,7 +264,6 @@ def read_plan(description):
     if len(CONTROL.findall(deck)) != 1:
         raise InputError(path, _line(entry["bench"]), f"check: {bench} must hold exactly one .control block, "
                                                       f"which the operating point's replaces")
-    committed = _path(path, entry["committed"], "check: committed", "sizes file") if "committed" in entry else None
 
     replica = {}
     for name, line, value in _mapping(path, entry["replica"], "check: replica") if "replica" in entry else []:
@@ -172,21 +277,13 @@ def read_plan(description):
     params = {}
     for name, _, value in _mapping(path, entry["params"], "check: params") if "params" in entry else []:
         params[name] = expression(path, value, f"param {name}")
+    cells = {}
+    for name, _, value in _mapping(path, entry["cells"], "check: cells") if "cells" in entry else []:
+        cells[name] = _name(path, value, f"cell {name}")
 
     # figures at every corner
-    checks = []
-    known = set(description.figures) | {node.name for node in description.nodes}
-    for name, line, value in _mapping(path, entry["figures"], "check: figures"):
-        if name not in known:
-            raise InputError(path, line, f"check: {name} is no node or figure of the description")
-        item = {key: found for key, _, found in _mapping(path, value, f"check {name}")}
-        _keys(path, line, f"check {name}", item, FIGURE_KEYS, ("bench", "within"))
-        unit = str(_scalar(path, item["unit"], f"{name}: unit")) if "unit" in item else ""
-        scale = _number(path, item["scale"], f"{name}: scale") if "scale" in item else 1.0
-        checks.append(FigureCheck(name, _name(path, item["bench"], f"{name}: bench"), scale, unit,
-                                  tolerance(path, item["within"], unit)))
-    if not checks:
-        raise InputError(path, _line(entry["figures"]), "check: figures names no figure")
+    checks = _figure_checks(description, path, entry["figures"], "check: figures", _name) \
+        if "figures" in entry else []
 
     # devices at their operating points
     corners, quantities, shared = [], [], None
@@ -199,7 +296,37 @@ def read_plan(description):
         shared = tolerance(path, item["within"], "")
         if not shared.relative:
             raise InputError(path, _line(item["within"]), "devices: within must be a share in % of ngspice's figure")
-    return Plan(bench, cell, instance, committed, replica, params, checks, corners, quantities, shared)
+    return Plan(bench, cell, instance, committed, replica, params, checks, corners, quantities, shared, cells)
+
+
+def _signoff_figure(path, node, what):
+    value = _scalar(path, node, what)
+    if not isinstance(value, str) or not re.fullmatch(r"\w+\.\w+", value):
+        raise InputError(path, _line(node), f"{what} must be BENCH.NAME as signoff's benches print it, not {value!r}")
+    return value
+
+
+def _signoff(description, node, key_line):
+    """The SignoffPlan: figures that signoff run leaves in its folder, read instead of run again."""
+    path = description.path
+    entry = {key: value for key, _, value in _mapping(path, node, "check: signoff")}
+    _keys(path, key_line, "check: signoff", entry, SIGNOFF_KEYS, ("report", "netlist", "pending"))
+    report, netlist, pending = (Path(str(_scalar(path, entry[key], f"signoff: {key}"))) for key in
+                                ("report", "netlist", "pending"))
+    figures = _figure_checks(description, path, entry["figures"], "check: signoff: figures", _signoff_figure) \
+        if "figures" in entry else []
+    samples = []
+    corners_of = {corner.name for corner in description.corners}
+    for name, line, value in _mapping(path, entry["samples"], "check: signoff: samples") if "samples" in entry else []:
+        if name not in description.figures:
+            raise InputError(path, line, f"check: {name} is no figure of the description")
+        item = {key: found for key, _, found in _mapping(path, value, f"samples {name}")}
+        _keys(path, line, f"samples {name}", item, SAMPLE_KEYS, SAMPLE_KEYS)
+        unit = str(_scalar(path, item["unit"], f"{name}: unit"))
+        samples.append(SampleCheck(name, _name(path, item["row"], f"{name}: row"),
+                                   _names(path, item["corners"], f"{name}: corners", corners_of), unit,
+                                   tolerance(path, item["within"], unit)))
+    return SignoffPlan(report, netlist, pending, figures, samples, key_line)
 
 
 # the decks
@@ -221,10 +348,13 @@ def _sides(block, plan):
     """{device: ngspice names of the side-A instances under the bench's instance}."""
     found = {}
     for spec in block.description.devices.values():
+        if spec.capacitor or (spec.cell != plan.cell and spec.cell not in plan.cells):
+            continue
         # xschem names the instance of sizes entry M1A XM1A, and of its units XM3A1 to XM3A4
         first = "x" + spec.instances[0].lower()
         names = [first] if spec.units == 1 else [f"{first}{unit}" for unit in range(1, spec.units + 1)]
-        found[spec.name] = [f"@n.{plan.instance.lower()}.{name}.n{spec.model}" for name in names]
+        path = ".".join([plan.instance.lower()] + ([plan.cells[spec.cell].lower()] if spec.cell != plan.cell else []))
+        found[spec.name] = [f"@n.{path}.{name}.n{spec.model}" for name in names]
     return found
 
 
@@ -261,16 +391,31 @@ def netlist_of(plan, sizes_path, build):
     made = None
     if plan.committed is not None and Path(sizes_path).resolve() == plan.committed.resolve():
         made = Path("build") / "netlist" / f"{plan.cell}.spice"
-    return xschem.sized_netlist([Path("xschem") / f"{plan.cell}.sch"], sizes_path, build, made)
+    parts = [Path("xschem") / f"{cell}.sch" for cell in plan.cells] + [Path("xschem") / f"{plan.cell}.sch"]
+    return xschem.sized_netlist(parts, sizes_path, build, made)
 
 
 # the runs
 
 def run(block, sizes_path, build=None, jobs=JOBS):
-    """[Comparison] of every figure of the check section at every corner, and of every device at the corners of
-    its operating points. A failed run, a missing figure or a NaN is a RunError."""
-    plan = read_plan(block.description)
+    """[Comparison] of every figure of the check section at every corner, of every device at the corners of its
+    operating points, of signoff's figures and samples, and of the drawn layouts. A failed run, a missing figure,
+    a stale signoff report or a NaN is a RunError."""
+    checks = read_checks(block.description)
     build = Path(build) if build else Path("build") / "size" / "check" / block.description.block
+    read = _read_signoff(block, checks, sizes_path) if checks.signoff else None
+    comparisons = []
+    for plan in checks.plans:
+        comparisons += _run_plan(block, plan, sizes_path, build if len(checks.plans) == 1 else build / plan.bench.stem,
+                                 jobs)
+    if read is not None:
+        comparisons += read
+    for layout in checks.layouts:
+        comparisons.append(_layout(block, layout))
+    return comparisons
+
+
+def _run_plan(block, plan, sizes_path, build, jobs):
     netlist = netlist_of(plan, sizes_path, build)
 
     # decks
@@ -292,7 +437,7 @@ def run(block, sizes_path, build=None, jobs=JOBS):
 
     wanted = [check.bench for check in plan.figures]
     printed = [_printed(device, quantity) for device in sides for quantity in plan.quantities]
-    runs = [(bench, build / corner.name, corner, wanted) for corner in block.description.corners]
+    runs = [(bench, build / corner.name, corner, wanted) for corner in block.description.corners] if wanted else []
     runs += [(operating_point, build / f"op_{corner.name}", corner, printed) for corner in plan.corners]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
         futures = {folder: pool.submit(simulate, deck, folder, corner, names) for deck, folder, corner, names in runs}
@@ -311,7 +456,7 @@ def run(block, sizes_path, build=None, jobs=JOBS):
     # devices
     places = {name: place for place, name in block.names.items()}
     for device, names in sides.items():
-        source = "PSP op of " + ", ".join(name.split(".")[2] for name in names)
+        source = "PSP op of " + ", ".join(".".join(name.split(".")[2:-1]) for name in names)
         for quantity in plan.quantities:
             predicted = np.broadcast_to(block.whole(quantity, Handle(device)), block.shape)
             for corner in plan.corners:
@@ -320,6 +465,149 @@ def run(block, sizes_path, build=None, jobs=JOBS):
                                             results[folder][_printed(device, quantity)], plan.tolerance,
                                             UNITS[quantity], source, operating_point, folder, netlist))
     return comparisons
+
+
+# signoff's figures and the drawn layout
+
+def _digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise RunError(f"{path}: {error.strerror}") from None
+
+
+def _printed_values(path):
+    """{name: [values]} of the lines 'name = number' of a log, in order."""
+    found = {}
+    for line in _log(path).splitlines():
+        match = NUMBER.match(line)
+        if match:
+            found.setdefault(match[1].lower(), []).append(float(match[2]))
+    return found
+
+
+def _log(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise RunError(f"{path}: {error.strerror}; signoff run leaves it") from None
+
+
+def _read_signoff(block, checks, sizes_path):
+    """Comparisons of the figures and samples that signoff run left in its folder, which must be of the committed
+    sizes' netlist as it stands."""
+    plan, description = checks.signoff, block.description
+    if checks.committed is None or Path(sizes_path).resolve() != checks.committed.resolve():
+        raise InputError(description.path, plan.line, f"check: signoff's figures are those of the committed sizes "
+                                                      f"{checks.committed}, not of {sizes_path}")
+    try:
+        report = json.loads(_log(plan.report))
+    except json.JSONDecodeError as error:
+        raise RunError(f"{plan.report}: not JSON ({error})") from None
+    recorded = report.get("inputs", {}).get(str(plan.netlist)) if isinstance(report, dict) else None
+    if recorded is None:
+        raise RunError(f"{plan.report}: signoff's run names no input {plan.netlist}")
+    if recorded != _digest(plan.netlist):
+        raise RunError(f"{plan.report}: signoff ran on another {plan.netlist} than the one built now; run signoff "
+                       f"again")
+    folder = plan.report.parent / "spec"
+    comparisons = []
+    for check in plan.figures:
+        bench, name = check.bench.split(".")
+        predicted = block.at(check.name)
+        for corner in description.corners:
+            where = folder / bench / corner.name
+            log = where / "run.log" if (where / "run.log").exists() else where / "command.log"
+            values = _printed_values(log).get(name)
+            if not values:
+                raise RunError(f"{log}: signoff's {bench} bench printed no {name}")
+            # a figure printed for each side is judged by its lesser side, as signoff judges the row
+            comparisons.append(_compare(check.name, corner.name, predicted[corner.name], min(values) * check.scale,
+                                        check.tolerance, check.unit, f"signoff {check.bench}", plan.report,
+                                        where, plan.netlist))
+
+    samples = _samples(folder / "values.csv") if plan.samples else {}
+    for check in plan.samples:
+        predicted = block.at(check.name)
+        for corner in check.corners:
+            values, statistic = samples.get((check.row, corner), ([], None))
+            if statistic == "samples" and len(values) >= 2:
+                sigma = statistics.stdev(values)
+            elif statistic == "3sigma" and len(values) == 2:
+                sigma = (max(values) - min(values)) / 6
+            else:
+                raise RunError(f"{folder / 'values.csv'}: no samples of row {check.row} at {corner}")
+            comparisons.append(_compare(check.name, corner, predicted[corner], sigma, check.tolerance, check.unit,
+                                        f"signoff {check.row}, sigma of {len(values) if statistic == 'samples' else ''}"
+                                        f"{' samples' if statistic == 'samples' else 'its mean +- 3 sigma'}",
+                                        plan.report, folder, plan.netlist))
+    return comparisons
+
+
+SAMPLE = re.compile(r"^(\w+) sample \d+$")
+THREE_SIGMA = re.compile(r"^(\w+), 3sigma of \d+ samples$")
+
+
+def _samples(path):
+    """{(row, corner): ([values], 'samples' or '3sigma')} of signoff's values.csv."""
+    found = {}
+    try:
+        rows = list(csv.DictReader(_log(path).splitlines()))
+    except csv.Error as error:
+        raise RunError(f"{path}: {error}") from None
+    for number, row in enumerate(rows, 2):
+        try:
+            where, value = row["where"], float(row["value"])
+        except (KeyError, TypeError, ValueError):
+            raise RunError(f"{path}:{number}: not a row of signoff's values") from None
+        for pattern, kind in ((SAMPLE, "samples"), (THREE_SIGMA, "3sigma")):
+            match = pattern.match(where)
+            if match:
+                found.setdefault((row["row"], match[1]), ([], kind))[0].append(value)
+    return found
+
+
+def _layout(block, check):
+    """The drawn cell's bounding box against the figure, which follows the geometry alone."""
+    import klayout.db as db
+
+    if not check.gds.is_file():
+        raise RunError(f"{check.gds}: no such GDS; make gds writes it")
+    layout = db.Layout()
+    layout.read(str(check.gds))
+    cell = layout.cell(check.cell)
+    if cell is None:
+        raise RunError(f"{check.gds}: no cell {check.cell}")
+    drawn = cell.dbbox().area()
+    corner = block.description.corners[0].name
+    return _compare(check.name, corner, block.at(check.name)[corner], drawn, check.tolerance, "um2",
+                    f"bounding box of {check.cell}", check.gds, check.gds.parent, check.gds)
+
+
+# listed misses
+
+def listed(block, comparisons):
+    """(misses off the list, [pending rows that list no miss now]) against the rows of signoff/pending under
+    analogsizer:prediction:BLOCK:FIGURE, whose reason names each corner that misses. Without a signoff section
+    every miss is off the list."""
+    missed = misses(comparisons)
+    checks = read_checks(block.description)
+    if checks.signoff is None:
+        return missed, []
+    prefix = f"{PENDING_KEY}{block.description.block}:"
+    rows = {}
+    for number, line in enumerate(_log(checks.signoff.pending).splitlines(), 1):
+        words = line.split(None, 1)
+        if words and words[0].startswith(prefix):
+            rows[words[0][len(prefix):]] = words[1] if len(words) > 1 else ""
+    unlisted, used = [], set()
+    for item in missed:
+        key = item.what.replace(" ", "_")
+        if key in rows and re.search(rf"\b{re.escape(item.corner)}\b", rows[key]):
+            used.add(key)
+        else:
+            unlisted.append(item)
+    return unlisted, [f"{prefix}{key}" for key in rows if key not in used]
 
 
 def _compare(what, corner, predicted, simulated, tolerance, unit, source, deck, folder, netlist):
@@ -337,14 +625,26 @@ def misses(comparisons):
 
 def markdown(comparisons):
     missed = misses(comparisons)
-    decks = sorted({item.deck for item in comparisons})
-    folders = sorted({str(item.folder.parent) for item in comparisons})
-    netlists = sorted({str(item.netlist) for item in comparisons})
+    ran = [item for item in comparisons if item.deck.endswith(".spice")]
+    read = sorted({str(item.deck) for item in comparisons if item.deck == "report.json"})
+    drawn = sorted({str(item.netlist) for item in comparisons if item.deck.endswith(".gds")})
+    sources = []
+    if ran:
+        decks = sorted({item.deck for item in ran})
+        folders = sorted({str(item.folder.parent) for item in ran})
+        netlists = sorted({str(item.netlist) for item in ran})
+        sources.append(f"Each run is {' or '.join(f'`ngspice -b {deck}`' for deck in decks)} in a folder of its own "
+                       f"under {', '.join(folders)}, on {', '.join(netlists)}, with one thread a run and two runs at a "
+                       f"time.")
+    if read:
+        folder = os.path.commonpath([str(item.folder) for item in comparisons if item.deck == "report.json"])
+        sources.append(f"Figures marked signoff are read from the logs and values.csv of the last `signoff run` "
+                       f"under {folder}, whose report.json names the netlist built now.")
+    if drawn:
+        sources.append(f"Layout areas are the bounding boxes of {', '.join(drawn)}.")
     lines = ["", "## Check against ngspice", "",
-             f"Each run is {' or '.join(f'`ngspice -b {deck}`' for deck in decks)} in a folder of its own under "
-             f"{', '.join(folders)}, on {', '.join(netlists)}, with one thread a run and two runs at a time. A "
-             f"tolerance in % is a share of ngspice's figure. {len(comparisons)} comparisons, {len(missed)} "
-             f"{'miss' if len(missed) == 1 else 'misses'}.", "",
+             " ".join(sources) + f" A tolerance in % is a share of ngspice's figure. {len(comparisons)} comparisons, "
+             f"{len(missed)} {'miss' if len(missed) == 1 else 'misses'}.", "",
              "| what | corner | unit | predicted | simulated | simulated as | difference | within | holds |",
              "|---|---|---|---|---|---|---|---|---|"]
     for item in comparisons:

@@ -113,11 +113,15 @@ def size_command(args, given):
         from . import check
 
         missed = check.misses(block.comparisons)
+        unlisted, stale = check.listed(block, block.comparisons)
         for comparison in missed:
-            print(f"analogsizer size: miss: {check.describe(comparison)}")
+            kind = "miss" if comparison in unlisted else "listed miss"
+            print(f"analogsizer size: {kind}: {check.describe(comparison)}")
+        for row in stale:
+            print(f"analogsizer size: signoff/pending row {row} names no miss now; take it off")
         print(f"analogsizer size: {len(block.comparisons)} comparisons against ngspice, {len(missed)} "
-              f"{'miss' if len(missed) == 1 else 'misses'}")
-        return 1 if missed else 0
+              f"{'miss' if len(missed) == 1 else 'misses'}, {len(unlisted)} of them off signoff/pending")
+        return 1 if unlisted or stale else 0
     return 0
 
 

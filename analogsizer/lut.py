@@ -812,6 +812,84 @@ def solve(function, low, high, tolerance=1e-7, steps=60):
     return Solution(np.where(reason == INSIDE, x, np.nan), reason, evaluations)
 
 
+
+def solve_system(function, low, high, start=None, tolerance=1e-7, steps=40, step=1e-4):
+    """The zero of n coupled residuals, function(x) -> (residuals, reason) with x and the residuals of shape
+    (n, ...), inside the box [low, high], element by element over the trailing axes. Each step is a Newton step on
+    a forward-difference Jacobian, cut back by halves until the residuals, each scaled by its largest slope, fall,
+    and kept inside the box. An element whose lookup is masked at any step, or that does not settle, is masked with
+    its reason and takes only itself out."""
+    low, high = (np.array(value, dtype=float) for value in np.broadcast_arrays(low, high))
+    if low.ndim < 1 or low.shape[0] == 0:
+        raise LutError("solve_system: there is no unknown to solve for")
+    count = low.shape[0]
+    x = np.array((low + high) / 2 if start is None else np.broadcast_to(start, low.shape), dtype=float)
+    x = np.clip(x, low, high)
+    residual, reason = function(x)
+    evaluations = 1
+    shape = np.broadcast_shapes(x.shape, np.shape(residual))
+    x, low, high = (np.array(np.broadcast_to(value, shape)) for value in (x, low, high))
+    residual = np.array(np.broadcast_to(residual, shape))
+    reason = np.array(np.broadcast_to(reason, shape[1:]), dtype=np.int8)
+    active = reason == INSIDE
+    scale = None
+    for _ in range(steps):
+        lost = active & ~np.isfinite(residual).all(axis=0)
+        reason[lost] = UNDEFINED
+        active &= ~lost
+        if not active.any():
+            break
+
+        # the Jacobian, one column an unknown, stepping away from the nearer end of the box
+        jacobian = np.empty(shape[1:] + (count, count))
+        for column in range(count):
+            moved = x.copy()
+            sign = np.where(x[column] + step <= high[column], 1.0, -1.0)
+            moved[column] = x[column] + sign * step
+            shifted, found = function(moved)
+            evaluations += 1
+            reason[active & (found != INSIDE)] = np.broadcast_to(found, shape[1:])[active & (found != INSIDE)]
+            active &= found == INSIDE
+            jacobian[..., :, column] = np.moveaxis((shifted - residual) / (sign * step), 0, -1)
+        if scale is None:
+            scale = np.moveaxis(np.abs(jacobian).max(axis=-1), -1, 0) * 0.01
+            scale = np.where(scale > 0, scale, 1.0)
+        merit = np.abs(residual / scale).max(axis=0)
+        with np.errstate(all="ignore"):
+            usable = active & np.isfinite(jacobian).all(axis=(-2, -1)) & (np.abs(np.linalg.det(
+                np.where(np.isfinite(jacobian), jacobian, 0.0))) > 0)
+            solid = np.where(usable[..., None, None], jacobian, np.eye(count))
+            change = np.moveaxis(np.linalg.solve(solid, -np.moveaxis(residual, 0, -1)[..., None])[..., 0], -1, 0)
+        reason[active & ~usable] = UNSETTLED
+        active &= usable
+        small = active & (np.abs(change).max(axis=0) < tolerance)
+        active &= ~small
+
+        # halve the step until the scaled residuals fall
+        taken = np.zeros(shape[1:], dtype=bool)
+        fraction = np.ones(shape[1:])
+        for _ in range(12):
+            trial = np.where(active & ~taken, np.clip(x + fraction * change, low, high), x)
+            trial_residual, found = function(trial)
+            evaluations += 1
+            with np.errstate(invalid="ignore"):
+                better = active & ~taken & (found == INSIDE) & (np.abs(trial_residual / scale).max(axis=0) < merit)
+            x = np.where(better, trial, x)
+            residual = np.where(better, trial_residual, residual)
+            taken |= better
+            fraction = np.where(taken, fraction, fraction / 2)
+            if not (active & ~taken).any():
+                break
+        settled = active & (np.abs(change).max(axis=0) * fraction < tolerance)
+        stuck = active & ~taken & ~settled
+        reason[stuck] = UNSETTLED
+        active &= ~(settled | stuck)
+        if not active.any():
+            break
+    reason[active] = UNSETTLED
+    return Solution(np.where(reason == INSIDE, x, np.nan), reason, evaluations)
+
+
 def crossing(values, target):
     """The index k of the highest interval [k, k + 1] along the last axis in which values reach target, or -1."""
     with np.errstate(invalid="ignore"):

@@ -16,7 +16,8 @@ from . import limits, lut, sizes
 from .errors import InputError
 from .files import commit, compose, replacing
 
-SECTIONS = ("block", "limits", "sizes", "tables", "variables", "devices", "nodes", "figures", "constraints", "check")
+SECTIONS = ("block", "limits", "configuration", "sizes", "tables", "variables", "devices", "nodes", "transfers",
+            "figures", "constraints", "check")
 TERMINALS = ("vgs", "vds", "vbs")
 # threshold mismatch of one device times sqrt(W L), V um: the kit's delvto_mm in sg13g2_moslv_mismatch.lib
 AVT = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
@@ -25,7 +26,21 @@ GRID_UM = sizes.GRID_UM
 SETTLE_STEPS = 20  # of the fixed-point loop of widths and nodes
 MATH = {"sqrt": np.sqrt, "exp": np.exp, "log": np.log, "log10": np.log10, "abs": np.abs, "hypot": np.hypot,
         "atan": np.arctan, "atan2": np.arctan2, "degrees": np.degrees, "minimum": np.minimum,
-        "maximum": np.maximum, "pi": math.pi}
+        "maximum": np.maximum, "where": np.where, "pi": math.pi}
+# cap_cmim in the kit's capacitors_mod.lib: F per m2 at cap_typ, F per m of edge, and its temperature terms
+MIM_AREA, MIM_EDGE, MIM_TC1, MIM_TC2 = 1.5e-3, 40e-12, 3.6e-6, 2e-9
+MIM_CORNER = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}  # cap_carea of cornerCAP.lib
+# One cell of analogsizer.layout's mos with a dummy at each end and its gate contacts on one side, um: the finger
+# pitch over L (wider pads under a 0.3 um finger), the row's ends, the height over the finger and the rings of
+# each kind of well on each dimension
+PITCH = {"wide": 0.38, "narrow": 0.44}
+NARROW_UM, ROW_UM, DUMMIES_UM, HEIGHT_UM = 0.30, 0.72, 1.02, 1.80
+WELLS = {"nwell": 1.08, "isolated": 3.88, "substrate": 0.66}
+# the kit's isolbox junction at zero bias, F per um2 and per um, with its ring width and the edge that the model
+# leaves out of each well, as benches/ota_bulk/isolbox_wells.py takes them
+ISOLBOX_AREA, ISOLBOX_EDGE, ISOLBOX_RING_UM, ISOLBOX_SHORT_UM = 0.9672e-15, 0.436e-15, 1.05, 3.0
+# transfer functions are evaluated from 0.1 Hz to 1 GHz, 40 points a decade, as the loop benches sweep
+FREQUENCIES = np.logspace(-1, 9, 401)
 
 
 @dataclasses.dataclass
@@ -54,6 +69,7 @@ class DeviceSpec:
     l: Expression
     terminals: dict  # vgs, vds, vbs: Expression, pMOS as magnitudes from the source
     line: int
+    capacitance: Expression | None = None  # F, of a capacitor at cap_typ
     current: Expression | None = None
     gmid: Expression | None = None
     copy: str | None = None
@@ -62,6 +78,10 @@ class DeviceSpec:
     finger: str | None = None  # the device whose finger width this one shares
     even: bool = False  # an even finger count, as the layout draws pairs
 
+    @property
+    def capacitor(self):
+        return self.model in sizes.CAPACITORS
+
 
 @dataclasses.dataclass
 class Node:
@@ -69,6 +89,16 @@ class Node:
     zero: Expression
     slope: Expression | None
     between: tuple  # two Expressions
+    line: int
+
+
+@dataclasses.dataclass
+class Group:
+    """Coupled nodes solved together: one residual each, zero at the operating point."""
+    name: str
+    unknowns: list  # node names
+    zeros: list  # Expressions
+    between: dict  # node name: two Expressions
     line: int
 
 
@@ -94,6 +124,15 @@ class Description:
     constraints: list
     corners: list  # limits.Corner
     check: object = None  # the yaml node of the check section, which analogsizer.check reads
+    transfers: dict = dataclasses.field(default_factory=dict)  # name: Expression of s
+
+    def node_names(self):
+        return node_names(self.nodes)
+
+
+def node_names(nodes):
+    """Every node's name, a group's in the order of its unknowns."""
+    return [name for node in nodes for name in (node.unknowns if isinstance(node, Group) else [node.name])]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -202,6 +241,12 @@ def read(path):
         rows = {row.name: row for row in limits.rows(limits_path)}
     except InputError as error:
         raise InputError(path, line, f"limits: {error}") from None
+    if "configuration" in top:
+        line, _ = top["configuration"]
+        try:
+            rows.update({row.name: row for row in limits.rows(Path(text("configuration")))})
+        except InputError as error:
+            raise InputError(path, line, f"configuration: {error}") from None
     tables = Path(text("tables")) if "tables" in top else Path("build/lut")
 
     variables = {}
@@ -220,13 +265,17 @@ def read(path):
     nodes = []
     for name, line, node in _mapping(path, top["nodes"][1], "nodes"):
         entry = {key: value for key, _, value in _mapping(path, node, f"node {name}")}
+        if "unknowns" in entry:
+            nodes.append(_group(path, name, line, entry))
+            continue
         _keys(path, line, f"node {name}", entry, ("zero", "slope", "between"), ("zero", "between"))
-        ends = entry["between"]
-        if not isinstance(ends, yaml.SequenceNode) or len(ends.value) != 2:
-            raise InputError(path, _line(ends), f"node {name}: between must be a list of two ends")
         nodes.append(Node(name, expression(path, entry["zero"], f"node {name}: zero"),
                           expression(path, entry["slope"], f"node {name}: slope") if "slope" in entry else None,
-                          tuple(expression(path, end, f"node {name}: between") for end in ends.value), line))
+                          _ends(path, entry["between"], f"node {name}"), line))
+
+    transfers = {}
+    for name, line, node in _mapping(path, top["transfers"][1], "transfers") if "transfers" in top else []:
+        transfers[name] = expression(path, node, f"transfer {name}")
 
     figures = {}
     for name, line, node in _mapping(path, top["figures"][1], "figures"):
@@ -249,30 +298,56 @@ def read(path):
         constraints.append(Constraint(rows[row], expression(path, entry["figure"], f"row {row}: figure"), guard,
                                       _line(item)))
 
-    names = set(variables) | set(devices) | {node.name for node in nodes} | set(figures)
-    taken = names & (set(MATH) | set(LOOKUPS) | {"vdd"})
-    if taken or len(names) != len(variables) + len(devices) + len(nodes) + len(figures):
+    listed = [*variables, *devices, *node_names(nodes), *transfers, *figures]
+    names = set(listed)
+    taken = names & (set(MATH) | set(LOOKUPS) | {"vdd", "s"})
+    if taken or len(names) != len(listed):
         clash = ", ".join(sorted(taken)) or "a name is used twice"
-        raise InputError(path, 1, f"every variable, device, node and figure needs a name of its own, apart from "
-                                  f"vdd, the lookups and the math functions ({clash})")
+        raise InputError(path, 1, f"every variable, device, node, transfer and figure needs a name of its own, "
+                                  f"apart from vdd, s, the lookups and the math functions ({clash})")
     return Description(path, text("block"), limits_path, Path(text("sizes")), tables, variables, devices, nodes,
-                       figures, constraints, corners, top["check"][1] if "check" in top else None)
+                       figures, constraints, corners, top["check"][1] if "check" in top else None, transfers)
+
+
+def _ends(path, node, what):
+    if not isinstance(node, yaml.SequenceNode) or len(node.value) != 2:
+        raise InputError(path, _line(node), f"{what}: between must be a list of two ends")
+    return tuple(expression(path, end, f"{what}: between") for end in node.value)
+
+
+def _group(path, name, line, entry):
+    """Coupled nodes: unknowns maps each node to its bracket, and zeros lists one residual a node."""
+    _keys(path, line, f"node group {name}", entry, ("unknowns", "zeros"), ("unknowns", "zeros"))
+    between = {}
+    for unknown, _, ends in _mapping(path, entry["unknowns"], f"node group {name}: unknowns"):
+        between[unknown] = _ends(path, ends, f"node {unknown}")
+    zeros = entry["zeros"]
+    if not isinstance(zeros, yaml.SequenceNode) or len(zeros.value) != len(between) or not between:
+        raise InputError(path, line, f"node group {name}: zeros must list one residual for each of its "
+                                     f"{len(between)} unknowns")
+    return Group(name, list(between), [expression(path, zero, f"node group {name}: zero") for zero in zeros.value],
+                 between, line)
 
 
 def _device(path, name, line, node, earlier):
     entry = {key: value for key, _, value in _mapping(path, node, f"device {name}")}
-    allowed = ("instances", "model", "cell", "units", "l", "current", "gmid", "copy", "width", "fingers", "finger",
-               "even", *TERMINALS)
-    _keys(path, line, f"device {name}", entry, allowed, ("model", "cell", *TERMINALS))
-    model = _scalar(path, entry["model"], f"{name}: model")
-    if model not in lut.DEVICES:
-        raise InputError(path, _line(entry["model"]), f"{name}: unknown model {model!r}; the models are "
-                                                       f"{', '.join(lut.DEVICES)}")
+    model = _scalar(path, entry["model"], f"{name}: model") if "model" in entry else None
     instances = [name]
     if "instances" in entry:
         instances = yaml.safe_load(yaml.serialize(entry["instances"]))
         if not isinstance(instances, list) or not instances or not all(isinstance(item, str) for item in instances):
             raise InputError(path, _line(entry["instances"]), f"{name}: instances must list the sizes file's names")
+    if model in sizes.CAPACITORS:
+        _keys(path, line, f"capacitor {name}", entry, ("instances", "model", "cell", "capacitance"),
+              ("model", "cell", "capacitance"))
+        return DeviceSpec(name, instances, model, _scalar(path, entry["cell"], f"{name}: cell"), 1, None, {}, line,
+                          expression(path, entry["capacitance"], f"{name}: capacitance"))
+    allowed = ("instances", "model", "cell", "units", "l", "current", "gmid", "copy", "width", "fingers", "finger",
+               "even", *TERMINALS)
+    _keys(path, line, f"device {name}", entry, allowed, ("model", "cell", *TERMINALS))
+    if model not in lut.DEVICES:
+        raise InputError(path, _line(entry["model"]), f"{name}: unknown model {model!r}; the models are "
+                                                       f"{', '.join((*lut.DEVICES, *sizes.CAPACITORS))}")
     units = _scalar(path, entry["units"], f"{name}: units") if "units" in entry else 1
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise InputError(path, line, f"{name}: units must be a whole number of at least 1, not {units!r}")
@@ -282,8 +357,8 @@ def _device(path, name, line, node, earlier):
     copy = _scalar(path, entry["copy"], f"{name}: copy") if "copy" in entry else None
     finger = _scalar(path, entry["finger"], f"{name}: finger") if "finger" in entry else None
     for other in (copy, finger):
-        if other is not None and other not in earlier:
-            raise InputError(path, line, f"{name}: {other!r} is not a device described above it")
+        if other is not None and (other not in earlier or earlier[other].capacitor):
+            raise InputError(path, line, f"{name}: {other!r} is not a transistor described above it")
     if copy is None and "l" not in entry:
         raise InputError(path, line, f"{name}: missing l")
     if "fingers" in entry and finger is not None:
@@ -291,7 +366,7 @@ def _device(path, name, line, node, earlier):
     spec = DeviceSpec(
         name, instances, model, _scalar(path, entry["cell"], f"{name}: cell"), units,
         expression(path, entry["l"], f"{name}: l") if "l" in entry else None,
-        {key: expression(path, entry[key], f"{name}: {key}") for key in TERMINALS}, line,
+        {key: expression(path, entry[key], f"{name}: {key}") for key in TERMINALS}, line, None,
         expression(path, entry["current"], f"{name}: current") if "current" in entry else None,
         expression(path, entry["gmid"], f"{name}: gmid") if "gmid" in entry else None, copy,
         expression(path, entry["width"], f"{name}: width") if "width" in entry else None,
@@ -305,7 +380,8 @@ def _device(path, name, line, node, earlier):
 # name in an expression: the lookup's attribute that is scaled to the whole side
 WHOLE = {"id": "id", "gm": "gm", "gmb": "gmb", "gds": "gds", "cgg": "cgg",
          "cgd": "cgd_finger", "cdd": "cdd_finger"}  # with single fingers' overlap and junction, an upper bound
-LOOKUPS = (*WHOLE, "ft", "vgs", "w", "l", "fingers", "area", "sigma_vt")
+LOOKUPS = (*WHOLE, "ft", "vgs", "w", "l", "fingers", "area", "sigma_vt", "cap", "unity", "margin", "dc", "cell_w", "cell_h",
+           "well_cap")
 
 
 class Handle:
@@ -318,6 +394,10 @@ class Handle:
         return self.name
 
 
+class Transfer(Handle):
+    """A transfer function of s, the argument of unity() and margin()."""
+
+
 class Block:
     """A description at one geometry, evaluated at every corner and temperature of the tables together."""
 
@@ -328,17 +408,20 @@ class Block:
         self.shape = nmos.shape
         self.names = {}  # (c, t): corner name of the limits file
         vdd = np.full(self.shape, np.nan)
+        self.temps, self.mim = np.full(self.shape, 27.0), np.ones(self.shape)
         for corner in description.corners:
             try:
                 place = nmos.corner_index(corner.process, corner.temp)
             except lut.LutError as error:
                 raise InputError(description.limits, 0, str(error)) from None
             vdd[place] = corner.vdd
+            self.temps[place], self.mim[place] = corner.temp, MIM_CORNER[corner.cap]
             self.names[place] = corner.name
         self.covered = np.isfinite(vdd)
         self.values = {"vdd": np.where(self.covered, vdd, np.nanmax(vdd))}
         self.values.update({name: variable.start for name, variable in description.variables.items()})
         self.values.update({name: Handle(name) for name in description.devices})
+        self.values.update({name: Transfer(name) for name in description.transfers})
         self.strict = True  # a masked lookup is an error, as in a reported design
         self.cache, self.reasons, self.failure = {}, [], None
         self.lookups, self.evaluations = 0, 0
@@ -371,7 +454,7 @@ class Block:
             return "at every corner"
         return f"at {self.corner(tuple(np.argwhere(bad)[0]))}"
 
-    def evaluate(self, expression, what, finite=True):
+    def evaluate(self, expression, what, finite=True, kind=float):
         """The value of an expression over the corners, or an InputError that names the file and line (and the
         corner where one corner fails)."""
         interpreter = self._interpreter()
@@ -399,11 +482,13 @@ class Block:
         if isinstance(value, Handle) or value is None:
             self._raise(InputError(self.path, expression.line, f"{what}: {expression.text!r} is not a number"))
         try:
-            value = np.asarray(value, dtype=float)
+            if kind is float and np.iscomplexobj(value):
+                raise TypeError
+            value = np.asarray(value, dtype=kind)
         except (TypeError, ValueError):
             self._raise(InputError(self.path, expression.line, f"{what}: {expression.text!r} is not a number"))
         if finite:
-            spread = np.broadcast_to(value, value.shape if value.ndim >= 2 else self.shape)
+            spread = np.broadcast_to(value, np.broadcast_shapes(value.shape, self.shape))
             bad = ~np.isfinite(spread) & np.broadcast_to(self.covered, spread.shape)
             if bad.any():
                 where = tuple(np.argwhere(bad)[0])
@@ -424,10 +509,13 @@ class Block:
 
     # the lookups, each of the whole device at its own terminal voltages
 
-    def _spec(self, device):
-        if not isinstance(device, Handle):
+    def _spec(self, device, capacitor=False):
+        if not isinstance(device, Handle) or isinstance(device, Transfer):
             raise TypeError(f"{device!r} is not a device")
-        return self.description.devices[device.name]
+        spec = self.description.devices[device.name]
+        if spec.capacitor != capacitor:
+            raise TypeError(f"{device!r} is {'not ' if capacitor else ''}a capacitor")
+        return spec
 
     def found(self, device, overrides):
         spec = self._spec(device)
@@ -491,18 +579,113 @@ class Block:
         return found.vgs
 
     def _w(self, device):
-        return self.geometry[self._spec(device).name].w
+        return self._any(device).w
 
     def _l(self, device):
-        return self.geometry[self._spec(device).name].l
+        return self._any(device).l
 
     def _fingers(self, device):
         return self.geometry[self._spec(device).name].ng
 
+    def _any(self, device):
+        """The geometry of a transistor or a capacitor"""
+        if type(device) is not Handle:
+            raise TypeError(f"{device!r} is not a device")
+        return self.geometry[device.name]
+
     def _area(self, device):
-        """um2, the gate area of one side"""
-        geometry = self.geometry[self._spec(device).name]
+        """um2, the gate area of one side, or a capacitor's top plate"""
+        geometry = self._any(device)
         return geometry.side * geometry.l
+
+    def _cell(self, device, well, fingers):
+        spec = self._spec(device)
+        if well not in WELLS:
+            raise TypeError(f"{well!r} is no kind of well; the kinds are {', '.join(WELLS)}")
+        geometry = self.geometry[spec.name]
+        count = geometry.ng if fingers is None else float(fingers)
+        return spec, geometry, count
+
+    def _cell_w(self, device, well, fingers=None):
+        """um, the drawn width of one unit's cell along its row of fingers; fingers draws part of the unit"""
+        _, geometry, count = self._cell(device, well, fingers)
+        pitch = geometry.l + PITCH["narrow" if geometry.finger < NARROW_UM else "wide"]
+        return (count + 2) * pitch + ROW_UM + DUMMIES_UM + WELLS[well]
+
+    def _cell_h(self, device, well):
+        """um, the drawn height of one unit's cell across its fingers"""
+        _, geometry, _ = self._cell(device, well, None)
+        return max(geometry.finger, NARROW_UM) + HEIGHT_UM + WELLS[well]
+
+    def _well_cap(self, device, fingers=None):
+        """F, the p-well to NBL junction of one isolated cell at zero bias"""
+        outer_w, outer_h = self._cell_w(device, "isolated", fingers), self._cell_h(device, "isolated")
+        area = (outer_w - 2 * ISOLBOX_RING_UM) * (outer_h - 2 * ISOLBOX_RING_UM)
+        edge = 2 * (outer_w + outer_h) - 8 * ISOLBOX_RING_UM - ISOLBOX_SHORT_UM
+        return ISOLBOX_AREA * area + ISOLBOX_EDGE * edge
+
+    def _cap(self, device):
+        """F of one capacitor at each corner: the kit's area and edge terms, its corner and its temperature"""
+        geometry = self.geometry[self._spec(device, capacitor=True).name]
+        w, l = geometry.w * 1e-6, geometry.l * 1e-6
+        rise = self.temps - 27.0
+        return (MIM_AREA * self.mim * w * l + MIM_EDGE * 2 * (w + l)) * (1 + MIM_TC1 * rise + MIM_TC2 * rise ** 2) \
+            * geometry.units
+
+    # transfer functions
+
+    def response(self, transfer):
+        """(frequencies, transfer values) over FREQUENCIES and the corners."""
+        if not isinstance(transfer, Transfer):
+            raise TypeError(f"{transfer!r} is not a transfer function")
+        names = list(self.description.transfers)
+        earlier = names[:names.index(transfer.name) + 1]
+        self.values["s"] = 2j * math.pi * FREQUENCIES.reshape(-1, 1, 1)
+        try:
+            for name in earlier:
+                value = self.evaluate(self.description.transfers[name], f"transfer {name}", kind=complex)
+                self.values[name] = value
+        finally:
+            del self.values["s"]
+            self.values.update({name: Transfer(name) for name in earlier})
+        return FREQUENCIES, np.broadcast_to(value, (FREQUENCIES.size, *self.shape))
+
+    def _crossing(self, transfer):
+        """Hz and radians where |T| first falls through 1, interpolated in log f and log |T|."""
+        frequencies, value = self.response(transfer)
+        magnitude = np.abs(value)
+        phase = np.unwrap(np.angle(value), axis=0)
+        falls = (magnitude[:-1] >= 1) & (magnitude[1:] < 1)
+        found = falls.any(axis=0)
+        bad = ~found & self.covered
+        if bad.any():
+            expression = self.description.transfers[transfer.name]
+            low = magnitude[0] < 1
+            kind = "is under unity at 0.1 Hz" if low[tuple(np.argwhere(bad)[0])] else "does not fall to unity by 1 GHz"
+            self._raise(InputError(self.path, expression.line, f"transfer {transfer.name}: |T| {kind} "
+                                                               f"{self.place(bad)}"))
+        index = np.argmax(falls, axis=0)
+        take = functools.partial(np.take_along_axis, axis=0)
+        place = index[None]
+        with np.errstate(all="ignore"):
+            upper, lower = np.log(take(magnitude, place)[0]), np.log(take(magnitude, place + 1)[0])
+            share = upper / (upper - lower)
+        logs = np.log(frequencies)
+        crossing = np.exp(logs[index] + share * (logs[index + 1] - logs[index]))
+        angle = take(phase, place)[0] + share * (take(phase, place + 1)[0] - take(phase, place)[0])
+        return crossing, angle
+
+    def _dc(self, transfer):
+        """the real part of a transfer function at 0.1 Hz"""
+        return self.response(transfer)[1][0].real
+
+    def _unity(self, transfer):
+        """Hz, the unity-gain frequency of a loop"""
+        return self._crossing(transfer)[0]
+
+    def _margin(self, transfer):
+        """degrees, 180 plus the loop's phase at its unity-gain frequency, the phase taken from 0.1 Hz"""
+        return 180.0 + np.degrees(self._crossing(transfer)[1])
 
     def _sigma_vt(self, device):
         """V, the threshold sigma of one side from the kit's Pelgrom coefficient"""
@@ -512,21 +695,59 @@ class Block:
 
     # nodes, figures and constraints
 
-    def bracket(self, node):
-        return tuple(np.broadcast_to(self.evaluate(end, f"node {node.name}: between"), self.shape)
-                     for end in node.between)
+    def bracket(self, node, name=None):
+        ends = node.between[name] if isinstance(node, Group) else node.between
+        name = name or node.name
+        return tuple(np.broadcast_to(self.evaluate(end, f"node {name}: between"), self.shape) for end in ends)
 
     def start_nodes(self):
         """Every node at the middle of its bracket, in order; {node: (low, high)}."""
         brackets = {}
         for node in self.description.nodes:
-            low, high = brackets[node.name] = self.bracket(node)
-            self.set(node.name, (low + high) / 2)
+            for name in node_names([node]):
+                low, high = brackets[name] = self.bracket(node, name)
+                self.set(name, (low + high) / 2)
         return brackets
+
+    def solve_group(self, group):
+        """The group's nodes together at every corner, by Newton steps on its residuals from the middle of each
+        bracket; a corner where they do not settle inside the brackets, or leave the table, is an error that names
+        the group and the corner."""
+        brackets = [self.bracket(group, name) for name in group.unknowns]
+        low = np.array([low for low, _ in brackets])
+        high = np.array([high for _, high in brackets])
+        strict, self.strict = self.strict, False
+
+        def function(x):
+            for name, value in zip(group.unknowns, x):
+                self.set(name, value)
+            self.reasons = []
+            residuals = np.array([np.broadcast_to(self.evaluate(zero, f"node group {group.name}: zero",
+                                                                finite=False), self.shape)
+                                  for zero in group.zeros])
+            reason = lut.first_reason(*self.reasons) if self.reasons else np.zeros(self.shape, dtype=np.int8)
+            return residuals, reason
+
+        try:
+            solution = lut.solve_system(function, low, high)
+        finally:
+            self.strict = strict
+        failed = (solution.reason != lut.INSIDE) & self.covered
+        if failed.any():
+            code = int(solution.reason[tuple(np.argwhere(failed)[0])])
+            reason = "no settled zero" if code == lut.UNSETTLED else lut.REASONS.get(code, "masked")
+            raise InputError(self.path, group.line, f"node group {group.name}: {reason} inside its brackets "
+                                                    f"{self.place(failed)}")
+        for name, value in zip(group.unknowns, solution.x):
+            self.set(name, np.where(self.covered, value, np.nanmean(value)))
+        self.evaluations += solution.evaluations
+        return solution
 
     def solve(self, node):
         """Each node's voltage at every corner; a corner without a zero in its bracket, or off the table, is an
         error that names the node and the corner."""
+        if isinstance(node, Group):
+            return self.solve_group(node)
         low, high = self.bracket(node)
         strict, self.strict = self.strict, False
 
@@ -646,6 +867,9 @@ def sized(description, tables):
     for step in range(SETTLE_STEPS):
         previous = dict(geometry)
         for spec in description.devices.values():
+            if spec.capacitor:
+                geometry[spec.name] = _plate(path, spec, block, (c, t))
+                continue
             if spec.copy is not None:
                 other = geometry[spec.copy]
                 geometry[spec.name] = Geometry(other.l, other.w, other.ng, spec.units)
@@ -663,6 +887,20 @@ def sized(description, tables):
         if geometry == previous:
             return geometry, step + 1
     raise InputError(path, 1, f"the widths did not settle in {SETTLE_STEPS} steps of the fixed-point loop")
+
+
+def _plate(path, spec, block, place):
+    """A square top plate that gives the capacitance at cap_typ and 27 C, on the 10 nm grid."""
+    farad = float(np.broadcast_to(block.evaluate(spec.capacitance, f"{spec.name}: capacitance"), block.shape)[place])
+    if not farad > 0:
+        raise InputError(path, spec.line, f"{spec.name}: a capacitance of {farad:g} F can't be drawn")
+    edge = 4 * MIM_EDGE
+    side = (-edge + math.sqrt(edge ** 2 + 4 * MIM_AREA * farad)) / (2 * MIM_AREA) * 1e6
+    side = max(_grid(side), sizes.MIN_MIM_UM)
+    if side * side > sizes.MAX_MIM_UM2:
+        raise InputError(path, spec.line, f"{spec.name}: {farad:g} F needs a plate of {side:g} um by {side:g} um, "
+                                          f"over the kit's {sizes.MAX_MIM_UM2:g} um2")
+    return Geometry(side, side, 1, 1)
 
 
 def _from_current(path, spec, block, tables, geometry, length, place):
@@ -704,6 +942,8 @@ def drawn(description, path, tables):
                 raise InputError(path, device.line, f"{name} differs from {first.name}; a pair is drawn alike")
             first = first or device
         geometry[spec.name] = Geometry(first.l, first.w, first.ng, first.units)
+        if spec.capacitor:
+            continue
         axes = tables[spec.model].axes
         for axis, value in (("l", first.l), ("w", geometry[spec.name].finger)):
             if not axes[axis][0] - lut.SNAP <= value <= axes[axis][-1] + lut.SNAP:
@@ -717,14 +957,23 @@ def check_brackets(description, tables, geometry):
     """Each node's bracket, at both ends, keeps the terminal voltages that it sets inside the table's axes."""
     block = Block(description, tables, geometry)
     brackets = block.start_nodes()
-    for node in description.nodes:
-        low, high = brackets[node.name]
+    names = description.node_names()
+    owner = {name: node for node in description.nodes for name in node_names([node])}
+    for index, name in enumerate(names):
+        node = owner[name]
+        low, high = brackets[name]
         for end in (low, high):
-            block.set(node.name, end)
+            block.set(name, end)
+            # a later bracket may follow this node, as M9's source follows V1
+            for later in names[index + 1:]:
+                start, stop = block.bracket(owner[later], later)
+                block.set(later, (start + stop) / 2)
             for spec in description.devices.values():
+                if spec.capacitor:
+                    continue
                 axes = tables[spec.model].axes
                 for terminal in TERMINALS:
-                    if node.name not in spec.terminals[terminal].names:
+                    if name not in spec.terminals[terminal].names:
                         continue
                     value = np.broadcast_to(block.evaluate(spec.terminals[terminal], f"{spec.name}: {terminal}"),
                                             block.shape)
@@ -733,10 +982,11 @@ def check_brackets(description, tables, geometry):
                     if off.any():
                         where = tuple(np.argwhere(off)[0])
                         raise InputError(description.path, node.line,
-                                         f"node {node.name}: at {float(end[where]):g} V its bracket puts {terminal} "
+                                         f"node {name}: at {float(end[where]):g} V its bracket puts {terminal} "
                                          f"of {spec.name} at {float(value[where]):g} V, outside the table's "
                                          f"{axis[0]:g} to {axis[-1]:g} V ({block.corner(where)})")
-        block.set(node.name, (low + high) / 2)
+        block.set(name, (low + high) / 2)
+        block.start_nodes()
 
 
 # the report and the sizes file
@@ -758,6 +1008,11 @@ def report(block, command, seconds, mode):
     for spec in description.devices.values():
         geometry = block.geometry[spec.name]
         handle = Handle(spec.name)
+        if spec.capacitor:
+            lines.append(f"| {spec.name} | {', '.join(spec.instances)} | {spec.model} | {geometry.w:g} | "
+                         f"{geometry.l:g} | | | {geometry.units} | {float(block._cap(handle)[c, t]) * 1e12:.4g} pF "
+                         f"| | | | | |")
+            continue
         current, gm, gmb, gds = (float(block.whole(quantity, handle)[c, t]) for quantity in ("id", "gm", "gmb", "gds"))
         lines.append(f"| {spec.name} | {', '.join(spec.instances)} | {spec.model} | {geometry.w:g} | {geometry.l:g} | "
                      f"{geometry.ng} | {geometry.finger:.3g} | {geometry.units} | {current * 1e6:.4g} | "
@@ -767,10 +1022,11 @@ def report(block, command, seconds, mode):
               "| row | figure | worst | corner | limit | guard | margin | holds |", "|---|---|---|---|---|---|---|---|"]
     for constraint, corner, value, margin in block.constraints():
         row = constraint.row
-        limit = f"min {row.low:g}" if row.low is not None else f"max {row.high:g}"
+        limit = ", ".join(f"{word} {value:g}" for word, value in (("min", row.low), ("max", row.high))
+                          if value is not None)
         lines.append(f"| {row.name} | `{constraint.figure.text}` | {value:.4g} | {corner} | {limit} {row.unit} | "
                      f"{constraint.guard:g} | {margin:.4g} | {'yes' if margin >= 0 else 'no'} |")
-    names = [node.name for node in description.nodes] + list(description.figures)
+    names = description.node_names() + list(description.figures)
     table = {name: block.at(name) for name in names}
     lines += ["", "## Nodes and figures at each corner", "", "| corner | " + " | ".join(names) + " |",
               "|---|" + "---|" * len(names)]
@@ -786,6 +1042,9 @@ def sizes_text(description, geometry, command):
         shape = geometry[spec.name]
         units = f", units: {shape.units}" if shape.units != 1 else ""
         for name in spec.instances:
+            if spec.capacitor:
+                lines.append(f"  {name}: {{model: {spec.model}, w: {shape.w:g}, l: {shape.l:g}, cell: {spec.cell}}}")
+                continue
             lines.append(f"  {name}: {{model: {spec.model}, w: {shape.w:g}, l: {shape.l:g}, ng: {shape.ng}{units}, "
                          f"cell: {spec.cell}}}")
     return "\n".join(lines) + "\n"

@@ -171,17 +171,17 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - One quantity over 225 candidates and 15 corners took about 20 ms, and a generation counts 800 to 2,600 such lookups, so ``--min-area`` could not finish in five minutes. Two tables opened one after the other peaked near 2.2 GB.
      - high
      - One interpolation per device returns every quantity, Newton steps reuse the gm, gmb and gds of the same lookup, and a table is read one corner and temperature at a time.
-     - benchmarks/lookup_speed.py (doc/benchmarks.md, on one core): the whole-device lookup of nine quantities at 3,375 points (225 candidates, each at its own bias at each of the 15 corners) takes 16 to 20 ms, 13 to 16 times as fast as the nine per-quantity lookups of commit c1dfb22 at the same points, with the same values. One evaluation of the first stage (VBP, V1 and G1) over 225 candidates at 15 corners takes 231 to 242 ms with 52 lookup calls, and both tables opened in one process peak at 1,667 MB with 1,568 MB resident. tests/test_lut_population.py holds the population's lookups and V1 (V1 above). Not built: the bias loop as one residual system, the search split between two processes and the timed generation of ``--min-area``, which come with the sizer.
+     - benchmarks/lookup_speed.py (doc/benchmarks.md, on one core): the whole-device lookup of nine quantities at 3,375 points (225 candidates, each at its own bias at each of the 15 corners) takes 16 to 20 ms, 13 to 16 times as fast as the nine per-quantity lookups of commit c1dfb22 at the same points, with the same values. One evaluation of the first stage (VBP, V1 and G1) over 225 candidates at 15 corners takes 231 to 242 ms with 52 lookup calls, and both tables opened in one process peak at 1,667 MB with 1,568 MB resident. tests/test_lut_population.py holds the population's lookups and V1 (V1 above). The bias loop is one residual system: blocks/ota_bulk.yaml solves VBP, VBN and the IBIAS node as one group with ``lut.solve_system``, 37 evaluations of the three residuals at all 15 corners for the hand-sized file, and tests/test_size_ota.py holds its solution (each residual looked up again), a masked element, a box without a zero and a NaN residual. Not built: the search split between two processes and the timed generation of ``--min-area`` (analogsizer:size:min_area on signoff/pending).
    * - V3
      - The gain tolerance of the prediction check let a factor of 2 through, and a phase-margin estimate with the VF pole as an open-loop pole gave 62 deg at ff_m40 against 83.9 on the bench.
      - high
      - The gain within 2 dB at every corner and on the same side of 55 dB wherever the bench is more than 2 dB away, and the phase margin within 10 degrees with the VF pole inside the Miller capacitor's local loop.
-     - Not built: the whole OTA's description and its prediction check, which the issue "The whole OTA's description and the prediction check against the hand-sized schematic" covers (analogsizer:size:ota_bulk and analogsizer:prediction on signoff/pending).
+     - ``make prediction`` (``analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check``), which CI runs after ``signoff run signoff/ota_bulk.toml``, holds dc_gain_db to the loop bench within 2 dB at all 15 corners and the three phase margins to the loop, cmloop and biasloop benches within 10 degrees (doc/size.md). Within 2 dB the prediction is also on the bench's side of 55 dB wherever the bench is more than 2 dB away. tests/test_size_ota.py::test_gain_within_2_db_both_ways puts predictions just inside and just past 2 dB on either side, and test_unity_and_margin_of_two_poles holds ``unity`` and ``margin`` to a two-pole loop solved by hand. The phase margin, with the VF pole inside the Miller capacitor's local loop, lands within 1.1 degrees of the loop bench at every corner (84.9 against 83.9 deg at ff_m40). The gain misses by +3.6 to +4.8 dB at the five 125 C corners, because the tables hold no junction current and M1's forward-biased source junction loads each output there (analogsizer:prediction:ota_bulk:dc_gain_db on signoff/pending).
    * - V4
      - Rows that the search moves had no figure (the CMFB's and the bias loop's phase margins) or one off by 2 to 4 times (the area, M10's share sigma).
      - high
      - Figures for both loops, a layout-area estimate held to the area row, and the share's sigma over M4 to M10 with the samples' mean shift, each compared with its bench or the drawn layout.
-     - Not built: these figures belong to the whole OTA's description, which the same issue as V3 covers. The first stage's description has its gate area (gate_area_um2) and no layout-area estimate yet.
+     - blocks/ota_bulk.yaml has cmfb_phase_margin_deg and bias_loop_phase_margin_deg from transfer functions of both loops, within 2.4 and 1.1 degrees of the cmloop and biasloop benches at every corner in ``make prediction``. Its layout_area_um2 adds the first stage's estimate, which tests/test_size_ota.py::test_stage_layout_estimate_against_the_drawn_stage and ``make prediction`` hold to the drawn stage within 15 % (it meets it to the digit), and the undrawn rest at the stage's fill, for 15,900 um2 against the row's 15,000 (analogsizer:size:layout_area). gate_area_um2 meets W times L of the sizes file (test_gate_area_is_w_times_l_of_the_sizes_file). The sigma of M10's share over M4 to M10 with both loops closed holds sample by sample in test_share_of_each_sample_against_its_drawn_thresholds, but is 35 to 39 % above the sigma of signoff's 40 samples at tt_27 and ss_m40 in ``make prediction``, because those draws are narrower than the kit's sigma; the same coefficients applied to their drawn thresholds give their sigma and their mean shift (doc/size.md, analogsizer:prediction:ota_bulk:sigma_m10_share_pct). The mean shift is therefore not carried as a figure.
    * - V5
      - The quarter-width fault crashed the layout build instead of being caught.
      - medium

@@ -2,7 +2,7 @@
 
 analogsizer sizes analog blocks for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos) by the gm/ID method, and carries each block through its views to sign-off. It is proved on one real block, the pseudo-differential bulk-driven OTA of the reference chapter (Pseudo-Differential Bulk-Driven OTA with Enhanced DC-gain, sections 4.2.1 to 4.2.5), mirrored for a p-substrate process so that the input pair is a bulk-driven pMOS pair. A brown-out detector follows in the next release.
 
-The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to every row of the specification that a bench measures, offset over 40 mismatch samples included, and to our own rows for M10's share, the bias loop, power-up and the isolated wells' capacitance, at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut`, and one lookup gives every quantity of a device over a population of candidates at all 15 corners, with a mask of the points off the table, and solves a node such as the first stage's V1 (doc/lut.md). `analogsizer size` reads a block description of design equations, sizes or evaluates a block at every corner from those tables and checks its predictions against ngspice, so far on the first stage (doc/size.md). The whole OTA's description and its layout are still to come; signoff/pending lists every row, cell and check that is not met or not built yet.
+The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to every row of the specification that a bench measures, offset over 40 mismatch samples included, and to our own rows for M10's share, the bias loop, power-up and the isolated wells' capacitance, at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut`, and one lookup gives every quantity of a device over a population of candidates at all 15 corners, with a mask of the points off the table, and solves a node such as the first stage's V1 (doc/lut.md). `analogsizer size` reads a block description of design equations, sizes or evaluates a block at every corner from those tables and checks its predictions against ngspice, on the first stage and on the whole OTA's hand-sized file, whose benches it reads from the last sign-off run (doc/size.md). The whole OTA's layout is still to come, and its sizes file is still written by hand; signoff/pending lists every row, cell and check that is not met or not built yet.
 
 ## Set-up and the two commands
 
@@ -12,6 +12,7 @@ The machine needs the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 0.3.0), ngspice
 |---|---|
 | `make signoff` | installs the package, builds every GDS, netlist and lookup table from source and runs `signoff run` on the primitives and on the OTA |
 | `make test` | installs the package with its test extra, builds the views and the lookup tables and runs the tests with pytest |
+| `make prediction` | after `signoff run signoff/ota_bulk.toml`, puts every prediction of blocks/ota_bulk.yaml for the committed sizes beside ngspice and signoff's figures, and fails on a miss that signoff/pending does not list |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which is not a sign-off. `make signoff` and `signoff run` exit 0 on SIGNOFF OPEN as well as on SIGNOFF PASS, so the exit status can't tell them apart and only the last line says whether a block is signed off.
 
@@ -40,7 +41,7 @@ The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing
 | folder | holds |
 |---|---|
 | analogsizer/ | the Python package: sizes file reader, schematic writer, xschem netlisting, layout primitives, layout check, lookup tables, and the sizer with its block descriptions and prediction check |
-| blocks/ | sizes files of the blocks, the single source of every device and MIM capacitor size of a block, and the block descriptions that `analogsizer size` reads (blocks/ota_bulk_stage1.yaml) |
+| blocks/ | sizes files of the blocks, the single source of every device and MIM capacitor size of a block, and the block descriptions that `analogsizer size` reads (blocks/ota_bulk_stage1.yaml, blocks/ota_bulk.yaml) |
 | xschem/ | schematics and symbols of ota_bulk_stage1 and ota_bulk, the scripts that type them out, and the project's xschemrc |
 | layout/ | layout generators of the blocks and of the primitive twins |
 | cells/ | the twin schematics of the device primitives (SPICE), which signoff's LVS holds the twin layouts to |
@@ -50,7 +51,7 @@ The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing
 | doc/ | design notes, the lookup tables' note and figures, benchmarks and the table of the design review |
 | benchmarks/ | speed measurements that are run by hand, not in CI |
 | tests/ | pytest tests, with our own inputs in tests/cases and planted faults in tests/faults |
-| .ci/ | the CI script .ci/run, which installs what is missing, runs `make lut` (and prints its time), `make test`, the kit's LVS, our layout check and both sign-off runs, and prints signoff/pending |
+| .ci/ | the CI script .ci/run, which installs what is missing, runs `make lut` (and prints its time), `make test`, the kit's LVS, our layout check, both sign-off runs and `make prediction`, and prints signoff/pending |
 
 ngspice runs need PDK=ihp-sg13g2 (the Makefile sets it) and `set num_threads=1` in their .spiceinit, because ngspice here ignores OMP_NUM_THREADS and runs side by side stall without it.
 

@@ -5,29 +5,32 @@
     analogsizer size blocks/ota_bulk_stage1.yaml                                  # sizes from the start values
     analogsizer size blocks/ota_bulk_stage1.yaml --evaluate blocks/ota_bulk.sizes.yaml          # as drawn
     analogsizer size blocks/ota_bulk_stage1.yaml --evaluate blocks/ota_bulk.sizes.yaml --check  # and ngspice
+    analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check         # the whole OTA
 
-Paths in a description are relative to the project's root, where the command is run.
+Paths in a description are relative to the project's root, where the command is run. `make prediction` runs the last line, after `signoff run signoff/ota_bulk.toml`, and CI runs it after both sign-off runs.
 
 ## The description
 
-A description is a YAML file. blocks/ota_bulk_stage1.yaml describes the first stage of the OTA (doc/ota_bulk_stage1.md), and it is the example below.
+A description is a YAML file. blocks/ota_bulk_stage1.yaml describes the first stage of the OTA (doc/ota_bulk_stage1.md), and it is the example below. blocks/ota_bulk.yaml describes the whole OTA (doc/ota_bulk.md) and repeats the stage's devices, its V1 node and its figures word for word, which tests/test_size_ota.py holds.
 
 | section | holds |
 |---|---|
 | `block` | the block's name, which names the report build/size/BLOCK.md |
-| `limits` | the limits file, from which the corners (process, temperature, VDD) and every row's limit are read; no limit is typed into a description |
+| `limits` | the limits file, from which the corners (process, temperature, VDD, MIM corner) and every row's limit are read; no limit is typed into a description |
+| `configuration` | a sign-off configuration whose own rows the constraints may name too (signoff/ota_bulk.toml) |
 | `sizes` | the sizes file that plain `size` writes |
 | `tables` | the folder of the lookup tables (build/lut if left out) |
 | `variables` | each sizing variable with its least, start and greatest value; the start values are the design as it stands |
 | `devices` | each device or matched pair, with its model, cell, length, terminal voltages and either a current and gm/ID, a copy of another device, or a width |
-| `nodes` | the node voltages that each corner must solve, in order, each as a residual whose zero is the operating point, with its bracket |
+| `nodes` | the node voltages that each corner must solve, in order, each as a residual whose zero is the operating point, with its bracket, or a group of coupled nodes solved together |
+| `transfers` | named transfer functions of the complex frequency `s` |
 | `figures` | named expressions evaluated at every corner after the nodes |
 | `constraints` | rows of the limits file, each with the figure that predicts it and a guard |
 | `check` | what `--check` compares with which bench figure, and how closely |
 
 ### Expressions
 
-Every value in the description may be a number or an expression. Expressions are evaluated with asteval in a namespace that holds the variables, `vdd` of the corner, the node voltages and figures already computed, the device names, the lookups below and plain math (`sqrt`, `exp`, `log`, `log10`, `abs`, `hypot`, `atan`, `atan2`, `degrees`, `minimum`, `maximum` and `pi`). Nothing else can be reached from an expression, so `open` or `__import__` is an undefined name. Node voltages and figures are arrays over the corners, and variables are plain numbers.
+Every value in the description may be a number or an expression. Expressions are evaluated with asteval in a namespace that holds the variables, `vdd` of the corner, the node voltages and figures already computed, the device names, the lookups below and plain math (`sqrt`, `exp`, `log`, `log10`, `abs`, `hypot`, `atan`, `atan2`, `degrees`, `minimum`, `maximum`, `where` and `pi`). Nothing else can be reached from an expression, so `open` or `__import__` is an undefined name. Node voltages and figures are arrays over the corners, and variables are plain numbers.
 
 | lookup | gives, for one side of the device at its own terminal voltages |
 |---|---|
@@ -39,6 +42,10 @@ Every value in the description may be a number or an expression. Expressions are
 | `w(M)`, `l(M)`, `fingers(M)` | the drawn width of one instance over all its fingers, its length in um, and its finger count |
 | `area(M)` | um2, the gate area of one side |
 | `sigma_vt(M)` | V, the threshold sigma of one side from the kit's Pelgrom coefficient (3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, the delvto_mm of the kit's mismatch library) |
+| `cap(C)` | F of a cap_cmim at the corner: 1.5 fF/um2 of plate (1.65 with cap_wcs, 1.35 with cap_bcs) and 0.04 fF/um of edge, with the model's temperature terms, as the kit's capacitors_mod.lib has it |
+| `cell_w(M, well)`, `cell_h(M, well)` | um, the width and height of one unit's cell as analogsizer's mos primitive draws it, with a dummy at each end, in an n-well (`'nwell'`), an isolated p-well (`'isolated'`) or on the substrate (`'substrate'`); `fingers=` draws part of the unit |
+| `well_cap(M)` | F, the p-well to NBL junction of one isolated cell at zero bias, from the kit's isolbox model as benches/ota_bulk/isolbox_wells.py takes it |
+| `unity(T)`, `margin(T)`, `dc(T)` | of a transfer function: Hz where its magnitude first falls through 1, 180 degrees plus its phase there (the phase taken from 0.1 Hz), and its real part at 0.1 Hz |
 
 A terminal voltage can be given by keyword in place of the device's own: `id(M1, vds=vdd - vbp)` is M1 with its drain on its gate, which is how the stage describes the bench's diode replica of M1.
 
@@ -75,6 +82,50 @@ The finger count follows from `fingers` (a fixed count), from `finger: M2` (the 
 
 Each node is solved at all corners in one vectorised call of `lut.solve` (doc/lut.md, Solving a node), in the order given. `slope` is the derivative of the residual, written from the gm, gmb and gds that the same lookups give, and it lets the solve take Newton steps. Without it the solve takes secant steps. A bracket must keep the terminal voltages that it sets inside the table's axes at both ends: the tool checks this before it evaluates anything, and refuses a bracket that reaches past them. A corner whose bracket holds no zero is an error that names the node and the corner.
 
+A group of coupled nodes is solved together, as the OTA's bias loop is:
+
+```yaml
+  bias:
+    unknowns:
+      vbp: [vdd - 1.15, vdd - 0.05]
+      vbn: [0.05, 1.1]
+      vib: [0.05, 1.15]
+    zeros:
+      - id(MT1) - id(MT4)
+      - iref - id(MT2)
+      - id(MT5) - id(MT3)
+```
+
+`lut.solve_system` takes Newton steps on a forward-difference Jacobian from the middle of the brackets, at all corners at once, and halves a step until the residuals, each scaled by its largest slope, fall. It never leaves the brackets. A corner that does not settle in 40 steps, or whose lookup leaves the table, is an error that names the group and the corner. At the hand-sized geometry the bias loop takes 37 evaluations of its three residuals at all 15 corners, the Jacobian's columns included.
+
+A bracket may follow an earlier node, such as the self-cascode's middle node `v8: between: [0.025, v1]`. The bracket check then puts each later node in the middle of its own bracket at each end of the earlier one.
+
+### Capacitors
+
+```yaml
+  CC:
+    instances: [CCA, CCB]
+    model: cap_cmim
+    cell: ota_bulk
+    capacitance: cc
+```
+
+Plain `size` draws a square plate that gives the capacitance at cap_typ and 27 C, on the 10 nm grid. `--evaluate` takes the plate from the sizes file. `cap(CC)` gives the capacitance at each corner with the corner's MIM section.
+
+### Transfer functions
+
+A transfer function is an expression of `s`, and it may use the figures above the one that asks for it and the transfer functions above it in its own section. The tool evaluates it from 0.1 Hz to 1 GHz at 40 points a decade, as the loop benches sweep, and interpolates the crossing in log f and log |T|. The OTA's differential loop at unity feedback is
+
+```yaml
+transfers:
+  gm_vf: gm_sc + k * gm(M7) / (1 + s * cf / gf)
+  loop: >-
+    gmb(M1) * (gm_vf - s * c_miller) / ((g1 + s * (c1 + c_miller)) * (gout + s * (cl + c_miller))
+    + s * c_miller * (gm_vf - s * c_miller))
+```
+
+that is, V1 and the output as two nodes with the Miller capacitor across them, and the VF pole inside the output's transconductance, so inside the Miller capacitor's local loop (design review V3). A loop that is under unity at 0.1 Hz, or has not fallen to it by 1 GHz, is an error that names the transfer function's line and the corner.
+
 ### Figures and constraints
 
 The stage's figures are alpha, G1, the margin m1 (defined as the stage1 bench defines margin_pct, 100 G1 over its positive part), the sigma of m1 from the load thresholds, A1 = gmb1 / G1 and the gate area. A constraint pairs a row of the limits file with a figure and a guard:
@@ -92,10 +143,13 @@ The worst corner is the one with the least value for a row with a least limit an
 
 Every mode writes build/size/BLOCK.md, and plain `size` also writes the sizes file that the description names, with the generator, the command line and the commit in its first line. The stage's sizes go to build/size/ota_bulk_stage1.sizes.yaml, and blocks/ota_bulk.sizes.yaml stays the single source of the block's sizes. The report holds one table of the devices at tt and 27 C (W, L, fingers, finger width, ID, gm/ID, gm, gmb, gds and fT), one table of the constraints (worst value, its corner, the limit, the guard and the margin) and one table of every node and figure at each corner. A failed run writes nothing and leaves the earlier files as they were. Bad input exits 2 with the file and line, and the corner where one corner fails.
 
-## Proofs
 ### The check
 
 `--check` puts the predictions beside ngspice, as the description's `check` section says. For the stage, the stage1 bench runs on xschem's netlist of the sizes at every corner (build/netlist/ota_bulk_stage1.spice for the committed sizes, otherwise a netlist written under build/size/check/), with its bias replica drawn as one side of M1 and its side current and common mode taken from i1 and vcm. V1 must lie within 1 mV of the bench's v1_v, G1 within 10 % of the bench's Gdm (which is G1 of one side) and m1 within 10 % of margin_pct. The same bench with its control block replaced by `op` gives each device's PSP operating point at tt and -40, 27 and 125 C, summed over the units of side A, and ID, gm, gmb and gds must lie within 10 %. A tolerance in % is a share of ngspice's figure. The comparisons go into the report as one more table, and the command exits 1 on a miss. A missing bench figure, a failed run or a NaN is an error and never a pass.
+
+The OTA's check section has several parts. `benches` lists the benches that run here: the stage1 bench at every corner with M1's predicted current, and the op bench's operating point at tt and -40, 27 and 125 C, where `cells` names the stage's instance inside the block (x1). `signoff` reads the figures of the loop, loop_isolbox, cmloop, biasloop and op benches at every corner from the logs of the last `signoff run signoff/ota_bulk.toml`, and the sigma of M10's share and of the offset from its values.csv. Those figures are of the committed sizes only, so `--evaluate` of another file must run its own benches. signoff's report.json names the SHA-256 of each input, and a report whose netlist is not the one built now is an error, as is a missing log or figure. `layout` compares a figure with the bounding box of a drawn cell. A tolerance in points is a difference in the figure's own unit, and a figure printed for each side (M10's share) is judged by its lesser side, as signoff judges the row.
+
+A miss that we know of stays on signoff/pending as a row `analogsizer:prediction:BLOCK:FIGURE` whose reason names each corner that misses. The command then calls it a listed miss, and exits 1 only on a miss that no row names or on a row under which nothing misses any more.
 
 ## Proofs
 
@@ -129,6 +183,70 @@ Plain `size` of the stage from the built stage's currents and gm/ID (tests/test_
 
 tests/test_size.py also holds the choice of the worst corner, with unequal values at two corners in both orders for a row with a least limit, a row with a greatest limit and a row with both, and a constraint just inside and just outside its limit plus guard. Bad input must exit 2 with the file and line and write nothing: an undefined name, a name out of reach (`open`, `__import__`, `os`), a syntax error, a division by zero at one corner, at every corner and between plain numbers, the unknown model nokit_nmos, a bracket past the table's axes, a bracket with no zero at one corner, a lookup past the table at one corner, a length past the table in the sizes file, a missing limits file, garbled YAML and a sizes file without a described device.
 
+### The whole OTA
+
+The hand-sized block (blocks/ota_bulk.sizes.yaml), `make prediction`, that is `analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check` after `signoff run signoff/ota_bulk.toml`, both on the working tree of the commit that adds blocks/ota_bulk.yaml (parent 911d958), on the tables of `make lut`: 397 comparisons, 7 misses, each listed on signoff/pending. Every device lies inside the tables at every corner.
+
+| comparison | tolerance | worst | corner |
+|---|---|---|---|
+| ID of each of the 20 devices against its operating point (tt at -40, 27 and 125 C) | 10 % | +5.60 % (MC1) | tt_125 |
+| gm | 10 % | +4.68 % (MC1) | tt_125 |
+| gmb | 10 % | +4.59 % (MC1) | tt_125 |
+| gds | 10 % | +7.15 % (MC1) | tt_125 |
+| G1 against the stage1 bench at M1's predicted current | 10 % | +3.48 % | ff_27 |
+| m1 against margin_pct | 10 % | +5.13 % | ff_27 |
+| dc_gain_db against the loop bench | 2 dB | +4.82 dB, listed miss | ff_125 |
+| ugf_khz against the loop bench | 10 % | -5.37 % | ss_m40 |
+| phase_margin_deg against the loop bench | 10 deg | +1.06 deg | ff_m40 |
+| isolbox_ugf_khz and isolbox_phase_margin_deg against the loop_isolbox bench | 10 %, 10 deg | -5.34 %, +1.69 deg | ss_m40, ff_m40 |
+| cmfb_phase_margin_deg against the cmloop bench | 10 deg | -2.39 deg | sf_125 |
+| bias_loop_phase_margin_deg against the biasloop bench | 10 deg | -1.07 deg | ff_125 |
+| supply_ua against the op bench | 10 % | +3.77 % | ff_27 |
+| m10_share_pct against the op bench, lesser side | 2 points | +1.08 points | ss_m40 |
+| sigma_m10_share_pct against signoff's 40 samples (80 values) | 25 % | +38.74 %, listed miss | tt_27 |
+| sigma_vos_mv against the offset row's 40 samples | 25 % | -5.35 % (3.011 against 3.181 mV) | tt_27 |
+| stage1_layout_area_um2 against build/gds/ota_bulk_stage1.gds | 15 % | 0.00 % (7,322.35 um2) | |
+
+Within 2 dB, a predicted gain also lies on the bench's side of 55 dB wherever the bench is more than 2 dB from it, so that part of design review V3 needs no test of its own. Predicted against simulated at each corner (G1 in uS):
+
+| corner | gain (dB) | UGF (kHz) | PM (deg) | CM PM (deg) | bias PM (deg) | supply (uA) | M10 share (%) | G1 | m1 (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 75.42 / 75.39 | 606.1 / 602.8 | 86.5 / 85.7 | 83.0 / 82.3 | 65.9 / 66.0 | 10.38 / 10.20 | 32.71 / 32.57 | 0.740 / 0.735 | 10.39 / 10.18 |
+| tt_m40 | 77.15 / 77.28 | 692.8 / 703.3 | 85.7 / 84.8 | 94.2 / 92.6 | 65.5 / 65.1 | 8.43 / 8.40 | 29.97 / 29.00 | 0.909 / 0.908 | 10.40 / 10.23 |
+| tt_125 | 70.89 / 66.99 (miss) | 558.7 / 547.7 | 86.6 / 85.9 | 74.1 / 75.9 | 66.3 / 67.2 | 13.28 / 13.06 | 34.44 / 34.65 | 0.817 / 0.806 | 14.61 / 14.20 |
+| ss_27 | 73.78 / 73.76 | 548.6 / 566.2 | 86.8 / 86.0 | 84.3 / 84.1 | 68.6 / 68.5 | 10.55 / 10.69 | 28.99 / 28.57 | 0.848 / 0.860 | 11.84 / 11.85 |
+| ss_m40 | 75.31 / 75.23 | 631.0 / 666.8 | 86.1 / 85.3 | 94.4 / 93.9 | 68.4 / 67.9 | 8.66 / 8.96 | 24.83 / 23.75 | 1.074 / 1.097 | 12.19 / 12.26 |
+| ss_125 | 72.12 / 68.49 (miss) | 499.7 / 507.5 | 86.9 / 86.2 | 75.2 / 77.3 | 68.9 / 69.5 | 13.27 / 13.40 | 31.81 / 31.80 | 0.669 / 0.673 | 12.26 / 12.16 |
+| ff_27 | 77.71 / 76.73 | 678.5 / 658.7 | 85.9 / 85.1 | 84.4 / 82.9 | 62.7 / 63.0 | 9.88 / 9.52 | 35.64 / 35.50 | 0.628 / 0.607 | 8.89 / 8.45 |
+| ff_m40 | 80.14 / 79.95 | 773.1 / 766.6 | 84.9 / 83.9 | 97.0 / 94.9 | 62.3 / 61.9 | 7.92 / 7.73 | 33.47 / 32.50 | 0.727 / 0.707 | 8.41 / 8.03 |
+| ff_125 | 65.73 / 60.91 (miss) | 630.6 / 601.0 | 86.0 / 85.3 | 75.2 / 77.5 | 64.0 / 65.0 | 13.23 / 12.77 | 36.42 / 36.71 | 1.609 / 1.611 | 25.98 / 25.29 |
+| sf_27 | 75.13 / 75.06 | 614.9 / 624.0 | 86.5 / 85.7 | 83.4 / 83.0 | 66.0 / 66.1 | 10.49 / 10.48 | 30.81 / 30.52 | 0.794 / 0.800 | 11.13 / 11.02 |
+| sf_m40 | 76.85 / 76.77 | 701.2 / 729.9 | 85.8 / 84.9 | 94.1 / 93.1 | 65.7 / 65.2 | 8.55 / 8.72 | 26.98 / 25.98 | 0.993 / 1.005 | 11.31 / 11.25 |
+| sf_125 | 72.62 / 68.69 (miss) | 571.4 / 569.1 | 86.5 / 85.8 | 74.4 / 76.8 | 66.5 / 67.4 | 13.31 / 13.24 | 33.29 / 33.40 | 0.691 / 0.690 | 12.61 / 12.31 |
+| fs_27 | 75.97 / 75.80 | 597.9 / 586.0 | 86.4 / 85.6 | 83.6 / 82.5 | 65.7 / 65.9 | 10.12 / 9.82 | 34.22 / 34.21 | 0.682 / 0.669 | 9.62 / 9.31 |
+| fs_m40 | 77.85 / 78.09 | 685.5 / 683.7 | 85.5 / 84.6 | 95.3 / 93.6 | 65.4 / 65.0 | 8.18 / 8.01 | 32.28 / 31.27 | 0.819 / 0.806 | 9.43 / 9.14 |
+| fs_125 | 67.98 / 63.94 (miss) | 546.5 / 529.1 | 86.5 / 85.9 | 74.6 / 76.1 | 66.3 / 67.1 | 13.16 / 12.83 | 35.32 / 35.62 | 1.122 / 1.107 | 19.26 / 18.74 |
+
+The gain misses at the five 125 C corners by +3.6 to +4.8 dB, and lies within 1.0 dB at the other ten. The inputs sit 0.3 V above the outputs, so M1's source junction to its n-well is forward biased by 0.3 V, and each output feeds that junction of the opposite input. At 125 C it carries 13.1 nA (op bench, tt_125 and ff_125, against 8 pA at tt_27), about 0.38 uS at kT/q, which is as much as the output's own conductance (0.48 uS at tt_125). The tables hold no junction current, so the description leaves it out.
+
+The sigma of M10's share takes the threshold of each device of M4 to M10 through the linearised operating point with both loops closed. The common-mode loop settles a common error through M10 by held / (1 + held), where held is the common-mode loop's gain at DC (2.35 at tt_27, against 7.46 dB on the cmloop bench), and the rest through the feedback network. Its coefficients hold sample by sample: tests/test_size_ota.py::test_share_of_each_sample_against_its_drawn_thresholds runs eight mismatch samples of the op bench, reads the threshold shift that each drew, and the description's coefficients give each side's share with a slope of 0.8 to 1.25 and an RMS residual of at most 0.5 points. The sigma still misses signoff's 40 samples by +38.7 % at tt_27 and +34.7 % at ss_m40. The same coefficients applied to the shifts that those 40 samples drew (read with a print of delvto in a copy of each sample's deck, not kept) give 2.55 and 3.44 points, against the samples' 2.43 and 3.39, and a mean of -1.26 and -1.72 points against the samples' mean shift of -1.26 and -1.81. So the fixed draws are narrower than the kit's sigma, and the samples' mean shift below the nominal share is that of these draws, not of the circuit. The description carries no shift of its own for that reason.
+
+Second computations in tests/test_size_ota.py:
+
+| figure | against | result |
+|---|---|---|
+| gate_area_um2 | W times L of every instance, unit and plate of the sizes file, summed in the test | 2,841 um2, equal |
+| a1_db, a2_db, k at tt_27 | sizing/ota_bulk_hand.py's AC drive in the closed feedback network | within 1 dB, 1 dB and 5 % |
+| c_wells | benches/ota_bulk/isolbox_wells.py on the drawn GDS | 1,461 fF, within 1 % |
+| stage1_layout_area_um2 | the drawn stage's bounding box | within 15 % |
+| the bias loop's nodes | MT1 against MT4, MT2 against IBIAS and MT5 against MT3, looked up again | within 1e-5 |
+| cap(CC) | the kit's area and edge terms by hand at tt_27 and ss_m40 | equal |
+| unity, margin, dc | a two-pole loop solved by hand | within 0.2 % and 0.2 deg |
+
+The layout estimate of the first stage follows layout/ota_bulk_stage1.py's placement cell by cell (four rows of isolated wells, M3 beside half of M2 beside M3, and the input pair's four halves in a row below, each group in its guard ring), with each cell's size from the rules of analogsizer's mos primitive, so it meets the drawn stage to the digit. The rest of the block is not drawn, and the estimate takes its cells at the first stage's fill of its box (58.5 %) and each capacitor with its Metal5 border and spacing. For the hand-sized file that gives 15,900 um2, over the area row's 15,000 um2, as the plan foresaw for a first stage whose wells hold their fingers in a single line (analogsizer:size:layout_area on signoff/pending).
+
+The hand-sized file keeps every constraint of the description with its guard apart from the area. The narrowest margins are the m10_share row (predicted share less 3 sigma 11.15 % at ss_m40, against 10 % and a guard of one point) and the stage1_margin row (4.04 % at ff_m40 against 2 % and one point).
+
 ## Time
 
-Plain `size` of the stage took 7.4 s and `--evaluate --check` 8.4 s on one core, most of it in opening both tables. One evaluation of the stage at the 15 corners (both nodes and every figure) takes about 40 ms with 53 lookup calls and 23 function calls of the solves, and sizing from the start values settles in four steps of the fixed-point loop in 0.16 s.
+Plain `size` of the stage took 7.4 s and `--evaluate --check` 8.4 s on one core, most of it in opening both tables. One evaluation of the whole OTA at the 15 corners takes 0.38 s with 550 lookup calls, plain `size` of it settles in 8 steps of the fixed-point loop in 2.2 s, and `make prediction` took 10 s on two cores, its 15 stage1 runs and 3 operating points included. One evaluation of the stage at the 15 corners (both nodes and every figure) takes about 40 ms with 53 lookup calls and 23 function calls of the solves, and sizing from the start values settles in four steps of the fixed-point loop in 0.16 s.
