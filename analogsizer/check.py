@@ -194,8 +194,9 @@ def read_checks(description):
     path, node = description.path, description.check
     if node is None:
         raise InputError(path, 1, "there is no check section, so nothing can be compared")
-    entry = {key: value for key, _, value in _mapping(path, node, "check")}
-    lines = {key: line for key, line, _ in _mapping(path, node, "check")}
+    keys = _mapping(path, node, "check")
+    entry = {key: value for key, _, value in keys}
+    lines = {key: line for key, line, _ in keys}
     if not set(entry) & {"benches", "signoff", "layout"}:
         committed = _committed(path, entry)
         return Checks(committed, [_bench(description, node, entry, committed)], None, [])

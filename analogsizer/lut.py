@@ -34,6 +34,7 @@ QUANTITIES = {
     "cgdol": (("cgdol",), "F/um", "gate to drain overlap of a single finger"),
     "cjd": (("cjd",), "F/um", "drain junction capacitance of a single finger, with the kit's drain area and "
                               "perimeter of one finger"),
+    "gjs": (("gjs",), "S/um", "source junction conductance, as PSP reports it (negative for the pMOS)"),
 }
 SAVED = tuple(dict.fromkeys(psp for parts, _, _ in QUANTITIES.values() for psp in parts))
 RAW = "table.raw"
@@ -358,7 +359,11 @@ UNITS_OF = {"l": "um", "w": "um", "vgs": "V", "vds": "V", "vbs": "V"}
 # power laws in l and w and the exponential current of weak inversion, and gm/id and gmb/id as they are, because gm
 # and gmb turn slightly negative at a few nodes. cgd and cdd are the single finger's totals (overlap and junction
 # included), as the stored cgd and cdd alone can be close to zero.
-COLUMNS = ("log_id", "gm_id", "gmb_id", "log_gds_id", "log_cgg", "log_cgd", "log_cdd", "log_cgdol", "log_cjd")
+COLUMNS = ("log_id", "gm_id", "gmb_id", "log_gds_id", "log_cgg", "log_cgd", "log_cdd", "log_cgdol", "log_cjd",
+           "log_gjs")
+# The source junction's conductance spans many decades between reverse and forward bias and may read zero, so its
+# logarithm is taken of its magnitude above this floor, S/um, and never masks a node.
+JUNCTION_FLOOR = 1e-30
 
 # Why an element of a lookup, an inverse or a solve is masked. 1 to 5 name an axis of LOOKUP_AXES that the element
 # lies off, or a NaN or infinite argument on it.
@@ -453,7 +458,8 @@ class Table:
         overlap, junction = planes["cgdol"], planes["cjd"]
         columns = (logged(current), planes["gm"] / safe, planes["gmb"] / safe, logged(planes["gds"] / safe),
                    logged(planes["cgg"]), logged(planes["cgd"] + overlap), logged(planes["cdd"] + overlap + junction),
-                   logged(overlap), logged(junction))
+                   logged(overlap), logged(junction),
+                   np.log(np.maximum(np.abs(planes["gjs"]), np.float32(JUNCTION_FLOOR))))
         for index, column in enumerate(columns):
             self.values[:, point, index] = np.where(undefined, np.float32(0.0), column)
         self.undefined[:, point] = undefined
@@ -682,6 +688,11 @@ class Lookup:
     def cjd(self):
         """F/um, the drain junction of a single finger"""
         return np.exp(self._column("log_cjd"))
+
+    @functools.cached_property
+    def gjs(self):
+        """S/um, the source junction's conductance, positive for both devices"""
+        return np.exp(self._column("log_gjs"))
 
     @functools.cached_property
     def cgd_finger(self):

@@ -378,7 +378,7 @@ def _device(path, name, line, node, earlier):
 # evaluation
 
 # name in an expression: the lookup's attribute that is scaled to the whole side
-WHOLE = {"id": "id", "gm": "gm", "gmb": "gmb", "gds": "gds", "cgg": "cgg",
+WHOLE = {"id": "id", "gm": "gm", "gmb": "gmb", "gds": "gds", "cgg": "cgg", "gjs": "gjs",
          "cgd": "cgd_finger", "cdd": "cdd_finger"}  # with single fingers' overlap and junction, an upper bound
 LOOKUPS = (*WHOLE, "ft", "vgs", "w", "l", "fingers", "area", "sigma_vt", "cap", "unity", "margin", "dc", "cell_w", "cell_h",
            "well_cap")

@@ -151,7 +151,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - A table opened for lookups would take 3.8 GB.
      - high
      - Single-precision planes, one mask, the Dataset released.
-     - analogsizer.lut.Table reads one corner and temperature at a time and keeps one array of nine columns and one mask in single precision (doc/lut.md). The resident memory and opening time of both full tables are in doc/benchmarks.md. tests/test_lut.py::test_the_table_is_single_precision_and_says_what_it_holds checks the stored types.
+     - analogsizer.lut.Table reads one corner and temperature at a time and keeps one array of ten columns (nine until the source junction's conductance was added) and one mask in single precision (doc/lut.md). The resident memory and opening time of both full tables are in doc/benchmarks.md. tests/test_lut.py::test_the_table_is_single_precision_and_says_what_it_holds checks the stored types.
    * - W4
      - Drain junction and overlap capacitances do not scale with the finger count.
      - medium
@@ -176,12 +176,12 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The gain tolerance of the prediction check let a factor of 2 through, and a phase-margin estimate with the VF pole as an open-loop pole gave 62 deg at ff_m40 against 83.9 on the bench.
      - high
      - The gain within 2 dB at every corner and on the same side of 55 dB wherever the bench is more than 2 dB away, and the phase margin within 10 degrees with the VF pole inside the Miller capacitor's local loop.
-     - ``make prediction`` (``analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check``), which CI runs after ``signoff run signoff/ota_bulk.toml``, holds dc_gain_db to the loop bench within 2 dB at all 15 corners and the three phase margins to the loop, cmloop and biasloop benches within 10 degrees (doc/size.md). Within 2 dB the prediction is also on the bench's side of 55 dB wherever the bench is more than 2 dB away. tests/test_size_ota.py::test_gain_within_2_db_both_ways puts predictions just inside and just past 2 dB on either side, and test_unity_and_margin_of_two_poles holds ``unity`` and ``margin`` to a two-pole loop solved by hand. The phase margin, with the VF pole inside the Miller capacitor's local loop, lands within 1.1 degrees of the loop bench at every corner (84.9 against 83.9 deg at ff_m40). The gain misses by +3.6 to +4.8 dB at the five 125 C corners, because the tables hold no junction current and M1's forward-biased source junction loads each output there (analogsizer:prediction:ota_bulk:dc_gain_db on signoff/pending).
+     - ``make prediction`` (``analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check``), which CI runs after ``signoff run signoff/ota_bulk.toml``, holds dc_gain_db to the loop bench within 2 dB at all 15 corners and the three phase margins to the loop, cmloop and biasloop benches within 10 degrees (doc/size.md). Within 2 dB the prediction is also on the bench's side of 55 dB wherever the bench is more than 2 dB away. tests/test_size_ota.py::test_gain_within_2_db_both_ways puts predictions just inside and just past 2 dB on either side, and test_unity_and_margin_of_two_poles holds ``unity`` and ``margin`` to a two-pole loop solved by hand. The phase margin, with the VF pole inside the Miller capacitor's local loop, lands within 1.1 degrees of the loop bench at every corner (84.9 against 83.9 deg at ff_m40), and the gain within 1 dB (+0.98 dB at ff_27), once the output counts the forward-biased source junction of the opposite M1 (gjs in the tables, held to its junction current by tests/test_lut_accuracy.py::test_source_junction_conductance_against_its_current). Without it the gain was +3.6 to +4.8 dB high at the 125 C corners.
    * - V4
      - Rows that the search moves had no figure (the CMFB's and the bias loop's phase margins) or one off by 2 to 4 times (the area, M10's share sigma).
      - high
      - Figures for both loops, a layout-area estimate held to the area row, and the share's sigma over M4 to M10 with the samples' mean shift, each compared with its bench or the drawn layout.
-     - blocks/ota_bulk.yaml has cmfb_phase_margin_deg and bias_loop_phase_margin_deg from transfer functions of both loops, within 2.4 and 1.1 degrees of the cmloop and biasloop benches at every corner in ``make prediction``. Its layout_area_um2 adds the first stage's estimate, which tests/test_size_ota.py::test_stage_layout_estimate_against_the_drawn_stage and ``make prediction`` hold to the drawn stage within 15 % (it meets it to the digit), and the undrawn rest at the stage's fill, for 15,900 um2 against the row's 15,000 (analogsizer:size:layout_area). gate_area_um2 meets W times L of the sizes file (test_gate_area_is_w_times_l_of_the_sizes_file). The sigma of M10's share over M4 to M10 with both loops closed holds sample by sample in test_share_of_each_sample_against_its_drawn_thresholds, but is 35 to 39 % above the sigma of signoff's 40 samples at tt_27 and ss_m40 in ``make prediction``, because those draws are narrower than the kit's sigma; the same coefficients applied to their drawn thresholds give their sigma and their mean shift (doc/size.md, analogsizer:prediction:ota_bulk:sigma_m10_share_pct). The mean shift is therefore not carried as a figure.
+     - blocks/ota_bulk.yaml has cmfb_phase_margin_deg and bias_loop_phase_margin_deg from transfer functions of both loops, within 2.1 and 1.1 degrees of the cmloop and biasloop benches at every corner in ``make prediction``. Its layout_area_um2 adds the first stage's estimate, which tests/test_size_ota.py::test_stage_layout_estimate_against_the_drawn_stage and ``make prediction`` hold to the drawn stage within 15 % (it meets it to the digit), and the undrawn rest at the stage's fill, for 15,900 um2 against the row's 15,000 (analogsizer:size:layout_area). gate_area_um2 meets W times L of the sizes file (test_gate_area_is_w_times_l_of_the_sizes_file). The sigma of M10's share over M4 to M10 with both loops closed holds sample by sample in test_share_of_each_sample_against_its_drawn_thresholds, but is 35 to 39 % above the sigma of signoff's 40 samples at tt_27 and ss_m40 in ``make prediction``, because those draws are narrower than the kit's sigma; the same coefficients applied to their drawn thresholds give their sigma and their mean shift (doc/size.md, analogsizer:prediction:ota_bulk:sigma_m10_share_pct). The mean shift is therefore not carried as a figure.
    * - V5
      - The quarter-width fault crashed the layout build instead of being caught.
      - medium

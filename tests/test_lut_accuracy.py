@@ -349,3 +349,25 @@ def test_the_least_width_points_lie_off_the_grid_but_for_w():
         assert off_grid("l", l) or l == grid_nodes("l")[-1], l
         for axis, value in zip(("vgs", "vds", "vbs"), bias):
             assert off_grid(axis, value), (axis, value)
+
+
+# The source junction at the input pair's bias at 125 C (n-well 0.3 V above the source): the stored conductance,
+# looked up between the VGS and VDS nodes, against the slope of the junction current of two op runs 10 mV apart.
+JUNCTION = ("sg13_lv_pmos", "typ", 125.0, (2.0, 5.0, 0.18, 1.03, 0.3))  # device, corner, temp, (l, w, vgs, vds, vbs)
+JUNCTION_STEP_V = 0.005
+
+
+def test_source_junction_conductance_against_its_current(full, tmp_path):
+    device, corner, temp, point = JUNCTION
+    table = full(device)
+    c, t = table.corners.index(corner), table.temps.index(temp)
+    l, w, vgs, vds, vbs = point
+    found = float(table.lookup(*point).gjs[c, t]) * w
+    currents = []
+    for number, step in enumerate((-JUNCTION_STEP_V, JUNCTION_STEP_V)):
+        folder = tmp_path / f"op{number}"
+        text = single_finger(device, corner, temp, l, w, vgs, vds, vbs + step, op_values(device, ["ijs"]))
+        currents.append(ngspice.figures(ngspice.run_text("op.spice", text, folder), folder, ["ijs"])["ijs"])
+    slope = abs(currents[1] - currents[0]) / (2 * JUNCTION_STEP_V)
+    assert slope > 1e-9, currents
+    assert found == pytest.approx(slope, rel=0.10)

@@ -25,7 +25,7 @@ Command: `taskset -c 4,5 python3 benchmarks/lut_speed.py --folder /tmp/p15/bench
 | `taskset -c 0,1 make lut`, the tree that became commit 08954e4 (it differed in a comment and line breaks only) | this session | 25 mV to 0.5 V, 50 mV to 0.8 V, 100 mV to 1.2 V, 30 values | 538 s |
 | `taskset -c 0,1 make lut`, the working tree on c1dfb22, committed as the lookup rewrite, with six finger widths from 0.15 um | the session of the lookup rewrite | 30 values as above | 435 s |
 
-Each full table with the 30 VDS values and five finger widths holds 17,199,000 points of each quantity (2 x 180 decks) and takes 619 MB. With the sixth finger width of 0.15 um it holds 20,638,800 points and takes 743 MB. What the coarser VDS steps cost in accuracy is in doc/lut.md (Grid and storage, Accuracy).
+Each full table with the 30 VDS values and five finger widths holds 17,199,000 points of each quantity (2 x 180 decks) and takes 619 MB. With the sixth finger width of 0.15 um it holds 20,638,800 points and takes 743 MB, and 826 MB with the source junction's conductance gjs as a tenth quantity. What the coarser VDS steps cost in accuracy is in doc/lut.md (Grid and storage, Accuracy).
 
 ## Opening a full table
 
@@ -48,7 +48,7 @@ Command: `python3 benchmarks/lookup_speed.py --core 7`, the working tree on c1df
 | 2 | 3.52 s | 3.73 s | 1.5 ms | 97 MB | 1,567 MB | 1,568 MB | 1,667 MB |
 | 3 | 3.11 s | 3.14 s | 1.5 ms | 97 MB | 1,568 MB | 1,568 MB | 1,667 MB |
 
-The second run gave the same memory to the MB and opened the tables in 3.0 to 3.7 s. Both tables of the rewrite together stay under the 2 GB budget, which one table of the old code came close to alone. The speed runs below open one table in each interpreter, so they give both codes on the same six-width tables (first run):
+The second run gave the same memory to the MB and opened the tables in 3.0 to 3.7 s. With gjs as a tenth column, both tables opened in one fresh interpreter on core 7 (a plain script that read /proc/self/status, not benchmarks/lookup_speed.py) took 3.8 and 3.5 s, with 96 MB after the imports, 1,712 MB resident once opened and a peak of 1,833 MB, still under the 2 GB budget. Both tables of the rewrite together stay under the 2 GB budget, which one table of the old code came close to alone. The speed runs below open one table in each interpreter, so they give both codes on the same six-width tables (first run):
 
 | code | table | lut.Table(path) | VmRSS after the imports | VmRSS opened | VmHWM (peak) |
 |---|---|---|---|---|---|

@@ -9,7 +9,7 @@ The sizer reads the kit's LV devices from two tables, build/lut/sg13_lv_nmos.nc 
 
 ## Decks
 
-Each device, corner, temperature and length is one deck in its own folder under build/lut/runs, for example build/lut/runs/sg13_lv_nmos_ss_m40C_l0.5. The deck holds one single-finger transistor for each finger width of the grid (XM0 to XM4), all with their source on ground and on the same gate, drain and bulk nodes. Because ideal sources fix every node, the instances do not disturb each other, and a deck of one width gives the same values bit for bit. The deck loads one `.lib cornerMOSlv.lib mos_CORNER` line and runs a `dc` sweep of VGS inside VDS once for every bulk voltage (`foreach` with `alter`). For every instance it saves ids, gm, gmb, gds and the capacitances cgg, cgsol, cgdol, lp_cgbov, cgd, cdd and cjd of the PSP instance, such as `@n.xm0.nsg13_lv_nmos[gm]`, into a binary raw file. The pMOS deck drives its nodes with the opposite sign, so its table is referred to the source with positive magnitudes, and a positive vbs is forward bias on both devices.
+Each device, corner, temperature and length is one deck in its own folder under build/lut/runs, for example build/lut/runs/sg13_lv_nmos_ss_m40C_l0.5. The deck holds one single-finger transistor for each finger width of the grid (XM0 to XM4), all with their source on ground and on the same gate, drain and bulk nodes. Because ideal sources fix every node, the instances do not disturb each other, and a deck of one width gives the same values bit for bit. The deck loads one `.lib cornerMOSlv.lib mos_CORNER` line and runs a `dc` sweep of VGS inside VDS once for every bulk voltage (`foreach` with `alter`). For every instance it saves ids, gm, gmb, gds, the capacitances cgg, cgsol, cgdol, lp_cgbov, cgd, cdd and cjd and the source junction's conductance gjs of the PSP instance, such as `@n.xm0.nsg13_lv_nmos[gm]`, into a binary raw file. The pMOS deck drives its nodes with the opposite sign, so its table is referred to the source with positive magnitudes, and a positive vbs is forward bias on both devices.
 
 Every folder gets the kit's .spiceinit with `set num_threads=1` added, and ngspice runs with PDK=ihp-sg13g2. The decks are spread over the cores that the process may use by a process pool (`--jobs` sets the count). The function that runs one deck takes only its device, corner, temperature, length, grid and folder and returns arrays, so another executor with the concurrent.futures interface can take the pool's place.
 
@@ -41,14 +41,15 @@ The table is an xarray Dataset written as netCDF (HDF5, through h5netcdf) in sin
 | cdd | F/um | the intrinsic drain capacitance dQd/dVd |
 | cgdol | F/um | the gate to drain overlap of a single finger |
 | cjd | F/um | the drain junction of a single finger, with the kit's drain area and perimeter for one finger |
+| gjs | S/um | the source junction's conductance as PSP reports it, negative for the pMOS; under forward bulk bias it is mostly the junction's gate edge, which scales with W |
 
-cgd and cdd are kept apart from the overlap and junction because shared drains change the latter with the finger count, while the intrinsic parts scale with W. PSP's cgg alone leaves out the overlaps, which are most of the gate's capacitance at short lengths. The attributes of each variable say what it holds, and those of the file name the device, the corner sections and the command that wrote it. The file is written under a temporary name beside its place and renamed when whole, so a failed run leaves the earlier table, or none. Each table holds 20,638,800 points of each quantity and takes 743 MB.
+cgd and cdd are kept apart from the overlap and junction because shared drains change the latter with the finger count, while the intrinsic parts scale with W. PSP's cgg alone leaves out the overlaps, which are most of the gate's capacitance at short lengths. The attributes of each variable say what it holds, and those of the file name the device, the corner sections and the command that wrote it. The file is written under a temporary name beside its place and renamed when whole, so a failed run leaves the earlier table, or none. Each table holds 20,638,800 points of each quantity and takes 826 MB.
 
 `--lengths`, `--widths`, `--vgs`, `--vds` and `--vbs` give another grid (`--vds` takes several START:STOP:STEP sweeps separated by commas), which the tests use to stay short, and `--out` and `--runs` move the files.
 
 ## Lookups
 
-`analogsizer.lut.Table(path)` opens a table. It reads the file one corner and temperature at a time and keeps a single array in single precision, with one row of nine columns for each node, corner and temperature, and a mask of the nodes where a quantity is undefined. The columns are log(id), gm/id, gmb/id, log(gds/id), log(cgg), the logarithms of cgd + cgdol and cdd + cgdol + cjd of a single finger, log(cgdol) and log(cjd). id, gds/id and the capacitances are positive and are interpolated as logarithms, which follows the exponential current of weak inversion and the power laws in L and W. gm/id and gmb/id turn slightly negative at a few nodes, where gm or gmb does, and are interpolated as they are.
+`analogsizer.lut.Table(path)` opens a table. It reads the file one corner and temperature at a time and keeps a single array in single precision, with one row of ten columns for each node, corner and temperature, and a mask of the nodes where a quantity is undefined. The columns are log(id), gm/id, gmb/id, log(gds/id), log(cgg), the logarithms of cgd + cgdol and cdd + cgdol + cjd of a single finger, log(cgdol), log(cjd) and the logarithm of the magnitude of gjs above 1e-30 S/um. The junction's conductance spans many decades between reverse and forward bias and may read zero, so its floor never masks a node. id, gds/id and the capacitances are positive and are interpolated as logarithms, which follows the exponential current of weak inversion and the power laws in L and W. gm/id and gmb/id turn slightly negative at a few nodes, where gm or gmb does, and are interpolated as they are.
 
 `lookup(l, w, vgs, vds, vbs)` takes l and the finger width w in um and vgs, vds and vbs in V. It finds the cell of each point and the weights of its 32 corners once, linear on the axes log(l), log(w), vgs, vds and vbs, and returns every quantity of the device from them:
 
@@ -60,6 +61,7 @@ cgd and cdd are kept apart from the overlap and junction because shared drains c
 | `cgd`, `cdd` | intrinsic, which scale with the finger count | F/um |
 | `cgdol`, `cjd` | the gate to drain overlap and the drain junction of a single finger, which do not | F/um |
 | `cgd_finger`, `cdd_finger` | cgd + cgdol and cdd + cgdol + cjd of a single finger | F/um |
+| `gjs` | the source junction's conductance, positive for both devices | S/um |
 | `ft` | gm / (2 pi cgg), with the whole cgg | Hz |
 | `inside`, `reason` | the mask, and why an element is masked | |
 

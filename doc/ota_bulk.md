@@ -40,7 +40,7 @@ A first draft, run only as a scratch deck that is not kept, had an ordinary nMOS
 
 ## Sizes
 
-The committed sizes are in blocks/ota_bulk.sizes.yaml, written by hand. The operating point is from `python3 sizing/ota_bulk_hand.py --devices` at commit 18496f1 (the device table is printed by default now), at tt and 27 C.
+The committed sizes are in blocks/ota_bulk.sizes.yaml, written by hand. blocks/ota_bulk.yaml describes the block for `analogsizer size`, which evaluates these sizes at every corner and puts its predictions beside the benches (doc/size.md). The operating point is from `python3 sizing/ota_bulk_hand.py --devices` at commit 18496f1 (the device table is printed by default now), at tt and 27 C.
 
 | device | model | W/L (um) | fingers | role | ID at tt, 27 C (nA) | gm/ID |
 |---|---|---|---|---|---|---|

@@ -37,6 +37,7 @@ Every value in the description may be a number or an expression. Expressions are
 | `id(M)`, `gm(M)`, `gmb(M)`, `gds(M)` | A and S of the whole side (units times fingers) |
 | `cgg(M)` | F, the whole gate capacitance |
 | `cgd(M)`, `cdd(M)` | F, intrinsic plus the overlap and junction of single fingers, which is an upper bound where fingers share drains |
+| `gjs(M)` | S, the source junction's conductance of the whole side |
 | `ft(M)` | Hz, gm / (2 pi cgg) |
 | `vgs(M, i)` | V, the gate voltage at which the side carries current i at its own VDS and VBS |
 | `w(M)`, `l(M)`, `fingers(M)` | the drawn width of one instance over all its fingers, its length in um, and its finger count |
@@ -185,7 +186,7 @@ tests/test_size.py also holds the choice of the worst corner, with unequal value
 
 ### The whole OTA
 
-The hand-sized block (blocks/ota_bulk.sizes.yaml), `make prediction`, that is `analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check` after `signoff run signoff/ota_bulk.toml`, both on the working tree of the commit that adds blocks/ota_bulk.yaml (parent 911d958), on the tables of `make lut`: 397 comparisons, 7 misses, each listed on signoff/pending. Every device lies inside the tables at every corner.
+The hand-sized block (blocks/ota_bulk.sizes.yaml), `make prediction`, that is `analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check` after `signoff run signoff/ota_bulk.toml`, both on the working tree of the commit that adds the source junction's conductance to the tables (parent b5ea1f6), on the tables of `make lut`: 397 comparisons, 2 misses, both listed on signoff/pending. Every device lies inside the tables at every corner.
 
 | comparison | tolerance | worst | corner |
 |---|---|---|---|
@@ -195,11 +196,11 @@ The hand-sized block (blocks/ota_bulk.sizes.yaml), `make prediction`, that is `a
 | gds | 10 % | +7.15 % (MC1) | tt_125 |
 | G1 against the stage1 bench at M1's predicted current | 10 % | +3.48 % | ff_27 |
 | m1 against margin_pct | 10 % | +5.13 % | ff_27 |
-| dc_gain_db against the loop bench | 2 dB | +4.82 dB, listed miss | ff_125 |
+| dc_gain_db against the loop bench | 2 dB | +0.98 dB | ff_27 |
 | ugf_khz against the loop bench | 10 % | -5.37 % | ss_m40 |
 | phase_margin_deg against the loop bench | 10 deg | +1.06 deg | ff_m40 |
 | isolbox_ugf_khz and isolbox_phase_margin_deg against the loop_isolbox bench | 10 %, 10 deg | -5.34 %, +1.69 deg | ss_m40, ff_m40 |
-| cmfb_phase_margin_deg against the cmloop bench | 10 deg | -2.39 deg | sf_125 |
+| cmfb_phase_margin_deg against the cmloop bench | 10 deg | +2.09 deg | ff_m40 |
 | bias_loop_phase_margin_deg against the biasloop bench | 10 deg | -1.07 deg | ff_125 |
 | supply_ua against the op bench | 10 % | +3.77 % | ff_27 |
 | m10_share_pct against the op bench, lesser side | 2 points | +1.08 points | ss_m40 |
@@ -211,23 +212,23 @@ Within 2 dB, a predicted gain also lies on the bench's side of 55 dB wherever th
 
 | corner | gain (dB) | UGF (kHz) | PM (deg) | CM PM (deg) | bias PM (deg) | supply (uA) | M10 share (%) | G1 | m1 (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 75.42 / 75.39 | 606.1 / 602.8 | 86.5 / 85.7 | 83.0 / 82.3 | 65.9 / 66.0 | 10.38 / 10.20 | 32.71 / 32.57 | 0.740 / 0.735 | 10.39 / 10.18 |
+| tt_27 | 75.41 / 75.39 | 606.1 / 602.8 | 86.5 / 85.7 | 83.0 / 82.3 | 65.9 / 66.0 | 10.38 / 10.20 | 32.71 / 32.57 | 0.740 / 0.735 | 10.39 / 10.18 |
 | tt_m40 | 77.15 / 77.28 | 692.8 / 703.3 | 85.7 / 84.8 | 94.2 / 92.6 | 65.5 / 65.1 | 8.43 / 8.40 | 29.97 / 29.00 | 0.909 / 0.908 | 10.40 / 10.23 |
-| tt_125 | 70.89 / 66.99 (miss) | 558.7 / 547.7 | 86.6 / 85.9 | 74.1 / 75.9 | 66.3 / 67.2 | 13.28 / 13.06 | 34.44 / 34.65 | 0.817 / 0.806 | 14.61 / 14.20 |
+| tt_125 | 67.18 / 66.99 | 558.0 / 547.7 | 86.6 / 85.9 | 75.4 / 75.9 | 66.3 / 67.2 | 13.28 / 13.06 | 34.44 / 34.65 | 0.817 / 0.806 | 14.61 / 14.20 |
 | ss_27 | 73.78 / 73.76 | 548.6 / 566.2 | 86.8 / 86.0 | 84.3 / 84.1 | 68.6 / 68.5 | 10.55 / 10.69 | 28.99 / 28.57 | 0.848 / 0.860 | 11.84 / 11.85 |
 | ss_m40 | 75.31 / 75.23 | 631.0 / 666.8 | 86.1 / 85.3 | 94.4 / 93.9 | 68.4 / 67.9 | 8.66 / 8.96 | 24.83 / 23.75 | 1.074 / 1.097 | 12.19 / 12.26 |
-| ss_125 | 72.12 / 68.49 (miss) | 499.7 / 507.5 | 86.9 / 86.2 | 75.2 / 77.3 | 68.9 / 69.5 | 13.27 / 13.40 | 31.81 / 31.80 | 0.669 / 0.673 | 12.26 / 12.16 |
+| ss_125 | 68.62 / 68.49 | 499.1 / 507.5 | 86.9 / 86.2 | 76.4 / 77.3 | 68.9 / 69.5 | 13.27 / 13.40 | 31.81 / 31.80 | 0.669 / 0.673 | 12.26 / 12.16 |
 | ff_27 | 77.71 / 76.73 | 678.5 / 658.7 | 85.9 / 85.1 | 84.4 / 82.9 | 62.7 / 63.0 | 9.88 / 9.52 | 35.64 / 35.50 | 0.628 / 0.607 | 8.89 / 8.45 |
 | ff_m40 | 80.14 / 79.95 | 773.1 / 766.6 | 84.9 / 83.9 | 97.0 / 94.9 | 62.3 / 61.9 | 7.92 / 7.73 | 33.47 / 32.50 | 0.727 / 0.707 | 8.41 / 8.03 |
-| ff_125 | 65.73 / 60.91 (miss) | 630.6 / 601.0 | 86.0 / 85.3 | 75.2 / 77.5 | 64.0 / 65.0 | 13.23 / 12.77 | 36.42 / 36.71 | 1.609 / 1.611 | 25.98 / 25.29 |
+| ff_125 | 61.73 / 60.91 | 629.6 / 601.0 | 86.0 / 85.3 | 76.6 / 77.5 | 64.0 / 65.0 | 13.23 / 12.77 | 36.42 / 36.71 | 1.609 / 1.611 | 25.98 / 25.29 |
 | sf_27 | 75.13 / 75.06 | 614.9 / 624.0 | 86.5 / 85.7 | 83.4 / 83.0 | 66.0 / 66.1 | 10.49 / 10.48 | 30.81 / 30.52 | 0.794 / 0.800 | 11.13 / 11.02 |
 | sf_m40 | 76.85 / 76.77 | 701.2 / 729.9 | 85.8 / 84.9 | 94.1 / 93.1 | 65.7 / 65.2 | 8.55 / 8.72 | 26.98 / 25.98 | 0.993 / 1.005 | 11.31 / 11.25 |
-| sf_125 | 72.62 / 68.69 (miss) | 571.4 / 569.1 | 86.5 / 85.8 | 74.4 / 76.8 | 66.5 / 67.4 | 13.31 / 13.24 | 33.29 / 33.40 | 0.691 / 0.690 | 12.61 / 12.31 |
+| sf_125 | 68.79 / 68.69 | 570.6 / 569.1 | 86.5 / 85.8 | 75.7 / 76.8 | 66.5 / 67.4 | 13.31 / 13.24 | 33.29 / 33.40 | 0.691 / 0.690 | 12.61 / 12.31 |
 | fs_27 | 75.97 / 75.80 | 597.9 / 586.0 | 86.4 / 85.6 | 83.6 / 82.5 | 65.7 / 65.9 | 10.12 / 9.82 | 34.22 / 34.21 | 0.682 / 0.669 | 9.62 / 9.31 |
 | fs_m40 | 77.85 / 78.09 | 685.5 / 683.7 | 85.5 / 84.6 | 95.3 / 93.6 | 65.4 / 65.0 | 8.18 / 8.01 | 32.28 / 31.27 | 0.819 / 0.806 | 9.43 / 9.14 |
-| fs_125 | 67.98 / 63.94 (miss) | 546.5 / 529.1 | 86.5 / 85.9 | 74.6 / 76.1 | 66.3 / 67.1 | 13.16 / 12.83 | 35.32 / 35.62 | 1.122 / 1.107 | 19.26 / 18.74 |
+| fs_125 | 64.33 / 63.94 | 545.7 / 529.1 | 86.5 / 85.9 | 75.8 / 76.1 | 66.3 / 67.1 | 13.16 / 12.83 | 35.32 / 35.62 | 1.122 / 1.107 | 19.26 / 18.74 |
 
-The gain misses at the five 125 C corners by +3.6 to +4.8 dB, and lies within 1.0 dB at the other ten. The inputs sit 0.3 V above the outputs, so M1's source junction to its n-well is forward biased by 0.3 V, and each output feeds that junction of the opposite input. At 125 C it carries 13.1 nA (op bench, tt_125 and ff_125, against 8 pA at tt_27), about 0.38 uS at kT/q, which is as much as the output's own conductance (0.48 uS at tt_125). The tables hold no junction current, so the description leaves it out.
+The inputs sit 0.3 V above the outputs, so M1's source junction to its n-well is forward biased by 0.3 V, and each output drives that junction of the opposite input. The description counts the junction's conductance gjs(M1) in the output's conductance. At 125 C it is 0.26 to 0.27 uS, as much as a third of the output's conductance, and at 27 C and below it is a thousand times smaller. Without it, the first version of the description (commit b5ea1f6) was above the loop bench by +3.6 to +4.8 dB at the five 125 C corners. The op bench shows the junction's 13.1 nA at tt_125 and ff_125, against 8 pA at tt_27, and tests/test_lut_accuracy.py holds the table's gjs to the slope of the junction current of two op runs 10 mV apart.
 
 The sigma of M10's share takes the threshold of each device of M4 to M10 through the linearised operating point with both loops closed. The common-mode loop settles a common error through M10 by held / (1 + held), where held is the common-mode loop's gain at DC (2.35 at tt_27, against 7.46 dB on the cmloop bench), and the rest through the feedback network. Its coefficients hold sample by sample: tests/test_size_ota.py::test_share_of_each_sample_against_its_drawn_thresholds runs eight mismatch samples of the op bench, reads the threshold shift that each drew, and the description's coefficients give each side's share with a slope of 0.8 to 1.25 and an RMS residual of at most 0.5 points. The sigma still misses signoff's 40 samples by +38.7 % at tt_27 and +34.7 % at ss_m40. The same coefficients applied to the shifts that those 40 samples drew (read with a print of delvto in a copy of each sample's deck, not kept) give 2.55 and 3.44 points, against the samples' 2.43 and 3.39, and a mean of -1.26 and -1.72 points against the samples' mean shift of -1.26 and -1.81. So the fixed draws are narrower than the kit's sigma, and the samples' mean shift below the nominal share is that of these draws, not of the circuit. The description carries no shift of its own for that reason.
 
@@ -245,7 +246,7 @@ Second computations in tests/test_size_ota.py:
 
 The layout estimate of the first stage follows layout/ota_bulk_stage1.py's placement cell by cell (four rows of isolated wells, M3 beside half of M2 beside M3, and the input pair's four halves in a row below, each group in its guard ring), with each cell's size from the rules of analogsizer's mos primitive, so it meets the drawn stage to the digit. The rest of the block is not drawn, and the estimate takes its cells at the first stage's fill of its box (58.5 %) and each capacitor with its Metal5 border and spacing. For the hand-sized file that gives 15,900 um2, over the area row's 15,000 um2, as the plan foresaw for a first stage whose wells hold their fingers in a single line (analogsizer:size:layout_area on signoff/pending).
 
-The hand-sized file keeps every constraint of the description with its guard apart from the area. The narrowest margins are the m10_share row (predicted share less 3 sigma 11.15 % at ss_m40, against 10 % and a guard of one point) and the stage1_margin row (4.04 % at ff_m40 against 2 % and one point).
+The hand-sized file keeps every constraint of the description with its guard apart from the area. The narrowest margins are the m10_share row (predicted share less 3 sigma 11.15 % at ss_m40, against 10 % and a guard of one point), the stage1_margin row (4.04 % at ff_m40 against 2 % and one point) and the gain row (61.73 dB at ff_125 against 55 dB and 3 dB).
 
 ## Time
 
