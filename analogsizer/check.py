@@ -539,8 +539,9 @@ def _read_signoff(block, checks, sizes_path):
             else:
                 raise RunError(f"{folder / 'values.csv'}: no samples of row {check.row} at {corner}")
             comparisons.append(_compare(check.name, corner, predicted[corner], sigma, check.tolerance, check.unit,
-                                        f"signoff {check.row}, sigma of {len(values) if statistic == 'samples' else ''}"
-                                        f"{' samples' if statistic == 'samples' else 'its mean +- 3 sigma'}",
+                                        f"signoff {check.row}, sigma of " + (f"{len(values)} sampled values"
+                                                                             if statistic == "samples"
+                                                                             else "its mean +- 3 sigma"),
                                         plan.report, folder, plan.netlist))
     return comparisons
 
@@ -557,14 +558,17 @@ def _samples(path):
     except csv.Error as error:
         raise RunError(f"{path}: {error}") from None
     for number, row in enumerate(rows, 2):
-        try:
-            where, value = row["where"], float(row["value"])
-        except (KeyError, TypeError, ValueError):
-            raise RunError(f"{path}:{number}: not a row of signoff's values") from None
+        if not isinstance(row.get("where"), str) or not isinstance(row.get("row"), str):
+            raise RunError(f"{path}:{number}: not a row of signoff's values")
         for pattern, kind in ((SAMPLE, "samples"), (THREE_SIGMA, "3sigma")):
-            match = pattern.match(where)
-            if match:
-                found.setdefault((row["row"], match[1]), ([], kind))[0].append(value)
+            match = pattern.match(row["where"])
+            if not match:
+                continue
+            try:
+                value = float(row["value"])
+            except (TypeError, ValueError):
+                raise RunError(f"{path}:{number}: {row['value']!r} is not a number") from None
+            found.setdefault((row["row"], match[1]), ([], kind))[0].append(value)
     return found
 
 

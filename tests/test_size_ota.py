@@ -273,7 +273,10 @@ def test_samples_of_values_csv():
 
 def test_garbled_values_csv_fails(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nm10_share,tt_27 sample 1,nokit,%,schematic\n")
+    path.write_text("row,where,value,unit,netlist\narea,tt_27,,um2,schematic\nm10_share,tt_27 sample 1,nokit,%,schematic\n")
+    with pytest.raises(RunError, match=r"values.csv:3: 'nokit' is not a number"):
+        check._samples(path)
+    path.write_text("row\nm10_share\n")
     with pytest.raises(RunError, match=r"values.csv:2: not a row of signoff's values"):
         check._samples(path)
 
