@@ -79,7 +79,7 @@ def test_group_solution_keeps_each_residual_at_zero(evaluated):
     assert np.allclose(evaluated.whole("id", handle("MT2"))[evaluated.covered], 0.5e-6, rtol=1e-5)
 
 
-def test_m1_copy_carries_ibias_times_the_mirror(evaluated):
+def test_bias_mirror_sets_the_current_of_mt1(evaluated):
     # MT4 over MT2 is 1.4, so MT1, a copy of M1, carries 0.7 uA at every corner
     current = evaluated.whole("id", size.Handle("MT1"))[evaluated.covered]
     assert np.all(np.abs(current / 0.7e-6 - 1) < 0.05)
@@ -117,12 +117,13 @@ def test_stage_gains_against_the_hand_run(evaluated):
     assert at(evaluated, "k") == pytest.approx(values["k_low"], rel=0.05)
 
 
-def test_the_hand_sizes_keep_the_description_apart_from_area(evaluated):
+def test_every_row_has_a_constraint_and_the_hand_sizes_keep_all_but_the_area(evaluated):
     found = {constraint.row.name: margin for constraint, _, _, margin in evaluated.constraints()}
-    assert set(found) >= {"dc_gain", "unity_gain_frequency", "phase_margin", "cmfb_phase_margin", "supply_current",
+    assert set(found) == {"dc_gain", "unity_gain_frequency", "phase_margin", "cmfb_phase_margin", "supply_current",
                           "offset", "stage1_margin", "stage1_hysteresis", "area", "m10_share",
                           "bias_loop_phase_margin", "powerup_deviation", "powerup_current",
                           "isolbox_unity_gain_frequency", "isolbox_phase_margin"}
+    assert [name for name, margin in found.items() if margin < 0] == ["area"]
 
 
 def test_first_stage_repeats_the_stage_description():
