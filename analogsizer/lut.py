@@ -823,7 +823,6 @@ def solve(function, low, high, tolerance=1e-7, steps=60):
     return Solution(np.where(reason == INSIDE, x, np.nan), reason, evaluations)
 
 
-
 def solve_system(function, low, high, start=None, tolerance=1e-7, steps=40, step=1e-4):
     """The zero of n coupled residuals, function(x) -> (residuals, reason) with x and the residuals of shape
     (n, ...), inside the box [low, high], element by element over the trailing axes. Each step is a Newton step on

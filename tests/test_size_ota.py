@@ -5,6 +5,7 @@ import json
 import math
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -241,6 +242,7 @@ def test_bad_description_names_the_file_and_line(tables, tmp_path, old, new, mes
 def test_capacitance_of_the_kit_model(evaluated):
     # C = 1.5 fF/um2 W L + 0.04 fF/um 2 (W + L) at cap_typ, 10 % more with ss (wcs) and less with ff (bcs)
     typical = 1.5e-15 * 26 * 26 + 0.04e-15 * 2 * 52
+
     def plate(corner):
         return at(evaluated, "c_miller - cgd(M9)", corner)
 
@@ -253,7 +255,7 @@ def test_capacitance_of_the_kit_model(evaluated):
 # the check's reading of signoff's folder
 
 def signoff_folder(tmp_path, netlist):
-    """A signoff folder with one corner's logs and a values.csv, and a report that names netlist's digest."""
+    """A signoff folder with a values.csv, and a report that names netlist's digest."""
     import hashlib
 
     folder = tmp_path / "signoff"
@@ -289,16 +291,50 @@ def test_stale_or_missing_signoff_report_fails(evaluated, tmp_path):
     text = (ROOT / DESCRIPTION).read_text()
     text = text.replace("report: build/signoff/ota_bulk/report.json", f"report: {folder}/report.json")
     text = text.replace("netlist: build/netlist/ota_bulk.spice", f"netlist: {netlist}")
-    path = copied(tmp_path, text=text)
-    other = evaluated
-    description = size.read(path)
+    description = size.read(copied(tmp_path, text=text))
     checks = check.read_checks(description)
     netlist.write_text("* another netlist\n")
     with pytest.raises(RunError, match="signoff ran on another"):
-        check._read_signoff(_with(other, description), checks, SIZES)
+        check._read_signoff(_with(evaluated, description), checks, SIZES)
     (folder / "report.json").unlink()
     with pytest.raises(RunError, match="report.json: .*signoff run leaves it"):
-        check._read_signoff(_with(other, description), checks, SIZES)
+        check._read_signoff(_with(evaluated, description), checks, SIZES)
+
+
+def test_signoff_figures_and_samples_are_read_from_its_folder(evaluated, tmp_path):
+    netlist = tmp_path / "ota_bulk.spice"
+    netlist.write_text("* a netlist\n")
+    folder = signoff_folder(tmp_path, netlist)
+    for number, corner in enumerate(evaluated.description.corners):
+        log = folder / "spec" / "op" / corner.name / "run.log"
+        log.parent.mkdir(parents=True)
+        # each side's share, the lesser one first at every other corner
+        sides = (30.0 + number, 31.0 + number) if number % 2 else (31.0 + number, 30.0 + number)
+        log.write_text("".join(f"m10_share_pct = {value}\n" for value in sides))
+    text = (ROOT / DESCRIPTION).read_text()
+    text = text.replace("report: build/signoff/ota_bulk/report.json", f"report: {folder}/report.json")
+    text = text.replace("netlist: build/netlist/ota_bulk.spice", f"netlist: {netlist}")
+    start, end = text.index("    figures:\n      dc_gain_db:"), text.index("    samples:\n")
+    text = text[:start] + "    figures:\n      m10_share_pct: {bench: op.m10_share_pct, unit: \"%\", within: 2 points}\n" \
+        + text[end:]
+    text = text.replace("corners: [tt_27, ss_m40], unit: \"%\"", "corners: [tt_27], unit: \"%\"")
+    description = size.read(copied(tmp_path, text=text))
+    found = check._read_signoff(_with(evaluated, description), check.read_checks(description), SIZES)
+    shares = [item for item in found if item.what == "m10_share_pct"]
+    assert [item.simulated for item in shares] == [30.0 + number for number in range(len(shares))]
+    sigma = {item.what: item.simulated for item in found if item.what.startswith("sigma")}
+    assert sigma["sigma_m10_share_pct"] == pytest.approx(statistics.stdev([30.0, 34.0, 31.0, 33.0]))
+    assert sigma["sigma_vos_mv"] == pytest.approx((9.6 + 9.0) / 6)
+
+    # a corner with one sampled value, and a log without the figure
+    description = size.read(copied(tmp_path, text=text.replace("corners: [tt_27], unit: \"%\"",
+                                                                "corners: [ss_m40], unit: \"%\"")))
+    with pytest.raises(RunError, match="no samples of row m10_share at ss_m40"):
+        check._read_signoff(_with(evaluated, description), check.read_checks(description), SIZES)
+    (folder / "spec" / "op" / "ff_125" / "run.log").write_text("supply_ua = 10\n")
+    description = size.read(copied(tmp_path, text=text))
+    with pytest.raises(RunError, match="ff_125/run.log: signoff's op bench printed no m10_share_pct"):
+        check._read_signoff(_with(evaluated, description), check.read_checks(description), SIZES)
 
 
 def test_signoff_figures_are_those_of_the_committed_sizes(evaluated, tmp_path):
