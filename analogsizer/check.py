@@ -17,7 +17,7 @@ import yaml
 from . import xschem
 from .errors import InputError
 from .files import read_text
-from .ngspice import NUMBER, RunError, figures, run_bench
+from .ngspice import RunError, _text, figures, printed, run_bench
 from .size import Handle, _keys, _line, _mapping, _number as size_number, _scalar, expression
 
 KEYS = ("bench", "cell", "instance", "committed", "replica", "params", "figures", "devices", "cells")
@@ -437,9 +437,9 @@ def _run_plan(block, plan, sizes_path, build, jobs):
         return figures(output, folder, names)
 
     wanted = [check.bench for check in plan.figures]
-    printed = [_printed(device, quantity) for device in sides for quantity in plan.quantities]
+    operating = [_printed(device, quantity) for device in sides for quantity in plan.quantities]
     runs = [(bench, build / corner.name, corner, wanted) for corner in block.description.corners] if wanted else []
-    runs += [(operating_point, build / f"op_{corner.name}", corner, printed) for corner in plan.corners]
+    runs += [(operating_point, build / f"op_{corner.name}", corner, operating) for corner in plan.corners]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:
         futures = {folder: pool.submit(simulate, deck, folder, corner, names) for deck, folder, corner, names in runs}
         results = {folder: future.result() for folder, future in futures.items()}
@@ -477,21 +477,12 @@ def _digest(path):
         raise RunError(f"{path}: {error.strerror}") from None
 
 
-def _printed_values(path):
-    """{name: [values]} of the lines 'name = number' of a log, in order."""
-    found = {}
-    for line in _log(path).splitlines():
-        match = NUMBER.match(line)
-        if match:
-            found.setdefault(match[1].lower(), []).append(float(match[2]))
-    return found
-
-
 def _log(path):
+    """The text of a file that signoff run leaves; a missing one is a RunError."""
     try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise RunError(f"{path}: {error.strerror}; signoff run leaves it") from None
+        return _text(path, "file of signoff run")
+    except RunError as error:
+        raise RunError(f"{error}; signoff run leaves it") from None
 
 
 def _read_signoff(block, checks, sizes_path):
@@ -519,7 +510,7 @@ def _read_signoff(block, checks, sizes_path):
         for corner in description.corners:
             where = folder / bench / corner.name
             log = where / "run.log" if (where / "run.log").exists() else where / "command.log"
-            values = _printed_values(log).get(name)
+            values = printed(_log(log)).get(name)
             if not values:
                 raise RunError(f"{log}: signoff's {bench} bench printed no {name}")
             # a figure printed for each side is judged by its lesser side, as signoff judges the row

@@ -115,15 +115,23 @@ def run_bench(deck, folder, cells, corner=("tt", 27, 1.2), params=None, cap="typ
     return run_text(deck.name, "\n".join(lines), folder, {**includes, **(files or {})})
 
 
-def figures(text, where, names):
-    """{name: value} of the lines 'name = number' that a run printed. Any fault, gap or NaN is a RunError."""
+def printed(text):
+    """{name: [values]} of the lines 'name = number' of a run's output, in order."""
     values = {}
+    for line in text.splitlines():
+        match = NUMBER.match(line)
+        if match:
+            values.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+    return values
+
+
+def figures(text, where, names):
+    """{name: value} of the lines 'name = number' that a run printed, the last of each. Any fault, gap or NaN is a
+    RunError."""
     for line in text.splitlines():
         if FAULT.search(line):
             raise RunError(f"{where}: ngspice reported: {line.strip()}")
-        match = NUMBER.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
+    values = {name: found[-1] for name, found in printed(text).items()}
     missing = [name for name in names if name not in values]
     if missing:
         raise RunError(f"{where}: ngspice printed no {', '.join(missing)}")

@@ -30,15 +30,6 @@ MATH = {"sqrt": np.sqrt, "exp": np.exp, "log": np.log, "log10": np.log10, "abs":
 # cap_cmim in the kit's capacitors_mod.lib: F per m2 at cap_typ, F per m of edge, and its temperature terms
 MIM_AREA, MIM_EDGE, MIM_TC1, MIM_TC2 = 1.5e-3, 40e-12, 3.6e-6, 2e-9
 MIM_CORNER = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}  # cap_carea of cornerCAP.lib
-# One cell of analogsizer.layout's mos with a dummy at each end and its gate contacts on one side, um: the finger
-# pitch over L (wider pads under a 0.3 um finger), the row's ends, the height over the finger and the rings of
-# each kind of well on each dimension
-PITCH = {"wide": 0.38, "narrow": 0.44}
-NARROW_UM, ROW_UM, DUMMIES_UM, HEIGHT_UM = 0.30, 0.72, 1.02, 1.80
-WELLS = {"nwell": 1.08, "isolated": 3.88, "substrate": 0.66}
-# the kit's isolbox junction at zero bias, F per um2 and per um, with its ring width and the edge that the model
-# leaves out of each well, as benches/ota_bulk/isolbox_wells.py takes them
-ISOLBOX_AREA, ISOLBOX_EDGE, ISOLBOX_RING_UM, ISOLBOX_SHORT_UM = 0.9672e-15, 0.436e-15, 1.05, 3.0
 # transfer functions are evaluated from 0.1 Hz to 1 GHz, 40 points a decade, as the loop benches sweep
 FREQUENCIES = np.logspace(-1, 9, 401)
 
@@ -423,6 +414,9 @@ class Block:
         self.values.update({name: Handle(name) for name in description.devices})
         self.values.update({name: Transfer(name) for name in description.transfers})
         self.strict = True  # a masked lookup is an error, as in a reported design
+        # names that a lookup's bias depends on: setting one of them voids the cached lookups
+        self.inputs = frozenset(name for spec in description.devices.values() for expression in spec.terminals.values()
+                                for name in expression.names)
         self.cache, self.reasons, self.failure = {}, [], None
         self.lookups, self.evaluations = 0, 0
         self.interpreters, self.depth = [], 0
@@ -505,7 +499,8 @@ class Block:
 
     def set(self, name, value):
         self.values[name] = value
-        self.cache.clear()
+        if name in self.inputs:
+            self.cache.clear()
 
     # the lookups, each of the whole device at its own terminal voltages
 
@@ -598,31 +593,35 @@ class Block:
         geometry = self._any(device)
         return geometry.side * geometry.l
 
-    def _cell(self, device, well, fingers):
+    def _cell(self, device, well, fingers=None):
+        """(width, height) in um of one unit's cell as analogsizer.layout's mos draws it, with a dummy at each end;
+        fingers draws part of the unit"""
+        from .layout.mos import WELLS, footprint
+
         spec = self._spec(device)
-        if well not in WELLS:
-            raise TypeError(f"{well!r} is no kind of well; the kinds are {', '.join(WELLS)}")
+        if well not in WELLS[spec.model]:
+            raise TypeError(f"{well!r} is no well of {spec.model}; the wells are {', '.join(WELLS[spec.model])}")
         geometry = self.geometry[spec.name]
-        count = geometry.ng if fingers is None else float(fingers)
-        return spec, geometry, count
+        count = geometry.ng if fingers is None else int(round(float(fingers)))
+        try:
+            return footprint(spec.model, round(geometry.finger * count, 6), geometry.l, count, 1, well)
+        except InputError as error:
+            raise TypeError(f"{spec.name} can't be drawn: {error.message}") from None
 
     def _cell_w(self, device, well, fingers=None):
-        """um, the drawn width of one unit's cell along its row of fingers; fingers draws part of the unit"""
-        _, geometry, count = self._cell(device, well, fingers)
-        pitch = geometry.l + PITCH["narrow" if geometry.finger < NARROW_UM else "wide"]
-        return (count + 2) * pitch + ROW_UM + DUMMIES_UM + WELLS[well]
+        """um, the drawn width of one unit's cell along its row of fingers"""
+        return self._cell(device, well, fingers)[0]
 
     def _cell_h(self, device, well):
         """um, the drawn height of one unit's cell across its fingers"""
-        _, geometry, _ = self._cell(device, well, None)
-        return max(geometry.finger, NARROW_UM) + HEIGHT_UM + WELLS[well]
+        return self._cell(device, well)[1]
 
     def _well_cap(self, device, fingers=None):
         """F, the p-well to NBL junction of one isolated cell at zero bias"""
-        outer_w, outer_h = self._cell_w(device, "isolated", fingers), self._cell_h(device, "isolated")
-        area = (outer_w - 2 * ISOLBOX_RING_UM) * (outer_h - 2 * ISOLBOX_RING_UM)
-        edge = 2 * (outer_w + outer_h) - 8 * ISOLBOX_RING_UM - ISOLBOX_SHORT_UM
-        return ISOLBOX_AREA * area + ISOLBOX_EDGE * edge
+        from .layout.tech import isolbox_ff
+
+        width, height = self._cell(device, "isolated", fingers)
+        return isolbox_ff(width * 1e3, height * 1e3) * 1e-15
 
     def _cap(self, device):
         """F of one capacitor at each corner: the kit's area and edge terms, its corner and its temperature"""
@@ -709,6 +708,20 @@ class Block:
                 self.set(name, (low + high) / 2)
         return brackets
 
+    def _masked(self):
+        """The first reason that a lookup of the last evaluation was masked for, element by element."""
+        return lut.first_reason(*self.reasons) if self.reasons else np.zeros(self.shape, dtype=np.int8)
+
+    def _unsolved(self, solution):
+        """(mask of the corners that a solve left without a solution, the first of them, why in words)"""
+        failed = (solution.reason != lut.INSIDE) & self.covered
+        if not failed.any():
+            return failed, None, ""
+        where = tuple(np.argwhere(failed)[0])
+        code = int(solution.reason[where])
+        words = {lut.NO_ZERO: "no zero", lut.UNSETTLED: "no settled zero"}
+        return failed, where, words.get(code, lut.REASONS.get(code, "masked"))
+
     def solve_group(self, group):
         """The group's nodes together at every corner, by Newton steps on its residuals from the middle of each
         bracket; a corner where they do not settle inside the brackets, or leave the table, is an error that names
@@ -725,17 +738,14 @@ class Block:
             residuals = np.array([np.broadcast_to(self.evaluate(zero, f"node group {group.name}: zero",
                                                                 finite=False), self.shape)
                                   for zero in group.zeros])
-            reason = lut.first_reason(*self.reasons) if self.reasons else np.zeros(self.shape, dtype=np.int8)
-            return residuals, reason
+            return residuals, self._masked()
 
         try:
             solution = lut.solve_system(function, low, high)
         finally:
             self.strict = strict
-        failed = (solution.reason != lut.INSIDE) & self.covered
+        failed, where, reason = self._unsolved(solution)
         if failed.any():
-            code = int(solution.reason[tuple(np.argwhere(failed)[0])])
-            reason = "no settled zero" if code == lut.UNSETTLED else lut.REASONS.get(code, "masked")
             raise InputError(self.path, group.line, f"node group {group.name}: {reason} inside its brackets "
                                                     f"{self.place(failed)}")
         for name, value in zip(group.unknowns, solution.x):
@@ -757,18 +767,14 @@ class Block:
             residual = self.evaluate(node.zero, f"node {node.name}: zero", finite=False)
             slope = (self.evaluate(node.slope, f"node {node.name}: slope", finite=False) if node.slope
                      else None)
-            reason = lut.first_reason(*self.reasons) if self.reasons else np.zeros(self.shape, dtype=np.int8)
-            return residual, slope, reason
+            return residual, slope, self._masked()
 
         try:
             solution = lut.solve(function, low, high)
         finally:
             self.strict = strict
-        failed = (solution.reason != lut.INSIDE) & self.covered
+        failed, where, reason = self._unsolved(solution)
         if failed.any():
-            where = tuple(np.argwhere(failed)[0])
-            code = int(solution.reason[where])
-            reason = "no zero" if code == lut.NO_ZERO else lut.REASONS.get(code, "masked")
             raise InputError(self.path, node.line, f"node {node.name}: {reason} in its bracket "
                                                    f"{float(low[where]):g} to {float(high[where]):g} V "
                                                    f"{self.place(failed)}")

@@ -1,6 +1,7 @@
 """The MOS primitive: fingers, dummies, straps and body tie of one sg13_lv device, drawn without the kit's PCells."""
 
 import dataclasses
+import functools
 
 import klayout.db as db
 
@@ -9,7 +10,7 @@ from ..sizes import check_device
 from .contacts import contacts
 from .guard_ring import WIDTH as TAP_WIDTH
 from .guard_ring import draw_ring, sides
-from .tech import ISOLATION, RULES, caller, layer, nm, um_box
+from .tech import DBU_UM, ISOLATION, RULES, caller, layer, nm, um_box
 
 WELLS = {"sg13_lv_pmos": ("nwell",), "sg13_lv_nmos": ("substrate", "isolated")}
 GATES = ("top", "bottom", "both")
@@ -250,6 +251,16 @@ def mos(layout, model, w, l, ng=1, dummies=1, well=None, gates="top", name=None)
     "both". Bad input raises InputError at the caller's file and line."""
     well = _check(model, w, l, ng, dummies, well, gates, name)
     return _draw(layout, model, w, l, ng, dummies, well, gates, name or _name(model, w, l, ng, dummies, well, gates), True)
+
+
+@functools.lru_cache(maxsize=None)
+def footprint(model, w, l, ng=1, dummies=1, well=None, gates="top"):
+    """(width, height) in um of the cell that mos() draws, an isolated well's n-well ring included: the sizer's
+    estimate of a layout takes its devices from here."""
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    box = mos(layout, model, w, l, ng, dummies, well, gates).cell.dbbox()
+    return round(box.width(), 6), round(box.height(), 6)
 
 
 def frame(layout, model, w, l, ng=1, dummies=1, well=None, gates="top", name=None):

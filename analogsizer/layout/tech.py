@@ -88,6 +88,18 @@ ISOLATION = {
     "metal_width": 280,
     "minimum": 3000,  # least outer size
 }
+# The kit's isolbox junction at zero bias, fF per um2 of p-well and per um of its edge. The model's edge term
+# leaves out 3 um (in nm here) of each well's perimeter.
+ISOLBOX_JUNCTION = {"area_ff": 0.9672, "edge_ff": 0.436, "edge_short": 3000}
+
+
+def isolbox_ff(width, height, wells=1):
+    """fF of the p-well to nBuLay junction of wells isolated wells whose n-well ring is width by height nm outside,
+    at zero bias"""
+    ring = ISOLATION["ring"]
+    area = (width - 2 * ring) * (height - 2 * ring)
+    edge = 2 * (width + height) - 8 * ring - ISOLBOX_JUNCTION["edge_short"] * wells
+    return ISOLBOX_JUNCTION["area_ff"] * area / 1e6 + ISOLBOX_JUNCTION["edge_ff"] * edge / 1e3
 
 
 def nm(value_um):

@@ -12,15 +12,10 @@ sys.path.insert(0, str(ROOT))
 import klayout.db as db  # noqa: E402
 
 from analogsizer.errors import InputError  # noqa: E402
-from analogsizer.layout.tech import layer  # noqa: E402
+from analogsizer.layout.tech import ISOLATION, isolbox_ff, layer  # noqa: E402
 from analogsizer.layout_check import read  # noqa: E402
 
-# The kit's isolbox model at zero bias: junction capacitance per um2 and per um, and its fixed ring width
-CJ_FF = 0.9672
-CJSW_FF = 0.436
-RING_NM = 1050
-# The model's sidewall term takes the perimeter less 3 um in each well, so we take it off too.
-SIDEWALL_SHORT_NM = 3000
+RING_NM = ISOLATION["ring"]  # the isolbox model's fixed ring width
 
 CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 LABELS = {"Metal1": "Metal1.label", "Metal2": "Metal2.label", "Metal3": "Metal3.label"}
@@ -154,8 +149,7 @@ def groups(wells):
     for (net, ring), members in sorted(found.items()):
         area = sum(well.area for well in members)
         perimeter = sum(well.perimeter for well in members)
-        sidewall = perimeter - SIDEWALL_SHORT_NM * len(members)
-        capacitance = CJ_FF * area / 1e6 + CJSW_FF * sidewall / 1e3
+        capacitance = sum(isolbox_ff(well.w, well.l) for well in members)
         result.append(Group(net, ring, len(members), area / 1e6, perimeter / 1e3, capacitance))
     return result
 

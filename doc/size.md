@@ -44,8 +44,8 @@ Every value in the description may be a number or an expression. Expressions are
 | `area(M)` | um2, the gate area of one side |
 | `sigma_vt(M)` | V, the threshold sigma of one side from the kit's Pelgrom coefficient (3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, the delvto_mm of the kit's mismatch library) |
 | `cap(C)` | F of a cap_cmim at the corner: 1.5 fF/um2 of plate (1.65 with cap_wcs, 1.35 with cap_bcs) and 0.04 fF/um of edge, with the model's temperature terms, as the kit's capacitors_mod.lib has it |
-| `cell_w(M, well)`, `cell_h(M, well)` | um, the width and height of one unit's cell as analogsizer's mos primitive draws it, with a dummy at each end, in an n-well (`'nwell'`), an isolated p-well (`'isolated'`) or on the substrate (`'substrate'`); `fingers=` draws part of the unit |
-| `well_cap(M)` | F, the p-well to NBL junction of one isolated cell at zero bias, from the kit's isolbox model as benches/ota_bulk/isolbox_wells.py takes it |
+| `cell_w(M, well)`, `cell_h(M, well)` | um, the width and height of one unit's cell as analogsizer's mos primitive draws it (`footprint`), with a dummy at each end, in an n-well (`'nwell'`), an isolated p-well (`'isolated'`) or on the substrate (`'substrate'`); `fingers=` draws part of the unit |
+| `well_cap(M)` | F, the p-well to NBL junction of one isolated cell at zero bias, from the kit's isolbox model (`analogsizer.layout.tech.isolbox_ff`, which benches/ota_bulk/isolbox_wells.py uses too) |
 | `unity(T)`, `margin(T)`, `dc(T)` | of a transfer function: Hz where its magnitude first falls through 1, 180 degrees plus its phase there (the phase taken from 0.1 Hz), and its real part at 0.1 Hz |
 
 A terminal voltage can be given by keyword in place of the device's own: `id(M1, vds=vdd - vbp)` is M1 with its drain on its gate, which is how the stage describes the bench's diode replica of M1.
@@ -244,7 +244,7 @@ Second computations in tests/test_size_ota.py:
 | cap(CC) | the kit's area and edge terms by hand at tt_27 and ss_m40 | equal |
 | unity, margin, dc | a two-pole loop solved by hand | within 0.2 % and 0.2 deg |
 
-The layout estimate of the first stage follows layout/ota_bulk_stage1.py's placement cell by cell (four rows of isolated wells, M3 beside half of M2 beside M3, and the input pair's four halves in a row below, each group in its guard ring), with each cell's size from the rules of analogsizer's mos primitive, so it meets the drawn stage to the digit. The rest of the block is not drawn, and the estimate takes its cells at the first stage's fill of its box (58.5 %) and each capacitor with its Metal5 border and spacing. For the hand-sized file that gives 15,900 um2, over the area row's 15,000 um2, as the plan foresaw for a first stage whose wells hold their fingers in a single line (analogsizer:size:layout_area on signoff/pending).
+The layout estimate of the first stage follows layout/ota_bulk_stage1.py's placement cell by cell (four rows of isolated wells, M3 beside half of M2 beside M3, and the input pair's four halves in a row below, each group in its guard ring), with each cell's size from analogsizer's mos primitive itself (`analogsizer.layout.mos.footprint` draws the cell and measures it), so it meets the drawn stage to the digit. The rest of the block is not drawn, and the estimate takes its cells at the first stage's fill of its box (58.5 %) and each capacitor with its Metal5 border and spacing. For the hand-sized file that gives 15,900 um2, over the area row's 15,000 um2, as the plan foresaw for a first stage whose wells hold their fingers in a single line (analogsizer:size:layout_area on signoff/pending).
 
 The hand-sized file keeps every constraint of the description with its guard apart from the area. The narrowest margins are the m10_share row (predicted share less 3 sigma 11.15 % at ss_m40, against 10 % and a guard of one point), the stage1_margin row (4.04 % at ff_m40 against 2 % and one point) and the gain row (61.73 dB at ff_125 against 55 dB and 3 dB).
 
