@@ -643,8 +643,9 @@ def markdown(comparisons):
              f"{len(missed)} {'miss' if len(missed) == 1 else 'misses'}.", "",
              "| what | corner | unit | predicted | simulated | simulated as | difference | within | holds |",
              "|---|---|---|---|---|---|---|---|---|"]
+    # seven digits, so that a difference within a few uV of a 1 mV tolerance reads from the table as it was judged
     for item in comparisons:
-        lines.append(f"| {item.what} | {item.corner} | {item.unit} | {item.predicted:.6g} | {item.simulated:.6g} | "
+        lines.append(f"| {item.what} | {item.corner} | {item.unit} | {item.predicted:.7g} | {item.simulated:.7g} | "
                      f"{item.source} | {item.difference} | {item.tolerance} | {'yes' if item.holds else 'no'} |")
     return "\n".join(lines) + "\n"
 

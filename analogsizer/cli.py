@@ -68,7 +68,8 @@ def main(argv=None):
     try:
         if args.command == "schematic":
             from . import schematic as module
-            module.rewrite(args.source, args.sizes, args.out)
+            for note in module.rewrite(args.source, args.sizes, args.out):
+                print(f"analogsizer schematic: {args.out}: {note}")
         elif args.command == "netlist":
             from . import xschem
             from .ngspice import RunError

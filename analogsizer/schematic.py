@@ -35,6 +35,7 @@ class Attribute:
 class Instance:
     symbol: str
     line: int
+    start: int  # offset of the record's C
     properties_start: int  # offsets inside the braces of the last field
     properties_end: int
     attributes: dict
@@ -128,6 +129,7 @@ def read_instances(path, text):
             raise InputError(path, line, "embedded symbols are not supported; save the schematic without them")
         if tag not in _FIELDS or text[position + 1:position + 2] != " ":
             raise InputError(path, line, f"not an xschem record: {text[position:].split(chr(10))[0][:60]!r}")
+        record_start = position
         fields, position, last_line = _record(path, text, position + 2, line)
         kinds = "".join(kind for kind, *_ in fields)
         for kind, start, end, at_line in fields:
@@ -143,24 +145,37 @@ def read_instances(path, text):
             _, symbol_start, symbol_end, _ = fields[0]
             _, properties_start, properties_end, properties_line = fields[-1]
             attributes = _attributes(path, text, properties_start, properties_end, properties_line)
-            instances.append(Instance(text[symbol_start:symbol_end], line, properties_start, properties_end, attributes))
+            instances.append(Instance(text[symbol_start:symbol_end], line, record_start, properties_start, properties_end,
+                                      attributes))
         line = last_line
     return instances
 
 
 # instances against the sizes file
 
-def entry_of(name, devices):
-    """The sizes entry that an instance belongs to: its own name, or for a unit such as M3A2 the entry M3A."""
+def entry_of(name, devices, drawn_in_units=()):
+    """The sizes entry that an instance belongs to: its own name, or for a unit such as M3A2 the entry M3A. Units
+    belong to an entry of more than one unit, or to one of drawn_in_units, which a schematic draws as units."""
     if name in devices:
         return name
     digits = re.search(r"\d+$", name)
     if not digits:
         return None
     for cut in range(digits.start(), len(name)):
-        if name[:cut] in devices and devices[name[:cut]].units > 1:
+        if name[:cut] in devices and (devices[name[:cut]].units > 1 or name[:cut] in drawn_in_units):
             return name[:cut]
     return None
+
+
+def drawn_in_units(instances, devices):
+    """The entries that a schematic draws as two or more numbered units, whatever units the sizes file asks for."""
+    counts = {}
+    for instance in instances:
+        if instance.name is not None and instance.name not in devices:
+            owner = entry_of(instance.name, devices, devices)
+            if owner is not None:
+                counts[owner] = counts.get(owner, 0) + 1
+    return {owner for owner, count in counts.items() if count > 1}
 
 
 def unit_names(device):
@@ -169,11 +184,17 @@ def unit_names(device):
 
 
 def mos_values(schematic_path, instances, sizes_path, devices):
-    """{instance name: {key: text}} for every MOS and MIM instance, after every instance and entry of the
-    schematic's cell has been matched. Entries that name another cell are left to that cell's schematic."""
+    """({instance name: {key: text}} for every MOS and MIM instance to keep, {entry: names of the units it leaves
+    out}), after every instance and entry of the schematic's cell has been matched. Entries that name another
+    cell are left to that cell's schematic.
+
+    An entry that the schematic draws as units NAME1 to NAMEn may ask for fewer: the units beyond its count are
+    left out, and a single one left is named NAME."""
     cell = Path(schematic_path).stem
     every, devices = devices, sizes.of_cell(devices, cell)
+    in_units = drawn_in_units(instances, devices)
     values, owned, seen = {}, {name: [] for name in devices}, {}
+    left_out = {}
     for instance in instances:
         name = instance.name
         if name is not None and name in seen:
@@ -184,13 +205,16 @@ def mos_values(schematic_path, instances, sizes_path, devices):
             continue
         if name is None:
             raise InputError(schematic_path, instance.line, f"the {instance.symbol} instance has no name")
-        owner = entry_of(name, devices)
+        owner = entry_of(name, devices, in_units)
         if owner is None:
             elsewhere = entry_of(name, every)
             where = f" for cell {cell}; line {every[elsewhere].line} gives it to cell {every[elsewhere].cell}" if elsewhere else ""
             raise InputError(schematic_path, instance.line, f"{name} has no entry in {sizes_path}{where}")
         device = devices[owner]
-        if name not in unit_names(device):
+        if owner in in_units and name != owner and int(name[len(owner):]) > device.units:
+            left_out.setdefault(owner, []).append(name)
+            continue
+        if name not in unit_names(device) and not (owner in in_units and name == f"{owner}1"):
             raise InputError(schematic_path, instance.line,
                              f"{name}: {owner} has units: {device.units} in {sizes_path} line {device.line}, "
                              f"so its instances are {', '.join(unit_names(device))}")
@@ -201,6 +225,8 @@ def mos_values(schematic_path, instances, sizes_path, devices):
                              f"{name} is drawn as {drawn}, but {sizes_path} line {device.line} gives {device.model}")
         owned[owner].append(name)
         values[name] = {"w": format_um(device.w), "l": format_um(device.l)}
+        if name not in unit_names(device):
+            values[name]["name"] = owner
         if not device.capacitor:
             values[name]["ng"] = str(device.ng)
 
@@ -212,15 +238,20 @@ def mos_values(schematic_path, instances, sizes_path, devices):
             raise InputError(sizes_path, device.line,
                              f"{owner} has units: {device.units}, but {schematic_path} holds {len(names)} of them "
                              f"({', '.join(names)})")
-    return values
+    return values, left_out
 
 
 # writing
 
-def apply_values(text, instances, values):
-    """text with the given attributes of the named instances set; a missing one is added after the last."""
+def apply_values(text, instances, values, left_out=()):
+    """text with the given attributes of the named instances set, a missing one added after the last, and the
+    records of the instances in left_out taken out."""
     edits = []
     for instance in instances:
+        if instance.name in left_out:
+            end = instance.properties_end + 1
+            edits.append((instance.start, end + text.startswith("\n", end), ""))
+            continue
         wanted = values.get(instance.name)
         if not wanted:
             continue
@@ -241,10 +272,25 @@ def apply_values(text, instances, values):
 
 def rewrite(source, sizes_path, out):
     """Writes source to out with w, l and ng of every MOS instance, and w and l of every MIM capacitor, taken
-    from the sizes file."""
+    from the sizes file. Returns a line for each entry whose units beyond its count were left out."""
     text = read_text(source, "schematic")
     devices = sizes.read(sizes_path)
     instances = read_instances(source, text)
-    values = mos_values(source, instances, sizes_path, devices)
+    values, left_out = mos_values(source, instances, sizes_path, devices)
+    removed = {name for names in left_out.values() for name in names}
     with replacing(out) as temporary:
-        temporary.write_text(apply_values(text, instances, values), encoding="utf-8", newline="")
+        temporary.write_text(apply_values(text, instances, values, removed), encoding="utf-8", newline="")
+
+    notes = []
+    for owner, names in left_out.items():
+        device = devices[owner]
+        note = f"{owner} has units: {device.units} in {sizes_path} line {device.line}, so {_listed(names)} left out"
+        renamed = [name for name, wanted in values.items() if wanted.get("name") == owner]
+        notes.append(note + "".join(f" and {name} is named {owner}" for name in renamed))
+    return notes
+
+
+def _listed(names):
+    if len(names) == 1:
+        return f"{names[0]} is"
+    return f"{', '.join(names[:-1])} and {names[-1]} are"

@@ -6,6 +6,7 @@ import dataclasses
 import functools
 import io
 import math
+import re
 import time
 from pathlib import Path
 
@@ -343,8 +344,8 @@ def _device(path, name, line, node, earlier):
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise InputError(path, line, f"{name}: units must be a whole number of at least 1, not {units!r}")
     ways = [key for key in ("current", "copy", "width") if key in entry]
-    if len(ways) != 1 or ("current" in entry) != ("gmid" in entry):
-        raise InputError(path, line, f"{name}: give either current and gmid, or copy, or width")
+    if len(ways) != 1 or ("gmid" in entry and "current" not in entry):
+        raise InputError(path, line, f"{name}: give either current (with gmid, or at its own vgs), or copy, or width")
     copy = _scalar(path, entry["copy"], f"{name}: copy") if "copy" in entry else None
     finger = _scalar(path, entry["finger"], f"{name}: finger") if "finger" in entry else None
     for other in (copy, finger):
@@ -371,8 +372,8 @@ def _device(path, name, line, node, earlier):
 # name in an expression: the lookup's attribute that is scaled to the whole side
 WHOLE = {"id": "id", "gm": "gm", "gmb": "gmb", "gds": "gds", "cgg": "cgg", "gjs": "gjs",
          "cgd": "cgd_finger", "cdd": "cdd_finger"}  # with single fingers' overlap and junction, an upper bound
-LOOKUPS = (*WHOLE, "ft", "vgs", "w", "l", "fingers", "area", "sigma_vt", "cap", "unity", "margin", "dc", "cell_w", "cell_h",
-           "well_cap")
+LOOKUPS = (*WHOLE, "ft", "vgs", "w", "l", "fingers", "units", "area", "sigma_vt", "cap", "unity", "margin", "dc",
+           "cell_w", "cell_h", "well_cap")
 
 
 class Handle:
@@ -581,6 +582,9 @@ class Block:
 
     def _fingers(self, device):
         return self.geometry[self._spec(device).name].ng
+
+    def _units(self, device):
+        return self.geometry[self._spec(device).name].units
 
     def _any(self, device):
         """The geometry of a transistor or a capacitor"""
@@ -866,13 +870,23 @@ def sized(description, tables):
     """The geometry from the description's start values: at tt and 27 C each device's width from its current and
     gm/ID, and the finger count with it, in a fixed-point loop with the nodes."""
     path = description.path
-    c, t = tables["sg13_lv_nmos"].corner_index("tt", SIZING[1])
+    nmos = tables["sg13_lv_nmos"]
+    c, t = nmos.corner_index("tt", SIZING[1])
+    # The loop solves its nodes at this corner alone, because a half-settled geometry may have no operating point
+    # at another.
+    typical = [corner for corner in description.corners if nmos.corner_index(corner.process, corner.temp) == (c, t)]
+    if not typical:
+        raise InputError(description.limits, 0, f"no tt corner at {SIZING[1]:g} C, where the widths are set")
     geometry = {}
-    block = Block(description, tables, geometry)
+    block = Block(dataclasses.replace(description, corners=typical[:1]), tables, geometry)
     block.start_nodes()
+    steps = {}  # name: (width, last correction, damping)
     for step in range(SETTLE_STEPS):
         previous = dict(geometry)
+        pending = list(description.nodes)
         for spec in description.devices.values():
+            if spec.current is not None and spec.gmid is None:
+                pending = _solve_ready(description, block, pending, geometry)
             if spec.capacitor:
                 geometry[spec.name] = _plate(path, spec, block, (c, t))
                 continue
@@ -885,14 +899,56 @@ def sized(description, tables):
                 width = float(np.broadcast_to(block.evaluate(spec.width, f"{spec.name}: width"), block.shape)[c, t])
             else:
                 width = _from_current(path, spec, block, tables, geometry, length, (c, t))
+                width = _damped(steps, spec.name, width)
             w, ng = fingers_of(path, spec, width / spec.units, block, geometry)
             geometry[spec.name] = Geometry(round(length, 6), w, ng, spec.units)
+        # A node may have no zero while the widths are still moving; it must have one once they settle.
         block.cache.clear()
-        for node in description.nodes:
-            block.solve(node)
+        failure = None
+        try:
+            for node in description.nodes:
+                block.solve(node)
+        except InputError as error:
+            failure = error
         if geometry == previous:
+            if failure:
+                raise failure
             return geometry, step + 1
-    raise InputError(path, 1, f"the widths did not settle in {SETTLE_STEPS} steps of the fixed-point loop")
+    raise failure or InputError(path, 1, f"the widths did not settle in {SETTLE_STEPS} steps of the fixed-point "
+                                         f"loop")
+
+
+def _damped(steps, name, width):
+    """The width that the loop takes: a width whose correction turns back on itself, as M8's does through the
+    node that M9 sets on its drain, takes half the step it took before."""
+    if name not in steps:
+        steps[name] = (width, 0.0, 1.0)
+        return width
+    last, correction, damping = steps[name]
+    if (width - last) * correction < 0:
+        damping = max(damping / 2, 1 / 16)
+    taken = last + damping * (width - last)
+    steps[name] = (taken, width - last, damping)
+    return taken
+
+
+def _solve_ready(description, block, pending, geometry):
+    """Solves the pending nodes, in order, whose devices all have a geometry, so that a device sized at its own
+    gate voltage sees that node solved. Returns the nodes left."""
+    pending = list(pending)
+    while pending:
+        node = pending[0]
+        expressions = node.zeros + [end for ends in node.between.values() for end in ends] \
+            if isinstance(node, Group) else [node.zero, *node.between] + ([node.slope] if node.slope else [])
+        devices = {name for expression in expressions for name in expression.names} & set(description.devices)
+        if not devices <= set(geometry):
+            break
+        block.cache.clear()
+        try:
+            block.solve(pending.pop(0))
+        except InputError:
+            return []
+    return pending
 
 
 def _plate(path, spec, block, place):
@@ -910,20 +966,23 @@ def _plate(path, spec, block, place):
 
 
 def _from_current(path, spec, block, tables, geometry, length, place):
-    """Whole width of one side that carries the device's current at its gm/ID at tt and 27 C."""
+    """Whole width of one side that carries the device's current at tt and 27 C: at its gm/ID where it has one,
+    and otherwise at the gate voltage that its own vgs gives, for a gate that another device sets."""
     current = float(np.broadcast_to(block.evaluate(spec.current, f"{spec.name}: current"), block.shape)[place])
-    gmid = float(np.broadcast_to(block.evaluate(spec.gmid, f"{spec.name}: gmid"), block.shape)[place])
     bias = {name: float(np.broadcast_to(block.evaluate(spec.terminals[name], f"{spec.name}: {name}"),
-                                        block.shape)[place]) for name in ("vds", "vbs")}
+                                        block.shape)[place]) for name in TERMINALS}
     previous = geometry.get(spec.name)
     finger = previous.finger if previous else min(sizes.MAX_FINGER_UM, 1.0)
     table = tables[spec.model]
-    inverse = table.vgs_at("gm_id", gmid, length, finger, bias["vds"], bias["vbs"])
-    vgs = float(inverse.vgs[place])
-    if not inverse.inside[place]:
-        raise InputError(path, spec.line, f"{spec.name}: no VGS gives gm/ID = {gmid:g} /V at L = {length:g} um, "
-                                          f"VDS = {bias['vds']:g} V and VBS = {bias['vbs']:g} V at "
-                                          f"{block.corner(place)}")
+    vgs = bias["vgs"]
+    if spec.gmid is not None:
+        gmid = float(np.broadcast_to(block.evaluate(spec.gmid, f"{spec.name}: gmid"), block.shape)[place])
+        inverse = table.vgs_at("gm_id", gmid, length, finger, bias["vds"], bias["vbs"])
+        vgs = float(inverse.vgs[place])
+        if not inverse.inside[place]:
+            raise InputError(path, spec.line, f"{spec.name}: no VGS gives gm/ID = {gmid:g} /V at L = {length:g} um, "
+                                              f"VDS = {bias['vds']:g} V and VBS = {bias['vbs']:g} V at "
+                                              f"{block.corner(place)}")
     found = table.lookup(length, finger, vgs, bias["vds"], bias["vbs"])
     if not found.inside[place]:
         raise InputError(path, spec.line, str(found.error(name=spec.name)))
@@ -1054,6 +1113,27 @@ def sizes_text(description, geometry, command):
             lines.append(f"  {name}: {{model: {spec.model}, w: {shape.w:g}, l: {shape.l:g}, ng: {shape.ng}{units}, "
                          f"cell: {spec.cell}}}")
     return "\n".join(lines) + "\n"
+
+
+GENERATED = re.compile(r"# Written by analogsizer size from (?P<source>.+?): `(?P<command>[^`]+)`, "
+                       r"(?P<commit>commit \w+( with uncommitted changes)?|no git commit)\.")
+
+
+def differences(committed, fresh):
+    """[(line, committed line, fresh line)] where a committed sizes file is not what a fresh run of size writes.
+    The first line's commit is left out, because a file can't name the commit that holds it."""
+    old, new = committed.splitlines(), fresh.splitlines()
+    found = []
+    for number in range(max(len(old), len(new))):
+        left = old[number] if number < len(old) else ""
+        right = new[number] if number < len(new) else ""
+        if number == 0:
+            heads = [GENERATED.fullmatch(line) for line in (left, right)]
+            if all(heads) and heads[0].group("source", "command") == heads[1].group("source", "command"):
+                continue
+        if left != right:
+            found.append((number + 1, left, right))
+    return found
 
 
 def open_tables(description):

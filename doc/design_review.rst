@@ -46,7 +46,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - A quarter of M3 is undrawable, and the gain row binds where quartering costs little.
      - medium
      - M3 is four unit instances a side, and the fault leaves one.
-     - The units are drawn: four instances a side in the schematic and in the layout of ota_bulk_stage1. One run of the whole block with one unit a side (doc/ota_bulk.md, commit 18496f1) loses 10.5 dB of gain at ff_125 against 5.9 dB of margin there, so the gain row fails at 10 of 15 corners. Not built: the xcp_quarter_width fault and the sizer's prediction of its gain.
+     - The units are drawn: four instances a side in the schematic and in the layout of ota_bulk_stage1. tests/faults/xcp_quarter_width.patch leaves one unit of M3A and of M3B in a copy of blocks/ota_bulk.sizes.yaml, and the [[fault]] entry xcp_quarter_width of signoff/ota_bulk.toml expects spec:dc_gain/schematic. ``signoff run signoff/ota_bulk.toml`` reports it caught, with the gain under 55 dB at 13 of the 15 corners (least 49.88 dB at fs_125; it holds at ss_m40 and sf_m40 with 55.20 and 55.51 dB), because the generated design's 7.4 dB of gain margin at ff_125 is less than the 12.4 dB that the fault costs there. ``size --evaluate`` of the quartered copy predicts its gain at every corner (doc/size.md), and tests/test_size_ota.py::test_quarter_width_gain_against_the_loop_bench holds that prediction to the loop bench of the same copy within 2 dB at ff_125 and ss_m40, and under 55 dB at ff_125 on both.
    * - R8
      - The CMFB loop can't be broken inside the extracted cell.
      - high
@@ -186,4 +186,4 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The quarter-width fault crashed the layout build instead of being caught.
      - medium
      - The layout and the sizer take units and fingers from the sizes file, and accept one unit of one finger or one unit with the other positions drawn as dummies.
-     - The sizer's part is built: ``size --evaluate`` takes units and fingers from the sizes file as drawn, and the latch case of R1 evaluates M3 as one unit of one finger. Not built: the layout's part and the xcp_quarter_width fault, which the issue "The block re-sized by the tool, and the quarter-width fault built and predicted" covers (analogsizer:fault:xcp_quarter_width on signoff/pending).
+     - ``size --evaluate`` takes units and fingers from the sizes file as drawn (the isolated wells on V1 count ``units(M3)``), and the latch case of R1 evaluates M3 as one unit of one finger. analogsizer/stage1.py takes one to four units of M3 and any finger count of M3 down to the kit's 0.15 um, layout/ota_bulk_stage1.py draws the places left over as dummy units with their wells on VSS and VDD, and ``analogsizer schematic`` leaves the units beyond the count out of the written schematic. tests/test_stage1_layout.py::test_quartered_m3_builds builds the GDS, schematic and netlist of both quarters (one unit of four, and four units of one 0.16 um finger) and counts their devices and dummies, and tests/test_size_ota.py::test_quarter_width_copy_builds_the_stage builds the stage from the committed sizes with the fault's patch applied. The fault's own build in ``signoff run`` writes both netlists and the stage's GDS. The kit's KLayout LVS matched and its DRC was clean on both quartered stages, in runs outside CI that are not kept.

@@ -21,7 +21,8 @@ CELL = "ota_bulk_stage1"
 
 # prefix: (model, units a side)
 
-# nMOS group, bottom row first: M3 unit, M2 half, M3 unit
+# nMOS group, bottom row first: M3 unit, M2 half, M3 unit. M3 takes its units in this order, and the places
+# left over hold dummy units.
 LOAD_ROWS = [("M3A", "M2A", "M3B"), ("M3B", "M2B", "M3A"), ("M3B", "M2B", "M3A"), ("M3A", "M2A", "M3B")]
 INPUT_ROW = ("M1A", "M1B", "M1B", "M1A")
 
@@ -56,6 +57,7 @@ class Placed:
     kind: str  # M1A, M2B, ...
     device: object
     offset: db.Vector
+    dummy: bool = False
 
     def terminal(self, key, index=0):
         return self.device.terminals[key][index].to_itype(DBU_UM).moved(self.offset)
@@ -66,7 +68,7 @@ class Placed:
 
 
 def place(top, device, kind, name, x, y):
-    placed = Placed(name, kind, device, db.Vector(x, y))
+    placed = Placed(name, kind, device, db.Vector(x, y), not device.channels)
     top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(placed.offset)))
     return placed
 
@@ -85,6 +87,8 @@ def draw_loads(layout, top, stage):
         name = f"{kind}_{counts[kind]}"
         if kind.startswith("M2"):
             return name, mos(layout, m2.model, m2.w / 2, m2.l, m2.ng // 2, well="isolated", name=name)
+        if counts[kind] > m3.units:
+            return f"{name}_dummy", mos(layout, m3.model, m3.w, m3.l, m3.ng, well="isolated", name=f"{name}_dummy", tied=True)
         return name, mos(layout, m3.model, m3.w, m3.l, m3.ng, well="isolated", name=name)
 
     for row, kinds in enumerate(LOAD_ROWS):
@@ -169,6 +173,9 @@ class Wiring:
         """A vertical Metal2 line at x over ends (y0, y1), with a Via2 onto the net's track of each region."""
         self.shape("Metal2", db.Box(x, ends[0], x + WIRE, ends[1]))
         for region in regions:
+            # A row of dummy units has no track for the node, and a lone via landing would be under M3.d.
+            if (region, net) not in self.tracks:
+                continue
             y = self.tracks[region, net][0]
             via_stack(self.top, um_box(db.Box(x, y, x + WIRE, y + WIRE)), "Metal2", "Metal3")
             self.track(region, net, y, x + WIRE // 2)
@@ -194,7 +201,7 @@ def load_tracks(row, swapped):
     """Track bottoms over one row of the nMOS group. VSS runs over the source bars and VDD over the bottom
     sides of the n-well rings. V1P and V1N take the clear bands between the body and n-well rings, below and
     above, and change places in the rows where A and B do."""
-    first = row[0]
+    first = next(placed for placed in row if not placed.dummy)
     low = middle_track(first.terminal("NW", 0).bottom + WIRE, first.terminal("B", 0).bottom)
     high = middle_track(max(placed.terminal("B", 1).top for placed in row), min(placed.terminal("NW", 1).bottom for placed in row))
     signals = ("V1N", "V1P") if swapped else ("V1P", "V1N")
@@ -215,11 +222,17 @@ def input_tracks(placed):
 
 def wire_device(wiring, placed, region, tracks, source):
     drain, gate, bulk = NETS[placed.kind]
-    bar = placed.terminal("S")
-    wiring.drop(pad_at(bar, bar.left), region, source, tracks[source])
-    wiring.drop(centred_pad(placed.terminal("D")), region, drain, tracks[drain])
-    bar = placed.terminal("G")
-    wiring.drop(pad_at(bar, bar.right - WIRE), region, gate, tracks[gate])
+    if placed.dummy:
+        # A dummy unit has only its rings to wire: the p-well on VSS, the n-well on VDD
+        bulk = "VSS"
+    else:
+        bar = placed.terminal("S")
+        wiring.drop(pad_at(bar, bar.left), region, source, tracks[source])
+        wiring.drop(centred_pad(placed.terminal("D")), region, drain, tracks[drain])
+        # One finger puts the gate bar's right end beside the drain pad, so its gate pad goes in the middle
+        bar = placed.terminal("G")
+        pad = centred_pad(bar) if placed.device.ng == 1 else pad_at(bar, bar.right - WIRE)
+        wiring.drop(pad, region, gate, tracks[gate])
     if "NW" in placed.device.terminals:
         well, ring = placed.terminal("NW", 0), placed.terminal("B", 0)
         wiring.drop(pad_at(well, well.left + TAP_OFFSET), region, "VDD", tracks["VDD"])

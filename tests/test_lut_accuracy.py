@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from analogsizer import lut, ngspice
+from analogsizer import lut, ngspice, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
@@ -151,12 +151,14 @@ def stage_devices(values, vdd, vcm):
     v1, v1n = values["v1"], values["v1"] - values["v1_split"]
     whole = {name: {"ids": values[f"i{k}"], "gm": values[f"gm{k}"], "gmb": values[f"gmb{k}"],
                     "gds": values[f"gds{k}"]} for k, name in ((1, "M1"), (2, "M2"), (3, "M3"))}
-    units = 4  # the hand run sums M3's four unit instances
-    whole["M3"] = {name: value / units for name, value in whole["M3"].items()}
+    drawn = sizes.read(hand.SIZES)
+    m1, m2, m3 = (drawn[name] for name in ("M1A", "M2A", "M3A"))
+    # the hand run sums M3's unit instances
+    whole["M3"] = {name: value / m3.units for name, value in whole["M3"].items()}
     return [
-        ("M1", "sg13_lv_pmos", 2.0, 20.0 / 4, 20.0, (vdd - values["vbp"], vdd - v1, vdd - vcm), whole["M1"]),
-        ("M2", "sg13_lv_nmos", 10.0, 2.72 / 8, 2.72, (v1, v1, v1), whole["M2"]),
-        ("M3", "sg13_lv_nmos", 10.0, 0.62 / 2, 0.62, (v1n, v1, v1n), whole["M3"]),
+        ("M1", m1.model, m1.l, m1.finger_w, m1.w, (vdd - values["vbp"], vdd - v1, vdd - vcm), whole["M1"]),
+        ("M2", m2.model, m2.l, m2.finger_w, m2.w, (v1, v1, v1), whole["M2"]),
+        ("M3", m3.model, m3.l, m3.finger_w, m3.w, (v1n, v1, v1n), whole["M3"]),
     ]
 
 

@@ -43,11 +43,11 @@ def test_a_netlist_without_the_block_fails(tmp_path):
 
 def test_other_sizes_are_netlisted_by_xschem(tmp_path):
     sizes = tmp_path / "wider.sizes.yaml"
-    sizes.write_text(hand.SIZES.read_text().replace("M7A: {model: sg13_lv_pmos, w: 21.0", "M7A: {model: sg13_lv_pmos, w: 22.0")
-                     .replace("M7B: {model: sg13_lv_pmos, w: 21.0", "M7B: {model: sg13_lv_pmos, w: 22.0"))
+    sizes.write_text(hand.SIZES.read_text().replace("M7A: {model: sg13_lv_pmos, w: 19.92", "M7A: {model: sg13_lv_pmos, w: 20.0")
+                     .replace("M7B: {model: sg13_lv_pmos, w: 19.92", "M7B: {model: sg13_lv_pmos, w: 20.0"))
     netlist = hand.block_netlist(sizes, tmp_path / "build")
     assert netlist.parent == tmp_path / "build" / "netlist"
-    assert "XM7A VOUTP VFP VDD VDD sg13_lv_pmos w=22u l=1u ng=5 m=1" in netlist.read_text()
+    assert "XM7A VOUTP VFP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 m=1" in netlist.read_text()
 
 
 def test_the_committed_sizes_need_the_made_netlist(tmp_path, monkeypatch):
@@ -204,9 +204,9 @@ def test_the_planted_unstable_bias_loop_fails_the_row(tmp_path):
 # the figures of doc/ota_bulk.md
 
 NOTE = {  # corner: (gain dB, UGF kHz, PM deg, CM PM deg, supply uA, M10 share %), from the results table
-    "tt_27": (75.39, 602.8, 85.67, 82.28, 10.20, 32.57),
-    "ff_125": (60.91, 601.0, 85.27, 77.52, 12.77, 36.71),
-    "ss_125": (68.49, 507.5, 86.23, 77.34, 13.40, 31.80),
+    "tt_27": (73.44, 600.7, 85.51, 84.05, 9.79, 38.90),
+    "ff_125": (62.44, 599.6, 85.51, 77.97, 13.13, 40.54),
+    "ss_125": (67.21, 500.1, 85.78, 83.09, 11.67, 37.63),
 }
 
 
@@ -267,9 +267,9 @@ def first_stage(gm2=10e-6, gm3=2.5e-6, units=4):
 
 
 def test_offset_sigma_by_hand():
-    """M1 20/2 um, M2 2.72/10 um, M3 4 x 0.62/10 um: each side adds (gm/gmb1)^2 (AVT / sqrt(W L))^2."""
+    """M1 19.28/2 um, M2 2.64/10 um, M3 4 x 0.6/10 um: each side adds (gm/gmb1)^2 (AVT / sqrt(W L))^2."""
     sized = hand.sizes.read(hand.SIZES)
-    s1, s2, s3 = 2.2e-3 / 40 ** 0.5, 3.9e-3 / 27.2 ** 0.5, 3.9e-3 / 24.8 ** 0.5
+    s1, s2, s3 = 2.2e-3 / 38.56 ** 0.5, 3.9e-3 / 26.4 ** 0.5, 3.9e-3 / 24.0 ** 0.5
     expected = 1e3 * (2 * ((4 * s1) ** 2 + (40 * s2) ** 2 + (10 * s3) ** 2)) ** 0.5
     assert hand.offset_sigma_mv(first_stage(), sized) == pytest.approx(expected, rel=1e-9)
 

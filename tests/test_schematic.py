@@ -119,8 +119,9 @@ def test_missing_attribute_is_added(tmp_path, out):
 
 def test_capacitor_takes_w_and_l_and_no_fingers(tmp_path, out):
     sizes = tmp_path / "wide_cca.sizes.yaml"
-    sizes.write_text(SIZES.read_text().replace("CCA: {model: cap_cmim, w: 26.0, l: 26.0,",
-                                               "CCA: {model: cap_cmim, w: 30.0, l: 20.0,"))
+    text = SIZES.read_text()
+    assert text.count("CCA: {model: cap_cmim, w: 26, l: 26,") == 1
+    sizes.write_text(text.replace("CCA: {model: cap_cmim, w: 26, l: 26,", "CCA: {model: cap_cmim, w: 30.0, l: 20.0,"))
     schematic.rewrite(BLOCK, sizes, out)
     capacitor = next(instance for instance in schematic.read_instances(out, out.read_text()) if instance.name == "CCA")
     assert {key: attribute.value for key, attribute in capacitor.attributes.items()} == {
@@ -131,8 +132,9 @@ def test_capacitor_takes_w_and_l_and_no_fingers(tmp_path, out):
 
 def test_stage_takes_only_its_own_entries():
     devices = schematic.sizes.read(SIZES)
-    values = schematic.mos_values(COMMITTED, schematic.read_instances(COMMITTED, COMMITTED.read_text()), SIZES, devices)
-    assert sorted(values) == sorted(DEVICES)
+    values, left_out = schematic.mos_values(COMMITTED, schematic.read_instances(COMMITTED, COMMITTED.read_text()), SIZES,
+                                            devices)
+    assert sorted(values) == sorted(DEVICES) and left_out == {}
     assert {"M4A", "CCA"} <= set(devices)
 
 
@@ -164,7 +166,6 @@ def test_stage_entry_drawn_in_the_block_is_refused(tmp_path, out):
 @pytest.mark.parametrize("case, named, words", [
     ("no_m1b", ("schematic", "M1B"), ["M1B has no entry"]),
     ("extra_m9", ("sizes", "M9"), ["M9 has no instance"]),
-    ("m3a_three_units", ("schematic", "M3A4"), ["units: 3"]),
     ("m3a_five_units", ("sizes", "M3A"), ["units: 5", "4 of them"]),
 ])
 def test_instances_and_entries_that_do_not_pair_are_named(out, case, named, words):
@@ -174,6 +175,21 @@ def test_instances_and_entries_that_do_not_pair_are_named(out, case, named, word
     place = (str(COMMITTED), instance_line(name)) if where == "schematic" else (str(sizes), sizes_line(sizes, name))
     assert (error.path, error.line) == place
     assert all(word in error.message for word in words), error.message
+
+
+@pytest.mark.parametrize("case, kept, notes", [
+    ("quarter", ["M3A", "M3B"], {"M3A": "1", "M3B": "1"}),
+    ("m3a_three_units", ["M3A1", "M3A2", "M3A3", "M3B1", "M3B2", "M3B3", "M3B4"], {"M3A": "3"}),
+])
+def test_units_beyond_the_count_are_left_out(out, capsys, case, kept, notes):
+    sizes = CASES / f"{case}.sizes.yaml"
+    assert cli.main(["schematic", str(COMMITTED), "--sizes", str(sizes), "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    wanted = {"1": "{0}2, {0}3 and {0}4 are left out and {0}1 is named {0}", "3": "{0}4 is left out"}
+    assert printed == "".join(f"analogsizer schematic: {out}: {entry} has units: {units} in {sizes} line "
+                              f"{sizes_line(sizes, entry)}, so {wanted[units].format(entry)}\n" for entry, units in notes.items())
+    instances = schematic.read_instances(out, out.read_text())
+    assert [instance.name for instance in instances if instance.name.startswith("M3")] == kept
 
 
 def test_model_unlike_the_symbol_names_schematic_line(out):

@@ -215,7 +215,7 @@ def syntax_error(folder):
 
 
 def division_at_one_corner(folder):
-    # With the built sizes V1 reaches 0.3 V at ss_m40 alone (0.307 V, the next is 0.286 V at sf_m40).
+    # With the built sizes V1 reaches 0.3 V at ss_m40 alone (0.304 V, the next is 0.287 V at sf_m40).
     return stage_case(folder, "a1: gmb(M1) / g1", "a1: 1 / minimum(v1 - 0.3, 0)", "a1:",
                       ["figure a1", "division by zero at ss_m40"], BUILT)
 
@@ -245,7 +245,7 @@ def bracket_off_the_axes_when_sizing(folder):
 
 
 def bracket_without_zero(folder):
-    # V1 sits at 0.307 V at ss_m40 with the built sizes, and below 0.29 V at every other corner.
+    # V1 sits at 0.304 V at ss_m40 with the built sizes, and below 0.29 V at every other corner.
     return stage_case(folder, "between: [0.025, 0.6]", "between: [0.025, 0.3]", "v1:",
                       ["node v1", "no zero", "ss_m40"], BUILT)
 
@@ -253,11 +253,11 @@ def bracket_without_zero(folder):
 def bulk_past_the_table_at_one_corner(folder):
     # V1 + 0.3 V passes the table's 0.6 V of VBS at ss_m40 alone, in M2's lookup of figure a1.
     return stage_case(folder, "a1: gmb(M1) / g1", "a1: gmb(M2, vbs=v1 + 0.3) / g1", "a1:",
-                      ["figure a1", "M2", "vbs = 0.607", "outside the table's -0.6 to 0.6 V", "ss_m40"], BUILT)
+                      ["figure a1", "M2", "vbs = 0.6038", "outside the table's -0.6 to 0.6 V", "ss_m40"], BUILT)
 
 
 def length_past_the_table(folder):
-    text = BUILT.read_text().replace("w: 2.72, l: 10.0", "w: 2.72, l: 12.0")
+    text = BUILT.read_text().replace("w: 2.64, l: 10,", "w: 2.64, l: 12.0,")
     assert text.count("l: 12.0") == 2
     evaluate = folder / "long_m2.sizes.yaml"
     evaluate.write_text(text)
@@ -265,7 +265,7 @@ def length_past_the_table(folder):
 
 
 def no_fingers(folder):
-    return stage_case(folder, "fingers: 8", "fingers: 0", "M2:", ["M2: 0 fingers", "at least one"])
+    return stage_case(folder, "fingers: 4", "fingers: 0", "M2:", ["M2: 0 fingers", "at least one"])
 
 
 def current_no_gate_can_carry(folder):

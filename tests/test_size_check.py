@@ -41,8 +41,8 @@ SIGMA_SHARE = 0.25
 SIGMA_CORNERS = ("tt_27", "ff_m40")
 SAMPLES = 40
 SIGMA_MISSES = {
-    ("tt_27",): "sigma_m1 1.124 % against 0.8635 % over 40 samples, +30.2 % of the sampled sigma",
-    ("ff_m40",): "sigma_m1 1.434 % against 1.0803 % over 40 samples, +32.7 % of the sampled sigma",
+    ("tt_27",): "sigma_m1 1.115 % against 0.7537 % over 40 samples, +47.9 % of the sampled sigma",
+    ("ff_m40",): "sigma_m1 1.42 % against 0.9761 % over 40 samples, +45.5 % of the sampled sigma",
 }
 
 

@@ -1,4 +1,4 @@
-"""analogsizer size on the whole OTA: the hand-sized file evaluated, its figures against second computations, the
+"""analogsizer size on the whole OTA: the committed sizes evaluated, its figures against second computations, the
 coupled and transfer-function parts of a description, and the check's reading of signoff's folder."""
 
 import json
@@ -43,6 +43,15 @@ def at(block, name, corner="tt_27"):
     return float(value[next(place for place, found in block.names.items() if found == corner)])
 
 
+def hand_run():
+    sys.path.insert(0, str(ROOT / "sizing"))
+    try:
+        import ota_bulk_hand
+    finally:
+        sys.path.pop(0)
+    return ota_bulk_hand
+
+
 def copied(tmp_path, old=None, new=None, text=None):
     """A copy of the description in tmp_path, with old replaced by new once; paths stay those of the checkout."""
     text = (ROOT / DESCRIPTION).read_text() if text is None else text
@@ -54,9 +63,9 @@ def copied(tmp_path, old=None, new=None, text=None):
     return path
 
 
-# the hand-sized file
+# the committed sizes
 
-def test_hand_sizes_evaluate_inside_the_table(evaluated):
+def test_sizes_evaluate_inside_the_table(evaluated):
     for reasons in evaluated.reasons:
         assert not (np.asarray(reasons)[evaluated.covered] != lut.INSIDE).any()
     for name in ("vbp", "vbn", "vib", "v1", "vf", "v8", "vc", "vct", "dc_gain_db", "ugf_khz", "m10_share_pct"):
@@ -67,7 +76,7 @@ def test_gate_area_is_w_times_l_of_the_sizes_file(evaluated):
     # every instance of the sizes file, each unit and each capacitor plate, summed here apart from the description
     by_hand = sum(device.w * device.l * device.units for device in sizes.read(SIZES).values())
     assert at(evaluated, "gate_area_um2") == pytest.approx(by_hand, rel=1e-9)
-    assert by_hand == pytest.approx(2841.0, abs=1.0)
+    assert by_hand == pytest.approx(2727.0, abs=1.0)
 
 
 def test_group_solution_keeps_each_residual_at_zero(evaluated):
@@ -107,24 +116,98 @@ def test_stage_layout_estimate_against_the_drawn_stage(evaluated):
 
 def test_stage_gains_against_the_hand_run(evaluated):
     # sizing/ota_bulk_hand.py measures A1, A2 and k with a differential AC drive in the closed feedback network
-    sys.path.insert(0, str(ROOT / "sizing"))
-    try:
-        import ota_bulk_hand
-    finally:
-        sys.path.pop(0)
-    values, _ = ota_bulk_hand.run_corners(only=["tt_27"], jobs=1, build=ROOT / "build" / "size" / "hand_tt_27")["tt_27"]
+    values, _ = hand_run().run_corners(only=["tt_27"], jobs=1, build=ROOT / "build" / "size" / "hand_tt_27")["tt_27"]
     assert at(evaluated, "a1_db") == pytest.approx(values["a1_db"], abs=1.0)
     assert at(evaluated, "a2_db") == pytest.approx(values["a2_db"], abs=1.0)
     assert at(evaluated, "k") == pytest.approx(values["k_low"], rel=0.05)
 
 
-def test_every_row_has_a_constraint_and_the_hand_sizes_keep_all_but_the_area(evaluated):
+def test_every_row_has_a_constraint_and_the_sizes_keep_them_all(evaluated):
     found = {constraint.row.name: margin for constraint, _, _, margin in evaluated.constraints()}
     assert set(found) == {"dc_gain", "unity_gain_frequency", "phase_margin", "cmfb_phase_margin", "supply_current",
                           "offset", "stage1_margin", "stage1_hysteresis", "area", "m10_share",
                           "bias_loop_phase_margin", "powerup_deviation", "powerup_current",
                           "isolbox_unity_gain_frequency", "isolbox_phase_margin"}
-    assert [name for name, margin in found.items() if margin < 0] == ["area"]
+    assert [name for name, margin in found.items() if margin < 0] == []
+
+
+# the generated sizes file
+
+COMMAND = "analogsizer size blocks/ota_bulk.yaml"
+
+
+def test_committed_sizes_are_a_fresh_run_of_size(tables):
+    # make lut has just built the tables that this run reads, so any change of the sizer or the tables shows here
+    description = size.read(DESCRIPTION)
+    geometry, _ = size.sized(description, tables)
+    fresh = size.sizes_text(description, geometry, COMMAND)
+    assert size.differences((ROOT / SIZES).read_text(), fresh) == []
+
+
+HEAD = f"# Written by analogsizer size from blocks/ota_bulk.yaml: `{COMMAND}`, commit 0123abc.\n"
+BODY = "block: ota_bulk\ndevices:\n  M6A: {model: sg13_lv_nmos, w: 1.76, l: 2, ng: 1, cell: ota_bulk}\n"
+
+
+@pytest.mark.parametrize("committed, fresh, lines", [
+    (HEAD + BODY, HEAD.replace("0123abc", "4567def with uncommitted changes") + BODY, []),
+    (HEAD + BODY, HEAD + BODY.replace("w: 1.76", "w: 1.77"), [4]),
+    (HEAD + BODY.replace("w: 1.76", "w: 1.77"), HEAD + BODY, [4]),
+    (HEAD + BODY, HEAD + "block: ota_bulk\ndevices:\n", [4]),
+    ("# Written by hand.\n" + BODY, HEAD + BODY, [1]),
+    (HEAD + BODY, HEAD.replace(COMMAND, COMMAND + " --evaluate nokit.sizes.yaml") + BODY, [1]),
+])
+def test_differences_leave_out_only_the_commit(committed, fresh, lines):
+    assert [line for line, _, _ in size.differences(committed, fresh)] == lines
+
+
+def test_devices_at_their_own_gate_carry_their_currents(evaluated):
+    # M6 and M8 on V1 and M7 on VF are sized at those nodes, so at tt and 27 C they carry i6, (1 - s10) i7 and i7
+    for device, current in (("M6", "i6"), ("M7", "i7"), ("M8", "(1 - s10) * i7")):
+        assert at(evaluated, f"id({device})") == pytest.approx(at(evaluated, current), rel=0.01), device
+    assert at(evaluated, "m10_share_pct") == pytest.approx(100 * at(evaluated, "s10"), abs=1.0)
+
+
+def test_damping_halves_a_step_that_turns_back():
+    steps = {}
+    taken = [size._damped(steps, "M8", width) for width in (10.0, 11.0, 10.5, 11.0, 12.0)]
+    assert taken == [10.0, 11.0, 10.75, 10.8125, 11.109375]
+
+
+# the quarter-width fault
+
+FAULT = ROOT / "tests" / "faults" / "xcp_quarter_width.patch"
+
+
+@pytest.fixture(scope="module")
+def quartered(tmp_path_factory):
+    """The committed sizes with the fault's patch applied, in a folder of their own."""
+    folder = tmp_path_factory.mktemp("quarter")
+    (folder / SIZES).parent.mkdir(parents=True)
+    shutil.copy(ROOT / SIZES, folder / SIZES)
+    result = subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [device.units for name, device in sizes.read(folder / SIZES).items() if name.startswith("M3")] == [1, 1]
+    return folder / SIZES
+
+
+def test_quarter_width_copy_builds_the_stage(quartered, tmp_path):
+    gds = tmp_path / "ota_bulk_stage1.gds"
+    result = subprocess.run([sys.executable, "layout/ota_bulk_stage1.py", "--sizes", str(quartered), "--out", str(gds)],
+                            cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stderr
+    assert gds.stat().st_size > 0
+
+
+def test_quarter_width_gain_against_the_loop_bench(tables, quartered, tmp_path):
+    # the hand run builds the copy's schematics and netlist, and measures the gain with the loop bench's probe
+    description = size.read(DESCRIPTION)
+    predicted = size.Block(description, tables, size.drawn(description, quartered, tables)).run().at("dc_gain_db")
+    corners = ["ff_125", "ss_m40"]
+    results = hand_run().run_corners(sizes_path=quartered, only=corners, jobs=1, build=tmp_path / "hand")
+    for corner in corners:
+        assert predicted[corner] == pytest.approx(results[corner][0]["loop.dc_gain_db"], abs=2.0), corner
+    assert predicted["ff_125"] < 55 and results["ff_125"][0]["loop.dc_gain_db"] < 55
 
 
 def test_first_stage_repeats_the_stage_description():
@@ -425,7 +508,9 @@ def test_share_of_each_sample_against_its_drawn_thresholds(evaluated, tmp_path):
 
     deck = share_deck(tmp_path)
     names = [f"dvt_{device.lower()}{side}" for device in SHARE_DEVICES for side in "ab"] + ["share_a", "share_b"]
-    nominal = at(evaluated, "m10_share_pct")
+    # each change is taken from ngspice's own share without mismatch, which make prediction holds to the nominal
+    unmatched = figures(run_bench(deck, tmp_path / "nominal", [ROOT / "build" / "netlist" / "ota_bulk.spice"]),
+                        tmp_path / "nominal", ["share_a", "share_b"])
     per_ampere = 100 / at(evaluated, "id(M7)")
     predicted, simulated = [], []
     for seed in SHARE_SEEDS:
@@ -439,7 +524,7 @@ def test_share_of_each_sample_against_its_drawn_thresholds(evaluated, tmp_path):
                             + at(evaluated, f"{prefix}_other") * found[f"dvt_{device.lower()}{other}"])
                          for device, prefix in SHARE_DEVICES.items())
             predicted.append(change)
-            simulated.append(found[f"share_{side}"] - nominal)
+            simulated.append(found[f"share_{side}"] - unmatched[f"share_{side}"])
     predicted, simulated = np.array(predicted), np.array(simulated)
     slope = float(predicted @ simulated / (predicted @ predicted))
     # the rest is mostly the first stage's and the CMFB's mismatch, which the share's sigma leaves out

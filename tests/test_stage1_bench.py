@@ -127,7 +127,9 @@ def test_netlist_without_the_cell_fails(tmp_path):
 
 def test_run_with_a_broken_device_fails(tmp_path):
     path = tmp_path / "broken.spice"
-    path.write_text(NETLIST.read_text().replace("sg13_lv_nmos w=2.72u", "nokit_nmos w=2.72u"))
+    text = NETLIST.read_text()
+    assert text.count("sg13_lv_nmos w=2.64u") == 2
+    path.write_text(text.replace("sg13_lv_nmos w=2.64u", "nokit_nmos w=2.64u"))
     with pytest.raises(RunError):
         bench(tmp_path / "run", path)
 

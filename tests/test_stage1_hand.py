@@ -51,14 +51,14 @@ def test_missing_pair_member_names_file_and_line():
         hand.stage_sizes(CASES / "stage1_no_m3b.sizes.yaml")
 
 
-@pytest.mark.parametrize("width, good", [(0.60, True), (0.58, False)])
+@pytest.mark.parametrize("width, good", [(0.30, True), (0.28, False)])
 def test_finger_width_limit(tmp_path, width, good):
-    # M3 unit of two fingers: 0.60 um gives 0.30 um fingers, 0.58 um gives 0.29 um
+    # M3 unit of two fingers: 0.30 um gives the kit's 0.15 um fingers, 0.28 um gives 0.14 um
     path = write(tmp_path, sizes_text(m3=f"{{model: sg13_lv_nmos, w: {width}, l: 10.0, ng: 2, units: 4}}"))
     if good:
-        assert hand.stage_sizes(path)["M3"].finger_w == pytest.approx(0.30)
+        assert hand.stage_sizes(path)["M3"].finger_w == pytest.approx(0.15)
     else:
-        with pytest.raises(InputError, match=r":6: M3A: a finger of 0\.29 um is under 0\.3 um"):
+        with pytest.raises(InputError, match=r":6: M3A: a finger of 0\.14 um is under the kit's 0\.15 um"):
             hand.stage_sizes(path)
 
 
@@ -74,7 +74,7 @@ def test_odd_finger_count_fails(tmp_path, fingers, good):
 
 @pytest.mark.parametrize("changes, message", [
     ({"m3b": "{model: sg13_lv_nmos, w: 0.64, l: 10.0, ng: 2, units: 4}"}, r":7: M3B differs from M3A"),
-    ({"m3": "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 3}"}, r":6: M3A: units = 3, the stage needs 4"),
+    ({"m3": "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 5}"}, r":6: M3A: units = 5, the stage needs 1 to 4"),
     ({"m2": "{model: nokit_nmos, w: 2.72, l: 10.0, ng: 8}"}, r":4: M2A: unknown model 'nokit_nmos'"),
 ], ids=["asymmetric_pair", "unit_count", "wrong_kit"])
 def test_a_stage_unlike_the_plan_fails(tmp_path, changes, message):
@@ -153,8 +153,8 @@ def test_derived_margins_by_hand():
 def test_pelgrom_sigma_by_hand():
     stage = hand.stage_sizes(hand.SIZES)
     values = {"margin_pct": 10.0, "gm2": 20e-6, "i2": 1e-6}
-    s2 = 3.9e-3 / math.sqrt(2.72 * 10)
-    s3 = 3.9e-3 / math.sqrt(4 * 0.62 * 10)
+    s2 = 3.9e-3 / math.sqrt(2.64 * 10)
+    s3 = 3.9e-3 / math.sqrt(4 * 0.6 * 10)
     expected = 100 * 0.9 * 20 * math.hypot(s2, s3) / math.sqrt(2)
     assert stage1_mismatch.pelgrom_sigma_pct(values, stage) == pytest.approx(expected)
 
@@ -215,7 +215,9 @@ def test_other_sizes_are_netlisted_by_xschem(tmp_path):
 
 def test_a_netlist_older_than_the_sizes_fails(tmp_path, monkeypatch):
     stale = tmp_path / "ota_bulk_stage1.spice"
-    stale.write_text(hand.NETLIST.read_text().replace("w=2.72u", "w=12u", 1))
+    text = hand.NETLIST.read_text()
+    assert "w=2.64u" in text
+    stale.write_text(text.replace("w=2.64u", "w=12u", 1))
     monkeypatch.setattr(hand, "NETLIST", stale)
     with pytest.raises(InputError, match=r"ota_bulk_stage1\.spice:\d+: M2A is not as .* older than the sizes"):
         hand.run_corners(build=tmp_path / "runs", jobs=1, only=["tt_27"])
@@ -253,7 +255,7 @@ def test_bulk_gain_matches_gmb1_over_gdm(committed):
 
 
 # margin_pct and A1 (dB) as doc/ota_bulk_stage1.md gives them for the committed sizes
-NOTE = {"tt_27": (10.19, 15.04), "ss_m40": (12.26, 12.70), "ff_125": (24.95, 8.11)}
+NOTE = {"tt_27": (11.70, 13.74), "ss_m40": (12.75, 12.21), "ff_125": (20.55, 10.19)}
 
 
 @pytest.mark.parametrize("corner", NOTE)

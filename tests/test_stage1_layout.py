@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import re
 import subprocess
 import sys
@@ -7,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from analogsizer import sizes
 from analogsizer.errors import InputError
 from analogsizer.layout import via_stack
 from analogsizer.layout.tech import LAYERS
@@ -15,6 +17,7 @@ from analogsizer.layout_check import LIMIT_NM, centroid_offsets
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "ota_bulk_stage1.py"
 SIZES = ROOT / "blocks" / "ota_bulk.sizes.yaml"
+SCHEMATIC = ROOT / "xschem" / "ota_bulk_stage1.sch"
 CASES = ROOT / "tests" / "cases" / "stage1_layout"
 PORTS = ("VDD", "VSS", "VBP", "VINP", "VINN", "V1P", "V1N")
 METALS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
@@ -40,13 +43,14 @@ def region(cell, name):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(*LAYERS[name])))
 
 
-def channels(cell):
-    """Gate over Activ of the real fingers of one device cell, in the cell's coordinates."""
+def channels(cell, dummies=False):
+    """Gate over Activ of the real fingers of one device cell, or of its dummies, in the cell's coordinates."""
     layout = cell.layout()
     marks = [shape.text.trans.disp for shape in cell.shapes(layout.layer(*LAYERS["TEXT"])).each()
              if shape.is_text() and shape.text.string == "dummy"]
     gates = region(cell, "GatPoly") & region(cell, "Activ")
-    return [polygon.bbox() for polygon in gates.each() if not any(polygon.bbox().contains(db.Point(mark)) for mark in marks)]
+    return [polygon.bbox() for polygon in gates.each()
+            if any(polygon.bbox().contains(db.Point(mark)) for mark in marks) == dummies]
 
 
 def sizes_text(m1="{model: sg13_lv_pmos, w: 20.0, l: 2.0, ng: 4}", m3="{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 4}"):
@@ -94,7 +98,9 @@ def test_channel_counts_follow_the_sizes(gds):
         found = DEVICE.match(instance.cell.name)
         if found:
             fingers[found.group(1) + found.group(2)] = fingers.get(found.group(1) + found.group(2), 0) + len(channels(instance.cell))
-    assert fingers == {"M1A": 4, "M1B": 4, "M2A": 8, "M2B": 8, "M3A": 8, "M3B": 8}
+    drawn = sizes.read(SIZES)
+    assert fingers == {name: drawn[name].ng * drawn[name].units for name in ("M1A", "M1B", "M2A", "M2B", "M3A", "M3B")}
+    assert fingers == {"M1A": 4, "M1B": 4, "M2A": 4, "M2B": 4, "M3A": 4, "M3B": 4}
 
 
 def test_pairs_share_their_centroid(gds):
@@ -148,9 +154,10 @@ def test_garbled_sizes_file(tmp_path):
 
 
 @pytest.mark.parametrize("m1, m3, words", [
-    ("{model: sg13_lv_pmos, w: 15.0, l: 2.0, ng: 3}", None, r":2: M1A: ng = 3 is odd"),
-    (None, "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 3}", r":6: M3A: units = 3, the stage needs 4"),
-    (None, "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 5}", r":6: M3A: units = 5, the stage needs 4"),
+    ("{model: sg13_lv_pmos, w: 15.0, l: 2.0, ng: 3}", None, r":2: M1A: ng = 3 is odd; M1 is drawn in two halves"),
+    (None, "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 5}", r":6: M3A: units = 5, the stage needs 1 to 4"),
+    (None, "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 0}", r":6: M3A: units must be a whole number of at least 1"),
+    (None, "{model: sg13_lv_nmos, w: 0.14, l: 10.0, ng: 1, units: 4}", r":6: M3A: a finger of 0\.14 um is under the kit's 0\.15"),
     ("{model: sg13_lv_nmos, w: 20.0, l: 2.0, ng: 4}", None, r":2: M1A: model sg13_lv_nmos, the stage needs sg13_lv_pmos"),
 ])
 def test_sizes_the_floorplan_cannot_take(tmp_path, m1, m3, words):
@@ -160,11 +167,58 @@ def test_sizes_the_floorplan_cannot_take(tmp_path, m1, m3, words):
         stage1.stage_sizes(path)
 
 
-def test_even_fingers_and_four_units_are_taken(tmp_path):
+@pytest.mark.parametrize("m3, taken", [
+    ("{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 4}", (2, 4)),
+    ("{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 3}", (2, 3)),
+    ("{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 1}", (2, 1)),
+    ("{model: sg13_lv_nmos, w: 0.45, l: 10.0, ng: 3, units: 4}", (3, 4)),
+    ("{model: sg13_lv_nmos, w: 0.15, l: 10.0, ng: 1, units: 4}", (1, 4)),
+])
+def test_units_and_odd_fingers_of_m3_are_taken(tmp_path, m3, taken):
     path = tmp_path / "stage1.sizes.yaml"
-    path.write_text(sizes_text(m1="{model: sg13_lv_pmos, w: 10.0, l: 2.0, ng: 2}"))
+    path.write_text(sizes_text(m1="{model: sg13_lv_pmos, w: 10.0, l: 2.0, ng: 2}", m3=m3))
     stage = stage1.stage_sizes(path)
-    assert (stage["M1"].ng, stage["M3"].units) == (2, 4)
+    assert (stage["M1"].ng, stage["M3"].ng, stage["M3"].units) == (2, *taken)
+
+
+# M3 at a quarter of its width
+
+QUARTERS = {  # M3 entry: (netlist lines of M3A, what the line ends with, real fingers a side, dummy units a side)
+    "{model: sg13_lv_nmos, w: 0.62, l: 10.0, ng: 2, units: 1}": (["XM3A"], "w=0.62u l=10u ng=2 m=1", 2, 3),
+    "{model: sg13_lv_nmos, w: 0.16, l: 10.0, ng: 1, units: 4}": ([f"XM3A{unit}" for unit in range(1, 5)],
+                                                                  "w=0.16u l=10u ng=1 m=1", 4, 0),
+}
+
+
+@pytest.mark.parametrize("m3", QUARTERS, ids=["one_unit", "one_finger"])
+def test_quartered_m3_builds(tmp_path, monkeypatch, m3):
+    names, sizes_words, fingers, spares = QUARTERS[m3]
+    sizes = tmp_path / "quarter.sizes.yaml"
+    sizes.write_text(sizes_text(m3=m3))
+    gds, drawn, netlist = tmp_path / "stage1.gds", tmp_path / "xschem/ota_bulk_stage1.sch", tmp_path / "stage1.spice"
+    assert run("--sizes", sizes, "--out", gds).returncode == 0
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    for arguments in (["schematic", SCHEMATIC, "--sizes", sizes, "--out", drawn], ["netlist", drawn, "--out", netlist]):
+        result = subprocess.run([sys.executable, "-m", "analogsizer", *map(str, arguments)], capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL, cwd=ROOT)
+        assert result.returncode == 0, result.stderr
+
+    lines = [line.split() for line in netlist.read_text().splitlines() if line.startswith("XM3A")]
+    assert [words[0] for words in lines] == names
+    assert all(" ".join(words[5:]) == f"sg13_lv_nmos {sizes_words}" for words in lines)
+
+    _, top = read(gds)
+    real, dummies = {}, {}
+    for instance in top.each_inst():
+        found = re.match(r"^(M3[AB])_\d+(_dummy)?$", instance.cell.name)
+        if found:
+            real[found[1]] = real.get(found[1], 0) + len(channels(instance.cell))
+            if found[2]:
+                dummies[found[1]] = dummies.get(found[1], []) + [len(channels(instance.cell, dummies=True))]
+    assert real == {"M3A": fingers, "M3B": fingers}
+    # every finger of a dummy unit is a dummy, and so are the two at its ends
+    assert dummies == ({"M3A": [4] * spares, "M3B": [4] * spares} if spares else {})
 
 
 # via stacks up to Metal3

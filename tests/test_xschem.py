@@ -56,7 +56,7 @@ def test_netlist_is_the_makefiles(tmp_path, home):
 def test_lvs_netlist_has_m_lines(tmp_path, home):
     out = xschem.netlist(drawn(tmp_path), tmp_path / "ota_bulk_stage1.lvs.spice", lvs=True)
     written = out.read_text()
-    assert re.search(r"^MM1A V1P VBP VDD VINP sg13_lv_pmos w=20u l=2u ng=4 m=1$", written, re.M)
+    assert re.search(r"^MM1A V1P VBP VDD VINP sg13_lv_pmos w=19.28u l=2u ng=4 m=1$", written, re.M)
     assert len(re.findall(r"^MM\w+ ", written, re.M)) == 12
     assert not re.search(r"^XM", written, re.M)
 
@@ -93,8 +93,11 @@ def test_no_home_fails(tmp_path, monkeypatch):
 # device lines against the sizes
 
 def copy(tmp_path, change, netlist=NETLIST):
+    text = netlist.read_text()
+    changed = change(text)
+    assert changed != text, "the change must find its line"
     path = tmp_path / netlist.name
-    path.write_text(change(netlist.read_text()))
+    path.write_text(changed)
     return path
 
 
@@ -113,9 +116,10 @@ def test_made_netlist_holds_the_committed_sizes():
     xschem.check_sizes(NETLIST, SIZES, sizes.read(SIZES))
 
 
-@pytest.mark.parametrize("old, new", [("XM3A3 V1P V1N VSS V1N sg13_lv_nmos w=0.62u", "XM3A3 V1P V1N VSS V1N sg13_lv_nmos w=0.64u"),
-                                      ("XM2B V1N V1N VSS V1N sg13_lv_nmos w=2.72u l=10u", "XM2B V1N V1N VSS V1N sg13_lv_nmos w=2.72u l=2u"),
-                                      ("XM1B V1N VBP VDD VINN sg13_lv_pmos w=20u l=2u ng=4", "XM1B V1N VBP VDD VINN sg13_lv_pmos w=20u l=2u ng=2"),
+@pytest.mark.parametrize("old, new", [("XM3A3 V1P V1N VSS V1N sg13_lv_nmos w=0.6u", "XM3A3 V1P V1N VSS V1N sg13_lv_nmos w=0.64u"),
+                                      ("XM2B V1N V1N VSS V1N sg13_lv_nmos w=2.64u l=10u", "XM2B V1N V1N VSS V1N sg13_lv_nmos w=2.64u l=2u"),
+                                      ("XM1B V1N VBP VDD VINN sg13_lv_pmos w=19.28u l=2u ng=4",
+                                       "XM1B V1N VBP VDD VINN sg13_lv_pmos w=19.28u l=2u ng=2"),
                                       ("XM1A V1P VBP VDD VINP sg13_lv_pmos", "XM1A V1P VBP VDD VINP sg13_lv_nmos")])
 def test_older_sizes_name_the_netlist_line(tmp_path, old, new):
     path = copy(tmp_path, lambda text: text.replace(old, new, 1))
@@ -141,8 +145,8 @@ def test_an_instance_without_entry_is_named(tmp_path):
 
 
 def test_a_multiplier_is_refused(tmp_path):
-    path = copy(tmp_path, lambda text: text.replace("XM3A2 V1P V1N VSS V1N sg13_lv_nmos w=0.62u l=10u ng=2 m=1",
-                                                    "XM3A2 V1P V1N VSS V1N sg13_lv_nmos w=0.62u l=10u ng=2 m=2", 1))
+    path = copy(tmp_path, lambda text: text.replace("XM3A2 V1P V1N VSS V1N sg13_lv_nmos w=0.6u l=10u ng=1 m=1",
+                                                    "XM3A2 V1P V1N VSS V1N sg13_lv_nmos w=0.6u l=10u ng=1 m=2", 1))
     with pytest.raises(InputError, match=r":\d+: M3A2 has m=2; repeat the instance"):
         xschem.check_sizes(path, SIZES, sizes.read(SIZES))
 
@@ -183,8 +187,10 @@ def test_a_unit_past_the_count_names_its_line(tmp_path):
 
 
 def test_an_entry_of_a_cell_that_the_block_lacks_is_named(tmp_path):
-    text = SIZES.read_text().replace("CT: {model: cap_cmim, w: 22.0, l: 22.0, cell: ota_bulk}",
-                                     "CT: {model: cap_cmim, w: 22.0, l: 22.0, cell: ota_bulk_bias}")
+    text = SIZES.read_text()
+    assert "CT: {model: cap_cmim, w: 22.01, l: 22.01, cell: ota_bulk}" in text
+    text = text.replace("CT: {model: cap_cmim, w: 22.01, l: 22.01, cell: ota_bulk}",
+                        "CT: {model: cap_cmim, w: 22.01, l: 22.01, cell: ota_bulk_bias}")
     misspelled = tmp_path / "ota_bulk.sizes.yaml"
     misspelled.write_text(text)
     with pytest.raises(InputError) as caught:
@@ -194,15 +200,15 @@ def test_an_entry_of_a_cell_that_the_block_lacks_is_named(tmp_path):
 
 
 def test_a_device_after_the_end_of_its_cell_is_refused(tmp_path):
-    path = copy(tmp_path, lambda text: text.rstrip("\n") + "\nXM2A V1P V1P VSS V1P sg13_lv_nmos w=2.72u l=10u ng=8 m=1\n")
+    path = copy(tmp_path, lambda text: text.rstrip("\n") + "\nXM2A V1P V1P VSS V1P sg13_lv_nmos w=2.64u l=10u ng=4 m=1\n")
     error = refused(path)
     assert error.line == len(path.read_text().splitlines())
     assert "M2A has no entry" in error.message
 
 
 def test_a_multiplier_on_a_capacitor_is_refused(tmp_path):
-    path = copy(tmp_path, lambda text: text.replace("XCT IBIAS VSS cap_cmim w=22u l=22u m=1",
-                                                    "XCT IBIAS VSS cap_cmim w=22u l=22u m=2", 1), BLOCK_NETLIST)
+    path = copy(tmp_path, lambda text: text.replace("XCT IBIAS VSS cap_cmim w=22.01u l=22.01u m=1",
+                                                    "XCT IBIAS VSS cap_cmim w=22.01u l=22.01u m=2", 1), BLOCK_NETLIST)
     error = refused(path)
     assert error.line == line_of(path, "XCT ")
     assert "CT has m=2; repeat the instance" in error.message

@@ -143,7 +143,7 @@ C {lab_pin.sym} 1120 -120 0 1 {name=l6 sig_type=std_logic lab=V1P}
 C {lab_pin.sym} 1120 -80 0 1 {name=l7 sig_type=std_logic lab=V1N}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M4A
 l=1u
-w=2u
+w=2.04u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1420 -250 0 1 {name=l10 sig_type=std_logic lab=VFP}
 C {lab_pin.sym} 1460 -300 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M5A
 l=1u
-w=1.4u
+w=1.43u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1620 -250 0 1 {name=l14 sig_type=std_logic lab=VFP}
 C {lab_pin.sym} 1660 -300 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=M5B
 l=1u
-w=1.4u
+w=1.43u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1820 -250 0 1 {name=l18 sig_type=std_logic lab=VFN}
 C {lab_pin.sym} 1860 -300 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M4B
 l=1u
-w=2u
+w=2.04u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -191,7 +191,7 @@ C {lab_pin.sym} 2020 -250 0 1 {name=l22 sig_type=std_logic lab=VFN}
 C {lab_pin.sym} 2060 -300 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M6A
 l=2u
-w=2u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1520 150 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 100 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=M6B
 l=2u
-w=2u
+w=1.76u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -215,8 +215,8 @@ C {lab_pin.sym} 1920 150 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1960 100 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M7A
 l=1u
-w=21u
-ng=5
+w=19.92u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -227,8 +227,8 @@ C {lab_pin.sym} 2320 -250 0 1 {name=l34 sig_type=std_logic lab=VOUTP}
 C {lab_pin.sym} 2360 -300 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=M7B
 l=1u
-w=21u
-ng=5
+w=19.92u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -239,7 +239,7 @@ C {lab_pin.sym} 2920 -250 0 1 {name=l38 sig_type=std_logic lab=VOUTN}
 C {lab_pin.sym} 2960 -300 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -50 0 0 {name=M9A
 l=2u
-w=100u
+w=79.4u
 ng=20
 m=1
 model=sg13_lv_nmos
@@ -251,7 +251,7 @@ C {lab_pin.sym} 2320 0 0 1 {name=l42 sig_type=std_logic lab=V8P}
 C {lab_pin.sym} 2360 -50 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -50 0 0 {name=M9B
 l=2u
-w=100u
+w=79.4u
 ng=20
 m=1
 model=sg13_lv_nmos
@@ -263,7 +263,7 @@ C {lab_pin.sym} 2920 0 0 1 {name=l46 sig_type=std_logic lab=V8N}
 C {lab_pin.sym} 2960 -50 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=M8A
 l=2u
-w=10u
+w=7.94u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -275,8 +275,8 @@ C {lab_pin.sym} 2320 200 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 150 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 150 0 0 {name=M10A
 l=2u
-w=6u
-ng=2
+w=4.76u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -287,7 +287,7 @@ C {lab_pin.sym} 2520 200 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 150 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 150 0 0 {name=M8B
 l=2u
-w=10u
+w=7.94u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -299,8 +299,8 @@ C {lab_pin.sym} 2920 200 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2960 150 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 150 0 0 {name=M10B
 l=2u
-w=6u
-ng=2
+w=4.76u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -311,7 +311,7 @@ C {lab_pin.sym} 3120 200 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3160 150 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -300 0 0 {name=MC5
 l=2u
-w=40u
+w=38.56u
 ng=8
 m=1
 model=sg13_lv_pmos
@@ -323,7 +323,7 @@ C {lab_pin.sym} 3720 -250 0 1 {name=l66 sig_type=std_logic lab=VCT}
 C {lab_pin.sym} 3760 -300 0 1 {name=l67 sig_type=std_logic lab=VREFIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -100 0 0 {name=MC1
 l=2u
-w=10u
+w=9.64u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -335,7 +335,7 @@ C {lab_pin.sym} 3520 -50 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3560 -100 0 1 {name=l71 sig_type=std_logic lab=VCT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -100 0 0 {name=MC2
 l=2u
-w=10u
+w=9.64u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -347,7 +347,7 @@ C {lab_pin.sym} 3720 -50 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3760 -100 0 1 {name=l75 sig_type=std_logic lab=VCT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -100 0 0 {name=MC3
 l=2u
-w=20u
+w=19.28u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -359,8 +359,8 @@ C {lab_pin.sym} 3920 -50 0 1 {name=l78 sig_type=std_logic lab=CMFB_OUT}
 C {lab_pin.sym} 3960 -100 0 1 {name=l79 sig_type=std_logic lab=VCT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 150 0 0 {name=MC4
 l=10u
-w=5.44u
-ng=16
+w=5.28u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -371,7 +371,7 @@ C {lab_pin.sym} 3920 200 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3960 150 0 1 {name=l83 sig_type=std_logic lab=CMFB_OUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MT1
 l=2u
-w=20u
+w=19.28u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -383,7 +383,7 @@ C {lab_pin.sym} 220 -250 0 1 {name=l86 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 260 -300 0 1 {name=l87 sig_type=std_logic lab=VREFIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MT5
 l=2u
-w=10u
+w=9.64u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -449,8 +449,8 @@ C {lab_pin.sym} 3250 -200 0 1 {name=l106 sig_type=std_logic lab=V1N}
 C {lab_pin.sym} 3250 -100 0 1 {name=l107 sig_type=std_logic lab=VOUTN}
 C {sg13g2_pr/cap_cmim.sym} 750 150 0 0 {name=CT
 model=cap_cmim
-w=22u
-l=22u
+w=22.01u
+l=22.01u
 m=1
 spiceprefix=X
 }

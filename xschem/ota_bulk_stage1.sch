@@ -57,7 +57,7 @@ C {opin.sym} 60 20 0 1 {name=p6 lab=V1P}
 C {opin.sym} 2340 20 0 0 {name=p7 lab=V1N}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -160 0 0 {name=M1A
 l=2u
-w=20u
+w=19.28u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -67,7 +67,7 @@ C {lab_pin.sym} 560 -160 0 0 {name=l1 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 660 -160 0 1 {name=l2 sig_type=std_logic lab=VINP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -160 0 1 {name=M1B
 l=2u
-w=20u
+w=19.28u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -77,8 +77,8 @@ C {lab_pin.sym} 1840 -160 0 1 {name=l3 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1740 -160 0 0 {name=l4 sig_type=std_logic lab=VINN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 140 0 0 {name=M2A
 l=10u
-w=2.72u
-ng=8
+w=2.64u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -87,8 +87,8 @@ C {lab_pin.sym} 80 140 0 0 {name=l5 sig_type=std_logic lab=V1P}
 C {lab_pin.sym} 180 140 0 1 {name=l6 sig_type=std_logic lab=V1P}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 140 0 1 {name=M2B
 l=10u
-w=2.72u
-ng=8
+w=2.64u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -97,8 +97,8 @@ C {lab_pin.sym} 2320 140 0 1 {name=l7 sig_type=std_logic lab=V1N}
 C {lab_pin.sym} 2220 140 0 0 {name=l8 sig_type=std_logic lab=V1N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 140 0 0 {name=M3A1
 l=10u
-w=0.62u
-ng=2
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -107,8 +107,8 @@ C {lab_pin.sym} 320 140 0 0 {name=l9 sig_type=std_logic lab=V1N}
 C {lab_pin.sym} 420 140 0 1 {name=l10 sig_type=std_logic lab=V1N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 140 0 0 {name=M3A2
 l=10u
-w=0.62u
-ng=2
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -117,8 +117,8 @@ C {lab_pin.sym} 560 140 0 0 {name=l11 sig_type=std_logic lab=V1N}
 C {lab_pin.sym} 660 140 0 1 {name=l12 sig_type=std_logic lab=V1N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 140 0 0 {name=M3A3
 l=10u
-w=0.62u
-ng=2
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -127,8 +127,8 @@ C {lab_pin.sym} 800 140 0 0 {name=l13 sig_type=std_logic lab=V1N}
 C {lab_pin.sym} 900 140 0 1 {name=l14 sig_type=std_logic lab=V1N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 140 0 0 {name=M3A4
 l=10u
-w=0.62u
-ng=2
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -137,8 +137,8 @@ C {lab_pin.sym} 1040 140 0 0 {name=l15 sig_type=std_logic lab=V1N}
 C {lab_pin.sym} 1140 140 0 1 {name=l16 sig_type=std_logic lab=V1N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 140 0 1 {name=M3B1
 l=10u
-w=0.62u
-ng=2
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -147,8 +147,8 @@ C {lab_pin.sym} 2080 140 0 1 {name=l17 sig_type=std_logic lab=V1P}
 C {lab_pin.sym} 1980 140 0 0 {name=l18 sig_type=std_logic lab=V1P}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 140 0 1 {name=M3B2
 l=10u
-w=0.62u
-ng=2
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -157,8 +157,8 @@ C {lab_pin.sym} 1840 140 0 1 {name=l19 sig_type=std_logic lab=V1P}
 C {lab_pin.sym} 1740 140 0 0 {name=l20 sig_type=std_logic lab=V1P}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 140 0 1 {name=M3B3
 l=10u
-w=0.62u
-ng=2
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -167,8 +167,8 @@ C {lab_pin.sym} 1600 140 0 1 {name=l21 sig_type=std_logic lab=V1P}
 C {lab_pin.sym} 1500 140 0 0 {name=l22 sig_type=std_logic lab=V1P}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 140 0 1 {name=M3B4
 l=10u
-w=0.62u
-ng=2
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

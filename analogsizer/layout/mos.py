@@ -162,19 +162,22 @@ def _wiring(cell, plan):
     return terminals
 
 
-def _dummy(cell, plan, start, toward):
-    """A one-finger dummy on its own Activ island, its gate and both diffusions tied to the body ring at toward (x)."""
-    channel = _fingers(cell, plan, start, 1)[0]
-    columns = plan.columns(start, 1)
+def _dummy(cell, plan, start, toward, count=1):
+    """count dummy fingers on an Activ island of their own, every gate and diffusion tied to the body ring at
+    toward (x). Returns their channels."""
+    channels = _fingers(cell, plan, start, count)
+    columns = plan.columns(start, count)
     row = plan.drain_bar
-    _insert(cell, "GatPoly", db.Box(channel.left, channel.top + RULES["Gat.c"], channel.right, row[1]))
-    pad = _poly_bar(cell, plan, (channel.left, channel.right), row)
+    for channel in channels:
+        _insert(cell, "GatPoly", db.Box(channel.left, channel.top + RULES["Gat.c"], channel.right, row[1]))
+    pad = _poly_bar(cell, plan, (channels[0].left, channels[-1].right), row)
     for x in columns:
         _insert(cell, "Metal1", db.Box(x, plan.strip(x).bottom, x + RULES["Cnt.a"], row[1]))
     reach = (min(toward, columns[0]), max(toward, columns[-1] + RULES["Cnt.a"]))
     _insert(cell, "Metal1", db.Box(reach[0], row[0], reach[1], row[1]), pad)
-    cell.shapes(layer(cell.layout(), "TEXT")).insert(db.Text("dummy", channel.center().x, channel.center().y))
-    return channel
+    for channel in channels:
+        cell.shapes(layer(cell.layout(), "TEXT")).insert(db.Text("dummy", channel.center().x, channel.center().y))
+    return channels
 
 
 def _isolation(cell, plan):
@@ -225,15 +228,19 @@ def _name(model, w, l, ng, dummies, well, gates):
     return f"{model.split('_')[-1]}_{well}_w{w:g}_l{l:g}_ng{ng}_d{dummies}_{gates}".replace(".", "p")
 
 
-def _draw(layout, model, w, l, ng, dummies, well, gates, name, body):
+def _draw(layout, model, w, l, ng, dummies, well, gates, name, body, tied=False):
     plan = _Plan(model, w, l, ng, dummies, well, gates)
     cell = layout.create_cell(name)
-    channels = _fingers(cell, plan, 0, ng) if body else [plan.channel(x) for x in plan.gates_at(0, ng)]
-    terminals = _wiring(cell, plan)
     dummy_channels = []
+    if tied:
+        channels, terminals = [], {}
+        dummy_channels += _dummy(cell, plan, 0, plan.tap.left - TAP_WIDTH, ng)
+    else:
+        channels = _fingers(cell, plan, 0, ng) if body else [plan.channel(x) for x in plan.gates_at(0, ng)]
+        terminals = _wiring(cell, plan)
     if dummies and body:
-        dummy_channels.append(_dummy(cell, plan, -RING_SPACE - plan.island, plan.tap.left - TAP_WIDTH))
-        dummy_channels.append(_dummy(cell, plan, plan.span + RING_SPACE, plan.tap.right + TAP_WIDTH))
+        dummy_channels += _dummy(cell, plan, -RING_SPACE - plan.island, plan.tap.left - TAP_WIDTH)
+        dummy_channels += _dummy(cell, plan, plan.span + RING_SPACE, plan.tap.right + TAP_WIDTH)
     terminals["B"] = draw_ring(cell, plan.tap, "ntap" if model == "sg13_lv_pmos" else "ptap")
     if well == "nwell":
         _insert(cell, "NWell", plan.tap.enlarged(TAP_WIDTH + RULES["NW.e"], TAP_WIDTH + RULES["NW.e"]))
@@ -243,14 +250,16 @@ def _draw(layout, model, w, l, ng, dummies, well, gates, name, body):
                [um_box(box) for box in channels], [um_box(box) for box in dummy_channels], plan.isolation and um_box(plan.isolation))
 
 
-def mos(layout, model, w, l, ng=1, dummies=1, well=None, gates="top", name=None):
+def mos(layout, model, w, l, ng=1, dummies=1, well=None, gates="top", name=None, tied=False):
     """One device as a cell of layout: w is the total width and l the length in um, ng the fingers.
 
     well is "nwell" (the only one for sg13_lv_pmos), "substrate" or "isolated" (sg13_lv_nmos). dummies (0 or 1)
     puts a dummy finger at each end, on its own Activ island, shorted to the body. gates is "top", "bottom" or
-    "both". Bad input raises InputError at the caller's file and line."""
+    "both". tied draws a dummy unit: the same cell with every finger a dummy, so it has only the B (and NW)
+    terminals. Bad input raises InputError at the caller's file and line."""
     well = _check(model, w, l, ng, dummies, well, gates, name)
-    return _draw(layout, model, w, l, ng, dummies, well, gates, name or _name(model, w, l, ng, dummies, well, gates), True)
+    default = ("tied_" if tied else "") + _name(model, w, l, ng, dummies, well, gates)
+    return _draw(layout, model, w, l, ng, dummies, well, gates, name or default, True, tied)
 
 
 @functools.lru_cache(maxsize=None)

@@ -18,9 +18,9 @@ CLN voutn 0 2p
 * matrix, so the run fails.
 * Generated in part: the two values below are typed from the cap_ff column that
 * `python3 benches/ota_bulk/isolbox_wells.py build/gds/ota_bulk_stage1.gds` prints (6 wells on each net,
-* 1216.69 um2, 670.32 um). They are the kit's isolbox capacitance at zero bias. V1 sits about 1 V below VDD,
-* where the junction gives about three quarters of it (1.09 pF), so this stand-in is on the heavy side.
-.param cwell_v1p=1461.20f cwell_v1n=1461.20f
+* 961.45 um2, 507.84 um). They are the kit's isolbox capacitance at zero bias. V1 sits about 1 V below VDD,
+* where the junction gives about three quarters of it, so this stand-in is on the heavy side.
+.param cwell_v1p=1143.49f cwell_v1n=1143.49f
 CWP xdut.v1p vdd {cwell_v1p}
 CWN xdut.v1n vdd {cwell_v1n}
 

@@ -9,7 +9,7 @@ VINN vinn 0 {vcm}
 VREFIN vrefin 0 {vcm}
 
 * bias replica of M1 (M1's size in blocks/ota_bulk.sizes.yaml), standing in for the bias generator
-XMR vbp vbp vdd vrefin sg13_lv_pmos w=20u l=2u ng=4 mm_ok=0
+XMR vbp vbp vdd vrefin sg13_lv_pmos w=19.28u l=2u ng=4 mm_ok=0
 IREF vbp 0 {iside}
 
 XDUT vdd 0 vbp vinp vinn v1p v1n ota_bulk_stage1

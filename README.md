@@ -2,7 +2,7 @@
 
 analogsizer sizes analog blocks for the IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos and sg13_lv_pmos) by the gm/ID method, and carries each block through its views to sign-off. It is proved on one real block, the pseudo-differential bulk-driven OTA of the reference chapter (Pseudo-Differential Bulk-Driven OTA with Enhanced DC-gain, sections 4.2.1 to 4.2.5), mirrored for a p-substrate process so that the input pair is a bulk-driven pMOS pair. A brown-out detector follows in the next release.
 
-The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is a hand-sized xschem schematic over that stage (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to every row of the specification that a bench measures, offset over 40 mismatch samples included, and to our own rows for M10's share, the bias loop, power-up and the isolated wells' capacitance, at every corner. The gm/ID lookup tables of both devices, on which the sizer will stand, are built by `analogsizer lut`, and one lookup gives every quantity of a device over a population of candidates at all 15 corners, with a mask of the points off the table, and solves a node such as the first stage's V1 (doc/lut.md). `analogsizer size` reads a block description of design equations, sizes or evaluates a block at every corner from those tables and checks its predictions against ngspice, on the first stage and on the whole OTA's hand-sized file, whose benches it reads from the last sign-off run (doc/size.md). The whole OTA's layout is still to come, and its sizes file is still written by hand; signoff/pending lists every row, cell and check that is not met or not built yet.
+The first stage of the OTA, ota_bulk_stage1, is drawn now. Its schematic is in xschem with the kit's symbols, its layout is written in klayout.db Python on our own device primitives, and both are held to the specification with `signoff run`, where the stage1 bench measures its margin and hysteresis after extraction. The whole OTA, ota_bulk, is an xschem schematic over that stage, sized by `analogsizer size` (doc/ota_bulk.md), and until its layout is drawn `signoff run` holds its schematic to every row of the specification that a bench measures, offset over 40 mismatch samples included, and to our own rows for M10's share, the bias loop, power-up and the isolated wells' capacitance, at every corner. The gm/ID lookup tables of both devices, on which the sizer stands, are built by `analogsizer lut`, and one lookup gives every quantity of a device over a population of candidates at all 15 corners, with a mask of the points off the table, and solves a node such as the first stage's V1 (doc/lut.md). `analogsizer size` reads a block description of design equations, sizes or evaluates a block at every corner from those tables and checks its predictions against ngspice, on the first stage and on the whole OTA, whose benches it reads from the last sign-off run (doc/size.md). blocks/ota_bulk.sizes.yaml is the output of `analogsizer size blocks/ota_bulk.yaml`, and the tests fail when a fresh run of that command on the tables just built writes anything else. The whole OTA's layout is still to come, and signoff/pending lists every row, cell and check that is not met or not built yet.
 
 ## Set-up and the two commands
 
@@ -26,7 +26,7 @@ Other targets: `make views` builds build/gds/ and build/netlist/ (xschem's netli
 
 | subcommand | what it does |
 |---|---|
-| `analogsizer schematic SOURCE --sizes SIZES --out OUT` | writes the w, l and ng of a sizes file into the MOS instances, and w and l into the MIM capacitors, of an xschem schematic; each sizes entry names the cell (schematic) that draws it |
+| `analogsizer schematic SOURCE --sizes SIZES --out OUT` | writes the w, l and ng of a sizes file into the MOS instances, and w and l into the MIM capacitors, of an xschem schematic; each sizes entry names the cell (schematic) that draws it, and an entry with fewer units than the schematic draws (M3A1 to M3A4) leaves the rest out of the written schematic and says so |
 | `analogsizer netlist SOURCE --out OUT [--lvs]` | runs xschem in the schematic's folder and writes its netlist, a subcircuit named after the file |
 | `analogsizer check-layout GDS ...` | our own layout check of every top cell (see above) |
 | `analogsizer lut --device DEVICE [--corners, --temps, --lengths, --widths, --vgs, --vds, --vbs, --jobs, --plot]` | sweeps single fingers of one device at every corner and temperature into a gm/ID table (doc/lut.md) |
@@ -47,7 +47,7 @@ The hand sizing runs under sizing/ are scripts, not subcommands. `python3 sizing
 | cells/ | the twin schematics of the device primitives (SPICE), which signoff's LVS holds the twin layouts to |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells, or on the schematic of a cell with no layout yet |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| sizing/ | the ngspice runs that chose the hand sizes, and their attempts |
+| sizing/ | the ngspice runs that chose the earlier hand sizes, with their attempts, and that now stand as second simulations beside the sizer |
 | doc/ | design notes, the lookup tables' note and figures, benchmarks and the table of the design review |
 | benchmarks/ | speed measurements that are run by hand, not in CI |
 | tests/ | pytest tests, with our own inputs in tests/cases and planted faults in tests/faults |

@@ -22,6 +22,10 @@ The committed sizes are in blocks/ota_bulk.sizes.yaml. The pair current is 0.7 u
 
 So W3/W2 is 0.912 at equal length. At tt and 27 C, M1 runs at gm/ID = 25 and gmb/ID = 5.8 S/A (weak inversion), and the loads at gm/ID = 16.
 
+The bench and the layout read these sizes through analogsizer/stage1.py. M1 and M2 are drawn in two halves, so their finger counts must be even. M3 can have from one to four units a side, any finger count and fingers down to the kit's 0.15 um. The layout has four places a side for M3 and fills them in the order of LOAD_ROWS in layout/ota_bulk_stage1.py. A place left over holds a dummy unit, a cell of the unit's size whose fingers are all tied to its p-well, with the p-well on VSS and the n-well ring on VDD. For example, with `units: 1` the bottom row holds M3A_1 and M3B_1 and the other six places hold dummy units (M3A_2_dummy and so on). `analogsizer schematic` then leaves the instances beyond the count out of the built schematic and names them on stdout, and a single unit left takes the entry's own name (M3A). A one-finger unit has its gate pad in the middle of the gate bar, because the bar's right end sits beside the drain pad.
+
+The pads of an M3 unit are placed for the committed 10 um length. At 0.8 um the body tie's Metal2 comes within 30 nm of the source pad (rule M2.b) at any finger count, so a much shorter M3 needs its pads moved first.
+
 ## Testbench
 
 sizing/stage1_hand.spice holds the stage at one corner. It instantiates the subcircuit ota_bulk_stage1 as xschem netlists it, so the stage is written once, in its schematic. sizing/stage1_hand.py copies build/netlist/ota_bulk_stage1.spice (`make netlists`) into each run folder with the corner's include file, runs the deck at the 15 corners of signoff/ota_bulk.limits.toml (one folder each under build/stage1_hand/, four ngspice processes at a time) and prints one table. It first checks that every device line of the netlist carries the w, l and ng of blocks/ota_bulk.sizes.yaml, so a netlist older than the sizes fails. With `--sizes FILE` the script writes that file's sizes into the schematic and netlists it with xschem under its build folder, as the Makefile does, before it runs.

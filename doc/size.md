@@ -40,7 +40,7 @@ Every value in the description may be a number or an expression. Expressions are
 | `gjs(M)` | S, the source junction's conductance of the whole side |
 | `ft(M)` | Hz, gm / (2 pi cgg) |
 | `vgs(M, i)` | V, the gate voltage at which the side carries current i at its own VDS and VBS |
-| `w(M)`, `l(M)`, `fingers(M)` | the drawn width of one instance over all its fingers, its length in um, and its finger count |
+| `w(M)`, `l(M)`, `fingers(M)`, `units(M)` | the drawn width of one instance over all its fingers, its length in um, its finger count and its instances a side |
 | `area(M)` | um2, the gate area of one side |
 | `sigma_vt(M)` | V, the threshold sigma of one side from the kit's Pelgrom coefficient (3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, the delvto_mm of the kit's mismatch library) |
 | `cap(C)` | F of a cap_cmim at the corner: 1.5 fF/um2 of plate (1.65 with cap_wcs, 1.35 with cap_bcs) and 0.04 fF/um of edge, with the model's temperature terms, as the kit's capacitors_mod.lib has it |
@@ -60,7 +60,7 @@ A terminal voltage can be given by keyword in place of the device's own: `id(M1,
     l: l2
     current: i1 / (1 + r3)
     gmid: gmid2
-    fingers: 8
+    fingers: 4
     vgs: v1
     vds: v1
     vbs: v1
@@ -68,9 +68,9 @@ A terminal voltage can be given by keyword in place of the device's own: `id(M1,
 
 `instances` names the devices of a matched pair in the sizes file, and one entry sizes both. `vgs`, `vds` and `vbs` are the terminal voltages as expressions of the nodes, as magnitudes from the source for a pMOS (as in the tables), and a positive `vbs` is forward bias. M2's bulk sits on its drain, so all three are V1.
 
-The width comes from one of three keys. With `current` and `gmid`, the tool finds the VGS that gives that gm/ID at the device's length, finger width, VDS and VBS at tt and 27 C, and the width that carries the current there. With `copy: M1`, the device takes M1's geometry. With `width`, the whole width of one side is an expression, such as M3's `width: r3 * w(M2)`. `units` draws a side as that many equal instances (M3 has four, so that a quarter of the pair is one unit).
+The width comes from one of three keys. With `current` and `gmid`, the tool finds the VGS that gives that gm/ID at the device's length, finger width, VDS and VBS at tt and 27 C, and the width that carries the current there. With `current` alone, the device carries its current at its own `vgs`, which suits a device whose gate another device sets (the OTA's M6 and M8 on V1, and M7 on VF), because its gm/ID is then a result and not a choice. With `copy: M1`, the device takes M1's geometry. With `width`, the whole width of one side is an expression, such as M3's `width: r3 * w(M2)`. `units` draws a side as that many equal instances (M3 has four, so that a quarter of the pair is one unit).
 
-The finger count follows from `fingers` (a fixed count), from `finger: M2` (the count that comes closest to M2's finger width, which must then lie within 10 % of it) or otherwise from the fewest fingers of at most 5 um. `even: true` rounds the count up to an even number, because the stage's layout draws its devices in halves. Finger widths are rounded to 10 nm and not snapped to the table's axis. Because the current per um depends on the finger width, the widths, the finger counts and the nodes are found together in a fixed-point loop, which settles in four steps for the stage.
+The finger count follows from `fingers` (a fixed count), from `finger: M2` (the count that comes closest to M2's finger width, which must then lie within 10 % of it) or otherwise from the fewest fingers of at most 5 um. `even: true` rounds the count up to an even number, because the stage's layout draws its devices in halves. Finger widths are rounded to 10 nm and not snapped to the table's axis. Because the current per um depends on the finger width, the widths, the finger counts and the nodes are found together in a fixed-point loop, which settles in four steps for the stage. The loop solves its nodes at tt and 27 C alone, because a geometry still on its way may have no operating point at another corner, and a node that has no zero is allowed until the widths settle. A device sized at its own `vgs` waits for the nodes whose devices are all sized, so the OTA's M6 sees V1 solved in the same step. A width whose correction changes sign from one step to the next takes half its step from then on, because M8 and the node V8 that M9 (ten times M8) sets on its drain otherwise swap between two widths.
 
 ### Nodes
 
