@@ -445,7 +445,7 @@ class Block:
     def place(self, bad):
         """Where a fault over the corners lies: 'at every corner', or at the first corner that has it."""
         bad = np.broadcast_to(bad, np.broadcast_shapes(np.shape(bad), self.shape)) & self.covered
-        if bad.reshape(-1, *self.shape).any(axis=0)[self.covered].all():
+        if self.covered.sum() > 1 and bad.reshape(-1, *self.shape).any(axis=0)[self.covered].all():
             return "at every corner"
         return f"at {self.corner(tuple(np.argwhere(bad)[0]))}"
 
@@ -868,7 +868,8 @@ def fingers_of(path, spec, width, block, geometry):
 
 def sized(description, tables):
     """The geometry from the description's start values: at tt and 27 C each device's width from its current and
-    gm/ID, and the finger count with it, in a fixed-point loop with the nodes."""
+    gm/ID, or its current at its own gate voltage, and the finger count with it, in a fixed-point loop with the
+    nodes."""
     path = description.path
     nmos = tables["sg13_lv_nmos"]
     c, t = nmos.corner_index("tt", SIZING[1])

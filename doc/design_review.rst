@@ -111,7 +111,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The gain margin at ff and 125 C was read against a padded need, and M10 in triode costs 2.3 dB of A2.
      - medium
      - M10 sits at the CMFB's output level, and the loop bench at all 15 corners is the figure.
-     - The dc_gain row holds on the schematic at all 15 corners, least 60.9 dB at ff_125 (5.9 dB of margin). CMFB_OUT is set by MC4, a copy of M2, so M10's gate sits within 12 mV of V1 in weak inversion. Its drain, the self-cascode's middle node, sits at about 2.9 UT, 0.62 to 0.72 of PSP's vdss, so M10 is not saturated in PSP's terms. Widening M9 four times saturates it for 0.35 dB more gain (doc/ota_bulk.md), and the point is on signoff/pending as analogsizer:design:m10_saturation.
+     - The dc_gain row holds on the schematic at all 15 corners, least 62.4 dB at ff_125 (7.4 dB of margin) for the generated sizes and 60.9 dB for the hand-sized file. CMFB_OUT is set by MC4, a copy of M2, so M10's gate sits within 10 mV of V1 in weak inversion. Its drain, the self-cascode's middle node, sits at 58 to 100 mV, 0.60 to 0.67 of PSP's vdss, so M10 is not saturated in PSP's terms. Widening M9 four times saturates it for 0.35 dB more gain (doc/ota_bulk.md), and the point is on signoff/pending as analogsizer:design:m10_saturation.
    * - T3
      - Sharing the isolated wells alone does not shrink the first stage.
      - medium
@@ -176,12 +176,12 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The gain tolerance of the prediction check let a factor of 2 through, and a phase-margin estimate with the VF pole as an open-loop pole gave 62 deg at ff_m40 against 83.9 on the bench.
      - high
      - The gain within 2 dB at every corner and on the same side of 55 dB wherever the bench is more than 2 dB away, and the phase margin within 10 degrees with the VF pole inside the Miller capacitor's local loop.
-     - ``make prediction`` (``analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check``), which CI runs after ``signoff run signoff/ota_bulk.toml``, holds dc_gain_db to the loop bench within 2 dB at all 15 corners and the three phase margins to the loop, cmloop and biasloop benches within 10 degrees (doc/size.md). Within 2 dB the prediction is also on the bench's side of 55 dB wherever the bench is more than 2 dB away. tests/test_size_ota.py::test_gain_within_2_db_both_ways puts predictions just inside and just past 2 dB on either side, and test_unity_and_margin_of_two_poles holds ``unity`` and ``margin`` to a two-pole loop solved by hand. The phase margin, with the VF pole inside the Miller capacitor's local loop, lands within 1.1 degrees of the loop bench at every corner (84.9 against 83.9 deg at ff_m40), and the gain within 1 dB (+0.98 dB at ff_27), once the output counts the forward-biased source junction of the opposite M1 (gjs in the tables, held to its junction current by tests/test_lut_accuracy.py::test_source_junction_conductance_against_its_current). Without it the gain was +3.6 to +4.8 dB high at the 125 C corners.
+     - ``make prediction`` (``analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check``), which CI runs after ``signoff run signoff/ota_bulk.toml``, holds dc_gain_db to the loop bench within 2 dB at all 15 corners and the three phase margins to the loop, cmloop and biasloop benches within 10 degrees (doc/size.md). Within 2 dB the prediction is also on the bench's side of 55 dB wherever the bench is more than 2 dB away. tests/test_size_ota.py::test_gain_within_2_db_both_ways puts predictions just inside and just past 2 dB on either side, and test_unity_and_margin_of_two_poles holds ``unity`` and ``margin`` to a two-pole loop solved by hand. The phase margin, with the VF pole inside the Miller capacitor's local loop, lands within 0.93 degrees of the loop bench at every corner on the generated sizes (85.0 against 84.1 deg at sf_m40), and the gain within 1 dB (+0.76 dB at ff_27), once the output counts the forward-biased source junction of the opposite M1 (gjs in the tables, held to its junction current by tests/test_lut_accuracy.py::test_source_junction_conductance_against_its_current). Without it the gain was +3.6 to +4.8 dB high at the 125 C corners.
    * - V4
      - Rows that the search moves had no figure (the CMFB's and the bias loop's phase margins) or one off by 2 to 4 times (the area, M10's share sigma).
      - high
      - Figures for both loops, a layout-area estimate held to the area row, and the share's sigma over M4 to M10 with the samples' mean shift, each compared with its bench or the drawn layout.
-     - blocks/ota_bulk.yaml has cmfb_phase_margin_deg and bias_loop_phase_margin_deg from transfer functions of both loops, within 2.1 and 1.1 degrees of the cmloop and biasloop benches at every corner in ``make prediction``. Its layout_area_um2 adds the first stage's estimate, which tests/test_size_ota.py::test_stage_layout_estimate_against_the_drawn_stage and ``make prediction`` hold to the drawn stage within 15 % (it meets it to the digit), and the undrawn rest at the stage's fill, for 15,900 um2 against the row's 15,000 (analogsizer:size:layout_area). gate_area_um2 meets W times L of the sizes file (test_gate_area_is_w_times_l_of_the_sizes_file). The sigma of M10's share over M4 to M10 with both loops closed holds sample by sample in test_share_of_each_sample_against_its_drawn_thresholds, but is 35 to 39 % above the sigma of signoff's 40 samples at tt_27 and ss_m40 in ``make prediction``, because those draws are narrower than the kit's sigma; the same coefficients applied to their drawn thresholds give their sigma and their mean shift (doc/size.md, analogsizer:prediction:ota_bulk:sigma_m10_share_pct). The mean shift is therefore not carried as a figure.
+     - blocks/ota_bulk.yaml has cmfb_phase_margin_deg and bias_loop_phase_margin_deg from transfer functions of both loops, within 3.1 and 1.0 degrees of the cmloop and biasloop benches at every corner in ``make prediction`` on the generated sizes. Its layout_area_um2 adds the first stage's estimate, which tests/test_size_ota.py::test_stage_layout_estimate_against_the_drawn_stage and ``make prediction`` hold to the drawn stage within 15 % (it meets it to the digit), and the undrawn rest at the hand-sized stage's fill, which gave 15,900 um2 for the hand-sized file and gives 13,180 um2 for the generated one, under the row's 15,000 with its guard of 750 (analogsizer:size:layout_area). gate_area_um2 meets W times L of the sizes file (test_gate_area_is_w_times_l_of_the_sizes_file). The sigma of M10's share over M4 to M10 with both loops closed holds sample by sample in test_share_of_each_sample_against_its_drawn_thresholds, but is 27 to 32 % above the sigma of signoff's 40 samples at tt_27 and ss_m40 in ``make prediction``, because those draws are narrower than the kit's sigma; on the hand-sized file the same coefficients applied to their drawn thresholds gave their sigma and their mean shift (doc/size.md, analogsizer:prediction:ota_bulk:sigma_m10_share_pct). The mean shift is therefore carried as an allowance and not a model: the m10_share constraint holds the share less 3 sigma less 2 points (the greatest mean shift of those samples was 1.83 points) above the row with its guard, and the generated sizes keep it with 5.8 points to spare at ss_m40. tests/test_size_ota.py::test_committed_sizes_are_a_fresh_run_of_size holds the committed sizes to a fresh run of ``analogsizer size blocks/ota_bulk.yaml``.
    * - V5
      - The quarter-width fault crashed the layout build instead of being caught.
      - medium

@@ -250,6 +250,12 @@ def bracket_without_zero(folder):
                       ["node v1", "no zero", "ss_m40"], BUILT)
 
 
+def bracket_without_zero_when_sizing(folder):
+    # The widths are set at tt and 27 C alone, where V1 sits at 0.238 V.
+    return stage_case(folder, "between: [0.025, 0.6]", "between: [0.025, 0.1]", "v1:",
+                      ["node v1", "no zero", "at tt_27"])
+
+
 def bulk_past_the_table_at_one_corner(folder):
     # V1 + 0.3 V passes the table's 0.6 V of VBS at ss_m40 alone, in M2's lookup of figure a1.
     return stage_case(folder, "a1: gmb(M1) / g1", "a1: gmb(M2, vbs=v1 + 0.3) / g1", "a1:",
@@ -291,7 +297,8 @@ def sizes_without_a_device(folder):
 
 
 BAD = [undefined_name, syntax_error, division_at_one_corner, division_everywhere, scalar_division, unknown_model,
-       bracket_off_the_axes, bracket_off_the_axes_when_sizing, bracket_without_zero, bulk_past_the_table_at_one_corner,
+       bracket_off_the_axes, bracket_off_the_axes_when_sizing, bracket_without_zero, bracket_without_zero_when_sizing,
+       bulk_past_the_table_at_one_corner,
        length_past_the_table,
        no_fingers, current_no_gate_can_carry, missing_limits, garbled_yaml, sizes_without_a_device]
 THROUGH_COMMAND = [syntax_error, unknown_model, missing_limits, garbled_yaml, division_at_one_corner]

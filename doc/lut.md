@@ -101,7 +101,7 @@ The capacitances are held to AC currents. One finger of 1/1 um at VGS = VDS = 0.
 
 fT is held within 10 % to the frequency where the drain's AC current over the gate's falls to one with the drain held. The table's gm / (2 pi cgg) reads 7 % to 8 % lower, because it leaves out the drain's own capacitive current, which keeps the current gain above one a little longer. With PSP's cdg and the gate to drain overlap from an op run, gm / (2 pi sqrt(cgg^2 - cdg^2)) gives 2.296 and 0.501 GHz, and the test holds the measured crossing to it within 0.5 %.
 
-The first stage's devices are looked up at their drawn finger widths and at the operating point that `sizing/stage1_hand.py` finds at tt and 27 C (V1 = 0.231 V): M1 (20/2 um in 4 fingers of 5 um), M2 (2.72/10 um in 8 fingers of 0.34 um) and one M3 unit (0.62/10 um in 2 fingers of 0.31 um). id, gm, gmb and gds must match the hand run within 2 %, and the largest miss is gds of M2 at -0.68 %. The same lookups at 5 um fingers miss M2's id by +15 % and its gds by +43 %, which is why the table has a width axis.
+The first stage's devices are looked up at the drawn finger widths of the committed sizes and at the operating point that `sizing/stage1_hand.py` finds at tt and 27 C (V1 = 0.238 V): M1 (19.28/2 um in 4 fingers of 4.82 um), M2 (2.64/10 um in 4 fingers of 0.66 um) and one M3 unit (0.6/10 um in one finger). id, gm, gmb and gds must match the hand run within 2 %, and the largest miss is gds of M2 and of M3 at -0.66 % (commit e7d01cc). The same lookups at 5 um fingers miss M2's id by +26 % and its gds by +31 %, which is why the table has a width axis. On the hand-sized stage (M2 in 8 fingers of 0.34 um) they missed by +15 % and +43 %.
 
 A finger of the kit's least width, 0.15 um, falls on the lowest w node, so its lookup interpolates on the other axes alone. Five such fingers are held to `op` runs of the same finger, and id, gm, gmb and gds must match within 2 %. The first two are the bias generator's MT3 (0.15/10 um) at the operating point that `sizing/ota_bulk_hand.py` finds at tt_27 and ss_125, with VBS moved from 0 to -0.05 V to lie between the nodes:
 

@@ -24,11 +24,11 @@ VOUTP follows VINP. A rise of VINP raises M1A's threshold, so V1P falls and M8A,
 
 The schematic is typed out by xschem/draw_ota_bulk.py, every terminal labelled with its net, and the sizes are written in from blocks/ota_bulk.sizes.yaml by `analogsizer schematic`. Each entry of the sizes file names the cell that draws it, so the stage's devices go to ota_bulk_stage1.sch and the rest to ota_bulk.sch.
 
-**Cross-forward stage.** M6A and M6B are substrate sg13_lv_nmos of M8's length (2 um), gated by V1P and V1N, so their current follows the self-cascode over process and temperature. Each VF node is loaded by a diode-connected pMOS M4 and by M5, whose gate sits on the other VF node. The differential conductance of a VF node is gm4 + gds4 + gds5 + gds6 - gm5, about gm4 (1 - W5/W4) with W5/W4 = 0.7, and the common-mode conductance is about gm4 + gm5. So the cross-forward gain from V1 to VF is k = gm6 / (gm4 + gds4 + gds5 + gds6 - gm5), which the hand run measures at 4.9 (ss_125) to 6.3 (ff_m40). M7A takes VFP, which M6B drives, so M7A and M8A both pull VOUTP the same way when V1P moves.
+**Cross-forward stage.** M6A and M6B are substrate sg13_lv_nmos of M8's length (2 um), gated by V1P and V1N, so their current follows the self-cascode over process and temperature. Each VF node is loaded by a diode-connected pMOS M4 and by M5, whose gate sits on the other VF node. The differential conductance of a VF node is gm4 + gds4 + gds5 + gds6 - gm5, about gm4 (1 - W5/W4) with W5/W4 = 0.7, and the common-mode conductance is about gm4 + gm5. So the cross-forward gain from V1 to VF is k = gm6 / (gm4 + gds4 + gds5 + gds6 - gm5), which the hand run measures at 4.8 (ss_125) to 6.1 (ff_m40). M7A takes VFP, which M6B drives, so M7A and M8A both pull VOUTP the same way when V1P moves.
 
-The VF pole is the VF conductance over the gates of M7, M4 and M5 (about 136 fF at tt and 27 C). It sits at 1.46 MHz (ff_m40) to 2.03 MHz (ss_125), 1.9 to 4 times the unity-gain frequency, because M7 is kept at L = 1 um.
+The VF pole is the VF conductance over the gates of M7, M4 and M5 (about 138 fF at tt and 27 C). It sits at 1.67 MHz (sf_m40) to 2.11 MHz (fs_125), 2.3 to 4 times the unity-gain frequency, because M7 is kept at L = 1 um.
 
-**Output stage.** Per side, M7 (21/1 um) sources the output current, a mirror of M4 at W7/(W4 + W5) = 6.2 times M6's current by width (5.8 times as simulated at tt and 27 C). M8 (10/2 um) and M9 (100/2 um) form the self-cascode, both on V1, and M10 (6/2 um) sits beside M8 under M9, gated by CMFB_IN. M9 carries the whole pull-down current, so M10's share is M10's current over M9's. The output gain is A2 = (gm of the self-cascode + k gm7) / gout. At tt and 27 C that gives gout of about 0.34 uS, twice gds7 (0.16 uS), where M9 alone would leave 1.8 uS.
+**Output stage.** Per side, M7 (19.92/1 um) sources the output current, a mirror of M4 at W7/(W4 + W5) = 5.7 times M6's current by width (5.4 times as simulated at tt and 27 C). M8 (7.94/2 um) and M9 (79.4/2 um) form the self-cascode, both on V1, and M10 (4.76/2 um) sits beside M8 under M9, gated by CMFB_IN. M9 carries the whole pull-down current, so M10's share is M10's current over M9's. The output gain is A2 = (gm of the self-cascode + k gm7) / gout. At tt and 27 C that gives gout of about 0.33 uS, twice gds7 (0.15 uS), where M9 alone would leave 1.7 uS.
 
 **Miller capacitors.** CCA and CCB are cap_cmim of 26 by 26 um, 1.02 pF at the typical corner, 1.12 pF with ss and 0.92 pF with ff. The top plate is on V1 and the bottom plate on the output, so the bottom plate's parasitic lands on the low-impedance node. The unity-gain frequency is about gmb1 / (2 pi Cc).
 
@@ -36,37 +36,37 @@ The VF pole is the VF conductance over the gates of M7, M4 and M5 (about 136 fF 
 
 A first draft, run only as a scratch deck that is not kept, had an ordinary nMOS diode at the CMFB's output. Its balanced level did not follow V1, so the output common mode drifted with temperature, and the input common mode and M1's current drifted with it.
 
-**Bias generator.** MT1 is a copy of M1 (20/2 um, 4 fingers) with its bulk on VREFIN, its drain on the diode MT4 (node VBN, near V1 in voltage, so MT1 sees M1's drain-source voltage within 0.15 V). MT2 mirrors MT4 and must sink exactly IBIAS. The IBIAS node is the loop's comparison node, and it drives MT3, which pulls VBP down against the diode MT5. A rise of VBP cuts MT1's current, VBN falls, MT2 sinks less, the IBIAS node rises and MT3 pulls VBP back. In balance MT1 carries IBIAS times W4/W2 = 0.7 uA, so M1A and M1B carry about 0.7 uA when the input common mode equals VREFIN. The IBIAS node is the dominant pole of that loop, so CT (cap_cmim, 22 by 22 um, 0.73 pF) sits on it, and MT3 is kept at the kit's least width (0.15/10 um) to lower its gain. While IBIAS flows, MT2 can only balance it once MT1 conducts, and until then the IBIAS node rises and MT3 pulls VBP down, so there is no state at zero current. Without IBIAS the loop does have one: with iref at 0 the power-up bench leaves the block at 0.05 to 1.6 uA (leakage) at every corner. The reference current is what starts the block, and the power-up bench shows that it does when IBIAS comes up with VDD.
+**Bias generator.** MT1 is a copy of M1 (19.28/2 um, 4 fingers) with its bulk on VREFIN, its drain on the diode MT4 (node VBN, near V1 in voltage, so MT1 sees M1's drain-source voltage within 0.15 V). MT2 mirrors MT4 and must sink exactly IBIAS. The IBIAS node is the loop's comparison node, and it drives MT3, which pulls VBP down against the diode MT5. A rise of VBP cuts MT1's current, VBN falls, MT2 sinks less, the IBIAS node rises and MT3 pulls VBP back. In balance MT1 carries IBIAS times W4/W2 = 0.7 uA, so M1A and M1B carry about 0.7 uA when the input common mode equals VREFIN. The IBIAS node is the dominant pole of that loop, so CT (cap_cmim, 22.01 by 22.01 um, 0.73 pF) sits on it, and MT3 is kept at the kit's least width (0.15/10 um) to lower its gain. While IBIAS flows, MT2 can only balance it once MT1 conducts, and until then the IBIAS node rises and MT3 pulls VBP down, so there is no state at zero current. Without IBIAS the loop does have one: with iref at 0 the power-up bench leaves the block at 0.05 to 1.6 uA (leakage) at every corner. The reference current is what starts the block, and the power-up bench shows that it does when IBIAS comes up with VDD.
 
 ## Sizes
 
-The committed sizes are in blocks/ota_bulk.sizes.yaml, written by hand. blocks/ota_bulk.yaml describes the block for `analogsizer size`, which evaluates these sizes at every corner and puts its predictions beside the benches (doc/size.md). The operating point is from `python3 sizing/ota_bulk_hand.py --devices` at commit 18496f1 (the device table is printed by default now), at tt and 27 C.
+The committed sizes in blocks/ota_bulk.sizes.yaml are written by `analogsizer size blocks/ota_bulk.yaml` (doc/size.md), from the start values of the description blocks/ota_bulk.yaml, and CI fails if a fresh run of that command on its own tables writes anything else. The start values keep the currents and ratios of the earlier hand-sized file (below) with three changes. M2 is drawn in four fingers and M3 in one-finger units, which shortens the first stage's rows of 10 um devices and brings the layout estimate under the area row. M7 carries 2.4 uA instead of 2.61 uA, which keeps the supply current inside its guard at ff_125. M10 takes 38 % of M7's current at tt and 27 C instead of 33 %, so that its share less 3 sigma and a 2-point allowance for the samples' mean keeps 6 points over our own row at ss_m40. M6, M7 and M8 are sized at the gate voltages that V1 and VF give them, so their currents at tt and 27 C are those of the description. The operating point is from `python3 sizing/ota_bulk_hand.py` at commit e7d01cc, at tt and 27 C.
 
 | device | model | W/L (um) | fingers | role | ID at tt, 27 C (nA) | gm/ID |
 |---|---|---|---|---|---|---|
-| M1A, M1B | sg13_lv_pmos | 20/2 | 4 | bulk-driven input pair | 678 | 25.3 |
-| M2A, M2B | sg13_lv_nmos | 2.72/10 | 8 | diode loads, bulk on drain | 351 | 16.7 |
-| M3A, M3B | sg13_lv_nmos | 4 units of 0.62/10 | 2 each | cross-coupled pair | 327 | 16.6 |
-| M4A, M4B | sg13_lv_pmos | 2/1 | 1 | cross-forward diodes | 253 | 22.5 |
-| M5A, M5B | sg13_lv_pmos | 1.4/1 | 1 | cross-forward cross-connected | 184 | 22.5 |
-| M6A, M6B | sg13_lv_nmos | 2/2 | 1 | cross-forward on V1 | 437 | 22.9 |
-| M7A, M7B | sg13_lv_pmos | 21/1 | 5 | output pull-up | 2554 | 22.8 |
-| M8A, M8B | sg13_lv_nmos | 10/2 | 2 | self-cascode, bottom | 1722 | 22.8 |
-| M9A, M9B | sg13_lv_nmos | 100/2 | 20 | self-cascode, top | 2554 | 30.4 |
-| M10A, M10B | sg13_lv_nmos | 6/2 | 2 | CMFB pull-down beside M8 | 832 | 23.9 |
+| M1A, M1B | sg13_lv_pmos | 19.28/2 | 4 | bulk-driven input pair | 676 | 25.2 |
+| M2A, M2B | sg13_lv_nmos | 2.64/10 | 4 | diode loads, bulk on drain | 353 | 16.5 |
+| M3A, M3B | sg13_lv_nmos | 4 units of 0.6/10 | 1 each | cross-coupled pair | 323 | 16.5 |
+| M4A, M4B | sg13_lv_pmos | 2.04/1 | 1 | cross-forward diodes | 253 | 22.6 |
+| M5A, M5B | sg13_lv_pmos | 1.43/1 | 1 | cross-forward cross-connected | 184 | 22.6 |
+| M6A, M6B | sg13_lv_nmos | 1.76/2 | 1 | cross-forward on V1 | 437 | 22.2 |
+| M7A, M7B | sg13_lv_pmos | 19.92/1 | 4 | output pull-up | 2352 | 22.9 |
+| M8A, M8B | sg13_lv_nmos | 7.94/2 | 2 | self-cascode, bottom | 1437 | 22.4 |
+| M9A, M9B | sg13_lv_nmos | 79.4/2 | 20 | self-cascode, top | 2352 | 30.1 |
+| M10A, M10B | sg13_lv_nmos | 4.76/2 | 1 | CMFB pull-down beside M8 | 915 | 22.1 |
 | CCA, CCB | cap_cmim | 26 by 26 | | Miller capacitors, 1.02 pF | | |
-| MC1, MC2 | sg13_lv_pmos | 10/2 | 2 | CMFB inputs on VOUTP, VOUTN | 326 | 25.9 |
-| MC3 | sg13_lv_pmos | 20/2 | 4 | CMFB input on VREF | 693 | 25.6 |
-| MC4 | sg13_lv_nmos | 5.44/10 | 16 | CMFB output diode, bulk on drain | 693 | 16.7 |
-| MC5 | sg13_lv_pmos | 40/2 | 8 | CMFB tail, bulk on VREFIN | 1344 | 25.0 |
-| MT1 | sg13_lv_pmos | 20/2 | 4 | replica of M1, bulk on VREFIN | 686 | 25.2 |
+| MC1, MC2 | sg13_lv_pmos | 9.64/2 | 2 | CMFB inputs on VOUTP, VOUTN | 323 | 25.8 |
+| MC3 | sg13_lv_pmos | 19.28/2 | 4 | CMFB input on VREF | 697 | 25.4 |
+| MC4 | sg13_lv_nmos | 5.28/10 | 8 | CMFB output diode, bulk on drain | 697 | 16.6 |
+| MC5 | sg13_lv_pmos | 38.56/2 | 8 | CMFB tail, bulk on VREFIN | 1343 | 24.8 |
+| MT1 | sg13_lv_pmos | 19.28/2 | 4 | replica of M1, bulk on VREFIN | 686 | 25.0 |
 | MT2 | sg13_lv_nmos | 1/10 | 1 | sinks IBIAS | 500 | 10.5 |
 | MT3 | sg13_lv_nmos | 0.15/10 | 1 | pulls VBP down | 336 | 5.3 |
 | MT4 | sg13_lv_nmos | 1.4/10 | 1 | diode at VBN | 686 | 10.5 |
-| MT5 | sg13_lv_pmos | 10/2 | 2 | diode at VBP, bulk on VREFIN | 336 | 25.0 |
-| CT | cap_cmim | 22 by 22 | | bias loop compensation, 0.73 pF | | |
+| MT5 | sg13_lv_pmos | 9.64/2 | 2 | diode at VBP, bulk on VREFIN | 336 | 24.8 |
+| CT | cap_cmim | 22.01 by 22.01 | | bias loop compensation, 0.73 pF | | |
 
-The supply current at tt and 27 C is 10.2 uA: 1.52 uA in the bias generator with IBIAS, 1.36 uA in the input pair, 0.87 uA in the cross-forward stage, 5.11 uA in the output stage and 1.34 uA in the CMFB.
+The supply current at tt and 27 C is 9.79 uA: 1.52 uA in the bias generator with IBIAS, 1.35 uA in the input pair, 0.87 uA in the cross-forward stage, 4.70 uA in the output stage and 1.34 uA in the CMFB.
 
 ## Benches
 
@@ -94,136 +94,140 @@ The hand run, sizing/ota_bulk_hand.py, runs the three benches with ngspice on xs
 
 ## Results at the 15 corners
 
-Command `python3 sizing/ota_bulk_hand.py`, committed sizes, ngspice 45, commit 18496f1.
+Command `python3 sizing/ota_bulk_hand.py`, committed sizes, ngspice 45, commit e7d01cc.
 
 | corner | gain (dB) | UGF (kHz) | PM (deg) | CM PM (deg) | CM UGF (kHz) | supply (uA) | CM error (mV) | input CM (V) | M10 share (%) | A1 (dB) | A2 (dB) | k | VF pole (kHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 75.39 | 602.8 | 85.67 | 82.28 | 775.0 | 10.20 | 2.60 | 0.903 | 32.57 | 14.78 | 60.61 | 5.53 | 1832 |
-| tt_m40 | 77.28 | 703.3 | 84.79 | 92.58 | 675.8 | 8.40 | 0.47 | 0.900 | 29.00 | 14.27 | 63.01 | 5.82 | 1693 |
-| tt_125 | 66.99 | 547.7 | 85.86 | 75.95 | 778.7 | 13.06 | 4.36 | 0.904 | 34.65 | 12.86 | 57.62 | 5.04 | 1938 |
-| ss_27 | 73.76 | 566.2 | 86.04 | 84.07 | 740.4 | 10.69 | 3.71 | 0.896 | 28.57 | 13.59 | 60.17 | 5.33 | 1971 |
-| ss_m40 | 75.23 | 666.8 | 85.31 | 93.90 | 630.9 | 8.96 | 7.05 | 0.893 | 23.75 | 12.76 | 62.47 | 5.57 | 1879 |
-| ss_125 | 68.49 | 507.5 | 86.23 | 77.34 | 757.0 | 13.40 | 1.65 | 0.898 | 31.80 | 14.83 | 57.25 | 4.91 | 2026 |
-| ff_27 | 76.73 | 658.7 | 85.06 | 82.89 | 764.4 | 9.52 | 6.40 | 0.906 | 35.50 | 15.30 | 61.44 | 5.86 | 1652 |
-| ff_m40 | 79.95 | 766.6 | 83.89 | 94.94 | 646.7 | 7.73 | 2.93 | 0.903 | 32.50 | 15.88 | 64.07 | 6.28 | 1463 |
-| ff_125 | 60.91 | 601.0 | 85.27 | 77.52 | 769.4 | 12.77 | 8.28 | 0.908 | 36.71 | 6.17 | 58.12 | 5.22 | 1861 |
-| sf_27 | 75.06 | 624.0 | 85.69 | 82.96 | 772.6 | 10.48 | 0.80 | 0.899 | 30.52 | 14.33 | 60.73 | 5.60 | 1836 |
-| sf_m40 | 76.77 | 729.9 | 84.90 | 93.08 | 667.6 | 8.72 | 4.53 | 0.895 | 25.98 | 13.58 | 63.19 | 5.96 | 1704 |
-| sf_125 | 68.69 | 569.1 | 85.81 | 76.83 | 778.7 | 13.24 | 1.70 | 0.902 | 33.40 | 14.80 | 57.66 | 5.06 | 1934 |
-| fs_27 | 75.80 | 586.0 | 85.60 | 82.53 | 758.8 | 9.82 | 5.17 | 0.905 | 34.21 | 15.14 | 60.66 | 5.51 | 1801 |
-| fs_m40 | 78.09 | 683.7 | 84.59 | 93.62 | 652.6 | 8.01 | 2.40 | 0.902 | 31.27 | 15.05 | 63.04 | 5.75 | 1651 |
-| fs_125 | 63.94 | 529.1 | 85.87 | 76.06 | 766.3 | 12.83 | 6.35 | 0.906 | 35.62 | 9.53 | 57.67 | 5.06 | 1933 |
+| tt_27 | 73.44 | 600.7 | 85.51 | 84.05 | 787.8 | 9.79 | 3.13 | 0.903 | 38.90 | 13.52 | 59.92 | 5.37 | 1944 |
+| tt_m40 | 75.31 | 700.4 | 84.54 | 92.59 | 721.5 | 8.06 | 0.08 | 0.900 | 37.23 | 12.97 | 62.33 | 5.67 | 1786 |
+| tt_125 | 66.45 | 543.3 | 85.73 | 79.34 | 759.1 | 12.41 | 5.98 | 0.906 | 39.41 | 12.95 | 56.98 | 4.88 | 2046 |
+| ss_27 | 73.05 | 562.4 | 85.32 | 89.45 | 668.0 | 9.17 | 2.27 | 0.898 | 36.05 | 12.98 | 60.07 | 5.21 | 1867 |
+| ss_m40 | 74.94 | 664.5 | 84.02 | 98.89 | 553.6 | 7.57 | 5.91 | 0.894 | 32.95 | 12.27 | 62.67 | 5.44 | 1693 |
+| ss_125 | 67.21 | 500.1 | 85.78 | 83.09 | 687.4 | 11.67 | 1.18 | 0.901 | 37.63 | 14.13 | 56.97 | 4.79 | 1982 |
+| ff_27 | 73.79 | 654.3 | 85.52 | 80.27 | 876.4 | 10.29 | 6.92 | 0.907 | 40.81 | 13.69 | 60.10 | 5.63 | 1972 |
+| ff_m40 | 76.11 | 754.4 | 84.78 | 87.73 | 849.2 | 8.47 | 3.94 | 0.904 | 40.03 | 13.65 | 62.46 | 6.05 | 1817 |
+| ff_125 | 62.44 | 599.6 | 85.51 | 77.97 | 805.7 | 13.13 | 9.31 | 0.909 | 40.54 | 8.38 | 57.15 | 5.01 | 2102 |
+| sf_27 | 73.77 | 623.2 | 85.21 | 86.72 | 738.4 | 9.51 | 0.35 | 0.900 | 37.22 | 13.42 | 60.36 | 5.46 | 1845 |
+| sf_m40 | 75.72 | 730.1 | 84.09 | 95.83 | 645.3 | 7.85 | 4.21 | 0.896 | 34.48 | 12.72 | 63.00 | 5.83 | 1666 |
+| sf_125 | 67.43 | 564.4 | 85.48 | 81.71 | 729.8 | 12.06 | 3.32 | 0.903 | 38.51 | 14.17 | 57.21 | 4.92 | 1971 |
+| fs_27 | 73.23 | 582.6 | 85.74 | 81.98 | 822.7 | 10.00 | 5.87 | 0.906 | 40.15 | 13.58 | 59.66 | 5.34 | 2022 |
+| fs_m40 | 75.17 | 677.2 | 84.88 | 90.18 | 774.9 | 8.21 | 3.15 | 0.903 | 39.26 | 13.26 | 61.92 | 5.60 | 1882 |
+| fs_125 | 64.53 | 525.2 | 85.93 | 77.70 | 778.1 | 12.71 | 8.01 | 0.908 | 40.03 | 10.76 | 56.86 | 4.89 | 2112 |
 
-The two sides read the same M10 share in the nominal runs. The common-mode loop's DC gain is only 5.5 to 8.5 dB, because the feedback network closes a second common-mode loop through the input pair's bulks, and the output common mode still sits within 8.3 mV of VREF.
+The two sides read the same M10 share in the nominal runs. The common-mode loop's DC gain is only 5.4 to 8.2 dB, because the feedback network closes a second common-mode loop through the input pair's bulks, and the output common mode still sits within 9.3 mV of VREF.
 
 ## Rows on the schematic
 
-| row | limit | worst on the schematic | corner | run |
-|---|---|---|---|---|
-| dc_gain | min 55 dB | 60.91 dB | ff_125 | hand run, commit 18496f1 |
-| unity_gain_frequency | min 400 kHz | 507.5 kHz | ss_125 | hand run, commit 18496f1 |
-| phase_margin | min 50 deg | 83.89 deg | ff_m40 | hand run, commit 18496f1 |
-| cmfb_phase_margin | min 50 deg | 75.95 deg | tt_125 | hand run, commit 18496f1 |
-| supply_current | max 15 uA | 13.40 uA | ss_125 | hand run, commit 18496f1 |
-| offset | mean +- 3 sigma of 40 samples within +-20 mV at every corner | -10.44 to +10.47 mV | fs_m40 | `signoff run signoff/ota_bulk.toml`, commit 73ad661 |
-| m10_share (own row) | min 10 % in 40 samples at every corner, each side | 14.11 % | ss_m40, sample 26 | `signoff run signoff/ota_bulk.toml`, commit 18496f1 and again at 73ad661 |
-| bias_loop_phase_margin (own row) | min 50 deg | 61.89 deg | ff_m40 | `signoff run`, commit 73ad661 |
-| powerup_deviation (own row) | max 10 mV, each of VBP, VBN, VOUTP and VOUTN | 0.0010 mV | tt_m40 | `signoff run`, commit 73ad661 |
-| powerup_current (own row) | min 3.5 uA | 7.23 uA | ff_m40 | `signoff run`, commit 73ad661 |
-| isolbox_unity_gain_frequency (own row) | min 400 kHz | 508.7 kHz | ss_125 | `signoff run`, commit 73ad661 |
-| isolbox_phase_margin (own row) | min 50 deg | 78.91 deg | ff_m40 | `signoff run`, commit 73ad661 |
-| cm_error (stretch) | max 20 mV | 8.28 mV | ff_125 | hand run, commit 18496f1; `signoff run`, commit 73ad661 |
-| cmrr (stretch) | min 60 dB | 71.23 dB, met | ff_125 | `signoff run`, commit 73ad661 |
-| swing_high (stretch) | max 150 mV | 221.0 mV, missed at every corner | fs_125 | `signoff run`, commit 73ad661 |
-| swing_low (stretch) | max 150 mV | 215.7 mV, missed at the ten 27 C and 125 C corners | sf_125 | `signoff run`, commit 73ad661 |
-| cmfb_unity_gain_frequency (recorded) | | 630.9 to 778.7 kHz | | hand run, commit 18496f1 |
-| psrr (recorded) | | 83.74 to 102.05 dB | | `signoff run`, commit 73ad661 |
-| input_noise (recorded) | | 712.0 to 816.5 nV/rtHz | | `signoff run`, commit 73ad661 |
-| integrated_noise (recorded) | | 239.6 to 343.5 uV | | `signoff run`, commit 73ad661 |
-| settling (recorded) | | 1.441 to 2.192 us | | `signoff run`, commit 73ad661 |
-| input_cm_low (recorded) | | 0.530 to 0.747 V | | `signoff run`, commit 73ad661 |
-| input_cm_high (recorded) | | 1.148 V at ff_125, the sweep's end (1.2 V) at the other 14 | | `signoff run`, commit 73ad661 |
+`signoff run signoff/ota_bulk.toml` on the views of commit c625334, whose sizes are those of e7d01cc (only the first line of the sizes file differs), and the hand run at e7d01cc.
 
-`signoff run signoff/ota_bulk.toml` at commit 73ad661 (4 min 16 s on 8 cores) ended SIGNOFF OPEN. Every row above passed as its ROW/schematic item, each row itself is open on signoff/pending because ota_bulk has no layout, and the fault unstable_bias_loop failed the item bias_loop_phase_margin/schematic as it must. The figures of the first five rows are those of the hand run at commit 18496f1 to the last digit. The area row waits for the layout. The two swing rows are stretch rows, so their misses gate nothing; they are listed on signoff/pending.
+| row | limit | worst on the schematic | corner | margin of the hand-sized file |
+|---|---|---|---|---|
+| dc_gain | min 55 dB | 62.44 dB | ff_125 | 60.91 dB at ff_125 |
+| unity_gain_frequency | min 400 kHz | 500.1 kHz | ss_125 | 507.5 kHz at ss_125 |
+| phase_margin | min 50 deg | 84.02 deg | ss_m40 | 83.89 deg at ff_m40 |
+| cmfb_phase_margin | min 50 deg | 77.70 deg | fs_125 | 75.95 deg at tt_125 |
+| supply_current | max 15 uA | 13.13 uA | ff_125 | 13.40 uA at ss_125 |
+| offset | mean +- 3 sigma of 40 samples within +-20 mV at every corner | -7.73 to +8.08 mV | fs_m40 | -10.44 to +10.47 mV at fs_m40 |
+| stage1_margin (after extraction) | min 2 % in 40 samples at every corner | 7.68 % | ff_m40, sample 19 | 5.63 % at ff_m40 |
+| stage1_hysteresis (after extraction) | max 1 mV | 0.00038 mV | ss_m40 | 0.00027 mV |
+| m10_share (own row) | min 10 % in 40 samples at every corner, each side | 22.06 % | ss_m40, sample 26 | 14.11 % at ss_m40 |
+| bias_loop_phase_margin (own row) | min 50 deg | 62.41 deg | ff_m40 | 61.89 deg at ff_m40 |
+| powerup_deviation (own row) | max 10 mV, each of VBP, VBN, VOUTP and VOUTN | 0.265 mV | ff_m40 | 0.0010 mV at tt_m40 |
+| powerup_current (own row) | min 3.5 uA | 7.07 uA | ss_m40 | 7.23 uA at ff_m40 |
+| isolbox_unity_gain_frequency (own row) | min 400 kHz | 501.3 kHz | ss_125 | 508.7 kHz at ss_125 |
+| isolbox_phase_margin (own row) | min 50 deg | 80.42 deg | sf_m40 | 78.91 deg at ff_m40 |
+| cm_error (stretch) | max 20 mV | 9.31 mV | ff_125 | 8.28 mV at ff_125 |
+| cmrr (stretch) | min 60 dB | 72.30 dB, met | ff_125 | 71.23 dB |
+| swing_high (stretch) | max 150 mV | 219.3 mV, missed at every corner | ff_125 | 221.0 mV |
+| swing_low (stretch) | max 150 mV | 215.6 mV, missed at the ten 27 C and 125 C corners | ff_125 | 215.7 mV |
+| cmfb_unity_gain_frequency (recorded) | | 553.6 to 876.4 kHz | | 630.9 to 778.7 kHz |
+| psrr (recorded) | | 85.42 to 98.94 dB | | 83.74 to 102.05 dB |
+| input_noise (recorded) | | 730.3 to 835.7 nV/rtHz | | 712.0 to 816.5 nV/rtHz |
+| integrated_noise (recorded) | | 242.9 to 342.8 uV | | 239.6 to 343.5 uV |
+| settling (recorded) | | 1.500 to 2.185 us | | 1.441 to 2.192 us |
+| input_cm_low (recorded) | | 0.627 to 0.745 V | | 0.530 to 0.747 V |
+| input_cm_high (recorded) | | the sweep's end (1.2 V) at all 15 | | 1.148 V at ff_125 |
+
+The hand-sized file's figures are from the hand run at commit 18496f1 and `signoff run` at commit 73ad661. The run of the generated sizes ended SIGNOFF OPEN. Every row above passed as its ROW/schematic item and each row itself is open on signoff/pending because ota_bulk has no layout. The faults unstable_bias_loop and xcp_quarter_width failed the items bias_loop_phase_margin/schematic and dc_gain/schematic as they must, and our layout check caught both layout faults. The figures of the first five rows are those of the hand run to the last digit. The area row waits for the layout. The two swing rows are stretch rows, so their misses gate nothing; they are listed on signoff/pending.
 
 M10's share over signoff's 40 mismatch samples at each corner, both sides pooled (80 values a corner), from that run's spec/values.csv:
 
 | corner | mean (%) | sigma (%) | least (%), sample | mean - 3 sigma (%) |
 |---|---|---|---|---|
-| tt_27 | 31.30 | 2.43 | 25.40 (26) | 24.03 |
-| tt_m40 | 27.17 | 3.34 | 19.32 (26) | 17.16 |
-| tt_125 | 33.80 | 1.67 | 29.58 (26) | 28.78 |
-| ss_27 | 27.28 | 2.46 | 21.33 (26) | 19.89 |
-| ss_m40 | 21.94 | 3.38 | 14.11 (26) | 11.78 |
-| ss_125 | 30.94 | 1.69 | 26.69 (26) | 25.87 |
-| ff_27 | 34.24 | 2.43 | 28.31 (26) | 26.95 |
-| ff_m40 | 30.72 | 3.36 | 22.78 (26) | 20.63 |
-| ff_125 | 35.87 | 1.66 | 31.67 (26) | 30.88 |
-| sf_27 | 29.24 | 2.45 | 23.32 (26) | 21.90 |
-| sf_m40 | 24.19 | 3.38 | 16.35 (26) | 14.06 |
-| sf_125 | 32.55 | 1.69 | 28.32 (26) | 27.49 |
-| fs_27 | 32.95 | 2.42 | 27.04 (26) | 25.69 |
-| fs_m40 | 29.50 | 3.33 | 21.61 (26) | 19.50 |
-| fs_125 | 34.77 | 1.67 | 30.56 (26) | 29.77 |
+| tt_27 | 37.75 | 2.55 | 31.35 (26) | 30.11 |
+| tt_m40 | 35.62 | 3.46 | 27.04 (26) | 25.23 |
+| tt_125 | 38.61 | 1.78 | 34.04 (26) | 33.28 |
+| ss_27 | 34.81 | 2.67 | 28.11 (26) | 26.81 |
+| ss_m40 | 31.19 | 3.71 | 22.06 (26) | 20.07 |
+| ss_125 | 36.80 | 1.84 | 32.09 (26) | 31.29 |
+| ff_27 | 39.69 | 2.46 | 33.49 (26) | 32.32 |
+| ff_m40 | 38.52 | 3.33 | 30.27 (26) | 28.53 |
+| ff_125 | 39.76 | 1.73 | 35.28 (26) | 34.55 |
+| sf_27 | 36.01 | 2.61 | 29.45 (26) | 28.18 |
+| sf_m40 | 32.78 | 3.60 | 23.89 (26) | 21.98 |
+| sf_125 | 37.69 | 1.81 | 33.05 (26) | 32.26 |
+| fs_27 | 39.01 | 2.49 | 32.73 (26) | 31.55 |
+| fs_m40 | 37.69 | 3.36 | 29.33 (26) | 27.62 |
+| fs_125 | 39.24 | 1.75 | 34.72 (26) | 33.99 |
 
-The cold corners bind, because M6 tracks the self-cascode least well there (the nominal share falls from 32.6 % at tt_27 to 23.8 % at ss_m40), and the samples' mean sits 1 to 2 points below the nominal figure.
+The cold corners bind, because M6 tracks the self-cascode least well there (the nominal share falls from 38.9 % at tt_27 to 33.0 % at ss_m40), and the samples' mean sits 0.8 to 1.8 points below the nominal figure, within the 2 points that the description keeps for it.
 
-The gain margin at ff_125 is 5.9 dB.
+The gain margin at ff_125 is 7.4 dB.
 
 ## The other benches at the 15 corners
 
-`signoff run signoff/ota_bulk.toml`, commit 73ad661, from that run's spec/values.csv. The offset columns come from the mean minus and plus three sigma that signoff prints for each corner's 40 samples.
+`signoff run signoff/ota_bulk.toml` on the views of commit c625334, from that run's spec/values.csv. The offset columns come from the mean minus and plus three sigma that signoff prints for each corner's 40 samples.
 
 | corner | offset mean (mV) | offset sigma (mV) | mean +- 3 sigma (mV) | bias loop PM (deg) | power-up deviation, most (mV) | block current after the ramp (uA) | UGF with wells (kHz) | PM with wells (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | -0.02 | 3.18 | -9.57 to 9.52 | 66.02 | 0.0000 | 9.70 | 607.1 | 82.61 |
-| tt_m40 | 0.01 | 3.46 | -10.35 to 10.38 | 65.11 | 0.0010 | 7.90 | 711.8 | 80.99 |
-| tt_125 | -0.08 | 2.58 | -7.81 to 7.65 | 67.22 | 0.0003 | 12.56 | 549.6 | 83.06 |
-| ss_27 | -0.03 | 3.21 | -9.65 to 9.60 | 68.54 | 0.0000 | 10.19 | 569.1 | 83.42 |
-| ss_m40 | 0.01 | 3.46 | -10.37 to 10.39 | 67.85 | 0.0000 | 8.46 | 672.5 | 82.15 |
-| ss_125 | -0.06 | 2.66 | -8.05 to 7.93 | 69.54 | 0.0000 | 12.90 | 508.7 | 83.80 |
-| ff_27 | -0.02 | 3.15 | -9.46 to 9.42 | 63.04 | 0.0000 | 9.02 | 666.0 | 81.25 |
-| ff_m40 | 0.02 | 3.45 | -10.32 to 10.36 | 61.89 | 0.0000 | 7.23 | 782.6 | 78.91 |
-| ff_125 | -0.17 | 2.48 | -7.63 to 7.28 | 65.04 | 0.0004 | 12.27 | 604.1 | 82.00 |
-| sf_27 | -0.02 | 3.14 | -9.45 to 9.41 | 66.08 | 0.0000 | 9.98 | 628.5 | 82.64 |
-| sf_m40 | 0.01 | 3.42 | -10.25 to 10.28 | 65.22 | 0.0000 | 8.22 | 738.9 | 81.19 |
-| sf_125 | -0.06 | 2.55 | -7.70 to 7.58 | 67.38 | 0.0003 | 12.74 | 571.3 | 82.93 |
-| fs_27 | -0.02 | 3.21 | -9.67 to 9.62 | 65.91 | 0.0000 | 9.32 | 590.1 | 82.48 |
-| fs_m40 | 0.01 | 3.48 | -10.44 to 10.47 | 64.97 | 0.0000 | 7.51 | 692.2 | 80.59 |
-| fs_125 | -0.12 | 2.60 | -7.91 to 7.67 | 67.12 | 0.0000 | 12.33 | 530.7 | 83.14 |
+| tt_27 | 0.13 | 2.38 | -7.02 to 7.28 | 66.24 | 0.0001 | 9.29 | 604.3 | 82.87 |
+| tt_m40 | 0.17 | 2.61 | -7.67 to 8.01 | 65.39 | 0.0000 | 7.56 | 707.5 | 81.22 |
+| tt_125 | 0.06 | 1.98 | -5.87 to 5.98 | 67.41 | 0.0003 | 11.91 | 544.8 | 83.31 |
+| ss_27 | 0.13 | 2.41 | -7.09 to 7.34 | 68.65 | 0.0001 | 8.67 | 565.6 | 82.67 |
+| ss_m40 | 0.16 | 2.62 | -7.70 to 8.02 | 68.01 | 0.0071 | 7.07 | 671.6 | 80.51 |
+| ss_125 | 0.07 | 2.00 | -5.94 to 6.09 | 69.66 | 0.0000 | 11.17 | 501.3 | 83.47 |
+| ff_27 | 0.13 | 2.36 | -6.94 to 7.20 | 63.43 | 0.0000 | 9.79 | 658.7 | 82.75 |
+| ff_m40 | 0.18 | 2.61 | -7.64 to 7.99 | 62.41 | 0.2648 | 7.97 | 762.4 | 81.45 |
+| ff_125 | -0.00 | 2.03 | -6.09 to 6.08 | 65.30 | 0.0003 | 12.63 | 601.7 | 82.90 |
+| sf_27 | 0.13 | 2.36 | -6.94 to 7.20 | 66.22 | 0.0000 | 9.01 | 627.6 | 82.35 |
+| sf_m40 | 0.17 | 2.59 | -7.61 to 7.94 | 65.41 | 0.0000 | 7.35 | 739.6 | 80.42 |
+| sf_125 | 0.07 | 1.93 | -5.71 to 5.84 | 67.50 | 0.0001 | 11.56 | 566.6 | 82.87 |
+| fs_27 | 0.13 | 2.41 | -7.09 to 7.35 | 66.22 | 0.0000 | 9.50 | 585.4 | 83.26 |
+| fs_m40 | 0.17 | 2.63 | -7.73 to 8.08 | 65.36 | 0.0000 | 7.71 | 683.1 | 81.82 |
+| fs_125 | 0.04 | 2.04 | -6.10 to 6.17 | 67.38 | 0.0000 | 12.21 | 526.4 | 83.66 |
 
-The offset's sigma is 2.5 to 3.5 mV, largest at the cold corners where gm/ID of the loads is highest, and the mean stays within 0.2 mV of zero. The plan's Pelgrom sum gives 3.02 mV at tt_27, 3.28 mV at ss_m40, 2.33 mV at ff_125 and 3.34 mV at fs_m40 (`python3 sizing/ota_bulk_hand.py --corners tt_27,ss_m40,ff_125,fs_m40`, commit c40f5c2), 4 to 6 % under the samples' sigma at the same corners (3.18, 3.46, 2.48 and 3.48 mV), because it leaves out everything after the first stage.
+The offset's sigma is 1.9 to 2.6 mV, largest at the cold corners where gm/ID of the loads is highest, and the mean stays within 0.2 mV of zero. The plan's Pelgrom sum gives 3.07 mV at tt_27, 3.36 mV at ss_m40, 2.40 mV at ff_125 and 3.42 mV at fs_m40 (the hand run at commit e7d01cc), 18 to 30 % over the samples' sigma at the same corners (2.38, 2.62, 2.03 and 2.63 mV). The offsets of the tt_27 samples follow their drawn thresholds with the Pelgrom sum's own coefficients, and the draw is narrow: its M1 threshold difference has 0.73 of the kit's sigma (doc/size.md).
 
-The block starts at every corner within about 2 us of the end of the ramp, at 0.5 to 0.6 V of VDD, and every node then sits within 1 uV of its operating point. The wells' 1.46 pF on each V1 costs 2.4 to 5.0 deg of phase margin and moves the unity-gain frequency by 0.2 to 2 %. At 1 V of reverse bias the same wells give 1.09 pF, so the bench is on the heavy side. The planned layout, with two shared wells for each V1 net, would give about 0.97 to 1.26 pF.
+After the ramp every node sits within 0.27 mV of its operating point, the slowest at ff_m40 and the others within 8 uV. The wells' 1.14 pF on each V1 costs 2.3 to 3.7 deg of phase margin and moves the unity-gain frequency by 0.2 to 1.3 %. At 1 V of reverse bias the same wells give about three quarters of that, so the bench is on the heavy side.
 
 | corner | CMRR (dB) | PSRR (dB) | noise at 1 kHz (nV/rtHz) | noise 1 Hz to 1 MHz (uV) | settling (us) | high headroom (mV) | low headroom (mV) | input CM low (V) | input CM high (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 83.71 | 95.34 | 785.3 | 290.3 | 1.926 | 203.5 | 162.9 | 0.626 | 1.200 |
-| tt_m40 | 85.64 | 98.23 | 740.5 | 246.0 | 1.583 | 210.3 | 128.1 | 0.635 | 1.200 |
-| tt_125 | 78.22 | 89.43 | 773.7 | 331.9 | 2.059 | 220.5 | 215.2 | 0.721 | 1.200 |
-| ss_27 | 83.13 | 92.75 | 816.5 | 289.4 | 2.016 | 204.7 | 163.2 | 0.559 | 1.200 |
-| ss_m40 | 84.59 | 94.81 | 766.9 | 243.0 | 1.587 | 213.8 | 128.5 | 0.530 | 1.200 |
-| ss_125 | 80.79 | 90.30 | 806.9 | 334.8 | 2.192 | 220.3 | 215.3 | 0.717 | 1.200 |
-| ff_27 | 84.12 | 97.64 | 751.4 | 289.0 | 1.770 | 203.7 | 162.5 | 0.676 | 1.200 |
-| ff_m40 | 87.45 | 102.05 | 712.0 | 246.8 | 1.441 | 207.5 | 127.8 | 0.693 | 1.200 |
-| ff_125 | 71.23 | 83.74 | 772.6 | 331.4 | 1.893 | 219.7 | 214.1 | 0.747 | 1.148 |
-| sf_27 | 83.66 | 94.79 | 767.8 | 282.8 | 1.860 | 202.9 | 163.2 | 0.603 | 1.200 |
-| sf_m40 | 85.41 | 97.20 | 726.3 | 239.6 | 1.478 | 211.3 | 128.6 | 0.599 | 1.200 |
-| sf_125 | 80.34 | 91.38 | 745.6 | 320.9 | 1.999 | 219.4 | 215.7 | 0.716 | 1.200 |
-| fs_27 | 83.85 | 95.96 | 801.5 | 297.2 | 1.972 | 204.1 | 162.5 | 0.645 | 1.200 |
-| fs_m40 | 86.17 | 99.49 | 753.7 | 251.8 | 1.640 | 209.2 | 127.6 | 0.662 | 1.200 |
-| fs_125 | 74.84 | 86.09 | 809.3 | 343.5 | 2.110 | 221.0 | 214.3 | 0.730 | 1.200 |
+| tt_27 | 81.49 | 94.36 | 803.9 | 291.9 | 1.932 | 197.4 | 162.2 | 0.665 | 1.200 |
+| tt_m40 | 83.53 | 97.80 | 758.6 | 248.1 | 1.660 | 201.4 | 127.1 | 0.680 | 1.200 |
+| tt_125 | 77.26 | 89.52 | 791.3 | 333.8 | 2.057 | 216.7 | 215.2 | 0.732 | 1.200 |
+| ss_27 | 81.71 | 93.58 | 835.7 | 295.2 | 1.989 | 193.7 | 161.6 | 0.627 | 1.200 |
+| ss_m40 | 83.80 | 96.96 | 785.0 | 248.9 | 1.563 | 197.0 | 127.0 | 0.635 | 1.200 |
+| ss_125 | 79.05 | 90.27 | 827.8 | 342.0 | 2.185 | 213.5 | 214.0 | 0.731 | 1.200 |
+| ff_27 | 81.25 | 95.09 | 769.9 | 287.7 | 1.817 | 201.5 | 162.6 | 0.693 | 1.200 |
+| ff_m40 | 83.72 | 98.94 | 730.3 | 246.5 | 1.633 | 205.4 | 127.2 | 0.710 | 1.200 |
+| ff_125 | 72.30 | 85.42 | 770.3 | 326.7 | 1.897 | 219.3 | 215.6 | 0.745 | 1.200 |
+| sf_27 | 81.98 | 94.74 | 785.6 | 285.7 | 1.844 | 194.6 | 162.2 | 0.652 | 1.200 |
+| sf_m40 | 84.15 | 98.09 | 743.5 | 242.9 | 1.500 | 198.4 | 127.3 | 0.661 | 1.200 |
+| sf_125 | 78.74 | 91.08 | 764.1 | 324.5 | 1.987 | 214.4 | 215.0 | 0.730 | 1.200 |
+| fs_27 | 81.14 | 94.10 | 821.1 | 297.4 | 2.000 | 200.2 | 162.1 | 0.676 | 1.200 |
+| fs_m40 | 83.19 | 97.73 | 772.5 | 252.5 | 1.776 | 204.1 | 126.9 | 0.694 | 1.200 |
+| fs_125 | 74.94 | 87.04 | 821.9 | 342.8 | 2.116 | 218.9 | 215.1 | 0.736 | 1.200 |
 
 The stretch and recorded rows are measured on the schematic and gate nothing. What they show:
 
-- The swing misses both stretch rows. The upper half-gain level is 203 to 221 mV below VDD at every corner. The lower one is 128 mV above ground at the -40 C corners and 162 to 216 mV at 27 C and 125 C. The plan expected the self-cascode to miss the low side too.
-- Under a large differential output the CMFB lifts the output common mode, because its pMOS pair follows the lower output. In the settle bench at tt_27 the output common mode rises from 0.603 V to 0.728 V for a 0.4 V differential output, and the loop bench with its probe sources at the step's final values crosses unity at 291 kHz instead of 603 kHz (tests/test_ota_bulk_large_signal.py). That is why the settling time is about 1.9 us and not the 1.2 us that the small-signal crossover gives. It is listed on signoff/pending as a design point.
-- The gain row holds for input common modes from 0.53 to 0.75 V (by corner) up to 1.2 V. Below the low edge the output common mode runs towards the top rail (1.05 V at a shift of -0.43 V at tt_27), because the CMFB's loop gain is only a few dB. An input common mode of 0 V is never reached, because the output common mode goes up as the shift goes down.
-- The input noise is dominated by M1, M2 and M3. The flicker corner is 8.9 kHz at tt_27 (6.7 to 12.4 kHz over the corners, from the densities at 1 kHz and 100 kHz), and at 100 kHz M1 to M3 give 91 % of the noise power, flicker 8.5 %, the cross-forward stage 1.3 % and the output stage and CMFB under 0.1 % (a run of the noise bench at tt_27 with ngspice's noise of each device, not kept).
+- The swing misses both stretch rows. The upper half-gain level is 194 to 219 mV below VDD at every corner. The lower one is 127 mV above ground at the -40 C corners and 162 to 216 mV at 27 C and 125 C. The plan expected the self-cascode to miss the low side too.
+- Under a large differential output the CMFB lifts the output common mode, because its pMOS pair follows the lower output. In the settle bench of the hand-sized file at tt_27 the output common mode rises from 0.603 V to 0.728 V for a 0.4 V differential output, and the loop bench with its probe sources at the step's final values crosses unity at 291 kHz instead of 603 kHz (tests/test_ota_bulk_large_signal.py). That is why the settling time is about 1.9 us and not the 1.2 us that the small-signal crossover gives. It is listed on signoff/pending as a design point.
+- The gain row holds for input common modes from 0.63 to 0.75 V (by corner) up to 1.2 V. Below the low edge the output common mode runs towards the top rail (1.05 V at a shift of -0.43 V at tt_27), because the CMFB's loop gain is only a few dB. An input common mode of 0 V is never reached, because the output common mode goes up as the shift goes down.
+- The input noise is dominated by M1, M2 and M3. On the hand-sized file the flicker corner is 8.9 kHz at tt_27 (6.7 to 12.4 kHz over the corners, from the densities at 1 kHz and 100 kHz), and at 100 kHz M1 to M3 give 91 % of the noise power, flicker 8.5 %, the cross-forward stage 1.3 % and the output stage and CMFB under 0.1 % (a run of the noise bench at tt_27 with ngspice's noise of each device, not kept).
 
-## How the sizes were chosen
+## How the hand sizes were chosen
 
-The first stage is the committed ota_bulk_stage1. The rest started from the plan's budget: 0.4 uA per side in the cross-forward stage, a third of the output current in M10, M9 ten times M8 at M8's length, and Cc of about 1.1 pF. Every attempt is kept in sizing/attempts/ota_bulk/ and can be rerun with `python3 sizing/ota_bulk_hand.py --sizes sizing/attempts/ota_bulk/attemptN.sizes.yaml`, and its bias loop with `python3 sizing/ota_bulk_bias_loop.py --sizes ...`. Attempts 1 to 10 ran at commit 18496f1, attempts 11 and 12 at commit e5c5bb3.
+Before the sizer wrote blocks/ota_bulk.sizes.yaml, the block was sized by hand, and the generated file keeps its currents and ratios. The first stage was the hand-sized ota_bulk_stage1. The rest started from the plan's budget: 0.4 uA per side in the cross-forward stage, a third of the output current in M10, M9 ten times M8 at M8's length, and Cc of about 1.1 pF. Every attempt is kept in sizing/attempts/ota_bulk/ and can be rerun with `python3 sizing/ota_bulk_hand.py --sizes sizing/attempts/ota_bulk/attemptN.sizes.yaml`, and its bias loop with `python3 sizing/ota_bulk_bias_loop.py --sizes ...`. Attempts 1 to 10 ran at commit 18496f1, attempts 11 and 12 at commit e5c5bb3.
 
 | attempt | change | gain, least (dB) | UGF, least (kHz) | CM PM, least (deg) | supply, most (uA) | CM error, most (mV) | M10 share, least (%) | bias PM, least (deg) |
 |---|---|---|---|---|---|---|---|---|
@@ -237,9 +241,9 @@ The first stage is the committed ota_bulk_stage1. The rest started from the plan
 | 8 | doubled CMFB at L = 2 um, M9 200/2 um, Cc 26 um | 61.70 | 495.5 | 59.71 (ff_125) | 14.09 | 8.58 | 25.41 | 42.53 |
 | 9 | doubled CMFB at L = 2 um, Cc 26 um, M7 20/1 um | 61.09 | 555.9 | 73.51 | 14.01 | 15.86 (ss_m40) | 18.84 | 42.39 |
 | 10 | as 9 with M7 21/1 um | 61.02 | 517.0 | 68.10 | 13.68 | 8.02 | 23.74 | 42.61 |
-| committed | 10 with MT3 at 0.15/10 um and CT 22 by 22 um | 60.91 | 507.5 | 75.95 | 13.40 | 8.28 | 23.75 | 61.89 |
-| 11 | committed with M9 at 400/2 um | 61.26 | 515.9 | 70.78 (ff_125) | 14.60 | 21.45 (ss_125) | 18.19 | |
-| 12 | committed with M9 at 100/0.5 um | 60.92 | 507.8 | 78.45 (fs_125) | 13.40 | 9.15 (ss_m40) | 31.83 (ss_125) | |
+| hand-sized | 10 with MT3 at 0.15/10 um and CT 22 by 22 um | 60.91 | 507.5 | 75.95 | 13.40 | 8.28 | 23.75 | 61.89 |
+| 11 | hand-sized with M9 at 400/2 um | 61.26 | 515.9 | 70.78 (ff_125) | 14.60 | 21.45 (ss_125) | 18.19 | |
+| 12 | hand-sized with M9 at 100/0.5 um | 60.92 | 507.8 | 78.45 (fs_125) | 13.40 | 9.15 (ss_m40) | 31.83 (ss_125) | |
 
 Unless the table says otherwise, the least gain is at ff_125, the least UGF and the greatest supply at ss_125, the least CM phase margin at tt_125, the greatest CM error at ff_125, the least M10 share at ss_m40 and the least bias phase margin at ff_m40. The differential phase margin stayed between 82 and 87 deg in every attempt, so the 0.53 pF of M6, M8 and M9 gate on each V1 (tt and 27 C) did not call for the fallback of a replica-biased cascode.
 
@@ -253,11 +257,11 @@ What the attempts showed:
 
 ## The quarter-width cross-coupled pair
 
-tests/cases/schematic/quarter.sizes.yaml is the committed sizes file with one unit of M3A and of M3B. `python3 xschem/draw_ota_bulk_stage1.py --sizes tests/cases/schematic/quarter.sizes.yaml --out build/quarter/xschem/ota_bulk_stage1.sch` draws that stage, and `python3 sizing/ota_bulk_hand.py --sizes tests/cases/schematic/quarter.sizes.yaml --stage build/quarter/xschem/ota_bulk_stage1.sch --build build/quarter/run` runs it (commit 18496f1). A1 drops to -3.9 to -6.2 dB, so the gain falls by 10.5 dB at ff_125 (to 50.43 dB) and by 21.4 dB at tt_27 (to 53.96 dB). The gain row then fails at 10 of the 15 corners, least 50.42 dB at fs_125. It still holds at the five -40 C corners (55.14 to 56.48 dB). The quartered design also draws 16.65 uA at ss_125, over the supply row, because V1 rises once M2 takes most of M3's share of I1. The good design's 5.9 dB of gain margin at ff_125 is below the 10.5 dB that the fault costs there, so the planted fault (not built yet) will be caught by the gain row.
+tests/faults/xcp_quarter_width.patch leaves one unit of M3A and of M3B in a copy of the committed sizes, and the build writes the schematics and the stage's layout from it, with dummy units in the three places left over a side. A1 drops to -3.9 to -6.4 dB, so the gain falls by 12.4 dB at ff_125 (to 50.02 dB) and by 20.2 dB at tt_27 (to 53.24 dB). The gain row then fails at 13 of the 15 corners, least 49.88 dB at fs_125, and holds at ss_m40 and sf_m40 (55.20 and 55.51 dB) (`python3 sizing/ota_bulk_hand.py --sizes COPY`, commit e7d01cc). `signoff run` reports the fault caught at dc_gain/schematic. The generated design's 7.4 dB of gain margin at ff_125 is below the 12.4 dB that the fault costs there, and `analogsizer size --evaluate` predicts the quartered gain within 0.51 dB of the bench at every corner (doc/size.md). The quartered design also draws 15.8 uA at ff_125, over the supply row, because V1 rises once M2 takes most of M3's share of I1.
 
 ## M10's drain voltage
 
-The plan asks that M10 sit in saturation at the CMFB's output level (design review T2). CMFB_IN sits within 12 mV of V1 at every corner, so M10 is in weak inversion like M8 and carries W10/W8 of M8's current. Its drain is the self-cascode's middle node, though, which sits at about 2.9 UT (58 mV at ff_m40 to 104 mV at ss_125). That is 0.62 to 0.72 of PSP's vdss, so M10 is not saturated in PSP's terms, and its gds (3.1 uS at tt and 27 C) adds to M8's in the cascode's source. The middle node is V1 less M9's gate voltage at the whole output current, so only a stronger M9 lifts it. Attempt 5 (M9 at 200/2 um) gives 0.78 to 0.87 of vdss, attempt 11 (400/2 um) gives 0.98 to 1.07 with 0.35 dB more gain at ff_125, 14.6 uA at ss_125 and 1600 um2 of M9 gate, and attempt 12 (a shorter M9) gives 0.46 to 0.74. The gain row holds with 5.9 dB to spare at ff_125 as the design stands, so we keep M9 at 100/2 um and list the point on signoff/pending.
+The plan asks that M10 sit in saturation at the CMFB's output level (design review T2). CMFB_IN sits within 10 mV of V1 at every corner (the hand run at commit e7d01cc), so M10 is in weak inversion like M8 and carries W10/W8 of M8's current. Its drain is the self-cascode's middle node, though, which sits at 58 mV (ff_m40) to 100 mV (ss_125). That is 0.60 to 0.67 of PSP's vdss, so M10 is not saturated in PSP's terms, and its gds (3.9 uS at tt and 27 C) adds to M8's in the cascode's source. The middle node is V1 less M9's gate voltage at the whole output current, so only a stronger M9 lifts it. On the hand-sized file, attempt 5 (M9 at 200/2 um) gives 0.78 to 0.87 of vdss, attempt 11 (400/2 um) gives 0.98 to 1.07 with 0.35 dB more gain at ff_125, 14.6 uA at ss_125 and 1600 um2 of M9 gate, and attempt 12 (a shorter M9) gives 0.46 to 0.74. The gain row holds with 7.4 dB to spare at ff_125 as the design stands, so M9 stays at ten times M8 (79.4/2 um) and the point is listed on signoff/pending.
 
 ## Second measurements
 

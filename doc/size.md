@@ -154,23 +154,23 @@ A miss that we know of stays on signoff/pending as a row `analogsizer:prediction
 
 ## Proofs
 
-Each proof below is a test that CI runs. The figures are from runs on the working tree that became the commit adding `analogsizer size`, on the tables of `make lut`.
+Each proof below is a test that CI runs. The figures of the stage are from runs at commit e7d01cc, whose sizes `analogsizer size blocks/ota_bulk.yaml` wrote, on the tables of `make lut`.
 
 The built stage, `analogsizer size blocks/ota_bulk_stage1.yaml --evaluate blocks/ota_bulk.sizes.yaml --check` (tests/test_size_check.py): all 81 comparisons hold.
 
 | comparison | tolerance | worst | corner |
 |---|---|---|---|
-| V1 against the stage1 bench | 1 mV | -0.38 mV | sf_125 |
-| G1 against the bench's Gdm | 10 % | +5.87 % | ff_27 |
-| m1 against margin_pct | 10 % | +5.54 % | ff_27 |
-| ID of every device against its operating point | 10 % | -0.52 % (M3) | tt_125 |
+| V1 against the stage1 bench | 1 mV | -0.9997 mV | ff_125 |
+| G1 against the bench's Gdm | 10 % | +3.02 % | tt_125 |
+| m1 against margin_pct | 10 % | +2.97 % | tt_125 |
+| ID of every device against its operating point | 10 % | -0.39 % (M3) | tt_125 |
 | gm | 10 % | -0.42 % (M3) | tt_125 |
-| gmb | 10 % | -0.41 % (M3) | tt_125 |
-| gds | 10 % | +2.84 % (M2) | tt_125 |
+| gmb | 10 % | -0.52 % (M3) | tt_125 |
+| gds | 10 % | +6.17 % (M2) | tt_125 |
 
-The stage's predicted m1 - 3 sigma is 4.20 % at ff_m40, which keeps the stage1_margin row (2 %) with its guard of one point and 1.2 points to spare.
+V1 at ff_125 holds by 0.3 uV. M2's fingers of 0.66 um and M3's of 0.6 um lie between the table's widths of 0.5 and 1 um, where the hand-sized fingers of 0.34 and 0.31 um sat next to the 0.3 um width and missed by 0.38 mV at most. tests/test_lut_population.py, which reads V1 from signoff's own stage1 run printed to 10 uV, finds -1.004 mV there, a listed miss (analogsizer:size:v1_width_step). The stage's predicted m1 - 3 sigma is 6.39 % at ff_m40, which keeps the stage1_margin row (2 %) with its guard of one point and 3.4 points to spare.
 
-The sigma of m1 misses. It takes only the load thresholds, as sizing/stage1_mismatch.py does, and is 30.2 % above the sigma of the stage1 bench's 40 samples at tt_27 (1.124 against 0.864 points) and 32.7 % above at ff_m40 (1.434 against 1.080), where 25 % is allowed. Both are listed misses of tests/test_size_check.py, read from `signoff sim signoff/ota_bulk.toml stage1 --corner tt_27,ff_m40 --schematic --samples 40`, and the row analogsizer:size:sigma_m1 of signoff/pending holds them. The estimate errs on the safe side.
+The sigma of m1 misses. It takes only the load thresholds, as sizing/stage1_mismatch.py does, and is 47.9 % above the sigma of the stage1 bench's 40 samples at tt_27 (1.115 against 0.754 points) and 45.5 % above at ff_m40 (1.420 against 0.976), where 25 % is allowed. Both are listed misses of tests/test_size_check.py, read from `signoff sim signoff/ota_bulk.toml stage1 --corner tt_27,ff_m40 --schematic --samples 40`, and the row analogsizer:size:sigma_m1 of signoff/pending holds them. The estimate errs on the safe side.
 
 The latch of design review R1 (tests/test_size.py::test_latch_case_against_ngspice) is described in tests/cases/size/stage1_latch.yaml: M2 2/2 um with its bulk on VSS, M3 one unit of 1/2 um, 0.7 uA a side. Because M2's bulk stays on VSS when V1 moves, gmb2 drops out of its G1, and ngspice's G1 from the operating point equals the stage's own AC differential conductance to 1 %. `--evaluate` predicts the latch at the cold corners:
 
@@ -180,74 +180,103 @@ The latch of design review R1 (tests/test_size.py::test_latch_case_against_ngspi
 | tt_m40 | -0.741 uS | -0.747 uS | -0.8 % |
 | ss_m40 | -1.286 uS | -1.246 uS | +3.2 % |
 
-Plain `size` of the stage from the built stage's currents and gm/ID (tests/test_size.py::test_start_values_give_the_built_stage) gives back its widths and finger counts within 5 %. M2 (2.72 um in 8 fingers) and M3 (0.62 um in 2 fingers, four units) come back exactly, and M1 comes out at 19.28 um in 4 fingers against the drawn 20 um (-3.6 %), because the bench's replica carries 0.7 uA at VDS = VSG while M1 carries 0.717 uA at its own VDS.
+Plain `size` of the stage from its start values (tests/test_size.py::test_start_values_give_the_built_stage) gives back the committed stage within 5 %, and in fact exactly: M1 at 19.28 um in 4 fingers, M2 at 2.64 um in 4 fingers and M3 at 0.6 um in one finger, four units, the same as the whole block's description writes.
 
 tests/test_size.py also holds the choice of the worst corner, with unequal values at two corners in both orders for a row with a least limit, a row with a greatest limit and a row with both, and a constraint just inside and just outside its limit plus guard. Bad input must exit 2 with the file and line and write nothing: an undefined name, a name out of reach (`open`, `__import__`, `os`), a syntax error, a division by zero at one corner, at every corner and between plain numbers, the unknown model nokit_nmos, a bracket past the table's axes, a bracket with no zero at one corner, a lookup past the table at one corner, a length past the table in the sizes file, a missing limits file, garbled YAML and a sizes file without a described device.
 
 ### The whole OTA
 
-The hand-sized block (blocks/ota_bulk.sizes.yaml), `make prediction`, that is `analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check` after `signoff run signoff/ota_bulk.toml`, both on the working tree of the commit that adds the source junction's conductance to the tables (parent b5ea1f6), on the tables of `make lut`: 397 comparisons, 2 misses, both listed on signoff/pending. Every device lies inside the tables at every corner.
+blocks/ota_bulk.sizes.yaml is written by `analogsizer size blocks/ota_bulk.yaml` from the description's start values, and tests/test_size_ota.py::test_committed_sizes_are_a_fresh_run_of_size sizes the block again on the tables that CI has just built and fails on any line that differs, the first line's commit aside (a file can't name the commit that holds it). The start values keep the hand-sized block's currents and ratios with three changes. M2 is drawn in four fingers of 0.66 um and M3 in units of one 0.6 um finger, which takes the stage from 7,322 to 5,659 um2 and the block's estimate from 15,900 to 13,180 um2, under the area row with its guard. i7 is 2.4 uA, which keeps the supply current 0.65 uA inside its guard at ff_125. s10 is 0.38, so that M10's share less 3 sigma and a mean shift of 2 points keeps 5.8 points over the row's 10 % and its guard at ss_m40. The mean shift is an allowance and not a model: the mean of signoff's 40 samples of the hand-sized file sat 0.84 to 1.83 points below the op bench's nominal share, and the same coefficients applied to the thresholds that those samples drew gave that shift, so it belongs to the draw. M6, M7 and M8 carry their currents at the gate voltages that V1 and VF give them, so the share at tt_27 is s10 to within a point (test_devices_at_their_own_gate_carry_their_currents).
+
+`make prediction`, that is `analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check` after `signoff run signoff/ota_bulk.toml`, both on the views of commit c625334: 397 comparisons, 3 misses, all listed on signoff/pending. Every device lies inside the tables at every corner.
 
 | comparison | tolerance | worst | corner |
 |---|---|---|---|
-| ID of each of the 20 devices against its operating point (tt at -40, 27 and 125 C) | 10 % | +5.60 % (MC1) | tt_125 |
-| gm | 10 % | +4.68 % (MC1) | tt_125 |
-| gmb | 10 % | +4.59 % (MC1) | tt_125 |
-| gds | 10 % | +7.15 % (MC1) | tt_125 |
-| G1 against the stage1 bench at M1's predicted current | 10 % | +3.48 % | ff_27 |
-| m1 against margin_pct | 10 % | +5.13 % | ff_27 |
-| dc_gain_db against the loop bench | 2 dB | +0.98 dB | ff_27 |
-| ugf_khz against the loop bench | 10 % | -5.37 % | ss_m40 |
-| phase_margin_deg against the loop bench | 10 deg | +1.06 deg | ff_m40 |
-| isolbox_ugf_khz and isolbox_phase_margin_deg against the loop_isolbox bench | 10 %, 10 deg | -5.34 %, +1.69 deg | ss_m40, ff_m40 |
-| cmfb_phase_margin_deg against the cmloop bench | 10 deg | +2.09 deg | ff_m40 |
-| bias_loop_phase_margin_deg against the biasloop bench | 10 deg | -1.07 deg | ff_125 |
-| supply_ua against the op bench | 10 % | +3.77 % | ff_27 |
-| m10_share_pct against the op bench, lesser side | 2 points | +1.08 points | ss_m40 |
-| sigma_m10_share_pct against signoff's 40 samples (80 values) | 25 % | +38.74 %, listed miss | tt_27 |
-| sigma_vos_mv against the offset row's 40 samples | 25 % | -5.35 % (3.011 against 3.181 mV) | tt_27 |
-| stage1_layout_area_um2 against build/gds/ota_bulk_stage1.gds | 15 % | 0.00 % (7,322.35 um2) | |
+| ID of each of the 20 devices against its operating point (tt at -40, 27 and 125 C) | 10 % | +7.34 % (MC1) | tt_125 |
+| gm | 10 % | +6.11 % (MC1) | tt_125 |
+| gmb | 10 % | +5.99 % (MC1) | tt_125 |
+| gds | 10 % | +9.36 % (MC1) | tt_125 |
+| G1 against the stage1 bench at M1's predicted current | 10 % | +1.95 % | tt_125 |
+| m1 against margin_pct | 10 % | +4.19 % | ff_125 |
+| dc_gain_db against the loop bench | 2 dB | +0.76 dB | ff_27 |
+| ugf_khz against the loop bench | 10 % | +5.65 % | ff_125 |
+| phase_margin_deg against the loop bench | 10 deg | +0.92 deg | sf_m40 |
+| isolbox_ugf_khz and isolbox_phase_margin_deg against the loop_isolbox bench | 10 %, 10 deg | +5.72 %, +1.29 deg | ff_125, sf_m40 |
+| cmfb_phase_margin_deg against the cmloop bench | 10 deg | +3.07 deg | tt_m40 |
+| bias_loop_phase_margin_deg against the biasloop bench | 10 deg | -0.94 deg | ff_125 |
+| supply_ua against the op bench | 10 % | +3.65 % | ff_27 |
+| m10_share_pct against the op bench, lesser side | 2 points | -1.12 points | ff_125 |
+| sigma_m10_share_pct against signoff's 40 samples (80 values) | 25 % | +31.76 % at tt_27, +27.25 % at ss_m40, listed misses | |
+| sigma_vos_mv against the offset row's 40 samples | 25 % | +28.48 % (3.063 against 2.384 mV), listed miss | tt_27 |
+| stage1_layout_area_um2 against build/gds/ota_bulk_stage1.gds | 15 % | 0.00 % (5,659.38 um2) | |
 
 Within 2 dB, a predicted gain also lies on the bench's side of 55 dB wherever the bench is more than 2 dB from it, so that part of design review V3 needs no test of its own. Predicted against simulated at each corner (G1 in uS):
 
 | corner | gain (dB) | UGF (kHz) | PM (deg) | CM PM (deg) | bias PM (deg) | supply (uA) | M10 share (%) | G1 | m1 (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 75.41 / 75.39 | 606.1 / 602.8 | 86.5 / 85.7 | 83.0 / 82.3 | 65.9 / 66.0 | 10.38 / 10.20 | 32.71 / 32.57 | 0.740 / 0.735 | 10.39 / 10.18 |
-| tt_m40 | 77.15 / 77.28 | 692.8 / 703.3 | 85.7 / 84.8 | 94.2 / 92.6 | 65.5 / 65.1 | 8.43 / 8.40 | 29.97 / 29.00 | 0.909 / 0.908 | 10.40 / 10.23 |
-| tt_125 | 67.18 / 66.99 | 558.0 / 547.7 | 86.6 / 85.9 | 75.4 / 75.9 | 66.3 / 67.2 | 13.28 / 13.06 | 34.44 / 34.65 | 0.817 / 0.806 | 14.61 / 14.20 |
-| ss_27 | 73.78 / 73.76 | 548.6 / 566.2 | 86.8 / 86.0 | 84.3 / 84.1 | 68.6 / 68.5 | 10.55 / 10.69 | 28.99 / 28.57 | 0.848 / 0.860 | 11.84 / 11.85 |
-| ss_m40 | 75.31 / 75.23 | 631.0 / 666.8 | 86.1 / 85.3 | 94.4 / 93.9 | 68.4 / 67.9 | 8.66 / 8.96 | 24.83 / 23.75 | 1.074 / 1.097 | 12.19 / 12.26 |
-| ss_125 | 68.62 / 68.49 | 499.1 / 507.5 | 86.9 / 86.2 | 76.4 / 77.3 | 68.9 / 69.5 | 13.27 / 13.40 | 31.81 / 31.80 | 0.669 / 0.673 | 12.26 / 12.16 |
-| ff_27 | 77.71 / 76.73 | 678.5 / 658.7 | 85.9 / 85.1 | 84.4 / 82.9 | 62.7 / 63.0 | 9.88 / 9.52 | 35.64 / 35.50 | 0.628 / 0.607 | 8.89 / 8.45 |
-| ff_m40 | 80.14 / 79.95 | 773.1 / 766.6 | 84.9 / 83.9 | 97.0 / 94.9 | 62.3 / 61.9 | 7.92 / 7.73 | 33.47 / 32.50 | 0.727 / 0.707 | 8.41 / 8.03 |
-| ff_125 | 61.73 / 60.91 | 629.6 / 601.0 | 86.0 / 85.3 | 76.6 / 77.5 | 64.0 / 65.0 | 13.23 / 12.77 | 36.42 / 36.71 | 1.609 / 1.611 | 25.98 / 25.29 |
-| sf_27 | 75.13 / 75.06 | 614.9 / 624.0 | 86.5 / 85.7 | 83.4 / 83.0 | 66.0 / 66.1 | 10.49 / 10.48 | 30.81 / 30.52 | 0.794 / 0.800 | 11.13 / 11.02 |
-| sf_m40 | 76.85 / 76.77 | 701.2 / 729.9 | 85.8 / 84.9 | 94.1 / 93.1 | 65.7 / 65.2 | 8.55 / 8.72 | 26.98 / 25.98 | 0.993 / 1.005 | 11.31 / 11.25 |
-| sf_125 | 68.79 / 68.69 | 570.6 / 569.1 | 86.5 / 85.8 | 75.7 / 76.8 | 66.5 / 67.4 | 13.31 / 13.24 | 33.29 / 33.40 | 0.691 / 0.690 | 12.61 / 12.31 |
-| fs_27 | 75.97 / 75.80 | 597.9 / 586.0 | 86.4 / 85.6 | 83.6 / 82.5 | 65.7 / 65.9 | 10.12 / 9.82 | 34.22 / 34.21 | 0.682 / 0.669 | 9.62 / 9.31 |
-| fs_m40 | 77.85 / 78.09 | 685.5 / 683.7 | 85.5 / 84.6 | 95.3 / 93.6 | 65.4 / 65.0 | 8.18 / 8.01 | 32.28 / 31.27 | 0.819 / 0.806 | 9.43 / 9.14 |
-| fs_125 | 64.33 / 63.94 | 545.7 / 529.1 | 86.5 / 85.9 | 75.8 / 76.1 | 66.3 / 67.1 | 13.16 / 12.83 | 35.32 / 35.62 | 1.122 / 1.107 | 19.26 / 18.74 |
+| tt_27 | 73.61 / 73.44 | 608.3 / 600.7 | 86.2 / 85.5 | 85.8 / 84.0 | 66.3 / 66.2 | 9.97 / 9.79 | 38.01 / 38.90 | 0.842 / 0.849 | 11.78 / 11.69 |
+| tt_m40 | 75.33 / 75.31 | 694.8 / 700.4 | 85.4 / 84.5 | 95.7 / 92.6 | 65.9 / 65.4 | 8.10 / 8.06 | 37.07 / 37.23 | 1.036 / 1.048 | 11.72 / 11.64 |
+| tt_125 | 66.48 / 66.45 | 560.0 / 543.3 | 86.4 / 85.7 | 79.3 / 79.3 | 66.8 / 67.4 | 12.68 / 12.41 | 38.44 / 39.41 | 0.819 / 0.804 | 14.81 / 14.31 |
+| ss_27 | 73.13 / 73.05 | 551.3 / 562.4 | 86.1 / 85.3 | 91.5 / 89.4 | 69.0 / 68.7 | 9.13 / 9.17 | 35.35 / 36.05 | 0.903 / 0.915 | 12.59 / 12.58 |
+| ss_m40 | 74.96 / 74.94 | 635.4 / 664.5 | 84.9 / 84.0 | 100.9 / 98.9 | 68.8 / 68.0 | 7.39 / 7.57 | 32.93 / 32.95 | 1.132 / 1.152 | 12.74 / 12.75 |
+| ss_125 | 67.31 / 67.21 | 500.8 / 500.1 | 86.4 / 85.8 | 83.3 / 83.1 | 69.3 / 69.7 | 11.68 / 11.67 | 36.75 / 37.63 | 0.716 / 0.722 | 13.17 / 13.08 |
+| ff_27 | 74.54 / 73.79 | 678.9 / 654.3 | 86.3 / 85.5 | 81.6 / 80.3 | 63.2 / 63.4 | 10.66 / 10.29 | 39.90 / 40.81 | 0.778 / 0.780 | 10.92 / 10.75 |
+| ff_m40 | 76.41 / 76.11 | 769.0 / 754.3 | 85.7 / 84.8 | 90.8 / 87.7 | 62.7 / 62.4 | 8.68 / 8.47 | 39.65 / 40.03 | 0.932 / 0.937 | 10.61 / 10.45 |
+| ff_125 | 63.08 / 62.44 | 633.5 / 599.6 | 86.1 / 85.5 | 77.5 / 78.0 | 64.4 / 65.3 | 13.60 / 13.13 | 39.42 / 40.54 | 1.280 / 1.258 | 21.70 / 20.83 |
+| sf_27 | 73.98 / 73.77 | 618.2 / 623.2 | 86.0 / 85.2 | 88.6 / 86.7 | 66.4 / 66.2 | 9.53 / 9.51 | 36.32 / 37.22 | 0.873 / 0.884 | 12.19 / 12.14 |
+| sf_m40 | 75.92 / 75.72 | 706.0 / 730.1 | 85.0 / 84.1 | 98.5 / 95.8 | 66.1 / 65.4 | 7.71 / 7.85 | 34.14 / 34.48 | 1.085 / 1.102 | 12.23 / 12.20 |
+| sf_125 | 67.61 / 67.43 | 573.0 / 564.4 | 86.2 / 85.5 | 81.5 / 81.7 | 67.0 / 67.5 | 12.18 / 12.06 | 37.49 / 38.51 | 0.731 / 0.740 | 13.40 / 13.26 |
+| fs_27 | 73.49 / 73.23 | 598.9 / 582.6 | 86.4 / 85.7 | 83.5 / 82.0 | 66.1 / 66.2 | 10.31 / 10.00 | 39.31 / 40.15 | 0.811 / 0.813 | 11.35 / 11.22 |
+| fs_m40 | 75.15 / 75.17 | 684.9 / 677.2 | 85.7 / 84.9 | 92.7 / 90.2 | 65.8 / 65.4 | 8.41 / 8.21 | 39.19 / 39.26 | 0.985 / 0.991 | 11.18 / 11.05 |
+| fs_125 | 64.84 / 64.53 | 548.0 / 525.2 | 86.5 / 85.9 | 77.7 / 77.7 | 66.7 / 67.4 | 13.10 / 12.71 | 39.06 / 40.03 | 0.981 / 0.967 | 17.34 / 16.84 |
 
-The inputs sit 0.3 V above the outputs, so M1's source junction to its n-well is forward biased by 0.3 V, and each output drives that junction of the opposite input. The description counts the junction's conductance gjs(M1) in the output's conductance. At 125 C it is 0.26 to 0.27 uS, as much as a third of the output's conductance, and at 27 C and below it is a thousand times smaller. Without it, the first version of the description (commit b5ea1f6) was above the loop bench by +3.6 to +4.8 dB at the five 125 C corners. The op bench shows the junction's 13.1 nA at tt_125 and ff_125, against 8 pA at tt_27, and tests/test_lut_accuracy.py holds the table's gjs to the slope of the junction current of two op runs 10 mV apart.
+The inputs sit 0.3 V above the outputs, so M1's source junction to its n-well is forward biased by 0.3 V, and each output drives that junction of the opposite input. The description counts the junction's conductance gjs(M1) in the output's conductance. At 125 C it is as much as a third of the output's conductance, and at 27 C and below it is a thousand times smaller. Without it, the first version of the description (commit b5ea1f6) was above the loop bench by +3.6 to +4.8 dB at the five 125 C corners. tests/test_lut_accuracy.py holds the table's gjs to the slope of the junction current of two op runs 10 mV apart.
 
-The sigma of M10's share takes the threshold of each device of M4 to M10 through the linearised operating point with both loops closed. The common-mode loop settles a common error through M10 by held / (1 + held), where held is the common-mode loop's gain at DC (2.35 at tt_27, against 7.46 dB on the cmloop bench), and the rest through the feedback network. Its coefficients hold sample by sample: tests/test_size_ota.py::test_share_of_each_sample_against_its_drawn_thresholds runs eight mismatch samples of the op bench, reads the threshold shift that each drew, and the description's coefficients give each side's share with a slope of 0.8 to 1.25 and an RMS residual of at most 0.5 points. The sigma still misses signoff's 40 samples by +38.7 % at tt_27 and +34.7 % at ss_m40. The same coefficients applied to the shifts that those 40 samples drew (read with a print of delvto in a copy of each sample's deck, not kept) give 2.55 and 3.44 points, against the samples' 2.43 and 3.39, and a mean of -1.26 and -1.72 points against the samples' mean shift of -1.26 and -1.81. So the fixed draws are narrower than the kit's sigma, and the samples' mean shift below the nominal share is that of these draws, not of the circuit. The description carries no shift of its own for that reason.
+The sigma of M10's share takes the threshold of each device of M4 to M10 through the linearised operating point with both loops closed. The common-mode loop settles a common error through M10 by held / (1 + held), where held is the common-mode loop's gain at DC, and the rest through the feedback network. Its coefficients hold sample by sample: tests/test_size_ota.py::test_share_of_each_sample_against_its_drawn_thresholds runs eight mismatch samples of the op bench, reads the threshold shift that each drew, and the description's coefficients give each side's change of share from ngspice's own share without mismatch with a slope of 0.8 to 1.25 and an RMS residual of at most 0.5 points. The sigma still misses signoff's 40 samples, by +31.8 % at tt_27 and +27.2 % at ss_m40. On the hand-sized file the same coefficients applied to the shifts that those 40 samples drew gave their sigma and their mean shift, so the fixed draws are narrower than the kit's sigma.
+
+The offset's sigma misses the same way. A least-squares fit of the 40 samples' offsets at tt_27 on the thresholds that they drew (printed with delvto in copies of each sample's deck, not kept) gives -4.08, 1.33 and 1.36 mV of offset per mV of the M1, M2 and M3 threshold differences, against the description's gm / gmb1 of 4.28, 1.46 and 1.33. The draws themselves give the M1 difference 0.73 of the kit's sigma and the M3 difference 0.85, so the 40 samples' sigma of 2.38 mV is that of a narrow draw. On the hand-sized file the same estimate met the samples within 5.4 %.
 
 Second computations in tests/test_size_ota.py:
 
 | figure | against | result |
 |---|---|---|
-| gate_area_um2 | W times L of every instance, unit and plate of the sizes file, summed in the test | 2,841 um2, equal |
+| gate_area_um2 | W times L of every instance, unit and plate of the sizes file, summed in the test | 2,727 um2, equal |
 | a1_db, a2_db, k at tt_27 | sizing/ota_bulk_hand.py's AC drive in the closed feedback network | within 1 dB, 1 dB and 5 % |
-| c_wells | benches/ota_bulk/isolbox_wells.py on the drawn GDS | 1,461 fF, within 1 % |
+| c_wells | benches/ota_bulk/isolbox_wells.py on the drawn GDS | 1,143 fF, within 1 % |
 | stage1_layout_area_um2 | the drawn stage's bounding box | within 15 % |
 | the bias loop's nodes | MT1 against MT4, MT2 against IBIAS and MT5 against MT3, looked up again | within 1e-5 |
 | cap(CC) | the kit's area and edge terms by hand at tt_27 and ss_m40 | equal |
 | unity, margin, dc | a two-pole loop solved by hand | within 0.2 % and 0.2 deg |
+| id(M6), id(M7), id(M8) at tt_27 | i6, i7 and (1 - s10) i7 of the description | within 1 % |
 
-The layout estimate of the first stage follows layout/ota_bulk_stage1.py's placement cell by cell (four rows of isolated wells, M3 beside half of M2 beside M3, and the input pair's four halves in a row below, each group in its guard ring), with each cell's size from analogsizer's mos primitive itself (`analogsizer.layout.mos.footprint` draws the cell and measures it), so it meets the drawn stage to the digit. The rest of the block is not drawn, and the estimate takes its cells at the first stage's fill of its box (58.5 %) and each capacitor with its Metal5 border and spacing. For the hand-sized file that gives 15,900 um2, over the area row's 15,000 um2, as the plan foresaw for a first stage whose wells hold their fingers in a single line (analogsizer:size:layout_area on signoff/pending).
+The layout estimate of the first stage follows layout/ota_bulk_stage1.py's placement cell by cell (four rows of isolated wells, M3 beside half of M2 beside M3, and the input pair's four halves in a row below, each group in its guard ring), with each cell's size from analogsizer's mos primitive itself (`analogsizer.layout.mos.footprint` draws the cell and measures it), so it meets the drawn stage to the digit. The rest of the block is not drawn, and the estimate takes its cells at the hand-sized stage's fill of its box (58.5 %) and each capacitor with its Metal5 border and spacing (analogsizer:size:layout_area on signoff/pending).
 
-The hand-sized file keeps every constraint of the description with its guard apart from the area. The narrowest margins are the m10_share row (predicted share less 3 sigma 11.15 % at ss_m40, against 10 % and a guard of one point), the stage1_margin row (4.04 % at ff_m40 against 2 % and one point) and the gain row (61.73 dB at ff_125 against 55 dB and 3 dB).
+Every constraint of the description holds with its guard. The narrowest margins past limit and guard are the bias loop's phase margin (2.7 deg at ff_m40), the supply current (0.65 uA at ff_125), the stage1_margin row (3.3 points at ff_m40), the gain (5.1 dB at ff_125) and M10's share (5.8 points at ss_m40).
+
+### The quarter-width fault
+
+tests/faults/xcp_quarter_width.patch leaves one unit of M3A and of M3B, and the layout draws the other three places of each side as dummy units (doc/ota_bulk_stage1.md). `analogsizer size blocks/ota_bulk.yaml --evaluate` of the patched copy predicts its gain, and `python3 sizing/ota_bulk_hand.py --sizes COPY` measures it with the loop bench, both at commit e7d01cc:
+
+| corner | good design, bench (dB) | quartered, predicted (dB) | quartered, bench (dB) | difference (dB) | gain row |
+|---|---|---|---|---|---|
+| tt_27 | 73.44 | 53.24 | 53.24 | +0.00 | fails |
+| tt_m40 | 75.31 | 54.64 | 54.81 | -0.17 | fails |
+| tt_125 | 66.45 | 49.70 | 50.16 | -0.46 | fails |
+| ss_27 | 73.05 | 53.31 | 53.44 | -0.13 | fails |
+| ss_m40 | 74.94 | 54.92 | 55.20 | -0.28 | holds |
+| ss_125 | 67.21 | 49.50 | 50.01 | -0.51 | fails |
+| ff_27 | 73.79 | 53.42 | 53.32 | +0.10 | fails |
+| ff_m40 | 76.11 | 54.68 | 54.82 | -0.14 | fails |
+| ff_125 | 62.44 | 49.85 | 50.02 | -0.17 | fails |
+| sf_27 | 73.77 | 53.79 | 53.79 | +0.00 | fails |
+| sf_m40 | 75.72 | 55.37 | 55.51 | -0.14 | holds |
+| sf_125 | 67.43 | 49.95 | 50.39 | -0.44 | fails |
+| fs_27 | 73.23 | 52.84 | 52.86 | -0.02 | fails |
+| fs_m40 | 75.17 | 54.09 | 54.33 | -0.24 | fails |
+| fs_125 | 64.53 | 49.48 | 49.88 | -0.40 | fails |
+
+The prediction lies within 0.51 dB of the bench at every corner. The bench says the fault is not caught at ss_m40 and sf_m40, where the quartered gain stays at 55.20 and 55.51 dB, and the prediction (54.92 and 55.37 dB) is within 2 dB of it there. At the other 13 corners the gain row fails, so `signoff run` reports the fault caught at spec:dc_gain/schematic (least 49.88 dB at fs_125). The quartered copy also draws 15.8 uA at ff_125 on the bench, over the supply row, because V1 rises once M2 takes most of M3's share of I1. The prediction gives 18.5 uA there; the supply figure is held to the bench only for the committed sizes, and for this copy it is 17 % high. tests/test_size_ota.py::test_quarter_width_gain_against_the_loop_bench holds the prediction to the bench at ff_125 and ss_m40.
 
 ## Time
 
-Plain `size` of the stage took 7.4 s and `--evaluate --check` 8.4 s on one core, most of it in opening both tables. One evaluation of the whole OTA at the 15 corners takes 0.38 s with 550 lookup calls, plain `size` of it settles in 8 steps of the fixed-point loop in 2.2 s, and `make prediction` took 10 s on two cores, its 15 stage1 runs and 3 operating points included. One evaluation of the stage at the 15 corners (both nodes and every figure) takes about 40 ms with 53 lookup calls and 23 function calls of the solves, and sizing from the start values settles in four steps of the fixed-point loop in 0.16 s.
+Plain `size` of the stage took 7.4 s and `--evaluate --check` 8.4 s on one core, most of it in opening both tables. One evaluation of the whole OTA at the 15 corners takes 0.53 s with 433 lookup calls, plain `size` of it settles in 8 steps of the fixed-point loop in 4.2 s, and `make prediction` took 10 s on two cores, its 15 stage1 runs and 3 operating points included. One evaluation of the stage at the 15 corners (both nodes and every figure) takes about 40 ms with 53 lookup calls and 23 function calls of the solves, and sizing from the start values settles in four steps of the fixed-point loop in 0.16 s.
