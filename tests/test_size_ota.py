@@ -533,6 +533,61 @@ def test_share_of_each_sample_against_its_drawn_thresholds(evaluated, tmp_path):
     assert np.sqrt(np.mean(residual ** 2)) <= 0.5 and np.abs(residual).max() <= 1.0, (predicted, simulated)
 
 
+# the offset sample by sample
+
+OFFSET_SEEDS = range(1, 9)
+STAGE_UNITS = {"M1": 1, "M2": 1, "M3": 4}
+
+
+def offset_deck(tmp_path):
+    """The offset bench with a .control that prints the threshold shift that the sample drew in each device of the
+    first stage and the offset."""
+    text = (ROOT / "benches" / "ota_bulk" / "offset.spice").read_text()
+    lines = ["op", "let vos_mv = 1e3 * (v(inp) - v(inn))"]
+    names = []
+    for device, units in STAGE_UNITS.items():
+        model = "nsg13_lv_pmos" if device == "M1" else "nsg13_lv_nmos"
+        for side in "ab":
+            for unit in ([""] if units == 1 else range(1, units + 1)):
+                name = f"dvt_{device.lower()}{side}{unit}"
+                lines.append(f"let {name} = @n.xdut.x1.x{device.lower()}{side}{unit}.{model}[delvto]")
+                names.append(name)
+    lines.append("print vos_mv " + " ".join(names))
+    deck = tmp_path / "offset_samples.spice"
+    deck.write_text(re.sub(r"(?ims)^\.control\s*$.*?^\.endc\s*$", lambda _: ".control\n" + "\n".join(lines) + "\n.endc",
+                           text, count=1))
+    return deck, names
+
+
+def test_offset_of_each_sample_against_its_drawn_thresholds(evaluated, tmp_path):
+    # Each side's threshold shifts of M1, M2 and M3 (the mean of M3's units) over gmb1 give the offset, the sense
+    # of each from the device: a positive shift lowers M1A's current, so VINP must fall, and lowers M2A's or M3A's,
+    # so V1P rises and VINP must rise with it.
+    from analogsizer.ngspice import figures, run_bench
+
+    deck, names = offset_deck(tmp_path)
+    netlist = [ROOT / "build" / "netlist" / "ota_bulk.spice"]
+    unmatched = figures(run_bench(deck, tmp_path / "nominal", netlist), tmp_path / "nominal", ["vos_mv"])["vos_mv"]
+    sense = {"M1": -1, "M2": 1, "M3": 1}
+    predicted, simulated = [], []
+    for seed in OFFSET_SEEDS:
+        folder = tmp_path / f"seed_{seed}"
+        found = figures(run_bench(deck, folder, netlist, seed=seed), folder, ["vos_mv", *names])
+        offset = 0.0
+        for device, units in STAGE_UNITS.items():
+            shift = {side: np.mean([found[name] for name in names if name.startswith(f"dvt_{device.lower()}{side}")])
+                     for side in "ab"}
+            offset += sense[device] * at(evaluated, f"gm({device})") * (shift["a"] - shift["b"])
+        predicted.append(1e3 * offset / at(evaluated, "gmb(M1)"))
+        simulated.append(found["vos_mv"] - unmatched)
+    predicted, simulated = np.array(predicted), np.array(simulated)
+    slope = float(predicted @ simulated / (predicted @ predicted))
+    # the rest is the mismatch of the stages after the first, which sigma_vos_mv leaves out
+    residual = predicted - simulated
+    assert 0.8 <= slope <= 1.25, (predicted, simulated)
+    assert np.sqrt(np.mean(residual ** 2)) <= 0.5 * np.sqrt(np.mean(simulated ** 2)), (predicted, simulated)
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("{bench: loop.dc_gain_db,", "{bench: loopdc_gain_db,", "must be BENCH.NAME as signoff's benches print it"),
     ("corners: [tt_27, ss_m40]", "corners: [tt_27, nokit_27]", "corners must list some of"),

@@ -234,7 +234,7 @@ The inputs sit 0.3 V above the outputs, so M1's source junction to its n-well is
 
 The sigma of M10's share takes the threshold of each device of M4 to M10 through the linearised operating point with both loops closed. The common-mode loop settles a common error through M10 by held / (1 + held), where held is the common-mode loop's gain at DC, and the rest through the feedback network. Its coefficients hold sample by sample: tests/test_size_ota.py::test_share_of_each_sample_against_its_drawn_thresholds runs eight mismatch samples of the op bench, reads the threshold shift that each drew, and the description's coefficients give each side's change of share from ngspice's own share without mismatch with a slope of 0.8 to 1.25 and an RMS residual of at most 0.5 points. The sigma still misses signoff's 40 samples, by +31.8 % at tt_27 and +27.2 % at ss_m40. On the hand-sized file the same coefficients applied to the shifts that those 40 samples drew gave their sigma and their mean shift, so the fixed draws are narrower than the kit's sigma.
 
-The offset's sigma misses the same way. A least-squares fit of the 40 samples' offsets at tt_27 on the thresholds that they drew (printed with delvto in copies of each sample's deck, not kept) gives -4.08, 1.33 and 1.36 mV of offset per mV of the M1, M2 and M3 threshold differences, against the description's gm / gmb1 of 4.28, 1.46 and 1.33. The draws themselves give the M1 difference 0.73 of the kit's sigma and the M3 difference 0.85, so the 40 samples' sigma of 2.38 mV is that of a narrow draw. On the hand-sized file the same estimate met the samples within 5.4 %.
+The offset's sigma misses the same way. Its coefficients hold sample by sample: tests/test_size_ota.py::test_offset_of_each_sample_against_its_drawn_thresholds runs eight mismatch samples of the offset bench, reads the threshold shift that each drew in M1, M2 and every unit of M3, and the description's gm / gmb1 give each sample's offset with a slope of 0.98 and an RMS residual of 0.65 mV against 2.23 mV of offset (the test allows 0.8 to 1.25 and half the offset's RMS). A least-squares fit of the 40 samples' offsets at tt_27 on the thresholds that they drew (printed with delvto in copies of each sample's deck, not kept) gives -4.08, 1.33 and 1.36 mV of offset per mV of the M1, M2 and M3 threshold differences, against the description's gm / gmb1 of 4.28, 1.46 and 1.33. The draws themselves give the M1 difference 0.73 of the kit's sigma and the M3 difference 0.85, so the 40 samples' sigma of 2.38 mV is that of a narrow draw. On the hand-sized file the same estimate met the samples within 5.4 %.
 
 Second computations in tests/test_size_ota.py:
 
@@ -248,6 +248,7 @@ Second computations in tests/test_size_ota.py:
 | cap(CC) | the kit's area and edge terms by hand at tt_27 and ss_m40 | equal |
 | unity, margin, dc | a two-pole loop solved by hand | within 0.2 % and 0.2 deg |
 | id(M6), id(M7), id(M8) at tt_27 | i6, i7 and (1 - s10) i7 of the description | within 1 % |
+| sigma_vos_mv's coefficients | the offsets of eight mismatch samples of the offset bench from their drawn thresholds | slope 0.8 to 1.25, RMS residual under half the offset's |
 
 The layout estimate of the first stage follows layout/ota_bulk_stage1.py's placement cell by cell (four rows of isolated wells, M3 beside half of M2 beside M3, and the input pair's four halves in a row below, each group in its guard ring), with each cell's size from analogsizer's mos primitive itself (`analogsizer.layout.mos.footprint` draws the cell and measures it), so it meets the drawn stage to the digit. The rest of the block is not drawn, and the estimate takes its cells at the hand-sized stage's fill of its box (58.5 %) and each capacitor with its Metal5 border and spacing (analogsizer:size:layout_area on signoff/pending).
 
