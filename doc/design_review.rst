@@ -66,7 +66,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - The offset budget had an arithmetic slip.
      - low
      - The budget text is corrected.
-     - The hand run (``python3 sizing/ota_bulk_hand.py``) computes the corrected sum at every corner, 3.02 mV at tt_27, and tests/test_ota_bulk_hand.py holds it within a factor of 1.5 of the sigma of 40 samples of the offset bench (3.18 mV). The offset row holds on the schematic with mean plus and minus 3 sigma within -10.44 and +10.47 mV (fs_m40, ``signoff run`` at commit 73ad661). Not built: the sizer's own sigma_vos.
+     - The hand run (``python3 sizing/ota_bulk_hand.py``) computes the corrected sum at every corner, 3.07 mV at tt_27 for the generated sizes, and tests/test_ota_bulk_hand.py holds it within a factor of 1.5 of the sigma of 40 samples of the offset bench. The offset row holds on the schematic with mean plus and minus 3 sigma within -7.73 and +8.08 mV (fs_m40, ``signoff run`` on the views of commit c625334). The sizer's sigma_vos_mv is 3.06 mV at tt_27, 28.5 % over those 40 samples' 2.38 mV, a listed miss (analogsizer:prediction:ota_bulk:sigma_vos_mv) that comes from a narrow draw: tests/test_size_ota.py::test_offset_of_each_sample_against_its_drawn_thresholds holds its coefficients to eight samples' offsets and drawn thresholds (slope 0.98).
    * - R12
      - Magic's extraction has no p-well to nBuLay capacitance.
      - medium
