@@ -181,7 +181,7 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - Rows that the search moves had no figure (the CMFB's and the bias loop's phase margins) or one off by 2 to 4 times (the area, M10's share sigma).
      - high
      - Figures for both loops, a layout-area estimate held to the area row, and the share's sigma over M4 to M10 with the samples' mean shift, each compared with its bench or the drawn layout.
-     - blocks/ota_bulk.yaml has cmfb_phase_margin_deg and bias_loop_phase_margin_deg from transfer functions of both loops, within 3.1 and 1.0 degrees of the cmloop and biasloop benches at every corner in ``make prediction`` on the generated sizes. Its layout_area_um2 adds the first stage's estimate, which tests/test_size_ota.py::test_stage_layout_estimate_against_the_drawn_stage and ``make prediction`` hold to the drawn stage within 15 % (it meets it to the digit), and the undrawn rest at the hand-sized stage's fill, which gave 15,900 um2 for the hand-sized file and gives 13,180 um2 for the generated one, under the row's 15,000 with its guard of 750 (analogsizer:size:layout_area). gate_area_um2 meets W times L of the sizes file (test_gate_area_is_w_times_l_of_the_sizes_file). The sigma of M10's share over M4 to M10 with both loops closed holds sample by sample in test_share_of_each_sample_against_its_drawn_thresholds, but is 27 to 32 % above the sigma of signoff's 40 samples at tt_27 and ss_m40 in ``make prediction``, because those draws are narrower than the kit's sigma; on the hand-sized file the same coefficients applied to their drawn thresholds gave their sigma and their mean shift (doc/size.md, analogsizer:prediction:ota_bulk:sigma_m10_share_pct). The mean shift is therefore carried as an allowance and not a model: the m10_share constraint holds the share less 3 sigma less 2 points (the greatest mean shift of those samples was 1.83 points) above the row with its guard, and the generated sizes keep it with 5.8 points to spare at ss_m40. tests/test_size_ota.py::test_committed_sizes_are_a_fresh_run_of_size holds the committed sizes to a fresh run of ``analogsizer size blocks/ota_bulk.yaml``.
+     - blocks/ota_bulk.yaml has cmfb_phase_margin_deg and bias_loop_phase_margin_deg from transfer functions of both loops, within 3.1 and 1.0 degrees of the cmloop and biasloop benches at every corner in ``make prediction`` on the generated sizes. Its layout_area_um2 adds the first stage's estimate, which tests/test_size_ota.py::test_stage_layout_estimate_against_the_drawn_stage and ``make prediction`` hold to the drawn stage within 15 % (it meets it to the digit), and the undrawn rest at the stage's own fill (held to the drawn GDS by test_stage_fill_against_the_drawn_stage), which gave 15,900 um2 for the hand-sized file and gives 13,005 um2 for the generated one, under the row's 15,000 with its guard of 750 (analogsizer:size:layout_area). gate_area_um2 meets W times L of the sizes file (test_gate_area_is_w_times_l_of_the_sizes_file). The sigma of M10's share over M4 to M10 with both loops closed holds sample by sample in test_share_of_each_sample_against_its_drawn_thresholds, but is 27 to 32 % above the sigma of signoff's 40 samples at tt_27 and ss_m40 in ``make prediction``, because those draws are narrower than the kit's sigma; on the hand-sized file the same coefficients applied to their drawn thresholds gave their sigma and their mean shift (doc/size.md, analogsizer:prediction:ota_bulk:sigma_m10_share_pct). The mean shift is therefore carried as an allowance and not a model: the m10_share constraint holds the share less 3 sigma less 2 points (the greatest mean shift of those samples was 1.83 points) above the row with its guard, and the generated sizes keep it with 5.8 points to spare at ss_m40. tests/test_size_ota.py::test_committed_sizes_are_a_fresh_run_of_size holds the committed sizes to a fresh run of ``analogsizer size blocks/ota_bulk.yaml``.
    * - V5
      - The quarter-width fault crashed the layout build instead of being caught.
      - medium

@@ -114,6 +114,19 @@ def test_stage_layout_estimate_against_the_drawn_stage(evaluated):
     assert at(evaluated, "stage1_layout_area_um2") == pytest.approx(drawn, rel=0.15)
 
 
+def test_stage_fill_against_the_drawn_stage(evaluated):
+    # the device cells that layout/ota_bulk_stage1.py places (dummy units included) over the stage's box
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(STAGE_GDS))
+    top = layout.cell("ota_bulk_stage1")
+    cells = [instance.dbbox().area() for instance in top.each_inst()
+             if re.fullmatch(r"M[123][AB]_\d+(_dummy)?", instance.cell.name)]
+    assert len(cells) == 16
+    assert at(evaluated, "stage1_fill") == pytest.approx(sum(cells) / top.dbbox().area(), rel=0.01)
+
+
 def test_stage_gains_against_the_hand_run(evaluated):
     # sizing/ota_bulk_hand.py measures A1, A2 and k with a differential AC drive in the closed feedback network
     values, _ = hand_run().run_corners(only=["tt_27"], jobs=1, build=ROOT / "build" / "size" / "hand_tt_27")["tt_27"]

@@ -186,7 +186,7 @@ tests/test_size.py also holds the choice of the worst corner, with unequal value
 
 ### The whole OTA
 
-blocks/ota_bulk.sizes.yaml is written by `analogsizer size blocks/ota_bulk.yaml` from the description's start values, and tests/test_size_ota.py::test_committed_sizes_are_a_fresh_run_of_size sizes the block again on the tables that CI has just built and fails on any line that differs, the first line's commit aside (a file can't name the commit that holds it). The start values keep the hand-sized block's currents and ratios with three changes. M2 is drawn in four fingers of 0.66 um and M3 in units of one 0.6 um finger, which takes the stage from 7,322 to 5,659 um2 and the block's estimate from 15,900 to 13,180 um2, under the area row with its guard. i7 is 2.4 uA, which keeps the supply current 0.65 uA inside its guard at ff_125. s10 is 0.38, so that M10's share less 3 sigma and a mean shift of 2 points keeps 5.8 points over the row's 10 % and its guard at ss_m40. The mean shift is an allowance and not a model: the mean of signoff's 40 samples of the hand-sized file sat 0.84 to 1.83 points below the op bench's nominal share, and the same coefficients applied to the thresholds that those samples drew gave that shift, so it belongs to the draw. M6, M7 and M8 carry their currents at the gate voltages that V1 and VF give them, so the share at tt_27 is s10 to within a point (test_devices_at_their_own_gate_carry_their_currents).
+blocks/ota_bulk.sizes.yaml is written by `analogsizer size blocks/ota_bulk.yaml` from the description's start values, and tests/test_size_ota.py::test_committed_sizes_are_a_fresh_run_of_size sizes the block again on the tables that CI has just built and fails on any line that differs, the first line's commit aside (a file can't name the commit that holds it). The start values keep the hand-sized block's currents and ratios with three changes. M2 is drawn in four fingers of 0.66 um and M3 in units of one 0.6 um finger, which takes the stage from 7,322 to 5,659 um2 and the block's estimate from 15,900 to 13,005 um2, under the area row with its guard. i7 is 2.4 uA, which keeps the supply current 0.65 uA inside its guard at ff_125. s10 is 0.38, so that M10's share less 3 sigma and a mean shift of 2 points keeps 5.8 points over the row's 10 % and its guard at ss_m40. The mean shift is an allowance and not a model: the mean of signoff's 40 samples of the hand-sized file sat 0.84 to 1.83 points below the op bench's nominal share, and the same coefficients applied to the thresholds that those samples drew gave that shift, so it belongs to the draw. M6, M7 and M8 carry their currents at the gate voltages that V1 and VF give them, so the share at tt_27 is s10 to within a point (test_devices_at_their_own_gate_carry_their_currents).
 
 `make prediction`, that is `analogsizer size blocks/ota_bulk.yaml --evaluate blocks/ota_bulk.sizes.yaml --check` after `signoff run signoff/ota_bulk.toml`, both on the views of commit c625334: 397 comparisons, 3 misses, all listed on signoff/pending. Every device lies inside the tables at every corner.
 
@@ -244,13 +244,14 @@ Second computations in tests/test_size_ota.py:
 | a1_db, a2_db, k at tt_27 | sizing/ota_bulk_hand.py's AC drive in the closed feedback network | within 1 dB, 1 dB and 5 % |
 | c_wells | benches/ota_bulk/isolbox_wells.py on the drawn GDS | 1,143 fF, within 1 % |
 | stage1_layout_area_um2 | the drawn stage's bounding box | within 15 % |
+| stage1_fill | the device cells of the drawn GDS over its bounding box | within 1 % |
 | the bias loop's nodes | MT1 against MT4, MT2 against IBIAS and MT5 against MT3, looked up again | within 1e-5 |
 | cap(CC) | the kit's area and edge terms by hand at tt_27 and ss_m40 | equal |
 | unity, margin, dc | a two-pole loop solved by hand | within 0.2 % and 0.2 deg |
 | id(M6), id(M7), id(M8) at tt_27 | i6, i7 and (1 - s10) i7 of the description | within 1 % |
 | sigma_vos_mv's coefficients | the offsets of eight mismatch samples of the offset bench from their drawn thresholds | slope 0.8 to 1.25, RMS residual under half the offset's |
 
-The layout estimate of the first stage follows layout/ota_bulk_stage1.py's placement cell by cell (four rows of isolated wells, M3 beside half of M2 beside M3, and the input pair's four halves in a row below, each group in its guard ring), with each cell's size from analogsizer's mos primitive itself (`analogsizer.layout.mos.footprint` draws the cell and measures it), so it meets the drawn stage to the digit. The rest of the block is not drawn, and the estimate takes its cells at the hand-sized stage's fill of its box (58.5 %) and each capacitor with its Metal5 border and spacing (analogsizer:size:layout_area on signoff/pending).
+The layout estimate of the first stage follows layout/ota_bulk_stage1.py's placement cell by cell (four rows of isolated wells, M3 beside half of M2 beside M3, and the input pair's four halves in a row below, each group in its guard ring), with each cell's size from analogsizer's mos primitive itself (`analogsizer.layout.mos.footprint` draws the cell and measures it), so it meets the drawn stage to the digit. The rest of the block is not drawn, and the estimate takes its cells at the fill of the stage's box, the stage's own cells over its box (60.5 %, 58.5 % for the hand-sized stage), and each capacitor with its Metal5 border and spacing (analogsizer:size:layout_area on signoff/pending). tests/test_size_ota.py::test_stage_fill_against_the_drawn_stage holds that fill to the device cells of the drawn GDS over its box within 1 %.
 
 Every constraint of the description holds with its guard. The narrowest margins past limit and guard are the bias loop's phase margin (2.7 deg at ff_m40), the supply current (0.65 uA at ff_125), the stage1_margin row (3.3 points at ff_m40), the gain (5.1 dB at ff_125) and M10's share (5.8 points at ss_m40).
 
