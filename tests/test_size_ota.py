@@ -319,7 +319,8 @@ def test_loop_without_a_crossing_is_an_error(tables, tmp_path, transfer, message
 @pytest.mark.parametrize("old, new, message, at_line", [
     ("      - iref - id(MT2)\n", "", "zeros must list one residual for each of its 3 unknowns", "bias:"),
     ("    capacitance: ct\n", "", "capacitor CT: missing capacitance", "CT:"),
-    ("cell_w(M3, 'isolated')", "cell_w(M3, 'nokit')", "'nokit' is no well of sg13_lv_nmos", "load_row:"),
+    ("load_row: 2 * cell_w(M3, 'isolated')", "load_row: 2 * cell_w(M3, 'nokit')", "'nokit' is no well of sg13_lv_nmos",
+     "load_row:"),
     ("configuration: signoff/ota_bulk.toml", "configuration: signoff/nokit.toml", "configuration: ", "configuration:"),
     ("  gm_vf: gm_sc + k * gm(M7) / (1 + s * cf / gf)", "  gm_vf: gm_sc + k * gm(M7) / (1 + s * cf / gf",
      "transfer gm_vf: syntax error", "gm_vf:"),
