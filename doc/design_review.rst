@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of analogsizer was reviewed before any part was built, and the findings R1 to R13 below came out of it. A second reading of the plan added the cases S1 to S5, the review of the changed output stage (a self-cascode M8 with M9 and the CMFB-driven M10) added T1 to T5, the review of the lookup tables added U1, U2 and W1 to W5, and the review of the sizer plan added V1 to V5. V3 to V5 are fixed with the sizer's block description and get their rows with it. This table says how each is fixed in the project and which test or run covers it. A row whose part is not built yet says so and names the part, and the part's row stays on signoff/pending.
+The plan of analogsizer was reviewed before any part was built, and the findings R1 to R13 below came out of it. A second reading of the plan added the cases S1 to S5, the review of the changed output stage (a self-cascode M8 with M9 and the CMFB-driven M10) added T1 to T5, the review of the lookup tables added U1, U2 and W1 to W5, the review of the sizer plan added V1 to V5, and a reading of the OTA's design note added X1. V3 to V5 are fixed with the sizer's block description and get their rows with it. This table says how each is fixed in the project and which test or run covers it. A row whose part is not built yet says so and names the part, and the part's row stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The plan of analogsizer was reviewed before any part was built, and the findings
      - medium
      - The layout and the sizer take units and fingers from the sizes file, and accept one unit of one finger or one unit with the other positions drawn as dummies.
      - ``size --evaluate`` takes units and fingers from the sizes file as drawn (the isolated wells on V1 count ``units(M3)``), and the latch case of R1 evaluates M3 as one unit of one finger. analogsizer/stage1.py takes one to four units of M3 and any finger count of M3 down to the kit's 0.15 um, layout/ota_bulk_stage1.py draws the places left over as dummy units with their wells on VSS and VDD, and ``analogsizer schematic`` leaves the units beyond the count out of the written schematic. tests/test_stage1_layout.py::test_quartered_m3_builds builds the GDS, schematic and netlist of both quarters (one unit of four, and four units of one 0.16 um finger) and counts their devices and dummies, and tests/test_size_ota.py::test_quarter_width_copy_builds_the_stage builds the stage from the committed sizes with the fault's patch applied. The fault's own build in ``signoff run`` writes both netlists and the stage's GDS. The kit's KLayout LVS matched and its DRC was clean on both quartered stages, in runs outside CI that are not kept.
+   * - X1
+     - The cmrr and psrr benches leave out mismatch, the only path from the input common mode and VDD to the differential output.
+     - low
+     - The design note says so.
+     - The miss stands on signoff/pending as analogsizer:stretch:cmrr_mismatch.

@@ -10,10 +10,10 @@ The whole block is drawn as a schematic, xschem/ota_bulk.sch, which instantiates
 |---|---|---|---|
 | VDD | supply | 1.2 V | |
 | VSS | supply | 0 V | also the substrate |
-| VINP, VINN | input | 0.9 V common mode | the n-wells of M1A and M1B |
+| VINP, VINN | input | 0.9 V common mode | the n-wells of M1A and M1B, common mode held at VREFIN, since the pair's current follows their difference |
 | VOUTP, VOUTN | output | 0.6 V common mode | 2 pF on each in every bench |
 | VREF | input | 0.6 V | output common-mode target |
-| VREFIN | input | 0.9 V | bulk of the bias replica MT1, and of MT5 and MC5 |
+| VREFIN | input | 0.9 V | bulk of the bias replica MT1, and of MT5 and MC5. It carries the forward current of these wells, which rises steeply when hot, so it needs a low-impedance source |
 | CMFB_OUT | output | near V1 | output of the CMFB amplifier |
 | CMFB_IN | input | | gates of M10A and M10B only; joined to CMFB_OUT in every bench that does not break that loop |
 | IBIAS | input | 0.5 uA sunk | reference current, fed from VDD in the benches and so counted in the supply current |
@@ -81,8 +81,8 @@ The benches are plain ngspice decks in benches/ota_bulk/, each with a title line
 | biasloop | A command bench (biasloop.py). It copies the cell's netlist with MT3's gate on an extra port G3, found by its terminals (drain VBP, gate IBIAS) so that an extracted netlist works too, and puts the probe between the IBIAS node and G3 with the block at unity feedback and every real load on VBP and VBN. Middlebrook's double injection, as in the loop bench. | dc_gain_db, ugf_khz, phase_margin_deg |
 | powerup | VDD ramps from 0 V at 1 us to full VDD at 11 us, with VREF, VREFIN, the feedback shifts and IBIAS following their fractions of VDD, at unity feedback. The operating point at full VDD comes first; the transient starts with every node at 0 V and is read at 30 us. | deviation_mv of VBP, VBN, VOUTP and VOUTN from the operating point, each printed; block_ua, the block's own supply current with IBIAS left out |
 | loop_isolbox | The loop bench with a capacitor from V1P and one from V1N to VDD for the p-well to NBL junctions of the drawn first stage, 1461.2 fF each: six wells on each net, 1216.7 um2 and 670.3 um, at the kit's isolbox figures at zero bias, which benches/ota_bulk/isolbox_wells.py reads from build/gds/ota_bulk_stage1.gds. | dc_gain_db, ugf_khz, phase_margin_deg |
-| cmrr | Open at AC and closed at DC: the feedback network closes through 1 GH inductors and 1 F capacitors take the inputs over. Differential gain over the gain from the input common mode to the output common mode, at 10 Hz. Without mismatch only the output common mode moves. | cmrr_db |
-| psrr | As cmrr, with the AC on the VDD source only (VREF, VREFIN and IBIAS come from outside the block). Differential gain over the gain from VDD to the output common mode, at 10 Hz, where the differential gain is within 0.04 dB of its DC value. | psrr_db |
+| cmrr | Open at AC and closed at DC: the feedback network closes through 1 GH inductors and 1 F capacitors take the inputs over. Differential gain over the gain from the input common mode to the output common mode, at 10 Hz. Mismatch is left out, and it is what carries the input common mode into the differential output. | cmrr_db |
+| psrr | As cmrr, with the AC on the VDD source only (VREF, VREFIN and IBIAS come from outside the block). Differential gain over the gain from VDD to the output common mode, at 10 Hz, where the differential gain is within 0.04 dB of its DC value. Mismatch is left out, and it is what carries VDD into the differential output. | psrr_db |
 | noise | As cmrr, with one differential source driving both inputs through noiseless VCVSs. .noise of V(VOUTP, VOUTN) referred to that source; the bench integrates the input-referred density itself, because ngspice's own total overstates the band above the dominant pole by about 6 % of the power at 40 points a decade. | vn_1k_nv, vn_int_uv (1 Hz to 1 MHz), vn_int_ugf_uv (1 Hz to the crossover of the same deck's gain), vn_100k_nv |
 | settle | A 0.4 V differential step at 1 us, in antiphase in the two feedback paths. The settling time runs to the last time the differential output is more than 4 mV from its final value; a response still outside that band at 10 us, or last leaving it after 7.5 us, prints no figure. | t_settle_us |
 | swing | Open loop: the inputs at 0.9 V with a differential source swept from -3 to +3 mV in 1 uV steps. CMFB_IN is held at its balanced level for the sweep, because with the CMFB closed its pMOS pair follows the lower output and holds it near VREF, and the low level would be the CMFB's. The first stage moves about 2 mV between the two levels, so the transfer is the output stage's. | high_headroom_mv (VDD minus the upper level where dVOUTP/dVD falls to half its peak), low_headroom_mv (the lower level) |
@@ -137,7 +137,7 @@ The two sides read the same M10 share in the nominal runs. The common-mode loop'
 | isolbox_unity_gain_frequency (own row) | min 400 kHz | 501.3 kHz | ss_125 | 508.7 kHz at ss_125 |
 | isolbox_phase_margin (own row) | min 50 deg | 80.42 deg | sf_m40 | 78.91 deg at ff_m40 |
 | cm_error (stretch) | max 20 mV | 9.31 mV | ff_125 | 8.28 mV at ff_125 |
-| cmrr (stretch) | min 60 dB | 72.30 dB, met | ff_125 | 71.23 dB |
+| cmrr (stretch) | min 60 dB | 72.30 dB to the output common mode, met. Under mismatch the input common mode reaches the differential output with less than 60 dB of rejection, so the row is missed there | ff_125 | 71.23 dB |
 | swing_high (stretch) | max 150 mV | 219.3 mV, missed at every corner | ff_125 | 221.0 mV |
 | swing_low (stretch) | max 150 mV | 215.6 mV, missed at the ten 27 C and 125 C corners | ff_125 | 215.7 mV |
 | cmfb_unity_gain_frequency (recorded) | | 553.6 to 876.4 kHz | | 630.9 to 778.7 kHz |
@@ -148,7 +148,7 @@ The two sides read the same M10 share in the nominal runs. The common-mode loop'
 | input_cm_low (recorded) | | 0.627 to 0.745 V | | 0.530 to 0.747 V |
 | input_cm_high (recorded) | | the sweep's end (1.2 V) at all 15 | | 1.148 V at ff_125 |
 
-The hand-sized file's figures are from the hand run at commit 18496f1 and `signoff run` at commit 73ad661. The run of the generated sizes ended SIGNOFF OPEN. Every row above passed as its ROW/schematic item and each row itself is open on signoff/pending because ota_bulk has no layout. The faults unstable_bias_loop and xcp_quarter_width failed the items bias_loop_phase_margin/schematic and dc_gain/schematic as they must, and our layout check caught both layout faults. The figures of the first five rows are those of the hand run to the last digit. The area row waits for the layout. The two swing rows are stretch rows, so their misses gate nothing; they are listed on signoff/pending.
+The hand-sized file's figures are from the hand run at commit 18496f1 and `signoff run` at commit 73ad661. The run of the generated sizes ended SIGNOFF OPEN. Every row above passed as its ROW/schematic item and each row itself is open on signoff/pending because ota_bulk has no layout. The faults unstable_bias_loop and xcp_quarter_width failed the items bias_loop_phase_margin/schematic and dc_gain/schematic as they must, and our layout check caught both layout faults. The figures of the first five rows are those of the hand run to the last digit. The area row waits for the layout. The two swing rows are stretch rows, so their misses gate nothing, and they are listed on signoff/pending with the cmrr row's miss under mismatch.
 
 M10's share over signoff's 40 mismatch samples at each corner, both sides pooled (80 values a corner), from that run's spec/values.csv:
 
@@ -218,11 +218,13 @@ After the ramp every node sits within 0.27 mV of its operating point, the slowes
 | fs_m40 | 83.19 | 97.73 | 772.5 | 252.5 | 1.776 | 204.1 | 126.9 | 0.694 | 1.200 |
 | fs_125 | 74.94 | 87.04 | 821.9 | 342.8 | 2.116 | 218.9 | 215.1 | 0.736 | 1.200 |
 
+The common-mode loop and noise figures are taken without the isolated wells' junction on V1P and V1N, which lowers the common-mode loop's margin and raises the integrated noise.
+
 The stretch and recorded rows are measured on the schematic and gate nothing. What they show:
 
 - The swing misses both stretch rows. The upper half-gain level is 194 to 219 mV below VDD at every corner. The lower one is 127 mV above ground at the -40 C corners and 162 to 216 mV at 27 C and 125 C. The plan expected the self-cascode to miss the low side too.
 - Under a large differential output the CMFB lifts the output common mode, because its pMOS pair follows the lower output. In the settle bench of the hand-sized file at tt_27 the output common mode rises from 0.603 V to 0.728 V for a 0.4 V differential output, and the loop bench with its probe sources at the step's final values crosses unity at 291 kHz instead of 603 kHz (tests/test_ota_bulk_large_signal.py). That is why the settling time is about 1.9 us and not the 1.2 us that the small-signal crossover gives. It is listed on signoff/pending as a design point.
-- The gain row holds for input common modes from 0.63 to 0.75 V (by corner) up to 1.2 V. Below the low edge the output common mode runs towards the top rail (1.05 V at a shift of -0.43 V at tt_27), because the CMFB's loop gain is only a few dB. An input common mode of 0 V is never reached, because the output common mode goes up as the shift goes down.
+- The gain row holds for input common modes from 0.63 to 0.75 V (by corner) up to 1.2 V. The supply and unity-gain rows hold only with the input common mode close to VREFIN. Below it the pair's current and the supply current rise, and above it the unity-gain frequency falls, so this range is the gain row's alone. Below the low edge the output common mode runs towards the top rail (1.05 V at a shift of -0.43 V at tt_27), because the CMFB's loop gain is only a few dB. An input common mode of 0 V is never reached, because the output common mode goes up as the shift goes down.
 - The input noise is dominated by M1, M2 and M3. On the hand-sized file the flicker corner is 8.9 kHz at tt_27 (6.7 to 12.4 kHz over the corners, from the densities at 1 kHz and 100 kHz), and at 100 kHz M1 to M3 give 91 % of the noise power, flicker 8.5 %, the cross-forward stage 1.3 % and the output stage and CMFB under 0.1 % (a run of the noise bench at tt_27 with ngspice's noise of each device, not kept).
 
 ## How the hand sizes were chosen
