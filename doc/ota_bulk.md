@@ -148,7 +148,7 @@ The two sides read the same M10 share in the nominal runs. The common-mode loop'
 | input_cm_low (recorded) | | 0.627 to 0.745 V | | 0.530 to 0.747 V |
 | input_cm_high (recorded) | | the sweep's end (1.2 V) at all 15 | | 1.148 V at ff_125 |
 
-The hand-sized file's figures are from the hand run at commit 18496f1 and `signoff run` at commit 73ad661. The run of the generated sizes ended SIGNOFF OPEN. Every row above passed as its ROW/schematic item and each row itself is open on signoff/pending because ota_bulk has no layout. The faults unstable_bias_loop and xcp_quarter_width failed the items bias_loop_phase_margin/schematic and dc_gain/schematic as they must, and our layout check caught both layout faults. The figures of the first five rows are those of the hand run to the last digit. The area row waits for the layout. The two swing rows are stretch rows, so their misses gate nothing, and they are listed on signoff/pending with the cmrr row's miss under mismatch.
+The hand-sized file's figures are from the hand run at commit 18496f1 and `signoff run` at commit 73ad661. The run of the generated sizes ended SIGNOFF OPEN. Every row above passed as its ROW/schematic item and each row itself is open on signoff/pending because ota_bulk has no layout. The faults unstable_bias_loop and xcp_quarter_width failed the items bias_loop_phase_margin/schematic and dc_gain/schematic as they must, and our layout check caught both layout faults. The figures of the first five rows are those of the hand run to the last digit. The area row waits for the layout. The two swing rows are stretch rows, so their misses gate nothing; they are listed on signoff/pending.
 
 M10's share over signoff's 40 mismatch samples at each corner, both sides pooled (80 values a corner), from that run's spec/values.csv:
 
